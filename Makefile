@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, layouts, tests and sign-off of seg6
+# ----------------------------------------------------------------------------
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must point to the folder that holds sky130A)
+endif
+
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS_SKY130 := icomp
+
+NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
+LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
+
+.PHONY: all netlists layouts test signoff clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# ---------------------------------------------------------------- netlists
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/sky130/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set lvs_netlist 1' -o $(@D) $<
+	@test -s $@
+
+# ---------------------------------------------------------------- layouts
+
+build/layout/sky130/%.gds: layout/sky130/%.tcl $(wildcard layout/sky130/lib*.tcl) sizes/sky130.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@
+
+# ---------------------------------------------------------------- checks
+
+test: all
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/seg6_sky130.toml
+	signoff run signoff/seg6_sg13g2.toml
+
+clean:
+	rm -rf build

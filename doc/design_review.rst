@@ -1,0 +1,139 @@
+==================
+seg6 design review
+==================
+
+This document lists the failing cases that were found in reviews of the architecture, each with its
+fix and the test or run that covers it. Rows marked not built yet are held in signoff/pending until
+their test or run exists.
+
+1. Findings
+===========
+
+Rows R1 to R10 were found before any design work by working concrete cases with single-device
+operating points from the kits. Rows S1 to S4 were found later by reading the architecture and the
+specification, and nothing was simulated for them. This release builds only the SKY130 comparator
+icomp, so the runs that exist are those of ``signoff run signoff/seg6_sky130.toml``: DRC, LVS and
+extraction of icomp, and the decision testbench at 30 points on the extracted icomp. Section
+numbers refer to the architecture. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 8 31 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Headroom was budgeted at -40 C alone. At ss, 1.62 V and 125 C with IOUTP at 0.70 V, M2
+       keeps only 10 mV above its saturation voltage and the output resistance falls to 3.4 MOhm
+       (0.8 MOhm on SG13G2).
+     - high
+     - Every budget line is taken at its own worst point, and the bias keeps V1 inside a window
+       that is open at both -40 C and 125 C (sections 2, 3 and 7).
+     - Not built yet. The tool test on reduced ss tables at both temperatures and the rout row at
+       20 points on both kits are pending.
+   * - R2. A diode-connected PMOS input put CBUS at 0.36 V at 1.62 V, below vout_lo. The selected
+       cell then sent 100 nA less to the comparator than to IOUTP, which the decide rows cannot
+       see because they drive icomp from ideal sources.
+     - high
+     - The mirror gate is driven from CBUS through an NMOS source follower, which holds CBUS
+       between vout_lo and the saturation limit of M5 and M7. The binding row cal_error (16 nA at
+       most) was added (sections 5 and 8).
+     - Partly. CBUS stays at or above 0.70 V and is printed as cbus_v at every point of the
+       decision testbench. The calibrate testbench, the cal_error row and the CBUS prediction
+       check are not built yet.
+   * - R3. The CI budget left out runs, one of the six faults and most of the SG13G2 cost, and
+       decks that load the whole SKY130 library spent 8 s a run on models. The plan came to about
+       142 CPU minutes, or 71 minutes on 2 cores against the 60-minute limit.
+     - high
+     - The budget was rebuilt with every run and all six faults. Operating-point testbenches
+       solve all their points in one run, faults rebuild only the touched cell, the offset
+       stretch row takes 20 samples, and decks load only the corner section (section 11).
+     - Not measured yet, because most testbenches are not built. The run of .ci/run pinned to 2
+       cores within 50 minutes is pending.
+   * - R4. The mismatch relation needs Pelgrom pair constants, while a per-instance spread is
+       smaller by the square root of 2. The prediction then reads 0.71 of the true sigma/I, and
+       M1 gets half the area it needs.
+     - medium
+     - A_VT and A_beta are pair constants. M1 is sized for 0.8 %, so that a 40-sample estimate
+       stays below the 1.0 % row with 99 % probability (section 7).
+     - Not built yet. The sigma/I comparison on both kits, the A_VT check against the kit
+       parameter and the factor-4 fault are pending.
+   * - R5. Sizes passed as symbol parameters did not reach the netlists, because a placed xschem
+       instance keeps its template value. When M1 grows from 4 to 4.4 um, the netlist keeps 4 um
+       and LVS fails on SKY130.
+     - medium
+     - The sizes file is the single source, and the tool writes plain numbers into every device
+       instance. A check fails on a netlist size more than 0.5 % off the sizes file (section 7).
+     - Not built yet. The size check and a copy with one edited schematic value that must fail it
+       are pending.
+   * - R6. The predicted compliance edge had nothing to compare with. On SKY130 at tt the edge is
+       near 0.55 V, and the rout testbench starts at 0.70 V.
+     - medium
+     - A separate compliance sweep from 0.3 V prints the output voltage at which the output
+       resistance falls to 10 MOhm (section 8).
+     - Not built yet. The sweep at tt and two extreme corners on both kits, and a case with the
+       prediction moved by 60 mV that must fail, are pending.
+   * - R7. Three inversions made COUT low when the cell exceeds the reference. An oversized M8
+       always reads the cell as larger, so a mirror fault named on decide_pos is never caught. A
+       fallback taken from a failed measure also voids the run.
+     - medium
+     - COUT is high when the cell exceeds the reference, and the mirror fault names decide_neg.
+       The decision window is 600 ns, and a scan of the COUT vector gives the 601 ns fallback
+       (sections 1, 8 and 11).
+     - The decide_pos and decide_neg rows on the clean extracted icomp at 30 points, and the
+       mirror-size fault (``tests/faults/mirror_size.patch``) caught by decide_neg.
+   * - R8. A circuit fault planted in one view could miss its row or break LVS. A width cut in one
+       half of a unit gives 0.049 LSB against the 0.05 LSB limit, and a cascode short in a slice
+       that code 1 leaves off does not move rout.
+     - medium
+     - Each circuit fault patches the schematic and the layout generator together, cuts both
+       halves of one unit, and shorts the slice that code 1 turns on (section 11).
+     - Not built yet for the unit-width and cascode-short faults and for the extraction of each
+       fault copy. The mirror-size fault is caught by decide_neg.
+   * - R9. Follower leakage at 125 C was missing from the offset budget. At 1.98 V and 125 C a
+       short pfet_01v8 follower leaks about 14 nA per um at zero VGS, so one 2.4 um wide reads
+       +32 nA as negative.
+     - low
+     - Followers are drawn at L of 0.5 um or more, and their leakage at the hot, high-supply
+       corner is counted in the offset budget (section 5).
+     - Partly. The followers are drawn at L of 1 um, and the decision testbench runs at 1.98 V and
+       125 C on every corner. The leakage budget test of the tool is not built yet.
+   * - R10. With the copy unit cascoded by VCAS, nothing conducts at power-up while VCAS is 0 V.
+       The bias can rest at zero current, and no DC operating point shows it.
+     - low
+     - The copy unit that feeds the VCAS diode has no cascode and conducts at VCAS of 0 V
+       (section 3).
+     - Not built yet. The power-up transient at ss -40 C and ff 125 C, whose full-scale current
+       must settle within 2 %, is pending.
+   * - S1. cal_error_na of section 8 is the CBUS current minus the IOUTP current, and the row has
+       only a maximum of 16 nA. A cell that loses current into a low CBUS prints a large negative
+       value and passes.
+     - high
+     - cal_error_na is the absolute difference. The calibrate testbench is tested with an error
+       just beyond 16 nA in each direction.
+     - Not built yet. The rule is written into the pending row of the calibrate testbench.
+   * - S2. The first decision scan printed the first time COUT was correct. With the mirror fault
+       (M8 20 % oversized, 3.2 uA surplus into S) and -32 nA, COUT is low at reset release and
+       counts as an immediate decision, although it flips wrong later.
+     - medium
+     - The testbench prints the time after which COUT stays correct to the end of the 600 ns
+       window, and 601 ns when COUT is wrong at the end of the window.
+     - ``benches/decision.sp`` on the extracted icomp at 30 points, the mirror-size fault caught
+       by decide_neg, and ``tests/test_decision_scan`` (a COUT that is correct at first and then
+       flips must give 601 ns).
+   * - S3. The offset budget leaves out the drain voltage difference between the selected cell and
+       the reference unit, and nothing reads COUT on seg6. At ss and 1.98 V, CBUS sits about
+       0.45 V above node S, which at the 10 MOhm allowed by the rout row gives up to 45 nA,
+       more than the 32 nA step.
+     - medium
+     - The term is added to the offset budget. A seg6 check at every corner and supply extreme
+       sets the selected cell 32 nA above, then below, the reference and reads COUT.
+     - Not built yet, because seg6 is not built. The check is listed in signoff/pending.
+   * - S4. Code 1 turns on cell (0,0) by section 6, while the one-hot address D = 1 selects cell
+       (0,1). The calibrate testbench pairs address 1 with code 1, so it compares two different
+       cells.
+     - medium
+     - Addresses 0 to 62 select the cells that codes 1 to 63 add, and address 63 selects none.
+       The testbench uses address 0 with code 1, and every address is checked.
+     - Not built yet, because the decoder is not built. The check is listed in signoff/pending.

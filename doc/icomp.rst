@@ -1,0 +1,91 @@
+================================
+icomp current comparator, SKY130
+================================
+
+1. Design
+=========
+
+icomp compares the current of the selected unit cell with the current of the calibration reference
+unit. The cell sinks its current from CBUS, and a cascoded PMOS mirror (M7, M5 and M8, M6) copies it
+into node S, where the reference unit sinks its own current. The difference charges S. A
+complementary source-follower pair (M1, M2) at S, driven by the inverter M3, M4, gives S a low
+impedance once the decision is made. Three output inverters follow the inverter, so COUT is high when
+the cell current exceeds the reference.
+
+The mirror gate is not taken from a diode at CBUS. A pfet_01v8 needs about 1.26 V of VSG at 16 uA
+at ss and -40 C, which would leave CBUS near 0.36 V at 1.62 V. The gate is driven instead by the
+NMOS source follower MF from CBUS, so CBUS settles one follower VGS above the mirror gate:
+
+    V(CBUS) = VDD - VSG(M7) + VGS(MF)
+
+The cascode gate VCASP is set by the diode MD, fed by a copy of IBIAS, so that M7 and M5 both stay
+saturated between CBUS and VDD.
+
+While CRST is high, the transmission gate MRN, MRP shorts S to the inverter output, so S starts
+every decision at the inverter trip point.
+
+The ports are listed below.
+
+======  ==========  ===============================================================
+Port    Direction   Function
+======  ==========  ===============================================================
+VDD     supply      1.62 to 1.98 V
+VSS     supply      ground
+IBIAS   input       bias current of 4 uA sunk by the comparator
+CBUS    input       current of the selected cell, sunk from this node
+CREF    input       node S, current of the reference unit, sunk from this node
+CRST    input       reset while high
+COUT    output      high when the CBUS current exceeds the CREF current
+======  ==========  ===============================================================
+
+2. Sizes
+========
+
+The sizes are kept in ``sizes/sky130.tcl``, which the layout generator reads. The schematic holds
+the same numbers. Each M7 and M8 unit carries 2 uA. The bias copies are set by the ratios below.
+
+=========  ======================  ====================================================
+Branch     Devices                 Current
+=========  ======================  ====================================================
+Follower   MT against MB           4 uA x (1/8) / (2/2) = 0.5 uA
+Cascode    MC against MB           4 uA x (2/2) / (2/2) = 4 uA, into MD (0.42/1)
+Mirror     8 M7 units, 8 M8 units  16 uA, 2 uA per unit of 8/2
+=========  ======================  ====================================================
+
+The first cut was made by hand and checked with operating points at the corners that bound each
+margin. The reasons for the less obvious values follow.
+
+- MF is wide and short (40/0.15) and biased at 0.5 uA, so it works in weak inversion and its VGS is
+  as small as the body effect allows. A smaller VGS lowers CBUS at the hot, high-supply corners,
+  where M5 would otherwise leave saturation. A cascode out of saturation lets the drains of M7 and
+  M8 differ, and the mirror then copies the CBUS current with an error of tens of nA.
+- M5 and M6 are 96/1, so their saturation voltage stays near 0.1 V at 125 C.
+- MD is 0.42/1 at 4 uA. It places VCASP so that the headroom between CBUS and VDD is shared between
+  M7 and M5 at both -40 C and 125 C. The binding case is 125 C and 1.98 V with the fast PMOS.
+- The followers M1 and M2 are 0.42/1, so their leakage at 125 C stays far below the 32 nA step.
+- The inverter M3, M4 (0.42/4 and 8/0.5) places the trip point of S between 0.6 and 1.2 V, and the
+  first output inverter is a copy of it, so COUT changes where S crosses the trip point.
+
+3. Decision time
+================
+
+After reset, S must move by about 30 mV before the output inverters switch. The node capacitance of
+S is estimated by hand at about 75 fF (the drain of M6 about 20 fF, the gates of M3 and M4 about
+50 fF, the followers and the reset switch a few fF). At 32 nA this gives
+
+    t = C x dV / I = 75 fF x 30 mV / 32 nA = 70 ns
+
+which is the same order as the simulated decision times, and well inside the 500 ns limit.
+
+4. Verification
+===============
+
+The decision testbench ``benches/decision.sp`` drives CBUS and CREF from ideal current sources
+16 nA above and below 16 uA, releases the reset, and then swaps the two. It prints decide_pos_ns,
+decide_neg_ns and cbus_v, the lowest CBUS voltage of the run. A decision is the time after which
+COUT stays correct up to the end of the 600 ns window, and 601 ns when COUT is wrong at the end.
+The testbench runs at every corner of the specification and at 1.62 V and 1.98 V, at -40, 27 and
+125 C, on the extracted netlist.
+
+The planted fault ``tests/faults/mirror_size.patch`` draws the M8 units 20 % wider in the sizes file
+and in the schematic, and must fail the decide_neg row at 601 ns.

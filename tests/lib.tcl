@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# lib.tcl   test helpers
+# ----------------------------------------------------------------------------
+
+namespace eval test {
+    variable passed  0
+    variable failed  0
+    variable missed  {}
+    variable misses  {}
+}
+
+# Known misses are kept as cases, reported, and not counted as failures.
+proc test::miss {name reason} {
+    variable misses
+    dict set misses $name $reason
+}
+
+proc test::case {name body} {
+    variable passed
+    variable failed
+    variable missed
+    variable misses
+    set status [catch {uplevel 1 $body} message]
+    if {$status == 0} {
+        incr passed
+        puts "pass  $name"
+        if {[dict exists $misses $name]} {
+            puts "      listed as a miss, but passed: remove it from the list"
+        }
+    } elseif {[dict exists $misses $name]} {
+        lappend missed $name
+        puts "miss  $name: $message ([dict get $misses $name])"
+    } else {
+        incr failed
+        puts "FAIL  $name: $message"
+    }
+}
+
+proc test::near {label got want tolerance} {
+    if {![string is double -strict $got]} {
+        error "$label is '$got', not a number"
+    }
+    if {abs($got - $want) > $tolerance} {
+        error "$label is $got, expected $want within $tolerance"
+    }
+}
+
+proc test::summary {} {
+    variable passed
+    variable failed
+    variable missed
+    if {[llength $missed]} {
+        puts "listed misses: [join $missed {, }]"
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# test_decision_scan.tcl   decision bench scan on driven COUT waveforms
+# ----------------------------------------------------------------------------
+
+namespace eval decision_scan {
+    variable folder  [file join build tests decision_scan]
+    variable release {1000.5 2800.5}
+    variable high    1.8
+}
+
+# COUT from an initial level and a list of toggle times in ns
+proc decision_scan::wave {start toggles} {
+    variable high
+    set level [expr {$start ? $high : 0.0}]
+    set points [list 0 $level]
+    foreach time $toggles {
+        lappend points [format %.4fn $time] $level
+        set level [expr {$level > 0 ? 0.0 : $high}]
+        lappend points [format %.4fn [expr {$time + 0.1}]] $level
+    }
+    return "pwl([join $points { }])"
+}
+
+# Runs the bench with its comparator replaced by driven nodes.
+proc decision_scan::run {name cout {cbus "dc 1.2"} {dut {}}} {
+    variable folder
+    file mkdir $folder
+    set source [open benches/decision.sp]
+    set deck [read $source]
+    close $source
+    if {$dut eq {}} {
+        set dut [join [list \
+            ".param vdd = 1.8" \
+            "vcout  cout   0  $cout" \
+            "vcbus  cbus   0  $cbus" \
+            "vcref  cref   0  dc 0.9" \
+            "vibias ibias  0  dc 0.8"] \n]
+    }
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[string match xdut* $line]} {
+            lappend lines $dut
+        } else {
+            lappend lines $line
+        }
+    }
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    set figures [dict create output $output]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc decision_scan::figure {figures key} {
+    if {![dict exists $figures $key]} {
+        error "no $key printed"
+    }
+    return [dict get $figures $key]
+}
+
+# ---------------------------------------------------------------- cases
+
+# Positive window wants COUT high, negative window wants it low.
+lassign $decision_scan::release r1 r2
+
+test::case "decision scan: settles to correct in both windows" {
+    set f [decision_scan::run settle [decision_scan::wave 0 [list [expr {$r1 + 200}] [expr {$r2 + 150}]]]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 200.0 1.0
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 150.0 1.0
+}
+
+test::case "decision scan: correct from release gives 0" {
+    set f [decision_scan::run steady [decision_scan::wave 1 [list 1900]]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 0.0 0.01
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 0.0 0.01
+}
+
+test::case "decision scan: correct at release, then flips wrong" {
+    set toggles [list [expr {$r1 + 300}] [expr {$r2 + 300}]]
+    set f [decision_scan::run flip [decision_scan::wave 1 $toggles]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 601 0.01
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 601 0.01
+}
+
+test::case "decision scan: correct 1 ns before the window ends" {
+    set toggles [list [expr {$r1 + 599}] [expr {$r2 + 599}]]
+    set f [decision_scan::run late [decision_scan::wave 0 $toggles]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 599.0 1.0
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 599.0 1.0
+}
+
+test::case "decision scan: correct 1 ns after the window ends" {
+    set toggles [list [expr {$r1 + 601}] [expr {$r2 + 601}]]
+    set f [decision_scan::run missed [decision_scan::wave 0 $toggles]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 601 0.01
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 601 0.01
+}
+
+test::case "decision scan: long then short wrong pulse" {
+    set toggles [list [expr {$r1 + 100}] [expr {$r1 + 250}] [expr {$r1 + 300}] \
+                      [expr {$r2 + 100}] [expr {$r2 + 250}] [expr {$r2 + 300}]]
+    set f [decision_scan::run longshort [decision_scan::wave 0 $toggles]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 300.0 1.0
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 300.0 1.0
+}
+
+test::case "decision scan: short then long wrong pulse" {
+    set toggles [list [expr {$r1 + 20}] [expr {$r1 + 200}] [expr {$r1 + 350}] \
+                      [expr {$r2 + 20}] [expr {$r2 + 200}] [expr {$r2 + 350}]]
+    set f [decision_scan::run shortlong [decision_scan::wave 0 $toggles]]
+    test::near decide_pos_ns [decision_scan::figure $f decide_pos_ns] 350.0 1.0
+    test::near decide_neg_ns [decision_scan::figure $f decide_neg_ns] 350.0 1.0
+}
+
+test::case "decision scan: lowest CBUS, deep dip first" {
+    set cbus "pwl(0 1.2 500n 1.2 510n 0.6 520n 1.2 2.5u 1.2 2.51u 0.8 2.52u 1.2)"
+    set f [decision_scan::run dipfirst [decision_scan::wave 1 [list 1900]] $cbus]
+    test::near cbus_v [decision_scan::figure $f cbus_v] 0.6 0.001
+}
+
+test::case "decision scan: lowest CBUS, deep dip last" {
+    set cbus "pwl(0 1.2 500n 1.2 510n 0.8 520n 1.2 2.5u 1.2 2.51u 0.6 2.52u 1.2)"
+    set f [decision_scan::run diplast [decision_scan::wave 1 [list 1900]] $cbus]
+    test::near cbus_v [decision_scan::figure $f cbus_v] 0.6 0.001
+}
+
+test::case "decision scan: missing comparator prints no figure" {
+    set f [decision_scan::run nodut {} {} ".param vdd = 1.8\nxdut ibias cbus cref crst cout vdd 0 missing_icomp"]
+    foreach key {decide_pos_ns decide_neg_ns cbus_v} {
+        if {[dict exists $f $key]} {
+            error "$key printed without a comparator"
+        }
+    }
+}

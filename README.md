@@ -1,0 +1,66 @@
+# ilmcellsizer
+
+ilmcellsizer is a Tcl sizing tool for current-steering DACs together with the block that proves
+its sizes. The tool turns matching, output-impedance and headroom targets into unit-cell and
+comparator sizes on SKY130 and SG13G2. The block is `seg6`, the 6-bit unary segment of a 6-6
+segmented 12-bit DAC, with 63 unit cells of 16 uA, a calibration reference unit, the bias, a
+row-column decoder and the current comparator `icomp` of the calibration loop.
+
+The first part built is the SKY130 comparator `icomp`, from schematic to layout to sign-off. The
+parts still to be built are listed in `signoff/pending`.
+
+## 1. Use
+
+Two commands are used from the repository root.
+
+| Command     | Result                                                                  |
+|-------------|-------------------------------------------------------------------------|
+| `make`      | Builds every netlist from its xschem schematic and every SKY130 layout  |
+| `make test` | Builds as above and runs the project's own tests                        |
+
+`make signoff` runs the sign-off of both configurations. A sign-off run takes minutes.
+
+```
+signoff run signoff/seg6_sky130.toml
+signoff run signoff/seg6_sg13g2.toml
+```
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A last line of `SIGNOFF OPEN` means that everything that failed is held in `signoff/pending`, the
+list of open items. No release is made while that list holds a row.
+
+## 2. Tools
+
+The tools below must be on the PATH, and `PDK_ROOT` must hold `sky130A` and `ihp-sg13g2`.
+
+| Tool      | Version   | Use                                               |
+|-----------|-----------|---------------------------------------------------|
+| tclsh     | 8.6       | sizing tool and tests                             |
+| ngspice   | 45        | benches                                           |
+| xschem    | 3.4       | schematics and netlists                           |
+| Magic     | 8.3       | layout generator, DRC and extraction              |
+| netgen    | 1.5       | LVS                                               |
+| KLayout   | 0.30      | DRC with the kit's deck                           |
+| CACE      | from PyPI | characterisation (not used yet)                   |
+| signoff   |           | sign-off                                          |
+
+`.ci/run` installs the Debian packages that the build needs and checks that the other tools are
+present.
+
+## 3. Repository
+
+The folders below hold the sources. Everything under `build/` is made by `make` and is never
+committed.
+
+| Folder       | Contents                                                         |
+|--------------|------------------------------------------------------------------|
+| `cellsizer/` | Tcl package and command                                          |
+| `kits/`      | per-kit facts                                                    |
+| `targets/`   | default targets per kit                                          |
+| `sizes/`     | device sizes per kit, read by the schematics and the layouts     |
+| `xschem/`    | schematics and symbols per kit                                   |
+| `benches/`   | ngspice decks for sign-off                                       |
+| `layout/`    | Magic Tcl layout generator                                       |
+| `signoff/`   | configurations, locked specification copies and `pending`        |
+| `doc/`       | design notes and the design review                               |
+| `tests/`     | test cases, fixtures and planted fault patches                   |
