@@ -39,9 +39,9 @@ numbers refer to the architecture. The findings are listed in the table below.
      - The mirror gate is driven from CBUS through an NMOS source follower, which holds CBUS
        between vout_lo and the saturation limit of M5 and M7. The binding row cal_error (16 nA at
        most) was added (sections 5 and 8).
-     - Partly. CBUS stays at or above 0.70 V and is printed as cbus_v at every point of the
-       decision testbench. The calibrate testbench, the cal_error row and the CBUS prediction
-       check are not built yet.
+     - Partly. The project's own row cbus_floor holds cbus_v, the lowest CBUS voltage of the
+       decision testbench, at or above 0.70 V at all 30 points on the extracted icomp. The
+       calibrate testbench, the cal_error row and the CBUS prediction check are not built yet.
    * - R3. The CI budget left out runs, one of the six faults and most of the SG13G2 cost, and
        decks that load the whole SKY130 library spent 8 s a run on models. The plan came to about
        142 CPU minutes, or 71 minutes on 2 cores against the 60-minute limit.
@@ -120,7 +120,7 @@ numbers refer to the architecture. The findings are listed in the table below.
      - The testbench prints the time after which COUT stays correct to the end of the 600 ns
        window, and 601 ns when COUT is wrong at the end of the window.
      - ``benches/decision.sp`` on the extracted icomp at 30 points, the mirror-size fault caught
-       by decide_neg, and ``tests/test_decision_scan`` (a COUT that is correct at first and then
+       by decide_neg, and ``tests/test_decision_scan.tcl`` (a COUT that is correct at first and then
        flips must give 601 ns).
    * - S3. The offset budget leaves out the drain voltage difference between the selected cell and
        the reference unit, and nothing reads COUT on seg6. At ss and 1.98 V, CBUS sits about

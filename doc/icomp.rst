@@ -63,8 +63,8 @@ margin. The reasons for the less obvious values follow.
 - MD is 0.42/1 at 4 uA. It places VCASP so that the headroom between CBUS and VDD is shared between
   M7 and M5 at both -40 C and 125 C. The binding case is 125 C and 1.98 V with the fast PMOS.
 - The followers M1 and M2 are 0.42/1, so their leakage at 125 C stays far below the 32 nA step.
-- The inverter M3, M4 (0.42/4 and 8/0.5) places the trip point of S between 0.6 and 1.2 V, and the
-  first output inverter is a copy of it, so COUT changes where S crosses the trip point.
+- The inverter M3, M4 (0.42/4 and 8/0.5) raises the trip point of S toward CBUS, and the first
+  output inverter is a copy of it, so COUT changes where S crosses the trip point.
 
 3. Decision time
 ================
@@ -89,3 +89,24 @@ The testbench runs at every corner of the specification and at 1.62 V and 1.98 V
 
 The planted fault ``tests/faults/mirror_size.patch`` draws the M8 units 20 % wider in the sizes file
 and in the schematic, and must fail the decide_neg row at 601 ns.
+
+5. Results
+==========
+
+The figures below are taken from ``signoff run signoff/seg6_sky130.toml`` on commit 9cd179d, run by
+``.ci/run`` on 2 cores. Each holds on the extracted netlist over the 30 points of the decision
+testbench.
+
+===================  ==========  ==================  ======================  ======
+Figure               Limit       Worst               Where                   Unit
+===================  ==========  ==================  ======================  ======
+decide_pos           500 max     109.4               ss, -40 C, 1.62 V       ns
+decide_neg           500 max     136.4               ss, -40 C, 1.62 V       ns
+cbus_v               0.70 min    0.888               sf, -40 C, 1.62 V       V
+Area                             2134                                        um2
+===================  ==========  ==================  ======================  ======
+
+At 125 C and 1.98 V the decisions take 0 ns (positive) and 23.3 ns (negative) at ss, and 0 ns and
+19.0 ns at fs. A positive decision of 0 ns means that COUT was already high when the reset was
+released and stayed high to the end of the window. The mirror-size fault gives 601 ns on decide_neg
+at all 30 points.

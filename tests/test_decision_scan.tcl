@@ -139,3 +139,12 @@ test::case "decision scan: missing comparator prints no figure" {
         }
     }
 }
+
+test::case "decision scan: garbled comparator line prints no figure" {
+    set f [decision_scan::run garbled {} {} ".param vdd = 1.8\nxdut ibias cbus icomp"]
+    foreach key {decide_pos_ns decide_neg_ns cbus_v} {
+        if {[dict exists $f $key]} {
+            error "$key printed from a garbled deck"
+        }
+    }
+}
