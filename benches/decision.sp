@@ -63,10 +63,18 @@ if last gt 0
 end
 
 * ---------------------------------------------------------------- figures
-let low = vecmin(v(cbus))
-echo "decide_pos_ns = $&pos"
-echo "decide_neg_ns = $&neg"
-echo "cbus_v = $&low"
+* CBUS more than a junction drop outside the supplies means the comparator
+* did not load the bench, so no figure is printed and the run gives no value.
+let low    = vecmin(v(cbus))
+let high   = vecmax(v(cbus))
+let sound  = (low gt -0.5) * (high lt v(vdd)[0] + 0.5)
+if sound
+  echo "decide_pos_ns = $&pos"
+  echo "decide_neg_ns = $&neg"
+  echo "cbus_v = $&low"
+else
+  echo "decision: CBUS spans $&low to $&high V, no figure printed"
+end
 .endc
 
 .end

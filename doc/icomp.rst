@@ -84,8 +84,10 @@ The decision testbench ``benches/decision.sp`` drives CBUS and CREF from ideal c
 16 nA above and below 16 uA, releases the reset, and then swaps the two. It prints decide_pos_ns,
 decide_neg_ns and cbus_v, the lowest CBUS voltage of the run. A decision is the time after which
 COUT stays correct up to the end of the 600 ns window, and 601 ns when COUT is wrong at the end.
-The testbench runs at every corner of the specification and at 1.62 V and 1.98 V, at -40, 27 and
-125 C, on the extracted netlist.
+When CBUS leaves the supply range by more than 0.5 V at any time, the solution is not physical, and
+the testbench prints no figure, so the run gives no value and fails. The testbench runs at every
+corner of the specification and at 1.62 V and 1.98 V, at -40, 27 and 125 C, on the extracted
+netlist.
 
 The planted fault ``tests/faults/mirror_size.patch`` draws the M8 units 20 % wider in the sizes file
 and in the schematic, and must fail the decide_neg row at 601 ns.

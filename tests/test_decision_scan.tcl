@@ -65,6 +65,14 @@ proc decision_scan::figure {figures key} {
     return [dict get $figures $key]
 }
 
+proc decision_scan::silent {figures} {
+    foreach key {decide_pos_ns decide_neg_ns cbus_v} {
+        if {[dict exists $figures $key]} {
+            error "$key printed from a deck that cannot run"
+        }
+    }
+}
+
 # ---------------------------------------------------------------- cases
 
 # Positive window wants COUT high, negative window wants it low.
@@ -131,20 +139,32 @@ test::case "decision scan: lowest CBUS, deep dip last" {
     test::near cbus_v [decision_scan::figure $f cbus_v] 0.6 0.001
 }
 
-test::case "decision scan: missing comparator prints no figure" {
-    set f [decision_scan::run nodut {} {} ".param vdd = 1.8\nxdut ibias cbus cref crst cout vdd 0 missing_icomp"]
-    foreach key {decide_pos_ns decide_neg_ns cbus_v} {
-        if {[dict exists $f $key]} {
-            error "$key printed without a comparator"
-        }
-    }
+test::case "decision scan: CBUS 10 mV inside the supply range" {
+    set cbus "pwl(0 1.2 500n 1.2 510n -0.49 520n 1.2 2.5u 1.2 2.51u 2.29 2.52u 1.2)"
+    set f [decision_scan::run inside [decision_scan::wave 1 [list 1900]] $cbus]
+    test::near cbus_v [decision_scan::figure $f cbus_v] -0.49 0.001
 }
 
-test::case "decision scan: garbled comparator line prints no figure" {
-    set f [decision_scan::run garbled {} {} ".param vdd = 1.8\nxdut ibias cbus icomp"]
-    foreach key {decide_pos_ns decide_neg_ns cbus_v} {
-        if {[dict exists $f $key]} {
-            error "$key printed from a garbled deck"
-        }
-    }
+test::case "decision scan: CBUS 10 mV below the supply range" {
+    set cbus "pwl(0 1.2 500n 1.2 510n -0.51 520n 1.2)"
+    decision_scan::silent [decision_scan::run below [decision_scan::wave 1 [list 1900]] $cbus]
+}
+
+test::case "decision scan: CBUS 10 mV above the supply range" {
+    set cbus "pwl(0 1.2 2.5u 1.2 2.51u 2.31 2.52u 1.2)"
+    decision_scan::silent [decision_scan::run above [decision_scan::wave 1 [list 1900]] $cbus]
+}
+
+test::case "decision scan: missing comparator prints no figure" {
+    decision_scan::silent [decision_scan::run nodut {} {} \
+        ".param vdd = 1.8\nxdut ibias cbus cref crst cout vdd 0 missing_icomp"]
+}
+
+test::case "decision scan: garbled comparator body prints no figure" {
+    decision_scan::silent [decision_scan::run garbled {} {} [join [list \
+        ".param vdd = 1.8" \
+        ".subckt icomp ibias cbus cref crst cout vdd vss" \
+        "vbroken cout vss pwl(0 0 1u" \
+        ".ends" \
+        "xdut ibias cbus cref crst cout vdd 0 icomp"] \n]]
 }
