@@ -10,17 +10,28 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS_SKY130 := icomp
+KITS         := sky130 sg13g2
+JOBS         ?= $(shell nproc)
 
 NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
 LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
+TABLES    := $(KITS:%=build/tables/%/tables.txt)
+CELLSIZER := tclsh cellsizer/cellsizer
+TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 
-.PHONY: all netlists layouts test signoff clean
+# decimated tables committed as test cases
+CASES     := tt/27,ss/-40,ss/125
+DECIMATE  := 4
 
-all: netlists layouts
+.PHONY: all netlists layouts tables cases test signoff clean
+
+all: netlists layouts tables
 
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
+
+tables: $(TABLES)
 
 # ---------------------------------------------------------------- netlists
 
@@ -36,6 +47,15 @@ build/layout/sky130/%.gds: layout/sky130/%.tcl $(wildcard layout/sky130/lib*.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@
+
+# ---------------------------------------------------------------- tables
+
+build/tables/%/tables.txt: kits/%.tcl $(TOOL)
+	$(CELLSIZER) tables $* -jobs $(JOBS)
+
+cases:
+	$(foreach kit,$(KITS),$(CELLSIZER) tables $(kit) -jobs $(JOBS) -decimate $(DECIMATE) \
+	    -points $(CASES) -out tests/cases/tables/$(kit) -work build/tables/run/cases/$(kit) &&) true
 
 # ---------------------------------------------------------------- checks
 

@@ -45,6 +45,16 @@ proc test::near {label got want tolerance} {
     }
 }
 
+# The body must fail, with a message that matches the glob pattern.
+proc test::raises {pattern body} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "no error was raised"
+    }
+    if {![string match $pattern $message]} {
+        error "message '$message' does not match '$pattern'"
+    }
+}
+
 proc test::summary {} {
     variable passed
     variable failed

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# kit.tcl   kit facts, loaded from kits/
+# ----------------------------------------------------------------------------
+
+namespace eval cellsizer::kit {
+    variable folder [file normalize [file join [file dirname [info script]] .. kits]]
+    variable keys   {name folder limits supply temps corners models spiceinit devices grid}
+    variable device_keys {model polarity lmin instance op columns}
+    variable columns {gm gds gmb vth vdsat cgg cdd}
+}
+
+proc cellsizer::kit::names {} {
+    variable folder
+    set names {}
+    foreach path [glob -nocomplain -directory $folder *.tcl] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return [lsort $names]
+}
+
+proc cellsizer::kit::load {name} {
+    variable folder
+    variable keys
+    variable device_keys
+    variable columns
+    if {$name ni [names]} {
+        error "unknown kit '$name': the kits are [join [names] {, }]"
+    }
+    set path [file join $folder $name.tcl]
+    set kit [dict create]
+    if {[catch {source $path} message]} {
+        error "$path: $message"
+    }
+    foreach key $keys {
+        if {![dict exists $kit $key]} {
+            error "$path: no '$key' given"
+        }
+    }
+    dict for {type device} [dict get $kit devices] {
+        foreach key $device_keys {
+            if {![dict exists $device $key]} {
+                error "$path: device $type has no '$key'"
+            }
+        }
+        foreach column $columns {
+            if {![dict exists $device columns $column]} {
+                error "$path: device $type has no column '$column'"
+            }
+        }
+    }
+    return $kit
+}
+
+# PDK_ROOT with the kit's folder in it
+proc cellsizer::kit::pdk_root {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set root $::env(PDK_ROOT)
+    set path [file join $root [dict get $kit folder]]
+    if {![file isdirectory $path]} {
+        error "PDK_ROOT ($root) holds no [dict get $kit folder]"
+    }
+    return $root
+}
+
+proc cellsizer::kit::corner {kit corner} {
+    if {![dict exists $kit corners $corner]} {
+        error "kit [dict get $kit name] has no corner '$corner': the corners are\
+            [join [dict keys [dict get $kit corners]] {, }]"
+    }
+    lassign [dict get $kit corners $corner] process vdd temp
+    return [dict create process $process vdd $vdd temp $temp]
+}
+
+proc cellsizer::kit::device {kit type} {
+    if {![dict exists $kit devices $type]} {
+        error "kit [dict get $kit name] has no device '$type': the devices are\
+            [join [dict keys [dict get $kit devices]] {, }]"
+    }
+    return [dict get $kit devices $type]
+}
+
+proc cellsizer::kit::temp {kit temp} {
+    foreach known [dict get $kit temps] {
+        if {[string is double -strict $temp] && $temp == $known} {
+            return $known
+        }
+    }
+    error "kit [dict get $kit name] has no temperature '$temp': the temperatures are\
+        [join [dict get $kit temps] {, }] C"
+}
+
+# ---------------------------------------------------------------- deck text
+
+proc cellsizer::kit::models {kit corner} {
+    set process [dict get [corner $kit $corner] process]
+    set map [list %PDK% [pdk_root $kit] %CORNER% $process]
+    return [string trim [string map $map [dict get $kit models]]]
+}
+
+proc cellsizer::kit::spiceinit {kit} {
+    set map [list %PDK% [pdk_root $kit]]
+    return [string trim [string map $map [dict get $kit spiceinit]]]
+}
+
+proc cellsizer::kit::instance {kit type name drain gate source bulk width length} {
+    set map [list %NAME% $name %D% $drain %G% $gate %S% $source %B% $bulk \
+        %W% [format %g $width] %L% [format %g $length]]
+    return [string map $map [dict get [device $kit $type] instance]]
+}
+
+proc cellsizer::kit::op {kit type name parameter} {
+    set map [list %NAME% [string tolower $name] %P% $parameter]
+    return [string map $map [dict get [device $kit $type] op]]
+}

@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl   package index of the sizing tool
+# ----------------------------------------------------------------------------
+
+package ifneeded cellsizer 0.1 [list apply {{dir} {
+    foreach part {kit raw tables table} {
+        source [file join $dir $part.tcl]
+    }
+    package provide cellsizer 0.1
+}} $dir]

@@ -1,0 +1,318 @@
+# ----------------------------------------------------------------------------
+# table.tcl   device table reader and lookups
+# ----------------------------------------------------------------------------
+
+namespace eval cellsizer::table {
+    variable axes       {l vsb vds vgs}
+    variable quantities {id gm gds gdt gmb vth vdsat cgg cdd}
+    variable header     {kit device corner temp width delta l vsb vds vgs columns units}
+    variable cache      [dict create]
+    variable folder     [file join build tables]
+}
+
+# ---------------------------------------------------------------- reading
+
+proc cellsizer::table::read {path} {
+    variable axes
+    variable quantities
+    variable header
+    if {![file isfile $path]} {
+        error "$path: no such table"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set table [dict create path $path]
+    set lines [split $text \n]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match #* $line]} {
+            break
+        }
+        set words [string range $line 1 end]
+        set key [lindex $words 0]
+        if {$key in $header} {
+            dict set table $key [lrange $words 1 end]
+        }
+    }
+    foreach key $header {
+        if {![dict exists $table $key]} {
+            error "$path: header has no '$key' line"
+        }
+    }
+    if {[dict get $table columns] ne [concat $axes $quantities]} {
+        error "$path: columns are '[dict get $table columns]', not\
+            '[concat $axes $quantities]'"
+    }
+    set count 1
+    foreach axis $axes {
+        set values [dict get $table $axis]
+        if {[llength $values] < 1} {
+            error "$path: axis $axis is empty"
+        }
+        set previous {}
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path: axis $axis holds '$value'"
+            }
+            if {$previous ne {} && $value <= $previous} {
+                error "$path: axis $axis does not rise at $value"
+            }
+            set previous $value
+        }
+        set count [expr {$count * [llength $values]}]
+    }
+    foreach key {width delta} {
+        set value [dict get $table $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: $key '$value' is not a positive number"
+        }
+    }
+
+    # Data lines follow the header in axis order, VGS running fastest, and
+    # each must carry the axis values of its place. Values are checked as
+    # numbers in bulk, and a line is searched for only when that fails.
+    lassign [lmap axis $axes {dict get $table $axis}] ls vsbs vdss vgss
+    foreach quantity $quantities {
+        set data($quantity) {}
+    }
+    set first [expr {$number - 1}]
+    set number $first
+    foreach l $ls {
+        foreach vsb $vsbs {
+            foreach vds $vdss {
+                foreach vgs $vgss {
+                    set line [lindex $lines $number]
+                    incr number
+                    if {[llength $line] != 13} {
+                        error "$path:$number: [llength $line] fields, not 13"
+                    }
+                    lassign $line gl gvsb gvds gvgs id gm gds gdt gmb vth vdsat cgg cdd
+                    if {$gl ne $l || $gvsb ne $vsb || $gvds ne $vds || $gvgs ne $vgs} {
+                        foreach want [list $l $vsb $vds $vgs] got [list $gl $gvsb $gvds $gvgs] \
+                            axis $axes {
+                            if {![string is double -strict $got] || abs($got - $want) > 1e-9} {
+                                error "$path:$number: $axis is $got where $want belongs"
+                            }
+                        }
+                    }
+                    lappend data(id) $id
+                    lappend data(gm) $gm
+                    lappend data(gds) $gds
+                    lappend data(gdt) $gdt
+                    lappend data(gmb) $gmb
+                    lappend data(vth) $vth
+                    lappend data(vdsat) $vdsat
+                    lappend data(cgg) $cgg
+                    lappend data(cdd) $cdd
+                }
+            }
+        }
+    }
+    set last $number
+    foreach line [lrange $lines $number end] {
+        incr number
+        if {[string trim $line] ne ""} {
+            error "$path:$number: line beyond the last grid point"
+        }
+    }
+    # NaN and Inf parse as numbers in Tcl, and both hold the letter n.
+    set offset [string length [join [lrange $lines 0 [expr {$first - 1}]] \n]]
+    foreach letter {n N} {
+        set index [string first $letter $text $offset]
+        if {$index >= 0} {
+            set line [llength [split [string range $text 0 $index] \n]]
+            error "$path:$line: a value is not finite"
+        }
+    }
+    foreach quantity $quantities {
+        if {[catch {binary format d* $data($quantity)} blob]} {
+            set column [expr {4 + [lsearch $quantities $quantity]}]
+            for {set number $first} {$number < $last} {incr number} {
+                set value [lindex $lines $number $column]
+                if {![string is double -strict $value]} {
+                    error "$path:[expr {$number + 1}]: $quantity '$value' is not a number"
+                }
+            }
+            error "$path: $quantity holds a value that is not a number"
+        }
+        dict set table data $quantity $blob
+    }
+    return $table
+}
+
+proc cellsizer::table::path {kit device corner temp {where {}}} {
+    variable folder
+    if {$where eq {}} {
+        set where [file join $folder $kit]
+    }
+    return [file join $where ${device}_${corner}_$temp.tbl]
+}
+
+# Tables are read once and kept.
+proc cellsizer::table::load {kit device corner temp {where {}}} {
+    variable cache
+    set path [path $kit $device $corner $temp $where]
+    if {![dict exists $cache $path]} {
+        dict set cache $path [read $path]
+    }
+    return [dict get $cache $path]
+}
+
+# ---------------------------------------------------------------- lookups
+
+# Position of a value on an axis, as a lower index and a fraction. A value
+# outside the axis is an error, never an extrapolation.
+proc cellsizer::table::place {table axis value} {
+    set values [dict get $table $axis]
+    if {![string is double -strict $value]} {
+        error "$axis '$value' is not a number"
+    }
+    set low  [lindex $values 0]
+    set high [lindex $values end]
+    set slack 1e-9
+    if {$value < $low - $slack || $value > $high + $slack} {
+        error "[dict get $table path]: $axis $value is outside the table ($low to $high)"
+    }
+    set last [expr {[llength $values] - 1}]
+    if {$last == 0} {
+        return {0 0.0}
+    }
+    set lower 0
+    set upper $last
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[lindex $values $middle] <= $value} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set x0 [lindex $values $lower]
+    set x1 [lindex $values $upper]
+    set fraction [expr {($value - $x0) / ($x1 - $x0)}]
+    set fraction [expr {min(1.0, max(0.0, $fraction))}]
+    return [list $lower $fraction]
+}
+
+proc cellsizer::table::at {table quantity index} {
+    binary scan [dict get $table data $quantity] "@[expr {$index * 8}]d" value
+    return $value
+}
+
+# Value interpolated linearly along all four axes
+proc cellsizer::table::value {table quantity l vsb vds vgs} {
+    variable quantities
+    if {$quantity ni $quantities} {
+        error "no quantity '$quantity': the quantities are [join $quantities {, }]"
+    }
+    set corners {{0 1.0}}
+    foreach axis {l vsb vds vgs} value [list $l $vsb $vds $vgs] {
+        lassign [place $table $axis $value] lower fraction
+        set size [llength [dict get $table $axis]]
+        set next {}
+        foreach corner $corners {
+            lassign $corner index weight
+            set base [expr {$index * $size + $lower}]
+            lappend next [list $base [expr {$weight * (1.0 - $fraction)}]]
+            if {$fraction > 0.0} {
+                lappend next [list [expr {$base + 1}] [expr {$weight * $fraction}]]
+            }
+        }
+        set corners $next
+    }
+    set total 0.0
+    foreach corner $corners {
+        lassign $corner index weight
+        set total [expr {$total + $weight * [at $table $quantity $index]}]
+    }
+    return $total
+}
+
+# Values at every VGS point of the table, for one L, VSB and VDS
+proc cellsizer::table::column {table quantity l vsb vds} {
+    set values {}
+    foreach vgs [dict get $table vgs] {
+        lappend values [value $table $quantity $l $vsb $vds $vgs]
+    }
+    return $values
+}
+
+proc cellsizer::table::gmid {table l vsb vds vgs} {
+    set id [value $table id $l $vsb $vds $vgs]
+    if {$id <= 0} {
+        error "[dict get $table path]: no drain current at L $l, VSB $vsb, VDS $vds, VGS $vgs"
+    }
+    return [expr {[value $table gm $l $vsb $vds $vgs] / $id}]
+}
+
+# ---------------------------------------------------------------- inverse lookups
+
+# VGS at which gm/ID reaches a target. The search runs down from the top of
+# the VGS axis, because gm/ID falls again at the bottom where leakage sets
+# the current.
+proc cellsizer::table::vgs_for_gmid {table gmid l vsb vds} {
+    if {![string is double -strict $gmid] || $gmid <= 0} {
+        error "gm/ID '$gmid' is not a positive number"
+    }
+    set vgss [dict get $table vgs]
+    set ids [column $table id $l $vsb $vds]
+    set gms [column $table gm $l $vsb $vds]
+    set best 0.0
+    for {set index [expr {[llength $vgss] - 1}]} {$index > 0} {incr index -1} {
+        set id1 [lindex $ids $index]
+        set gm1 [lindex $gms $index]
+        set id0 [lindex $ids $index-1]
+        set gm0 [lindex $gms $index-1]
+        if {$id0 <= 0 || $id1 <= 0} {
+            break
+        }
+        set ratio1 [expr {$gm1 / $id1}]
+        set ratio0 [expr {$gm0 / $id0}]
+        set best [expr {max($best, $ratio0, $ratio1)}]
+        if {$index == [llength $vgss] - 1 && $ratio1 > $gmid} {
+            error "[dict get $table path]: gm/ID $gmid is below the table's\
+                [format %.3g $ratio1] at the top VGS [lindex $vgss end]"
+        }
+        if {$ratio0 >= $gmid && $ratio1 <= $gmid} {
+            set share [expr {($gmid * $id1 - $gm1) / (($gm0 - $gm1) - $gmid * ($id0 - $id1))}]
+            set v0 [lindex $vgss $index-1]
+            set v1 [lindex $vgss $index]
+            return [expr {$v1 + $share * ($v0 - $v1)}]
+        }
+    }
+    error "[dict get $table path]: gm/ID $gmid is above the table's largest,\
+        [format %.3g $best], at L $l, VSB $vsb, VDS $vds"
+}
+
+# Drain current per um of width at a target gm/ID
+proc cellsizer::table::density_for_gmid {table gmid l vsb vds} {
+    set vgs [vgs_for_gmid $table $gmid $l $vsb $vds]
+    return [value $table id $l $vsb $vds $vgs]
+}
+
+# VGS at which the drain current per um of width reaches a target
+proc cellsizer::table::vgs_for_density {table density l vsb vds} {
+    if {![string is double -strict $density] || $density <= 0} {
+        error "current density '$density' is not a positive number"
+    }
+    set vgss [dict get $table vgs]
+    set ids [column $table id $l $vsb $vds]
+    if {$density > [lindex $ids end]} {
+        error "[dict get $table path]: [format %.4g $density] uA/um is above the table's\
+            [format %.4g [lindex $ids end]] at the top VGS [lindex $vgss end]"
+    }
+    for {set index [expr {[llength $vgss] - 1}]} {$index > 0} {incr index -1} {
+        set id0 [lindex $ids $index-1]
+        set id1 [lindex $ids $index]
+        if {$id0 <= $density && $density <= $id1} {
+            set v0 [lindex $vgss $index-1]
+            set v1 [lindex $vgss $index]
+            return [expr {$v0 + ($density - $id0) / ($id1 - $id0) * ($v1 - $v0)}]
+        }
+    }
+    error "[dict get $table path]: [format %.4g $density] uA/um is below the table's\
+        [format %.4g [lindex $ids 0]] at VGS [lindex $vgss 0]"
+}

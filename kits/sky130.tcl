@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# sky130.tcl   SKY130 facts for the sizing tool
+# ----------------------------------------------------------------------------
+
+dict set kit  name      sky130
+dict set kit  folder    sky130A
+dict set kit  limits    signoff/seg6_sky130.limits.toml
+dict set kit  supply    {1.62 1.98}
+dict set kit  temps     {-40 27 125}
+
+# ---------------------------------------------------------------- corners
+
+#                   process  vdd    temp
+dict set kit corners tt  {tt  1.80    27}
+dict set kit corners ss  {ss  1.62   -40}
+dict set kit corners ff  {ff  1.98   125}
+dict set kit corners sf  {sf  1.62   -40}
+dict set kit corners fs  {fs  1.98   125}
+
+# ---------------------------------------------------------------- models
+
+# The corner section is loaded file by file, as sign-off does, because .lib on
+# the whole library costs 6 to 8 s a run against 0.3 s. Only the MOS files of
+# the section are read.
+dict set kit models {
+.param mc_mm_switch=0
+.param mc_pr_switch=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include %PDK%/sky130A/libs.tech/combined/continuous/parameters_fet_%CORNER%.spice
+.include %PDK%/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include %PDK%/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include %PDK%/sky130A/libs.tech/combined/continuous/models_global.spice
+.include %PDK%/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include %PDK%/sky130A/libs.tech/combined/corners/%CORNER%.spice
+}
+dict set kit spiceinit {}
+
+# ---------------------------------------------------------------- devices
+
+# Sizes are plain numbers in um, because the kit scales by 1e-6. Each table
+# column is the sum of the operating-point parameters listed for it.
+foreach {type model} {
+    nmos  sky130_fd_pr__nfet_01v8
+    pmos  sky130_fd_pr__pfet_01v8
+} {
+    dict set kit devices $type model     $model
+    dict set kit devices $type polarity  [expr {$type eq "nmos" ? 1 : -1}]
+    dict set kit devices $type lmin      0.15
+    dict set kit devices $type instance  "x%NAME% %D% %G% %S% %B% $model w=%W% l=%L%"
+    dict set kit devices $type op        "@m.x%NAME%.m$model\[%P%\]"
+    dict set kit devices $type columns {
+        gm     {gm}
+        gds    {gds}
+        gmb    {gmbs}
+        vth    {vth}
+        vdsat  {vdsat}
+        cgg    {cgg cgso cgdo cgbo}
+        cdd    {cdd cgdo capbd}
+    }
+}
+
+# ---------------------------------------------------------------- table grid
+
+dict set kit grid  width   5.0
+dict set kit grid  delta   0.005
+dict set kit grid  l       {0.15 0.2 0.3 0.5 0.7 1 1.5 2 4}
+dict set kit grid  vsb     {0 0.3 0.6 0.9 1.2}
+dict set kit grid  vds     {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8
+                            0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0}
+
+# VGS runs in segments of start, stop and step, finer where gm/ID changes fast
+dict set kit grid  vgs     {{0 1.5 0.025} {1.55 2.0 0.05}}

@@ -1,0 +1,291 @@
+# ----------------------------------------------------------------------------
+# test_tables_sim.tcl   built device tables against ngspice
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join $root cellsizer]
+package require cellsizer
+
+namespace eval tables_sim {
+    variable folder [file join build tests tables_sim]
+    variable built  [file join build tables]
+    variable cases  [file join tests cases tables]
+    variable tool   [file join cellsizer cellsizer]
+    variable point  {l 0.5 vds 0.6 gmid 10}
+    file mkdir $folder
+}
+
+proc tables_sim::table {kit device corner temp} {
+    variable built
+    return [cellsizer::table::load $kit $device $corner $temp [file join $built $kit]]
+}
+
+# Index on the VGS axis nearest to a gm/ID, with both neighbours 25 mV away
+# where asked
+proc tables_sim::vgs_index {table l vsb vds gmid {fine 1}} {
+    set vgs [cellsizer::table::vgs_for_gmid $table $gmid $l $vsb $vds]
+    set axis [dict get $table vgs]
+    set best 0
+    foreach value $axis {
+        if {abs($value - $vgs) < abs([lindex $axis $best] - $vgs)} {
+            set best [lsearch -exact $axis $value]
+        }
+    }
+    set below [expr {[lindex $axis $best] - [lindex $axis $best-1]}]
+    set above [expr {[lindex $axis $best+1] - [lindex $axis $best]}]
+    if {$fine && (abs($below - 0.025) > 1e-9 || abs($above - 0.025) > 1e-9)} {
+        error "VGS [lindex $axis $best] is not inside the 25 mV part of the axis"
+    }
+    return $best
+}
+
+proc tables_sim::run {name deck spiceinit} {
+    variable folder
+    set run [file join $folder $name]
+    file mkdir $run
+    set handle [open [file join $run deck.sp] w]
+    puts $handle $deck
+    close $handle
+    set handle [open [file join $run .spiceinit] w]
+    puts $handle "set num_threads=1\n$spiceinit"
+    close $handle
+    set home [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $home
+    if {$failed} {
+        error "ngspice failed on $name: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------- full tables
+
+test::case "tables sim: every table of both kits is built with its own header" {
+    foreach name {sky130 sg13g2} {
+        set kit [cellsizer::kit::load $name]
+        set folder [file join $tables_sim::built $name]
+        set handle [open [file join $folder tables.txt]]
+        set listed [lrange [split [string trim [read $handle]] \n] 1 end]
+        close $handle
+        set count 0
+        foreach device [lsort [dict keys [dict get $kit devices]]] {
+            foreach corner [dict keys [dict get $kit corners]] {
+                foreach temp [dict get $kit temps] {
+                    set file [cellsizer::tables::name $device $corner $temp]
+                    if {$file ni $listed} {
+                        error "$name: $file is not listed"
+                    }
+                    set handle [open [file join $folder $file]]
+                    set header {}
+                    while {[gets $handle line] >= 0 && [string match #* $line]} {
+                        dict set header [lindex $line 1] [lrange $line 2 end]
+                    }
+                    close $handle
+                    foreach {key want} [list kit $name device $device corner $corner temp $temp] {
+                        if {[lindex [dict get $header $key] 0] ne $want} {
+                            error "$file has $key [dict get $header $key], not $want"
+                        }
+                    }
+                    incr count
+                }
+            }
+        }
+        if {$count != 30 || [llength $listed] != 30} {
+            error "$name: $count tables checked, [llength $listed] listed, 30 expected"
+        }
+    }
+}
+
+# gm of the operating point against the slope of the stored drain current,
+# two points of the same sweep 25 mV to either side
+foreach kit {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        test::case "tables sim: $kit $device gm/ID against the slope of its own sweep" \
+                [string map [list @K $kit @D $device] {
+            dict with tables_sim::point {}
+            set table [tables_sim::table @K @D tt 27]
+            set index [tables_sim::vgs_index $table $l 0 $vds $gmid]
+            set axis [dict get $table vgs]
+            lassign [lrange $axis $index-1 $index+1] v0 v1 v2
+            set i0 [cellsizer::table::value $table id $l 0 $vds $v0]
+            set i1 [cellsizer::table::value $table id $l 0 $vds $v1]
+            set i2 [cellsizer::table::value $table id $l 0 $vds $v2]
+            set slope [expr {($i2 - $i0) / ($v2 - $v0) / $i1}]
+            set stored [cellsizer::table::gmid $table $l 0 $vds $v1]
+            puts "      gm/ID at VGS $v1: stored [format %.3f $stored],\
+                slope [format %.3f $slope] 1/V"
+            test::near "gm/ID at VGS $v1" $stored $slope [expr {0.03 * $slope}]
+        }]
+    }
+}
+
+# Without impact ionisation, the drain current difference over 5 mV must
+# match the operating point's own gds.
+foreach kit {sky130 sg13g2} {
+    test::case "tables sim: $kit gdt against gds at a moderate drain voltage" [string map \
+            [list @K $kit] {
+        dict with tables_sim::point {}
+        set table [tables_sim::table @K nmos tt 27]
+        set index [tables_sim::vgs_index $table 1 0 $vds $gmid]
+        set vgs [lindex [dict get $table vgs] $index]
+        set gds [cellsizer::table::value $table gds 1 0 $vds $vgs]
+        set gdt [cellsizer::table::value $table gdt 1 0 $vds $vgs]
+        test::near "gdt at VGS $vgs" $gdt $gds [expr {0.03 * $gds}]
+    }]
+}
+
+# ---------------------------------------------------------------- second simulation
+
+# One device at a grid point, with the source lifted by VSB above a grounded
+# body, so that the body sense and every column are simulated anew. gm, gmb
+# and gdt come from an AC run, the capacitances from the imaginary parts.
+proc tables_sim::deck {kit device vsb vds vgs width length} {
+    set facts [cellsizer::kit::device $kit $device]
+    set sign [dict get $facts polarity]
+    set source [expr {$sign * $vsb}]
+    set gate [expr {$sign * ($vsb + $vgs)}]
+    set drain [expr {$sign * ($vsb + $vds)}]
+    set lines [list "table check [dict get $kit name] $device" \
+        [cellsizer::kit::models $kit tt] ".temp 27" ""]
+    foreach copy {g d b} {
+        set acg [expr {$copy eq "g" ? "ac 1" : ""}]
+        set acd [expr {$copy eq "d" ? "ac 1" : ""}]
+        set acb [expr {$copy eq "b" ? "ac 1" : ""}]
+        lappend lines "vs$copy  s$copy  0  dc $source"
+        lappend lines "vg$copy  g$copy  0  dc $gate $acg"
+        lappend lines "vd$copy  d$copy  0  dc $drain $acd"
+        lappend lines "vb$copy  b$copy  0  dc 0 $acb"
+        lappend lines [cellsizer::kit::instance $kit $device $copy d$copy g$copy s$copy b$copy \
+            $width $length]
+    }
+    set vth   [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns vth] 0]]
+    set vdsat [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns vdsat] 0]]
+    set gds   [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns gds] 0]]
+    lappend lines "" ".control" "op" \
+        "let id = abs(i(vdg))" \
+        "let vth = abs($vth)" \
+        "let vdsat = abs($vdsat)" \
+        "let gds = $gds" \
+        "echo \"id = \$&id\"" "echo \"vth = \$&vth\"" "echo \"vdsat = \$&vdsat\"" \
+        "echo \"gds = \$&gds\"" \
+        "ac lin 1 1meg 1meg" \
+        "let gm = abs(real(i(vdg)))" \
+        "let gmb = abs(real(i(vdb)))" \
+        "let gdt = abs(real(i(vdd)))" \
+        "let cgg = abs(imag(i(vgg))) / (2 * pi * 1e6)" \
+        "let cdd = abs(imag(i(vdd))) / (2 * pi * 1e6)" \
+        "echo \"gm = \$&gm\"" "echo \"gmb = \$&gmb\"" "echo \"gdt = \$&gdt\"" \
+        "echo \"cgg = \$&cgg\"" "echo \"cdd = \$&cdd\"" \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+foreach kit {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        test::case "tables sim: $kit $device columns against a second simulation" \
+                [string map [list @K $kit @D $device] {
+            dict with tables_sim::point {}
+            set facts [cellsizer::kit::load @K]
+            set table [tables_sim::table @K @D tt 27]
+            set vsb [lindex [dict get $table vsb] 1]
+            set index [tables_sim::vgs_index $table $l $vsb $vds $gmid 0]
+            set vgs [lindex [dict get $table vgs] $index]
+            set width [dict get $table width]
+            set figures [tables_sim::run @K_@D \
+                [tables_sim::deck $facts @D $vsb $vds $vgs $width $l] \
+                [cellsizer::kit::spiceinit $facts]]
+            set report {}
+            foreach {quantity scale tolerance} {
+                id 1e6 0.005  gm 1e6 0.01  gds 1e6 0.01  gmb 1e6 0.01  gdt 1e6 0.03
+                vth 1 0.005  vdsat 1 0.005  cgg 1e15 0.02  cdd 1e15 0.02
+            } {
+                if {![dict exists $figures $quantity]} {
+                    error "the check deck printed no $quantity"
+                }
+                set simulated [expr {[dict get $figures $quantity] * $scale}]
+                set stored [cellsizer::table::value $table $quantity $l $vsb $vds $vgs]
+                if {$quantity ni {vth vdsat}} {
+                    set stored [expr {$stored * $width}]
+                }
+                lappend report "$quantity [format %.4g $stored]/[format %.4g $simulated]"
+                test::near "$quantity at L $l, VSB $vsb, VDS $vds, VGS $vgs" \
+                    $stored $simulated [expr {$tolerance * abs($simulated)}]
+            }
+            puts "      table/simulation: [join $report {, }]"
+        }]
+    }
+}
+
+# ---------------------------------------------------------------- committed cases
+
+test::case "tables sim: committed case tables equal a fresh decimated run" {
+    foreach name {sky130 sg13g2} {
+        set out [file join $tables_sim::folder cases $name]
+        file delete -force $out
+        exec [info nameofexecutable] $tables_sim::tool tables $name -jobs 2 -decimate 4 \
+            -points tt/27,ss/-40,ss/125 -out $out -work [file join $tables_sim::folder run $name]
+        set committed [lsort [glob -tails -directory [file join $tables_sim::cases $name] *]]
+        set fresh [lsort [glob -tails -directory $out *]]
+        if {$committed ne $fresh} {
+            error "$name: committed '$committed', fresh '$fresh'"
+        }
+        foreach file $committed {
+            set texts {}
+            foreach folder [list [file join $tables_sim::cases $name] $out] {
+                set handle [open [file join $folder $file]]
+                lappend texts [split [read $handle] \n]
+                close $handle
+            }
+            lassign $texts old new
+            if {[llength $old] != [llength $new]} {
+                error "$name/$file: [llength $old] lines committed, [llength $new] fresh"
+            }
+            set number 0
+            foreach a $old b $new {
+                incr number
+                if {$a eq $b} {
+                    continue
+                }
+                if {[string match #* $a] || [llength $a] != [llength $b]} {
+                    error "$name/$file:$number differs: '$a' against '$b'"
+                }
+                foreach x $a y $b {
+                    if {abs($x - $y) > 1e-4 * max(abs($x), abs($y)) + 1e-9} {
+                        error "$name/$file:$number differs: '$a' against '$b'"
+                    }
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- operating point
+
+test::case "tables sim: cellsizer op puts the asked current through the device" {
+    set output [exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
+        -w 6.4 -l 0.5 -id 16 -vds 0.5 -vsb 0.3]
+    if {![regexp -line {^vgs\s+=\s+(\S+)} $output -> vgs]} {
+        error "no vgs printed: $output"
+    }
+    set table [tables_sim::table sky130 nmos ss -40]
+    test::near "current at VGS $vgs" \
+        [expr {6.4 * [cellsizer::table::value $table id 0.5 0.3 0.5 $vgs]}] 16.0 0.01
+    set output [exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
+        -w 24 -l 2 -id 16 -vds 0.4]
+    if {![regexp -line {^vgs\s+=\s+(\S+)} $output -> vgs]} {
+        error "no vgs printed for whole-number sizes: $output"
+    }
+    test::near "current of 24/2 at VGS $vgs" \
+        [expr {24 * [cellsizer::table::value $table id 2 0 0.4 $vgs]}] 16.0 0.01
+    set status [catch {exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
+        -w 0.42 -l 4 -id 5000 -vds 0.5} output]
+    if {!$status || ![string match "*above the table's*" $output]} {
+        error "a current beyond the table gave status $status: $output"
+    }
+}

@@ -6,17 +6,23 @@ comparator sizes on SKY130 and SG13G2. The block is `seg6`, the 6-bit unary segm
 segmented 12-bit DAC, with 63 unit cells of 16 uA, a calibration reference unit, the bias, a
 row-column decoder and the current comparator `icomp` of the calibration loop.
 
-The first part built is the SKY130 comparator `icomp`, from schematic to layout to sign-off. The
-parts still to be built are listed in `signoff/pending`.
+The parts built so far are the SKY130 comparator `icomp`, from schematic to layout to sign-off, and
+the device tables of the sizing tool for both kits. The parts still to be built are listed in
+`signoff/pending`.
 
 ## 1. Use
 
-Two commands are used from the repository root.
+The commands below are used from the repository root.
 
-| Command     | Result                                                                  |
-|-------------|-------------------------------------------------------------------------|
-| `make`      | Builds every netlist from its xschem schematic and every SKY130 layout  |
-| `make test` | Builds as above and runs the project's own tests                        |
+| Command      | Result                                                                        |
+|--------------|-------------------------------------------------------------------------------|
+| `make`       | Builds every netlist, every SKY130 layout and the device tables of both kits |
+| `make test`  | Builds as above and runs the project's own tests                              |
+| `make cases` | Rewrites the decimated device tables committed under `tests/cases/tables`    |
+
+`make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
+is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables are described
+in `doc/sizing.rst`.
 
 `make signoff` runs the sign-off of both configurations. A sign-off run takes minutes.
 
