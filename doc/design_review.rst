@@ -11,10 +11,11 @@ their test or run exists.
 
 Rows R1 to R10 were found before any design work by working concrete cases with single-device
 operating points from the kits. Rows S1 to S4 were found later by reading the architecture and the
-specification, and nothing was simulated for them. This release builds only the SKY130 comparator
-icomp, so the runs that exist are those of ``signoff run signoff/seg6_sky130.toml``: DRC, LVS and
-extraction of icomp, and the decision testbench at 30 points on the extracted icomp. Section
-numbers refer to the architecture. The findings are listed in the table below.
+specification, and nothing was simulated for them. This release builds the SKY130 comparator icomp
+and the device tables of the sizing tool for both kits. The runs that exist are those of ``signoff
+run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, and the decision testbench at 30
+points on the extracted icomp) and the table checks of ``make test``. Section numbers refer to the
+architecture. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,11 @@ numbers refer to the architecture. The findings are listed in the table below.
      - high
      - Every budget line is taken at its own worst point, and the bias keeps V1 inside a window
        that is open at both -40 C and 125 C (sections 2, 3 and 7).
-     - Not built yet. The tool test on reduced ss tables at both temperatures and the rout row at
-       20 points on both kits are pending.
+     - Partly. The device tables of both kits hold every corner at -40, 27 and 125 C. Read from
+       them at ss, the saturation voltage of a 16 uA device grows 1.58 to 1.68 times from -40 C to
+       125 C on both kits (``doc/sizing.rst``, section 1.7). Reduced ss tables at -40 C and 125 C
+       are committed as test cases. The tool test on them and the rout row at 20 points on both
+       kits are pending.
    * - R2. A diode-connected PMOS input put CBUS at 0.36 V at 1.62 V, below vout_lo. The selected
        cell then sent 100 nA less to the comparator than to IOUTP, which the decide rows cannot
        see because they drive icomp from ideal sources.

@@ -289,3 +289,31 @@ test::case "tables sim: cellsizer op puts the asked current through the device" 
         error "a current beyond the table gave status $status: $output"
     }
 }
+
+# ---------------------------------------------------------------- failed runs
+
+test::case "tables sim: a run without ngspice fails every table" {
+    set saved $::env(PATH)
+    set ::env(PATH) [file dirname [info nameofexecutable]]
+    set status [catch {exec [info nameofexecutable] $tables_sim::tool tables sky130 -jobs 2 \
+        -points tt/27 -out [file join $tables_sim::folder nospice] \
+        -work [file join $tables_sim::folder nospice run]} output]
+    set ::env(PATH) $saved
+    if {!$status || ![string match "*2 of 2 tables failed*" $output]} {
+        error "a run without ngspice gave status $status: $output"
+    }
+    if {[glob -nocomplain -directory [file join $tables_sim::folder nospice] *.tbl] ne {}} {
+        error "a table was written without ngspice"
+    }
+}
+
+test::case "tables sim: a model file that cannot be read fails the table" {
+    set kit [cellsizer::kit::load sky130]
+    dict set kit models ".include %PDK%/sky130A/no_such_models.spice"
+    set out [file join $tables_sim::folder nomodels]
+    set options [dict create decimate 4 out $out work [file join $out run]]
+    test::raises "ngspice failed in *nmos_tt_27*" {cellsizer::tables::one $kit nmos tt 27 $options}
+    if {[file exists [file join $out nmos_tt_27.tbl]]} {
+        error "a table was written without models"
+    }
+}

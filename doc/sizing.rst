@@ -1,0 +1,193 @@
+================================
+Sizing tool, SKY130 and SG13G2
+================================
+
+1. Device tables
+================
+
+1.1 Design
+----------
+
+The sizing tool reads every device property from tables of operating points. One table exists for
+each kit, device, process corner and temperature. The corners are those of the specification (tt,
+ss, ff, sf and fs), and the temperatures are -40, 27 and 125 C, so each kit has 30 tables.
+``cellsizer tables KIT`` writes them under ``build/tables/KIT``. They are rebuilt by ``make`` and
+are never committed.
+
+Each table comes from one ngspice run in a run folder of its own, on one thread. The run holds one
+device of the reference width for every length and source-bulk voltage of the grid, and all of them
+share one gate source and one drain source. The drain voltage steps through its grid in a control
+loop, and each step sweeps VGS. Each device sits behind its own drain copy, a voltage-controlled
+voltage source of unity gain, so that its whole drain current is a branch current. That current
+holds the substrate current of impact ionisation and the junction leakage as well as the channel
+current.
+
+A twin of each device sees the drain voltage plus 5 mV, and the difference of the two currents gives
+the total drain conductance gdt. The operating point's own gds leaves out the substrate current,
+which sets the output resistance of the cascode near VDD at -40 C, so the tool takes output
+resistance from gdt. The relative tolerance of the runs is 1e-7, because gdt is the difference of
+two currents that differ by a few parts in 10^4 or less.
+
+SKY130 runs read the files of one corner section directly, as sign-off does, because ``.lib`` on
+the whole library costs 6 to 8 s a run. SG13G2 runs read the MOS section of ``cornerMOSlv.lib``,
+after ``psp103.osdi`` is loaded from the run folder's ``.spiceinit``. The facts of each kit (device
+names, model sections, instance syntax, units, supply range, corners and grid) are kept in
+``kits/sky130.tcl`` and ``kits/sg13g2.tcl``.
+
+1.2 Grid
+--------
+
+The grid of each kit is listed below. PMOS voltages are given as magnitudes, source-referred like
+those of the NMOS devices. VGS is finer below the knee, where gm/ID changes fastest.
+
+=============  ==========================================  ==========================================
+Axis           SKY130                                      SG13G2
+=============  ==========================================  ==========================================
+L (um)         0.15, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 4      0.13, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 4
+VSB (V)        0 to 1.2 in steps of 0.3                    0 to 0.8 in steps of 0.2
+VDS (V)        0 to 0.4 in 0.05, then to 2.0 in 0.1        0 to 0.4 in 0.05, then to 1.4 in 0.1
+VGS (V)        0 to 1.5 in 0.025, then to 2.0 in 0.05      0 to 0.8 in 0.025, then to 1.4 in 0.05
+Width (um)     5                                           5
+=============  ==========================================  ==========================================
+
+Every value is stored per um of width at the reference width of 5 um. A device of another width is
+scaled by its width, which leaves out the narrow-width effects of the models, so sizes taken from
+the tables are held against simulation of the sized cell.
+
+1.3 Columns
+-----------
+
+Each line of a table holds the four axis values and the nine quantities below.
+
+=======  ======  ==============================================  =====================  ======================
+Column   Unit    Quantity                                        SKY130 parameters      SG13G2 parameters
+=======  ======  ==============================================  =====================  ======================
+id       uA/um   Drain terminal current                          drain copy current     drain copy current
+gm       uS/um   Transconductance                                gm                     gm
+gds      uS/um   Output conductance of the operating point       gds                    gds
+gdt      uS/um   Total drain conductance over 5 mV of VDS        twin device            twin device
+gmb      uS/um   Body transconductance                           gmbs                   gmb
+vth      V       Threshold voltage, magnitude                    vth                    vth
+vdsat    V       Saturation voltage, magnitude                   vdsat                  vdss
+cgg      fF/um   Gate capacitance with overlaps                  cgg, cgso, cgdo, cgbo  cgg, cgsol, cgdol
+cdd      fF/um   Drain capacitance with overlap and junction     cdd, cgdo, capbd       cdd, cgdol, cjd
+=======  ======  ==============================================  =====================  ======================
+
+The capacitance columns are sums of the parameters listed, because the intrinsic cgg and cdd of both
+models leave out the overlaps. Each sum was matched against the imaginary part of an AC gate and
+drain current at one point (section 1.6). The junction part of cdd is what the models give without
+drawn diffusion: the gate-edge sidewall on SKY130, whose instances carry no diffusion area, and the
+subcircuit's default diffusion on SG13G2. The diffusion of the layout adds to it.
+
+1.4 Files and reader
+--------------------
+
+A table is a text file. Its header lines start with ``#`` and name the generator, the kit, device,
+corner and temperature, the width, the twin step and the four axes. Data lines follow in the order
+of L, VSB, VDS and VGS, with VGS running fastest. The reader checks every header line, the field
+count of every line, the axis values of every line against its place in the grid, and every value as
+a finite number. A fault names the file and the line.
+
+The lookups that the sizing steps use are listed below. Every lookup interpolates linearly along all
+four axes. A query outside the table is an error and is never extrapolated.
+
+=================================  ==========================================================
+Lookup                             Result
+=================================  ==========================================================
+``value TABLE Q L VSB VDS VGS``    Quantity Q at the point
+``gmid TABLE L VSB VDS VGS``       gm/ID at the point
+``vgs_for_gmid``                   VGS for a gm/ID at a given L, VSB and VDS
+``density_for_gmid``               Drain current per um of width for a gm/ID
+``vgs_for_density``                VGS for a drain current per um of width
+=================================  ==========================================================
+
+gm/ID falls again at the bottom of the VGS axis, where leakage sets the current, so
+``vgs_for_gmid`` takes the crossing nearest the top of the axis. ``cellsizer op KIT DEVICE CORNER
+TEMP -w W -l L -id ID -vds VDS [-vsb VSB]`` prints the operating point of one device at a given
+current, read from the built tables.
+
+1.5 Test cases
+--------------
+
+Decimated tables of both kits and both devices at tt and 27 C, and at ss and -40 C and 125 C, are
+committed under ``tests/cases/tables``. They keep every fourth grid value of each axis and always
+the last one, and they are written by the same generator through ``make cases``. The unit tests of
+the reader run on them without a simulator. A test writes them again into ``build/tests`` and
+fails on any value that differs by more than one part in 10^4.
+
+1.6 Checks
+----------
+
+The figures below were printed by ``make test`` in ``.ci/run`` on commit 53660b1, pinned to two
+cores. Each check runs on the built tables at tt and 27 C.
+
+gm/ID is held against the slope of the stored drain current of the same sweep, taken over 25 mV to
+either side of the grid point nearest to gm/ID = 10, at L = 0.5 um, VSB = 0 and VDS = 0.6 V. The
+limit is 3 %.
+
+=========  =======  ========  ============  ===========
+Kit        Device   VGS (V)   Stored (1/V)  Slope (1/V)
+=========  =======  ========  ============  ===========
+SKY130     nmos     0.800     10.012        9.932
+SKY130     pmos     1.125     10.406        10.348
+SG13G2     nmos     0.425     10.350        10.360
+SG13G2     pmos     0.525     10.347        10.352
+=========  =======  ========  ============  ===========
+
+Every column is also held against a second simulation of one device at the reference width, at the
+same grid point with the second VSB of the grid (0.3 V on SKY130, 0.2 V on SG13G2). The source is
+lifted by VSB above a grounded body, so the body sense is simulated anew. gm, gmb and gdt come from
+the real part of the drain current in an AC run, and cgg and cdd from the imaginary parts of the gate
+and drain currents. The limits are 0.5 % for id, vth and vdsat, 1 % for gm, gds and gmb, 2 % for
+the capacitances and 3 % for gdt. The table gives the stored figure over the simulated one.
+
+=========  =====  =============  =============  =============  =============  =============
+Quantity   Unit   SKY130 nmos    SKY130 pmos    SG13G2 nmos    SG13G2 pmos    Largest gap
+=========  =====  =============  =============  =============  =============  =============
+id         uA     39.49/39.49    10.34/10.34    46.1/46.1      13.76/13.76    0.0 %
+gm         uS     414.6/411.9    107.0/106.4    473.6/473.6    133.0/133.0    0.7 %
+gds        uS     5.077/5.077    1.239/1.239    18.63/18.63    1.661/1.661    0.0 %
+gmb        uS     76.59/76.10    23.55/23.41    54.16/54.16    23.01/23.01    0.6 %
+gdt        uS     5.028/5.045    1.228/1.232    18.60/18.63    1.654/1.661    0.4 %
+vth        V      0.694/0.694    1.055/1.055    0.294/0.294    0.3966/0.3966  0.0 %
+vdsat      V      0.1555/0.1555  0.174/0.174    0.1785/0.1785  0.1922/0.1922  0.0 %
+cgg        fF     15.72/15.66    13.63/13.57    20.78/20.78    22.11/22.12    0.4 %
+cdd        fF     1.943/1.944    1.134/1.134    4.572/4.580    3.850/3.850    0.2 %
+=========  =====  =============  =============  =============  =============  =============
+
+On SKY130 the stored gm and gmb are those of the intrinsic device, while the AC run sees them through
+the 12.9 Ohm source resistance of the model. With gm + gmb + gds of 496 uS, that lowers gm by
+0.64 %, which is the gap found for the NMOS device. The stored gdt lies up to 0.4 % below the AC
+figure, because the twin takes the mean conductance over 5 mV of VDS, over which the conductance
+falls. vth and vdsat are read from the same model parameters by both runs, so they check only the
+bookkeeping of the columns.
+
+1.7 Saturation voltage at 16 uA
+-------------------------------
+
+The headroom budget needs the saturation voltage of the current source and the cascode at both
+temperature extremes. The figures below are read from the built tables by ``cellsizer op`` at ss,
+for a device of 16 uA. The M1-like device is 8/2 at VSB = 0 (VDS = 0.4 V on SKY130, 0.3 V on
+SG13G2), and the M2-like device is 6.4/0.5 at VSB = 0.3 V on SKY130 (VDS = 0.5 V) and 0.2 V on
+SG13G2 (VDS = 0.4 V).
+
+=========  ============  ============  ============  =====
+Kit        Device        -40 C (V)     125 C (V)     Ratio
+=========  ============  ============  ============  =====
+SKY130     M1-like 8/2   0.134         0.215         1.61
+SKY130     M2-like       0.080         0.134         1.68
+SG13G2     M1-like 8/2   0.142         0.229         1.61
+SG13G2     M2-like       0.109         0.173         1.58
+=========  ============  ============  ============  =====
+
+These confirm the growth of about 1.6 times from -40 C to 125 C at a fixed current, so every
+saturation voltage of the budget is taken at 125 C.
+
+1.8 Run time
+------------
+
+``cellsizer tables`` took 204 s of CPU time for SKY130 and 117 s for SG13G2, each on one core with
+one job (``taskset``), or 5.4 CPU minutes together. This is held against the line of 8 CPU minutes
+for the tables and the kit constants in the CI budget of the architecture, and leaves 2.6 minutes for
+the constants. About a third of the time of a table is spent in Tcl, reading the raw file and
+writing the table.
