@@ -5,6 +5,7 @@
 namespace eval cellsizer::table {
     variable axes       {l vsb vds vgs}
     variable quantities {id gm gds gdt gmb vth vdsat cgg cdd}
+    variable units      {um V V V uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um}
     variable header     {kit device corner temp width delta l vsb vds vgs columns units}
     variable cache      [dict create]
     variable folder     [file join build tables]
@@ -15,6 +16,7 @@ namespace eval cellsizer::table {
 proc cellsizer::table::read {path} {
     variable axes
     variable quantities
+    variable units
     variable header
     if {![file isfile $path]} {
         error "$path: no such table"
@@ -45,6 +47,9 @@ proc cellsizer::table::read {path} {
     if {[dict get $table columns] ne [concat $axes $quantities]} {
         error "$path: columns are '[dict get $table columns]', not\
             '[concat $axes $quantities]'"
+    }
+    if {[dict get $table units] ne $units} {
+        error "$path: units are '[dict get $table units]', not '$units'"
     }
     set count 1
     foreach axis $axes {
@@ -156,7 +161,14 @@ proc cellsizer::table::load {kit device corner temp {where {}}} {
     variable cache
     set path [path $kit $device $corner $temp $where]
     if {![dict exists $cache $path]} {
-        dict set cache $path [read $path]
+        set table [read $path]
+        foreach {key want} [list kit $kit device $device corner $corner temp $temp] {
+            set got [lindex [dict get $table $key] 0]
+            if {$got ne $want && !([string is double -strict $got] && $got == $want)} {
+                error "$path: header gives $key '$got', not '$want'"
+            }
+        }
+        dict set cache $path $table
     }
     return [dict get $cache $path]
 }
@@ -192,7 +204,7 @@ proc cellsizer::table::place {table axis value} {
     }
     set x0 [lindex $values $lower]
     set x1 [lindex $values $upper]
-    set fraction [expr {($value - $x0) / ($x1 - $x0)}]
+    set fraction [expr {double($value - $x0) / ($x1 - $x0)}]
     set fraction [expr {min(1.0, max(0.0, $fraction))}]
     return [list $lower $fraction]
 }
@@ -202,40 +214,94 @@ proc cellsizer::table::at {table quantity index} {
     return $value
 }
 
-# Value interpolated linearly along all four axes
+# Two neighbouring values joined at a fraction of the way. Along VGS and VSB
+# the log of the value is interpolated, because currents and conductances
+# change exponentially there below threshold, and along VDS the value itself,
+# because the current rises linearly from zero. Values that are not both
+# positive are always joined linearly.
+proc cellsizer::table::join_two {low high fraction logarithmic} {
+    if {$fraction <= 0.0} {
+        return $low
+    }
+    if {$fraction >= 1.0} {
+        return $high
+    }
+    if {$logarithmic && $low > 0 && $high > 0} {
+        return [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+    }
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+# Along L, the log of the value is joined in log L, which follows the power
+# laws of current, conductance and gate capacitance in L.
+proc cellsizer::table::along_l {table l lower fraction low high} {
+    if {$fraction <= 0.0 || $fraction >= 1.0} {
+        return [join_two $low $high $fraction 0]
+    }
+    set l0 [lindex [dict get $table l] $lower]
+    set l1 [lindex [dict get $table l] $lower+1]
+    if {$low > 0 && $high > 0} {
+        set share [expr {log(double($l) / $l0) / log(double($l1) / $l0)}]
+        return [join_two $low $high $share 1]
+    }
+    return [join_two $low $high $fraction 0]
+}
+
+# Value at a VGS index, interpolated in VSB and VDS at one L index
+proc cellsizer::table::plane {table data index places ivgs} {
+    lassign $places ivsb fvsb ivds fvds
+    set nvsb [llength [dict get $table vsb]]
+    set nvds [llength [dict get $table vds]]
+    set nvgs [llength [dict get $table vgs]]
+    set rows {}
+    foreach row [list $ivsb [expr {$ivsb + ($fvsb > 0.0)}]] {
+        set lines {}
+        foreach line [list $ivds [expr {$ivds + ($fvds > 0.0)}]] {
+            set base [expr {(($index * $nvsb + $row) * $nvds + $line) * $nvgs + $ivgs}]
+            binary scan $data @[expr {$base * 8}]d value
+            lappend lines $value
+        }
+        lappend rows [join_two {*}$lines $fvds 0]
+    }
+    return [join_two {*}$rows $fvsb 1]
+}
+
+# Value at a VGS index, interpolated in VSB, VDS and L
+proc cellsizer::table::node {table data places lower fraction l ivgs} {
+    set ends {}
+    foreach index [list $lower [expr {$lower + ($fraction > 0.0)}]] {
+        lappend ends [plane $table $data $index $places $ivgs]
+    }
+    return [along_l $table $l $lower $fraction {*}$ends]
+}
+
+# VGS is joined last, so that a value between VGS points follows the same
+# join as the inverse lookups.
 proc cellsizer::table::value {table quantity l vsb vds vgs} {
     variable quantities
     if {$quantity ni $quantities} {
         error "no quantity '$quantity': the quantities are [join $quantities {, }]"
     }
-    set corners {{0 1.0}}
-    foreach axis {l vsb vds vgs} value [list $l $vsb $vds $vgs] {
-        lassign [place $table $axis $value] lower fraction
-        set size [llength [dict get $table $axis]]
-        set next {}
-        foreach corner $corners {
-            lassign $corner index weight
-            set base [expr {$index * $size + $lower}]
-            lappend next [list $base [expr {$weight * (1.0 - $fraction)}]]
-            if {$fraction > 0.0} {
-                lappend next [list [expr {$base + 1}] [expr {$weight * $fraction}]]
-            }
-        }
-        set corners $next
+    lassign [place $table l $l] lower fraction
+    set places [concat [place $table vsb $vsb] [place $table vds $vds]]
+    lassign [place $table vgs $vgs] ivgs fvgs
+    set data [dict get $table data $quantity]
+    set low [node $table $data $places $lower $fraction $l $ivgs]
+    if {$fvgs <= 0.0} {
+        return $low
     }
-    set total 0.0
-    foreach corner $corners {
-        lassign $corner index weight
-        set total [expr {$total + $weight * [at $table $quantity $index]}]
-    }
-    return $total
+    set high [node $table $data $places $lower $fraction $l [expr {$ivgs + 1}]]
+    return [join_two $low $high $fvgs 1]
 }
 
 # Values at every VGS point of the table, for one L, VSB and VDS
 proc cellsizer::table::column {table quantity l vsb vds} {
+    lassign [place $table l $l] lower fraction
+    set places [concat [place $table vsb $vsb] [place $table vds $vds]]
+    set data [dict get $table data $quantity]
     set values {}
-    foreach vgs [dict get $table vgs] {
-        lappend values [value $table $quantity $l $vsb $vds $vgs]
+    for {set ivgs 0} {$ivgs < [llength [dict get $table vgs]]} {incr ivgs} {
+        lappend values [node $table $data $places $lower $fraction $l $ivgs]
     }
     return $values
 }
@@ -260,6 +326,10 @@ proc cellsizer::table::vgs_for_gmid {table gmid l vsb vds} {
     set vgss [dict get $table vgs]
     set ids [column $table id $l $vsb $vds]
     set gms [column $table gm $l $vsb $vds]
+    if {[lindex $ids end] <= 0} {
+        error "[dict get $table path]: no drain current at the top VGS [lindex $vgss end],\
+            L $l, VSB $vsb, VDS $vds"
+    }
     set best 0.0
     for {set index [expr {[llength $vgss] - 1}]} {$index > 0} {incr index -1} {
         set id1 [lindex $ids $index]
@@ -277,10 +347,19 @@ proc cellsizer::table::vgs_for_gmid {table gmid l vsb vds} {
                 [format %.3g $ratio1] at the top VGS [lindex $vgss end]"
         }
         if {$ratio0 >= $gmid && $ratio1 <= $gmid} {
-            set share [expr {($gmid * $id1 - $gm1) / (($gm0 - $gm1) - $gmid * ($id0 - $id1))}]
             set v0 [lindex $vgss $index-1]
             set v1 [lindex $vgss $index]
-            return [expr {$v1 + $share * ($v0 - $v1)}]
+            if {$ratio0 == $ratio1} {
+                return $v0
+            }
+
+            # The same joins as in value: logarithmic for positive gm and ID
+            if {$gm0 > 0 && $gm1 > 0} {
+                set share [expr {log($gmid / $ratio0) / log($ratio1 / $ratio0)}]
+            } else {
+                set share [expr {($gmid * $id0 - $gm0) / (($gm1 - $gm0) - $gmid * ($id1 - $id0))}]
+            }
+            return [expr {$v0 + $share * ($v1 - $v0)}]
         }
     }
     error "[dict get $table path]: gm/ID $gmid is above the table's largest,\
@@ -310,7 +389,15 @@ proc cellsizer::table::vgs_for_density {table density l vsb vds} {
         if {$id0 <= $density && $density <= $id1} {
             set v0 [lindex $vgss $index-1]
             set v1 [lindex $vgss $index]
-            return [expr {$v0 + ($density - $id0) / ($id1 - $id0) * ($v1 - $v0)}]
+            if {$id0 == $id1} {
+                return $v0
+            }
+            if {$id0 > 0} {
+                set share [expr {log($density / $id0) / log($id1 / $id0)}]
+            } else {
+                set share [expr {($density - $id0) / ($id1 - $id0)}]
+            }
+            return [expr {$v0 + $share * ($v1 - $v0)}]
         }
     }
     error "[dict get $table path]: [format %.4g $density] uA/um is below the table's\

@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------------
 
 namespace eval cellsizer::tables {
-    variable script     [file normalize [file join [file dirname [info script]] cellsizer]]
-    variable quantities {id gm gds gdt gmb vth vdsat cgg cdd}
-    variable units      {uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um}
+    variable script [file normalize [file join [file dirname [info script]] cellsizer]]
 }
 
 # ---------------------------------------------------------------- grid
 
 proc cellsizer::tables::sweep {start stop step} {
-    set count [expr {int(round(($stop - $start) / $step))}]
+    set count [expr {int(round(double($stop - $start) / $step))}]
     set values {}
     for {set index 0} {$index <= $count} {incr index} {
         lappend values [format %g [expr {$start + $index * $step}]]
@@ -47,6 +45,11 @@ proc cellsizer::tables::grid {kit step} {
     set sweep {}
     foreach segment [dict get $grid vgs] {
         lappend sweep {*}[sweep {*}$segment]
+    }
+    foreach low [lrange $sweep 0 end-1] high [lrange $sweep 1 end] {
+        if {$high <= $low} {
+            error "kit [dict get $kit name]: the VGS segments do not rise at $high"
+        }
     }
     dict set result segments [dict get $grid vgs]
     dict set result sweep $sweep
@@ -173,8 +176,7 @@ proc cellsizer::tables::write_file {path text} {
 # ---------------------------------------------------------------- conversion
 
 proc cellsizer::tables::convert {kit type corner temp grid plots options} {
-    variable quantities
-    variable units
+    set quantities $cellsizer::table::quantities
     set device  [cellsizer::kit::device $kit $type]
     set sign    [dict get $device polarity]
     set width   [dict get $grid width]
@@ -234,7 +236,7 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
         lappend lines [format "# %-8s %s" $axis [dict get $grid $axis]]
     }
     lappend lines "# columns  l vsb vds vgs $quantities"
-    lappend lines "# units    um V V V $units"
+    lappend lines "# units    $cellsizer::table::units"
 
     # Currents and conductances are per um of width, capacitances too.
     set scale_i [expr {1e6 / $width}]

@@ -220,19 +220,54 @@ test::case "tables: a query just past each edge fails, and at the edge passes" {
     }
 }
 
-# Every quantity is a sum of weighted axes, so that multilinear interpolation
-# must give it exactly anywhere, and a swapped axis shows at once.
-test::case "tables: interpolation is exact on a linear synthetic table" {
+# Every quantity is exponential in VGS and VSB, linear in VDS and inverse in
+# L, so that the joins of each axis must give it exactly anywhere, and a
+# swapped axis shows at once.
+proc tables_test::formula {l vsb vds vgs} {
+    return [expr {exp(8.0 * $vgs - 3.0 * $vsb) * (10.0 * $vds + 1) / $l}]
+}
+
+test::case "tables: interpolation is exact on a synthetic table of its own joins" {
     set axes {l {0.5 1 3} vsb {0 0.4} vds {0.1 0.5 0.9} vgs {0.2 0.4 0.6 0.8}}
-    set path [tables_test::synthetic linear $axes {
-        set value [expr {1000.0 * $l + 100.0 * $vsb + 10.0 * $vds + $vgs + 1}]
-        lrepeat 9 $value
+    set path [tables_test::synthetic joins $axes {
+        lrepeat 9 [tables_test::formula $l $vsb $vds $vgs]
     }]
     set table [cellsizer::table::read $path]
-    foreach point {{0.5 0 0.1 0.2} {0.73 0.1 0.33 0.47} {2.9 0.4 0.9 0.8} {1 0.2 0.7 0.25}} {
+    foreach point {{0.5 0 0.1 0.2} {0.73 0.1 0.33 0.47} {2.9 0.4 0.9 0.8} {1 0.2 0.7 0.25}
+                   {2 0 0.5 0.4} {1 0 0.9 0.8}} {
+        set want [tables_test::formula {*}$point]
+        test::near "gm at $point" [cellsizer::table::value $table gm {*}$point] $want \
+            [expr {1e-9 * $want}]
+        lassign $point l vsb vds
+        set column [cellsizer::table::column $table cdd $l $vsb $vds]
+        foreach vgs [dict get $axes vgs] got $column {
+            set want [tables_test::formula $l $vsb $vds $vgs]
+            test::near "cdd column at $l $vsb $vds $vgs" $got $want [expr {1e-9 * $want}]
+        }
+    }
+}
+
+# Whole-number axis values and queries must not divide as integers.
+test::case "tables: whole-number lengths interpolate between their neighbours" {
+    set axes {l {1 2 4} vsb {0} vds {1} vgs {0 1}}
+    set table [cellsizer::table::read [tables_test::synthetic whole $axes {
+        lrepeat 9 [expr {8.0 / $l}]
+    }]]
+    test::near "id at L 3" [cellsizer::table::value $table id 3 0 1 1] [expr {8.0 / 3}] 1e-9
+    test::near "id at L 3.0" [cellsizer::table::value $table id 3.0 0 1 1] [expr {8.0 / 3}] 1e-9
+}
+
+# Each point lies off the grid on one axis only, where the two neighbours
+# have opposite signs or are both negative.
+test::case "tables: values that change sign are joined linearly on every axis" {
+    set axes {l {1 3} vsb {0 1} vds {0 1} vgs {0 1}}
+    set table [cellsizer::table::read [tables_test::synthetic sign $axes {
+        lrepeat 9 [expr {($l - 2.0) + ($vsb - 0.5) + ($vds - 0.5) + ($vgs - 0.5)}]
+    }]]
+    foreach point {{1.5 0 0 0} {2.5 1 1 0} {1 0.25 1 1} {1 1 0.25 1} {1 1 1 0.25}} {
         lassign $point l vsb vds vgs
-        set want [expr {1000.0 * $l + 100.0 * $vsb + 10.0 * $vds + $vgs + 1}]
-        test::near "gm at $point" [cellsizer::table::value $table gm {*}$point] $want 1e-9
+        set want [expr {($l - 2.0) + ($vsb - 0.5) + ($vds - 0.5) + ($vgs - 0.5)}]
+        test::near "cdd at $point" [cellsizer::table::value $table cdd {*}$point] $want 1e-12
     }
 }
 
@@ -328,14 +363,27 @@ test::case "tables: VGS for a gm/ID gives that gm/ID back" {
                 set vgs [cellsizer::table::vgs_for_gmid $table $gmid $l 0 0.6]
                 test::near "$kit $device gm/ID at $gmid" \
                     [cellsizer::table::gmid $table $l 0 0.6 $vgs] $gmid [expr {1e-9 * $gmid}]
-                set density [cellsizer::table::density_for_gmid $table $gmid $l 0 0.6]
-                test::near "$kit $device density at $gmid" $density \
-                    [cellsizer::table::value $table id $l 0 0.6 $vgs] 1e-12
+                set density [cellsizer::table::value $table id $l 0 0.6 $vgs]
                 set back [cellsizer::table::vgs_for_density $table $density $l 0 0.6]
                 test::near "$kit $device VGS back at $gmid" $back $vgs 1e-6
             }
         }
     }
+}
+
+# At a grid point the inverse lookups must land on the stored line itself.
+test::case "tables: inverse lookups at a grid point give the stored line" {
+    set path [tables_test::case_path sg13g2 nmos tt/27]
+    set table [cellsizer::table::read $path]
+    set line [lsearch -inline -glob [tables_test::lines $path] "0.7 0 0.4 0.4 *"]
+    lassign $line l vsb vds vgs id gm
+    set gmid [expr {$gm / $id}]
+    test::near "VGS for gm/ID $gmid" [cellsizer::table::vgs_for_gmid $table $gmid $l $vsb $vds] \
+        $vgs 1e-9
+    test::near "density for gm/ID $gmid" \
+        [cellsizer::table::density_for_gmid $table $gmid $l $vsb $vds] $id [expr {1e-9 * $id}]
+    test::near "VGS for $id uA/um" [cellsizer::table::vgs_for_density $table $id $l $vsb $vds] \
+        $vgs 1e-9
 }
 
 test::case "tables: gm/ID beyond the table fails" {
@@ -364,11 +412,11 @@ test::case "tables: a current density beyond the table fails" {
     }
 }
 
-# gm/ID rises and falls along VGS. The crossing nearest the top of VGS is the
-# one taken, wherever the peak lies, and the error names the peak itself.
+# gm/ID rises and falls twice along VGS. The crossing nearest the top of VGS
+# is the one taken, whichever peak is higher, and the error names the higher.
 foreach {order profile} {
-    "peak low"  {8 20 14 12 4}
-    "peak high" {8 12 14 20 4}
+    "higher peak low"  {8 25 6 20 4}
+    "higher peak high" {8 20 6 25 4}
 } {
     test::case "tables: gm/ID crossing nearest the top, $order" [string map [list @P $profile] {
         set profile {@P}
@@ -381,10 +429,42 @@ foreach {order profile} {
         if {$vgs < 0.4 || $vgs > 0.5} {
             error "VGS $vgs is not on the top crossing between 0.4 and 0.5"
         }
-        test::raises "*above the table's largest, 20,*" {
-            cellsizer::table::vgs_for_gmid $table 25 1 0 0.5
+        test::raises "*above the table's largest, 25,*" {
+            cellsizer::table::vgs_for_gmid $table 30 1 0 0.5
         }
     }]
+}
+
+test::case "tables: no current at the top of VGS is named as such" {
+    set axes {l {1} vsb {0} vds {0 0.5} vgs {0.1 0.2}}
+    set table [cellsizer::table::read [tables_test::synthetic nocurrent $axes {
+        list [expr {$vds > 0 ? 1.0 : 0.0}] 10 0.1 0.1 0.1 0.4 0.1 1 1
+    }]]
+    test::raises "*no drain current at the top VGS 0.2*" {
+        cellsizer::table::vgs_for_gmid $table 5 1 0 0
+    }
+}
+
+test::case "tables: a table under another name or with other units fails" {
+    set lines [tables_test::lines [tables_test::case_path sky130 pmos tt/27]]
+    set folder [file join $tables_test::folder renamed]
+    file mkdir $folder
+    set handle [open [file join $folder nmos_tt_27.tbl] w]
+    puts $handle [join $lines \n]
+    close $handle
+    test::raises "*nmos_tt_27.tbl: header gives device 'pmos', not 'nmos'" {
+        cellsizer::table::load sky130 nmos tt 27 $folder
+    }
+    set number [lsearch -glob $lines "# units *"]
+    set path [tables_test::write units [lreplace $lines $number $number \
+        "# units    um V V V A/um uS/um uS/um uS/um uS/um V V fF/um fF/um"]]
+    test::raises "*units.tbl: units are *" {cellsizer::table::read $path}
+}
+
+test::case "tables: VGS segments that do not rise are refused" {
+    set kit [cellsizer::kit::load sky130]
+    dict set kit grid vgs {{0 1.0 0.5} {1.0 2.0 0.5}}
+    test::raises "*VGS segments do not rise at 1*" {cellsizer::tables::grid $kit 1}
 }
 
 # ---------------------------------------------------------------- conversion
@@ -443,8 +523,9 @@ foreach {kit type} {sky130 nmos sky130 pmos sg13g2 nmos sg13g2 pmos} {
         close $handle
         set table [cellsizer::table::read $path]
         set cap [llength [dict get [cellsizer::kit::device $facts @T] columns cgg]]
+        set drain [llength [dict get [cellsizer::kit::device $facts @T] columns cdd]]
         foreach {quantity want} [list id 5.0 gm 15.0 gds 0.1 gdt 0.05 gmb 2.0 vth 0.45 \
-                vdsat 0.12 cgg [expr {0.5 * $cap}]] {
+                vdsat 0.12 cgg [expr {0.5 * $cap}] cdd [expr {0.5 * $drain}]] {
             test::near $quantity [cellsizer::table::value $table $quantity 0.5 0.3 0.6 0.6] \
                 $want [expr {1e-6 * abs($want)}]
         }

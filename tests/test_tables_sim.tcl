@@ -142,9 +142,10 @@ foreach kit {sky130 sg13g2} {
 
 # ---------------------------------------------------------------- second simulation
 
-# One device at a grid point, with the source lifted by VSB above a grounded
-# body, so that the body sense and every column are simulated anew. gm, gmb
-# and gdt come from an AC run, the capacitances from the imaginary parts.
+# One device at a point, with the source lifted by VSB above a grounded body,
+# so that the body sense and every column are simulated anew. gm, gmb and gdt
+# come from an AC run, the capacitances from the imaginary parts. vth and
+# vdsat are the same model parameters again, so they check the bookkeeping.
 proc tables_sim::deck {kit device vsb vds vgs width length} {
     set facts [cellsizer::kit::device $kit $device]
     set sign [dict get $facts polarity]
@@ -166,14 +167,11 @@ proc tables_sim::deck {kit device vsb vds vgs width length} {
     }
     set vth   [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns vth] 0]]
     set vdsat [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns vdsat] 0]]
-    set gds   [cellsizer::kit::op $kit $device g [lindex [dict get $facts columns gds] 0]]
     lappend lines "" ".control" "op" \
         "let id = abs(i(vdg))" \
         "let vth = abs($vth)" \
         "let vdsat = abs($vdsat)" \
-        "let gds = $gds" \
         "echo \"id = \$&id\"" "echo \"vth = \$&vth\"" "echo \"vdsat = \$&vdsat\"" \
-        "echo \"gds = \$&gds\"" \
         "ac lin 1 1meg 1meg" \
         "let gm = abs(real(i(vdg)))" \
         "let gmb = abs(real(i(vdb)))" \
@@ -201,14 +199,17 @@ foreach kit {sky130 sg13g2} {
                 [tables_sim::deck $facts @D $vsb $vds $vgs $width $l] \
                 [cellsizer::kit::spiceinit $facts]]
             set report {}
-            foreach {quantity scale tolerance} {
-                id 1e6 0.005  gm 1e6 0.01  gds 1e6 0.01  gmb 1e6 0.01  gdt 1e6 0.03
-                vth 1 0.005  vdsat 1 0.005  cgg 1e15 0.02  cdd 1e15 0.02
+            # Without impact ionisation at this drain voltage, gds is held
+            # against the same AC drain conductance as gdt.
+            foreach {quantity figure scale tolerance} {
+                id id 1e6 0.005  gm gm 1e6 0.01  gds gdt 1e6 0.03  gmb gmb 1e6 0.01
+                gdt gdt 1e6 0.03  vth vth 1 0.005  vdsat vdsat 1 0.005
+                cgg cgg 1e15 0.02  cdd cdd 1e15 0.02
             } {
-                if {![dict exists $figures $quantity]} {
-                    error "the check deck printed no $quantity"
+                if {![dict exists $figures $figure]} {
+                    error "the check deck printed no $figure"
                 }
-                set simulated [expr {[dict get $figures $quantity] * $scale}]
+                set simulated [expr {[dict get $figures $figure] * $scale}]
                 set stored [cellsizer::table::value $table $quantity $l $vsb $vds $vgs]
                 if {$quantity ni {vth vdsat}} {
                     set stored [expr {$stored * $width}]
@@ -265,24 +266,99 @@ test::case "tables sim: committed case tables equal a fresh decimated run" {
     }
 }
 
+# ---------------------------------------------------------------- off the grid
+
+# Points between grid values of every axis, held against ngspice. The limits
+# hold the interpolation errors measured at these points with some margin.
+foreach kit {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        foreach l {1.25 3} {
+            test::case "tables sim: $kit $device between grid points at L $l" \
+                    [string map [list @K $kit @D $device @L $l] {
+                set facts [cellsizer::kit::load @K]
+                set table [tables_sim::table @K @D tt 27]
+                set vsb [expr {[lindex [dict get $table vsb] 1] / 2.0}]
+                set vds 0.65
+                set vgs [expr {[cellsizer::table::vgs_for_gmid $table 12 @L $vsb $vds] + 0.0123}]
+                set width [dict get $table width]
+                set figures [tables_sim::run @K_@D_@L \
+                    [tables_sim::deck $facts @D $vsb $vds $vgs $width @L] \
+                    [cellsizer::kit::spiceinit $facts]]
+                set report {}
+                foreach {quantity scale tolerance} {
+                    id 1e6 0.05  gm 1e6 0.05  gdt 1e6 0.05  cgg 1e15 0.03  cdd 1e15 0.03
+                } {
+                    set simulated [expr {[dict get $figures $quantity] * $scale}]
+                    set stored [expr {$width * [cellsizer::table::value $table $quantity \
+                        @L $vsb $vds $vgs]}]
+                    lappend report "$quantity [format %+.1f [expr {100 * ($stored / $simulated - 1)}]] %"
+                    test::near "$quantity at L @L, VSB $vsb, VDS $vds, VGS $vgs" \
+                        $stored $simulated [expr {$tolerance * abs($simulated)}]
+                }
+                puts "      table against simulation: [join $report {, }]"
+            }]
+        }
+    }
+}
+
+# The short SKY130 NMOS lengths change their threshold fastest with L, and
+# interpolation between 0.2 and 0.3 um misses the current by more than 5 %.
+test::miss "tables sim: sky130 nmos between grid points at L 0.25" \
+    "the current is about 13 % high between the grid lengths 0.2 and 0.3 um"
+test::case "tables sim: sky130 nmos between grid points at L 0.25" {
+    set facts [cellsizer::kit::load sky130]
+    set table [tables_sim::table sky130 nmos tt 27]
+    set figures [tables_sim::run short [tables_sim::deck $facts nmos 0 0.6 0.8 5.0 0.25] \
+        [cellsizer::kit::spiceinit $facts]]
+    set simulated [expr {[dict get $figures id] * 1e6}]
+    set stored [expr {5.0 * [cellsizer::table::value $table id 0.25 0 0.6 0.8]}]
+    puts "      table against simulation: id [format %+.1f [expr {100 * ($stored / $simulated - 1)}]] %"
+    test::near "id at L 0.25, VGS 0.8" $stored $simulated [expr {0.05 * $simulated}]
+}
+
 # ---------------------------------------------------------------- operating point
 
-test::case "tables sim: cellsizer op puts the asked current through the device" {
-    set output [exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
-        -w 6.4 -l 0.5 -id 16 -vds 0.5 -vsb 0.3]
-    if {![regexp -line {^vgs\s+=\s+(\S+)} $output -> vgs]} {
-        error "no vgs printed: $output"
+# cellsizer op finds VGS for a current. The device is then simulated at
+# that VGS, once at the table's width on the L grid and once at another width
+# between grid lengths.
+test::miss "tables sim: cellsizer op at 12/3 gives 16 uA in ngspice" \
+    "the current per um of the SKY130 NMOS grows with width, which a table at 5 um leaves out"
+foreach {width length tolerance} {5 0.5 0.01 12 3 0.05} {
+    test::case "tables sim: cellsizer op at $width/$length gives 16 uA in ngspice" \
+            [string map [list @W $width @L $length @T $tolerance] {
+        set facts [cellsizer::kit::load sky130]
+        set output [exec [info nameofexecutable] $tables_sim::tool op sky130 nmos tt 27 \
+            -w @W -l @L -id 16 -vds 0.5 -vsb 0.3]
+        if {![regexp -line {^vgs\s+=\s+(\S+)} $output -> vgs]} {
+            error "no vgs printed: $output"
+        }
+        set figures [tables_sim::run op_@L [tables_sim::deck $facts nmos 0.3 0.5 $vgs @W @L] \
+            [cellsizer::kit::spiceinit $facts]]
+        set current [expr {[dict get $figures id] * 1e6}]
+        puts "      VGS $vgs gives [format %.3f $current] uA in ngspice"
+        test::near "current at VGS $vgs" $current 16.0 [expr {@T * 16.0}]
+    }]
+}
+
+# The width effect alone, at one grid point
+test::case "tables sim: sky130 nmos current per um at 6.4 um against the table at 5 um" {
+    set facts [cellsizer::kit::load sky130]
+    set table [tables_sim::table sky130 nmos tt 27]
+    set stored [cellsizer::table::value $table id 0.5 0.3 0.5 0.75]
+    set report {}
+    foreach width {5 6.4} {
+        set figures [tables_sim::run width_$width [tables_sim::deck $facts nmos 0.3 0.5 0.75 \
+            $width 0.5] [cellsizer::kit::spiceinit $facts]]
+        set density [expr {[dict get $figures id] * 1e6 / $width}]
+        lappend report "[format %.2f [expr {100 * ($stored / $density - 1)}]] % at $width um"
+        if {$width == 5} {
+            test::near "current per um at 5 um" $stored $density [expr {0.001 * $density}]
+        }
     }
-    set table [tables_sim::table sky130 nmos ss -40]
-    test::near "current at VGS $vgs" \
-        [expr {6.4 * [cellsizer::table::value $table id 0.5 0.3 0.5 $vgs]}] 16.0 0.01
-    set output [exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
-        -w 24 -l 2 -id 16 -vds 0.4]
-    if {![regexp -line {^vgs\s+=\s+(\S+)} $output -> vgs]} {
-        error "no vgs printed for whole-number sizes: $output"
-    }
-    test::near "current of 24/2 at VGS $vgs" \
-        [expr {24 * [cellsizer::table::value $table id 2 0 0.4 $vgs]}] 16.0 0.01
+    puts "      table against simulation: [join $report {, }]"
+}
+
+test::case "cli: cellsizer op refuses a current beyond the table" {
     set status [catch {exec [info nameofexecutable] $tables_sim::tool op sky130 nmos ss -40 \
         -w 0.42 -l 4 -id 5000 -vds 0.5} output]
     if {!$status || ![string match "*above the table's*" $output]} {
