@@ -32,7 +32,7 @@ architecture. The findings are listed in the table below.
      - Every budget line is taken at its own worst point, and the bias keeps V1 inside a window
        that is open at both -40 C and 125 C (sections 2, 3 and 7).
      - Partly. The device tables of both kits hold every corner at -40, 27 and 125 C. Read from
-       them at ss, the saturation voltage of a 16 uA device grows 1.58 to 1.68 times from -40 C to
+       them at ss, the saturation voltage of a 16 uA device grows 1.57 to 1.68 times from -40 C to
        125 C on both kits (``doc/sizing.rst``, section 1.7). Reduced ss tables at -40 C and 125 C
        are committed as test cases. The tool test on them and the rout row at 20 points on both
        kits are pending.

@@ -50,9 +50,8 @@ VGS (V)        0 to 1.5 in 0.025, then to 2.0 in 0.05      0 to 0.8 in 0.025, th
 Width (um)     5                                           5
 =============  ==========================================  ==========================================
 
-Every value is stored per um of width at the reference width of 5 um. A device of another width is
-scaled by its width, which leaves out the narrow-width effects of the models, so sizes taken from
-the tables are held against simulation of the sized cell.
+Every value is stored per um of width at the reference width of 5 um, and a device of another width
+is scaled by its width. The width effects that this leaves out are given in section 1.6.
 
 1.3 Columns
 -----------
@@ -83,13 +82,15 @@ subcircuit's default diffusion on SG13G2. The diffusion of the layout adds to it
 --------------------
 
 A table is a text file. Its header lines start with ``#`` and name the generator, the kit, device,
-corner and temperature, the width, the twin step and the four axes. Data lines follow in the order
-of L, VSB, VDS and VGS, with VGS running fastest. The reader checks every header line, the field
-count of every line, the axis values of every line against its place in the grid, and every value as
-a finite number. A fault names the file and the line.
+corner and temperature, the width, the twin step, the four axes, the columns and their units. Data
+lines follow in the order of L, VSB, VDS and VGS, with VGS running fastest. The reader requires
+every header line, the expected columns and units, and rising axes. It checks the field count of
+every data line, its axis values against its place in the grid, and every value as a finite number.
+A table that is loaded by kit, device, corner and temperature must name the same four in its header.
+A fault names the file and, for a data line, the line.
 
-The lookups that the sizing steps use are listed below. Every lookup interpolates linearly along all
-four axes. A query outside the table is an error and is never extrapolated.
+The lookups that the sizing steps use are listed below. A query outside the table is an error and is
+never extrapolated.
 
 =================================  ==========================================================
 Lookup                             Result
@@ -100,6 +101,14 @@ Lookup                             Result
 ``density_for_gmid``               Drain current per um of width for a gm/ID
 ``vgs_for_density``                VGS for a drain current per um of width
 =================================  ==========================================================
+
+Between grid points each axis is joined in its own way. Along VGS and VSB the log of the value is
+interpolated, because current and conductance change exponentially there in weak and moderate
+inversion. Along L the log of the value is interpolated in log L, which follows the power laws of
+current, conductance and gate capacitance in L. Along VDS the value itself is interpolated, because
+the current rises linearly from zero in the triode region. Two neighbours that are not both positive
+are always joined linearly. The inverse lookups follow the same joins, so a VGS found for a gm/ID
+gives that gm/ID back exactly.
 
 gm/ID falls again at the bottom of the VGS axis, where leakage sets the current, so
 ``vgs_for_gmid`` takes the crossing nearest the top of the axis. ``cellsizer op KIT DEVICE CORNER
@@ -112,13 +121,14 @@ current, read from the built tables.
 Decimated tables of both kits and both devices at tt and 27 C, and at ss and -40 C and 125 C, are
 committed under ``tests/cases/tables``. They keep every fourth grid value of each axis and always
 the last one, and they are written by the same generator through ``make cases``. The unit tests of
-the reader run on them without a simulator. A test writes them again into ``build/tests`` and
-fails on any value that differs by more than one part in 10^4.
+the reader run on them without a simulator. A test writes them again into ``build/tests`` and fails
+on any value that differs by more than one part in 10^4 plus 10^-9 in the unit of its column, so
+that leakage currents below about 10^-5 uA/um are compared more loosely.
 
 1.6 Checks
 ----------
 
-The figures below were printed by ``make test`` in ``.ci/run`` on commit 53660b1, pinned to two
+The figures below were printed by ``make test`` in ``.ci/run`` on commit 0c0439a, pinned to two
 cores. Each check runs on the built tables at tt and 27 C.
 
 gm/ID is held against the slope of the stored drain current of the same sweep, taken over 25 mV to
@@ -134,19 +144,22 @@ SG13G2     nmos     0.425     10.350        10.360
 SG13G2     pmos     0.525     10.347        10.352
 =========  =======  ========  ============  ===========
 
-Every column is also held against a second simulation of one device at the reference width, at the
+The columns are also held against a second simulation of one device at the reference width, at the
 same grid point with the second VSB of the grid (0.3 V on SKY130, 0.2 V on SG13G2). The source is
 lifted by VSB above a grounded body, so the body sense is simulated anew. gm, gmb and gdt come from
 the real part of the drain current in an AC run, and cgg and cdd from the imaginary parts of the gate
-and drain currents. The limits are 0.5 % for id, vth and vdsat, 1 % for gm, gds and gmb, 2 % for
-the capacitances and 3 % for gdt. The table gives the stored figure over the simulated one.
+and drain currents. gds is held against the same AC drain conductance as gdt, because impact
+ionisation is negligible at this drain voltage. vth and vdsat are read from the same model
+parameters by both runs, so they check only the bookkeeping of the columns. The limits are 0.5 % for
+id, vth and vdsat, 1 % for gm and gmb, 2 % for the capacitances and 3 % for gds and gdt. The table
+gives the stored figure over the simulated one.
 
 =========  =====  =============  =============  =============  =============  =============
 Quantity   Unit   SKY130 nmos    SKY130 pmos    SG13G2 nmos    SG13G2 pmos    Largest gap
 =========  =====  =============  =============  =============  =============  =============
 id         uA     39.49/39.49    10.34/10.34    46.1/46.1      13.76/13.76    0.0 %
 gm         uS     414.6/411.9    107.0/106.4    473.6/473.6    133.0/133.0    0.7 %
-gds        uS     5.077/5.077    1.239/1.239    18.63/18.63    1.661/1.661    0.0 %
+gds        uS     5.077/5.045    1.239/1.232    18.63/18.63    1.661/1.661    0.6 %
 gmb        uS     76.59/76.10    23.55/23.41    54.16/54.16    23.01/23.01    0.6 %
 gdt        uS     5.028/5.045    1.228/1.232    18.60/18.63    1.654/1.661    0.4 %
 vth        V      0.694/0.694    1.055/1.055    0.294/0.294    0.3966/0.3966  0.0 %
@@ -155,29 +168,51 @@ cgg        fF     15.72/15.66    13.63/13.57    20.78/20.78    22.11/22.12    0.
 cdd        fF     1.943/1.944    1.134/1.134    4.572/4.580    3.850/3.850    0.2 %
 =========  =====  =============  =============  =============  =============  =============
 
-On SKY130 the stored gm and gmb are those of the intrinsic device, while the AC run sees them through
-the 12.9 Ohm source resistance of the model. With gm + gmb + gds of 496 uS, that lowers gm by
-0.64 %, which is the gap found for the NMOS device. The stored gdt lies up to 0.4 % below the AC
-figure, because the twin takes the mean conductance over 5 mV of VDS, over which the conductance
-falls. vth and vdsat are read from the same model parameters by both runs, so they check only the
-bookkeeping of the columns.
+On SKY130 the stored gm, gmb and gds are those of the intrinsic device, while the AC run sees them
+through the 12.9 Ohm source resistance of the model (0.14/W squares of 461 Ohm). With gm + gmb +
+gds of 496 uS, that lowers gm by 0.64 %, which is the gap found for the NMOS device. The stored gdt
+lies up to 0.4 % below the AC figure, because the twin takes the mean conductance over 5 mV of VDS,
+over which the conductance falls.
+
+Points between grid values of every axis are held against the same second simulation. Each lies at
+L = 1.25 um or 3 um, half the second VSB of the grid, VDS = 0.65 V and 12.3 mV above the VGS of
+gm/ID = 12. The limits are 5 % for id, gm and gdt and 3 % for the capacitances. The largest errors
+over both lengths are given below.
+
+=========  =======  ======  ======  ======  ======  ======
+Kit        Device   id      gm      gdt     cgg     cdd
+=========  =======  ======  ======  ======  ======  ======
+SKY130     nmos     -3.4 %  -2.9 %  -1.2 %  +0.1 %  +1.0 %
+SKY130     pmos     -1.6 %  -2.4 %  -0.7 %  -0.1 %  +0.9 %
+SG13G2     nmos     -1.0 %  -0.8 %  -0.7 %  -0.1 %  +0.1 %
+SG13G2     pmos     -1.0 %  -0.8 %  -0.7 %  -0.2 %  +0.1 %
+=========  =======  ======  ======  ======  ======  ======
+
+Two cases miss their limits and stay listed as misses in the tests. Between the SKY130 NMOS lengths
+of 0.2 um and 0.3 um the threshold changes fastest with L, and at L = 0.25 um the interpolated
+current is 13.5 % high (VSB = 0, VDS = 0.6 V, VGS = 0.8 V), so short lengths must be taken from the
+grid itself. The second case is the width. Every value is stored per um at 5 um, and the
+current per um of a SKY130 NMOS device grows with its width, by 3.3 % from 5 um to 6.4 um at
+L = 0.5 um. A 12/3 device set to 16 uA by ``cellsizer op`` carries 17.0 uA in ngspice, where the
+limit of that case is 5 %. At 5/0.5 the same check gives 16.04 uA. Sizes read from the tables must
+therefore be held against simulation of the sized cell.
 
 1.7 Saturation voltage at 16 uA
 -------------------------------
 
 The headroom budget needs the saturation voltage of the current source and the cascode at both
-temperature extremes. The figures below are read from the built tables by ``cellsizer op`` at ss,
-for a device of 16 uA. The M1-like device is 8/2 at VSB = 0 (VDS = 0.4 V on SKY130, 0.3 V on
+temperature extremes. The figures below are read from the tables built on commit 0c0439a by
+``cellsizer op`` at ss, for a device of 16 uA. The M1-like device is 8/2 at VSB = 0 (VDS = 0.4 V on SKY130, 0.3 V on
 SG13G2), and the M2-like device is 6.4/0.5 at VSB = 0.3 V on SKY130 (VDS = 0.5 V) and 0.2 V on
 SG13G2 (VDS = 0.4 V).
 
 =========  ============  ============  ============  =====
 Kit        Device        -40 C (V)     125 C (V)     Ratio
 =========  ============  ============  ============  =====
-SKY130     M1-like 8/2   0.134         0.215         1.61
-SKY130     M2-like       0.080         0.134         1.68
+SKY130     M1-like 8/2   0.134         0.216         1.61
+SKY130     M2-like       0.080         0.135         1.68
 SG13G2     M1-like 8/2   0.142         0.229         1.61
-SG13G2     M2-like       0.109         0.173         1.58
+SG13G2     M2-like       0.110         0.173         1.57
 =========  ============  ============  ============  =====
 
 These confirm the growth of about 1.6 times from -40 C to 125 C at a fixed current, so every
@@ -186,8 +221,8 @@ saturation voltage of the budget is taken at 125 C.
 1.8 Run time
 ------------
 
-``cellsizer tables`` took 204 s of CPU time for SKY130 and 117 s for SG13G2, each on one core with
-one job (``taskset``), or 5.4 CPU minutes together. This is held against the line of 8 CPU minutes
-for the tables and the kit constants in the CI budget of the architecture, and leaves 2.6 minutes for
-the constants. About a third of the time of a table is spent in Tcl, reading the raw file and
-writing the table.
+On commit 0c0439a, ``cellsizer tables`` took 200 s of CPU time for SKY130 and 123 s for SG13G2, each
+with one job pinned to one core (``taskset``), or 5.4 CPU minutes together. This is held against the
+line of 8 CPU minutes for the tables and the kit constants in the CI budget of the architecture, and
+leaves 2.6 minutes for the constants. About a third of the time of a table is spent in Tcl, reading
+the raw file and writing the table.
