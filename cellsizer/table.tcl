@@ -51,7 +51,6 @@ proc cellsizer::table::read {path} {
     if {[dict get $table units] ne $units} {
         error "$path: units are '[dict get $table units]', not '$units'"
     }
-    set count 1
     foreach axis $axes {
         set values [dict get $table $axis]
         if {[llength $values] < 1} {
@@ -67,7 +66,6 @@ proc cellsizer::table::read {path} {
             }
             set previous $value
         }
-        set count [expr {$count * [llength $values]}]
     }
     foreach key {width delta} {
         set value [dict get $table $key]
