@@ -17,13 +17,14 @@ NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
 LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
 TABLES    := $(KITS:%=build/tables/%/tables.txt)
 CELLSIZER := tclsh cellsizer/cellsizer
+PYTHON    := $(or $(PYTHON_EXE),python3)
 TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 
 # decimated tables committed as test cases
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables cases test signoff clean
+.PHONY: all netlists layouts tables cases rings test signoff clean
 
 all: netlists layouts tables
 
@@ -58,6 +59,10 @@ cases:
 	    -points $(CASES) -out tests/cases/tables/$(kit) -work build/tables/run/cases/$(kit) &&) true
 
 # ---------------------------------------------------------------- checks
+
+# The Python must hold the klayout module ($PYTHON_EXE on this machine).
+rings: layouts
+	$(PYTHON) layout/check_rings.py build/layout/sky130/icomp.gds icomp
 
 test: all
 	tclsh tests/run.tcl
