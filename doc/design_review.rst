@@ -13,8 +13,9 @@ Rows R1 to R10 were found before any design work by working concrete cases with 
 operating points from the kits. Rows S1 to S4 were found later by reading the architecture and the
 specification, and nothing was simulated for them. This release builds the SKY130 comparator icomp
 and the device tables of the sizing tool for both kits. The runs that exist are those of ``signoff
-run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, and the decision testbench at 30
-points on the extracted icomp) and the table checks of ``make test``. Section numbers refer to the
+run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, the decision testbench at 30
+points and the offset testbench at 20 mismatch samples on the extracted icomp, and the ring check
+on the clean and the guard-ring fault copy) and the table checks of ``make test``. Section numbers refer to the
 architecture. The findings are listed in the table below.
 
 .. list-table::
@@ -53,8 +54,11 @@ architecture. The findings are listed in the table below.
      - The budget was rebuilt with every run and all six faults. Operating-point testbenches
        solve all their points in one run, faults rebuild only the touched cell, the offset
        stretch row takes 20 samples, and decks load only the corner section (section 11).
-     - Not measured yet, because most testbenches are not built. The run of .ci/run pinned to 2
-       cores within 50 minutes is pending.
+     - Partly. On one core an offset run took 5.8 s against the 20 s ceiling of the stretch
+       testbenches, and a decision run 7.7 s against its 10 s ceiling (first sample and first
+       point of the sign-off run on commit e085f74). The whole budget is not measured yet, because
+       most testbenches are not built. The run of .ci/run pinned to 2 cores within 50 minutes is
+       pending.
    * - R4. The mismatch relation needs Pelgrom pair constants, while a per-instance spread is
        smaller by the square root of 2. The prediction then reads 0.71 of the true sigma/I, and
        M1 gets half the area it needs.
@@ -102,7 +106,10 @@ architecture. The findings are listed in the table below.
      - Followers are drawn at L of 0.5 um or more, and their leakage at the hot, high-supply
        corner is counted in the offset budget (section 5).
      - Partly. The followers are drawn at L of 1 um, and the decision testbench runs at 1.98 V and
-       125 C on every corner. The leakage budget test of the tool is not built yet.
+       125 C on every corner. The offset testbench on the extracted icomp with nominal models gives
+       a systematic offset of -1.4 to -9.4 nA over every corner, 1.62 and 1.98 V, and -40, 27 and
+       125 C, worst at ss, 125 C and 1.98 V, where a DC sweep gives -9.98 nA against the 10 nA
+       budget (``doc/icomp.rst``, section 7). The leakage budget test of the tool is not built yet.
    * - R10. With the copy unit cascoded by VCAS, nothing conducts at power-up while VCAS is 0 V.
        The bias can rest at zero current, and no DC operating point shows it.
      - low

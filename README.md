@@ -19,6 +19,7 @@ The commands below are used from the repository root.
 | `make`       | Builds every netlist, every SKY130 layout and the device tables of both kits |
 | `make test`  | Builds as above and runs the project's own tests                              |
 | `make cases` | Rewrites the decimated device tables committed under `tests/cases/tables`    |
+| `make rings` | Checks the guard rings of the built SKY130 comparator                         |
 
 `make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
 is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables are described
@@ -46,12 +47,13 @@ The tools below must be on the PATH, and `PDK_ROOT` must hold `sky130A` and `ihp
 | xschem    | 3.4       | schematics and netlists                           |
 | Magic     | 8.3       | layout generator, DRC and extraction              |
 | netgen    | 1.5       | LVS                                               |
-| KLayout   | 0.30      | DRC with the kit's deck                           |
+| KLayout   | 0.30      | DRC with the kit's deck, and the ring check       |
 | CACE      | from PyPI | characterisation (not used yet)                   |
 | signoff   |           | sign-off                                          |
 
-`.ci/run` installs the Debian packages that the build needs and checks that the other tools are
-present.
+The ring check runs in the Python named by `PYTHON_EXE` (or `python3`), which must hold the
+`klayout` module. `.ci/run` installs the Debian packages that the build needs and checks that the
+other tools are present.
 
 ## 3. Repository
 
