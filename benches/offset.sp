@@ -32,7 +32,8 @@ tran 0.1u 2m 0 0.5u
 
 * ---------------------------------------------------------------- scan
 * Each flip is placed after the last sample on the old side of VDD/2 in its
-* half of the ramp, and interpolated from there to the next sample.
+* half of the ramp, and interpolated from there to the next sample. tramp and
+* dspan repeat the parameters above, which the control block cannot read.
 let half   = v(vdd)[0] / 2
 let index  = vector(length(time))
 let tramp  = 1m

@@ -55,6 +55,34 @@ proc test::raises {pattern body} {
     }
 }
 
+# Runs a bench deck with its xdut line replaced by the given lines, and
+# returns the output and every "name = value" figure it printed.
+proc test::bench {deck path dut} {
+    set source [open $deck]
+    set text [read $source]
+    close $source
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match xdut* $line]} {
+            lappend lines $dut
+        } else {
+            lappend lines $line
+        }
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    set figures [dict create output $output]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
 proc test::summary {} {
     variable passed
     variable failed

@@ -24,10 +24,6 @@ proc decision_scan::wave {start toggles} {
 # Runs the bench with its comparator replaced by driven nodes.
 proc decision_scan::run {name cout {cbus "dc 1.2"} {dut {}}} {
     variable folder
-    file mkdir $folder
-    set source [open benches/decision.sp]
-    set deck [read $source]
-    close $source
     if {$dut eq {}} {
         set dut [join [list \
             ".param vdd = 1.8" \
@@ -36,26 +32,7 @@ proc decision_scan::run {name cout {cbus "dc 1.2"} {dut {}}} {
             "vcref  cref   0  dc 0.9" \
             "vibias ibias  0  dc 0.8"] \n]
     }
-    set lines {}
-    foreach line [split $deck \n] {
-        if {[string match xdut* $line]} {
-            lappend lines $dut
-        } else {
-            lappend lines $line
-        }
-    }
-    set path [file join $folder $name.sp]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    catch {exec ngspice -b $path 2>@1} output
-    set figures [dict create output $output]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    return [test::bench benches/decision.sp [file join $folder $name.sp] $dut]
 }
 
 proc decision_scan::figure {figures key} {

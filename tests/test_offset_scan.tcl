@@ -64,32 +64,11 @@ proc offset_scan::wave {start toggles} {
 # Runs the bench with its comparator replaced by the given lines.
 proc offset_scan::run {name dut} {
     variable folder
-    file mkdir $folder
-    set source [open benches/offset.sp]
-    set deck [read $source]
-    close $source
-    set lines {}
-    foreach line [split $deck \n] {
-        if {[string match xdut* $line]} {
-            lappend lines $dut
-        } else {
-            lappend lines $line
-        }
-    }
-    set path [file join $folder $name.sp]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    catch {exec ngspice -b $path 2>@1} output
-    set figures [dict create output $output]
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        } elseif {[regexp {^offset: flips at (\S+) nA rising and (\S+) nA falling} $line -> rise fall]} {
-            dict set figures rising $rise
-            dict set figures falling $fall
-        }
+    set figures [test::bench benches/offset.sp [file join $folder $name.sp] $dut]
+    set pattern {offset: flips at (\S+) nA rising and (\S+) nA falling}
+    if {[regexp -line $pattern [dict get $figures output] -> rise fall]} {
+        dict set figures rising $rise
+        dict set figures falling $fall
     }
     return $figures
 }
