@@ -16,6 +16,7 @@ JOBS         ?= $(shell nproc)
 NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
 LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
 TABLES    := $(KITS:%=build/tables/%/tables.txt)
+CONSTANTS := $(KITS:%=build/constants/%.txt)
 CELLSIZER := tclsh cellsizer/cellsizer
 PYTHON    := $(or $(PYTHON_EXE),python3)
 TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
@@ -24,15 +25,17 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables cases rings test signoff clean
+.PHONY: all netlists layouts tables constants cases sigma rings test signoff clean
 
-all: netlists layouts tables
+all: netlists layouts tables constants
 
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
 tables: $(TABLES)
+
+constants: $(CONSTANTS)
 
 # ---------------------------------------------------------------- netlists
 
@@ -57,8 +60,19 @@ build/tables/%/tables.txt: kits/%.tcl $(TOOL)
 cases:
 	$(foreach kit,$(KITS),$(CELLSIZER) tables $(kit) -jobs $(JOBS) -decimate $(DECIMATE) \
 	    -points $(CASES) -out tests/cases/tables/$(kit) -work build/tables/run/cases/$(kit) &&) true
+	$(foreach kit,$(KITS),$(CELLSIZER) constants $(kit) -out tests/cases/constants \
+	    -work build/constants/run/cases &&) true
+
+# ---------------------------------------------------------------- constants
+
+build/constants/%.txt: kits/%.tcl $(TOOL)
+	$(CELLSIZER) constants $*
 
 # ---------------------------------------------------------------- checks
+
+# predicted sigma/I against a 200-instance mismatch run
+sigma: tables constants
+	$(foreach kit,$(KITS),$(CELLSIZER) sigma $(kit) &&) true
 
 # The Python must hold the klayout module ($PYTHON_EXE on this machine).
 rings: layouts

@@ -4,7 +4,7 @@
 
 namespace eval cellsizer::kit {
     variable folder [file normalize [file join [file dirname [info script]] .. kits]]
-    variable keys   {name folder limits supply temps corners models spiceinit devices grid}
+    variable keys   {name folder limits supply temps corners models spiceinit mismatch devices grid}
     variable device_keys {model polarity lmin instance op columns}
     variable columns {gm gds gmb vth vdsat cgg cdd}
 }
@@ -93,9 +93,14 @@ proc cellsizer::kit::temp {kit temp} {
 
 # ---------------------------------------------------------------- deck text
 
-proc cellsizer::kit::models {kit corner} {
+# The mismatch sections draw a new value for every device instance.
+proc cellsizer::kit::models {kit corner {mismatch off}} {
     set process [dict get [corner $kit $corner] process]
-    set map [list %PDK% [pdk_root $kit] %CORNER% $process]
+    if {![dict exists $kit mismatch $mismatch]} {
+        error "kit [dict get $kit name] has no mismatch setting '$mismatch'"
+    }
+    set map [list %PDK% [pdk_root $kit] %CORNER% $process \
+        %MISMATCH% [dict get $kit mismatch $mismatch]]
     return [string trim [string map $map [dict get $kit models]]]
 }
 

@@ -20,13 +20,15 @@ dict set kit corners fs  {fs  1.32   125}
 # ---------------------------------------------------------------- models
 
 # The MOS models are PSP in OSDI, so psp103.osdi is loaded from the run
-# folder's .spiceinit before the corner section is read.
+# folder's .spiceinit before the corner section is read. Each corner has a
+# mismatch section of its own, named with a suffix.
 dict set kit models {
-.lib %PDK%/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%CORNER%
+.lib %PDK%/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%CORNER%%MISMATCH%
 }
 dict set kit spiceinit {
 osdi %PDK%/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 }
+dict set kit mismatch  {off {} on _mismatch}
 
 # ---------------------------------------------------------------- devices
 

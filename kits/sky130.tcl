@@ -21,9 +21,9 @@ dict set kit corners fs  {fs  1.98   125}
 
 # The corner section is loaded file by file, as sign-off does, because .lib on
 # the whole library costs 6 to 8 s a run against 0.3 s. Only the MOS files of
-# the section are read.
+# the section are read. The mismatch section differs in its switch alone.
 dict set kit models {
-.param mc_mm_switch=0
+.param mc_mm_switch=%MISMATCH%
 .param mc_pr_switch=0
 .param corner_factor=1
 .param process_mc_factor=1
@@ -36,6 +36,7 @@ dict set kit models {
 .include %PDK%/sky130A/libs.tech/combined/corners/%CORNER%.spice
 }
 dict set kit spiceinit {}
+dict set kit mismatch  {off 0 on 1}
 
 # ---------------------------------------------------------------- devices
 

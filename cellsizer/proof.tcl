@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# proof.tcl   predicted sigma/I against a mismatch run
+# ----------------------------------------------------------------------------
+
+namespace eval cellsizer::proof {
+    # W and L in um, current in uA and |VDS| in V. The width is the table's
+    # own, and neither area is a fit shape of cellsizer::constants.
+    variable points {
+        nmos  5  2  16  0.4
+        pmos  5  1  16  0.6
+    }
+    variable band    0.25
+    variable corner  tt
+}
+
+# ---------------------------------------------------------------- judgement
+
+proc cellsizer::proof::judge {predicted simulated band} {
+    cellsizer::mismatch::positive "predicted sigma/I" $predicted
+    cellsizer::mismatch::positive "simulated sigma/I" $simulated
+    cellsizer::mismatch::positive band $band
+    set ratio [expr {double($predicted) / $simulated}]
+    return [dict create ratio $ratio pass [expr {abs($ratio - 1.0) <= $band}]]
+}
+
+# ---------------------------------------------------------------- comparison
+
+# Every point is predicted from the tables and the constants, then all are
+# simulated in one mismatch run. Returns one dict a point.
+proc cellsizer::proof::sigma {kit options} {
+    variable points
+    variable band
+    variable corner
+    set name [dict get $kit name]
+    set count [dict get $options instances]
+    if {![string is integer -strict $count] || $count < 10} {
+        error "instances '$count' is not a whole number of 10 or more"
+    }
+    set constants [cellsizer::constants::load $name [dict get $options constants]]
+    set temp [dict get [cellsizer::kit::corner $kit $corner] temp]
+
+    set results {}
+    set groups {}
+    foreach {type w l current vds} $points {
+        set table [cellsizer::table::load $name $type $corner $temp [dict get $options tables]]
+        set density [expr {double($current) / $w}]
+        set vgs [cellsizer::table::vgs_for_density $table $density $l 0 $vds]
+        set vth [cellsizer::table::value $table vth $l 0 $vds $vgs]
+        set overdrive [expr {$vgs - $vth}]
+        set predicted [cellsizer::mismatch::sigma $constants $type $w $l $overdrive]
+        lappend results [dict create type $type w $w l $l current $current vds $vds \
+            vgs $vgs overdrive $overdrive predicted $predicted]
+        lappend groups [dict create type $type w $w l $l vgs $vgs vds $vds count $count]
+    }
+
+    set work [file join [dict get $options work] $name]
+    set samples [cellsizer::instances::run $kit $corner $groups [dict get $options seed] $work]
+    set judged {}
+    foreach result $results sample $samples {
+        set id [dict get $sample id]
+        set mean [cellsizer::instances::mean $id]
+        set wanted [expr {1e-6 * [dict get $result current]}]
+        # The gate voltage comes from the table, so a run far from the wanted
+        # current means a wrong table or a wrong deck, not a mismatch.
+        if {abs($mean / $wanted - 1.0) > 0.1} {
+            error "[dict get $result type] carries [format %.3g [expr {$mean * 1e6}]] uA\
+                on average, not [dict get $result current] uA"
+        }
+        set simulated [expr {[cellsizer::instances::spread $id] / $mean}]
+        set verdict [judge [dict get $result predicted] $simulated $band]
+        dict set result mean $mean
+        dict set result simulated $simulated
+        dict set result count $count
+        lappend judged [dict merge $result $verdict]
+    }
+    return $judged
+}
+
+proc cellsizer::proof::report {name results} {
+    variable band
+    set lines {}
+    set failed 0
+    foreach result $results {
+        dict with result {}
+        set text [format "sigma %s %s %g/%g at %g uA: overdrive %.3f V, predicted %.3f %%,\
+            simulated %.3f %% (%d instances), ratio %.3f" $name $type $w $l $current \
+            $overdrive [expr {100 * $predicted}] [expr {100 * $simulated}] $count $ratio]
+        if {$pass} {
+            append text ", within the [expr {round(100 * $band)}] % band"
+        } else {
+            append text ", outside the [expr {round(100 * $band)}] % band"
+            incr failed
+        }
+        lappend lines $text
+    }
+    if {![llength $results]} {
+        lappend lines "no point was compared"
+        incr failed
+    }
+    lappend lines [expr {$failed ? "SIGMA FAIL" : "SIGMA PASS"}]
+    return [list [expr {$failed == 0}] [join $lines \n]]
+}
