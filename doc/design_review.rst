@@ -11,11 +11,12 @@ their test or run exists.
 
 Rows R1 to R10 were found before any design work by working concrete cases with single-device
 operating points from the kits. Rows S1 to S4 were found later by reading the architecture and the
-specification, and nothing was simulated for them. This release builds the SKY130 comparator icomp
-and the device tables of the sizing tool for both kits. The runs that exist are those of ``signoff
+specification, and nothing was simulated for them. This release builds the SKY130 comparator icomp,
+and the device tables, the kit constants and the mismatch relation of the sizing tool for both kits. The runs that exist are those of ``signoff
 run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, the decision testbench at 30
 points and the offset testbench at 20 mismatch samples on the extracted icomp, and the ring check
-on the clean and the guard-ring fault copy) and the table checks of ``make test``. Section numbers refer to the
+on the clean and the guard-ring fault copy), the table and mismatch checks of ``make test``, and
+``cellsizer sigma`` on the clean and the factor-4 fault copy. Section numbers refer to the
 architecture. The findings are listed in the table below.
 
 .. list-table::
@@ -65,8 +66,13 @@ architecture. The findings are listed in the table below.
      - medium
      - A_VT and A_beta are pair constants. M1 is sized for 0.8 %, so that a 40-sample estimate
        stays below the 1.0 % row with 99 % probability (section 7).
-     - Not built yet. The sigma/I comparison on both kits, the A_VT check against the kit
-       parameter and the factor-4 fault are pending.
+     - Partly. ``cellsizer constants`` extracts pair constants on both kits, and the extracted
+       A_VT of every shape lies within 7.9 % of the kit's per-instance parameter times sqrt(2)
+       (``doc/sizing.rst``, section 2.2). ``cellsizer sigma`` holds the prediction of a 16 uA
+       source against 200 instances within 25 % on both kits for nmos and pmos (ratios 1.018 to
+       1.112), and the factor-4 fault moves the ratios to 0.509 to 0.605, which the [[fault]]
+       vt_factor catches. The comparison with the sized unit cell and the segment's own mismatch
+       run is pending.
    * - R5. Sizes passed as symbol parameters did not reach the netlists, because a placed xschem
        instance keeps its template value. When M1 grows from 4 to 4.4 um, the netlist keeps 4 um
        and LVS fails on SKY130.

@@ -226,3 +226,127 @@ with one job pinned to one core (``taskset``), or 5.4 CPU minutes together. This
 line of 8 CPU minutes for the tables and the kit constants in the CI budget of the architecture, and
 leaves 2.6 minutes for the constants. About a third of the time of a table is spent in Tcl, reading
 the raw file and writing the table.
+
+2. Mismatch
+===========
+
+2.1 Relation
+------------
+
+The tool predicts the current mismatch of a device with the relation of section 3.1.4 of "Design of
+a calibrated 12-bit current-steering Digital-to-Analog Converter".
+
+    (sigma_I / I)^2 = (1 / (2 W L)) * (A_beta^2 + 4 A_VT^2 / (VGS - VT)^2)
+
+sigma_I / I is the spread of one device, and A_VT and A_beta are Pelgrom's pair constants, the
+spread of the difference of two devices times the square root of W L. The overdrive VGS - VT is
+read from the device tables, VGS at the drain current of the device and VT from the vth column at
+that point. The function ``cellsizer::mismatch::sigma`` refuses an overdrive at or below zero, a
+device that the constants do not hold and a missing constant.
+
+The 3-sigma INL of a unary array of 2^N elements follows section 2.3.2 of the same thesis.
+
+    INL = 3 sqrt(2^(N-1)) sigma_u / I_u
+
+It is given in unit currents. ``cellsizer inl SIGMA BITS`` prints it, and ``cellsizer inl 7.3e-3
+12`` gives 0.9911, which is 9.9 uA for the thesis's unit element of 10 uA, or 2 LSB of its 12-bit
+converter (10-bit accuracy). For seg6, 6 bits at the design target of 0.8 % give 0.136 unit
+currents.
+
+2.2 Kit constants
+-----------------
+
+``cellsizer constants KIT`` extracts A_VT and A_beta of both devices of a kit from one ngspice run
+under the kit's mismatch section at tt and 27 C, where every device instance draws its own
+mismatch. The run holds 250 instances of each of three shapes per device, 2/1, 4/2 and 8/4 um (gate
+areas of 2, 8 and 32 um2), all in the linear region at |VDS| = 50 mV with the gate at the nominal
+supply. The seed is fixed (``.option seed=1``), so the run is repeatable.
+
+A_VT is the spread of the threshold voltage that the model reports for each instance, times
+sqrt(2 W L). A_beta comes from the relative spread of the linear-region current. That spread holds
+the threshold with a factor of 1 and the current factor, so the part of each instance's current
+that follows its own threshold is removed by a straight-line fit against it, and A_beta is the
+spread that remains, times sqrt(2 W L). Neither extraction calls the prediction function. The
+constant of a device is the root mean square of its three shapes, because every shape has the same
+number of instances.
+
+The constants are written to ``build/constants/KIT.txt`` with the command that made them. The same
+files are committed under ``tests/cases/constants``, and a test fails when a build differs from them.
+The constants below come from ``cellsizer constants`` on commit b755871.
+
+=========  =======  ==============  ==============
+Kit        Device   A_VT (mV um)    A_beta (% um)
+=========  =======  ==============  ==============
+SKY130     nmos     4.968           0.000
+SKY130     pmos     8.200           0.000
+SG13G2     nmos     5.587           0.893
+SG13G2     pmos     3.075           0.714
+=========  =======  ==============  ==============
+
+The SKY130 models carry threshold mismatch only (``sw_mm_vth0`` of each device divided by
+sqrt(W L)), so A_beta is zero there. The SG13G2 models draw a threshold shift, a mobility factor and
+absolute shifts of W and L (4 nm and 2 nm) for each instance. The shifts of W and L do not scale
+with the gate area, and at the fit shapes they raise A_beta from the 0.71 % um (nmos) and 0.47 % um
+(pmos) of the mobility term alone to 0.91 and 0.73 % um.
+
+Each shape is held against the kit's own per-instance parameter times sqrt(2), which is the pair
+constant that the model draws. On SKY130 the nfet_01v8 multiplies its whole threshold shift,
+mismatch included, by a factor of W and L, which is 1.179 at 2/1, 1.057 at 4/2 and 1.004 at 8/4.
+The pfet_01v8 adds its mismatch after that factor. On SG13G2 the expected A_beta adds the shifts of
+W and L to the mobility term. The table gives the extracted A_VT against the expected one.
+
+=========  =======  ==================  ==================  ==================  ==================
+Kit        Device   Kit parameter       2/1 (mV um)         4/2 (mV um)         8/4 (mV um)
+=========  =======  ==================  ==================  ==================  ==================
+SKY130     nmos     3.356 mV um         5.153 / 5.598       4.984 / 5.018       4.759 / 4.767
+SKY130     pmos     5.856 mV um         8.220 / 8.282       8.107 / 8.282       8.273 / 8.282
+SG13G2     nmos     3.9 mV um           5.508 / 5.515       5.844 / 5.515       5.401 / 5.515
+SG13G2     pmos     2.2 mV um           3.021 / 3.111       3.152 / 3.111       3.048 / 3.111
+=========  =======  ==================  ==================  ==================  ==================
+
+The largest gap is -7.9 % (SKY130 nmos 2/1), against a sampling error of 4.5 % for 250 instances.
+The test limits are 15 % a shape and 10 % for the fit of a device, whose gaps are -3.3, -1.0, +1.3
+and -1.2 % for A_VT and -1.4 and -2.6 % for the SG13G2 A_beta. A constant that lacked the factor
+sqrt(2) would miss them by 29 %.
+
+2.3 Prediction against simulation
+---------------------------------
+
+``cellsizer sigma KIT`` holds the predicted sigma/I of a 16 uA current source against a mismatch
+run of 200 instances at tt and 27 C, with another seed than the fit (``.option seed=2``). The gate
+voltage of all instances is the VGS that the tables give for 16 uA, and the run must average within
+10 % of 16 uA. The width is the 5 um of the tables, and neither gate area is one of the fit. The
+command ends in SIGMA PASS when every point lies within 25 % of the run, and in SIGMA FAIL with a
+non-zero exit otherwise. The points and the results of ``cellsizer sigma`` on commit b755871 are
+given below.
+
+=========  =======  ======  ========  =============  ==============  ==============  =======
+Kit        Device   W/L     |VDS|     Overdrive      Predicted       200 instances   Ratio
+=========  =======  ======  ========  =============  ==============  ==============  =======
+SKY130     nmos     5/2     0.4 V     0.232 V        0.957 %         0.940 %         1.018
+SKY130     pmos     5/1     0.6 V     0.280 V        1.855 %         1.681 %         1.103
+SG13G2     nmos     5/2     0.4 V     0.192 V        1.316 %         1.183 %         1.112
+SG13G2     pmos     5/1     0.6 V     0.274 V        0.745 %         0.695 %         1.072
+=========  =======  ======  ========  =============  ==============  ==============  =======
+
+The hand calculation of the first row is 2 x 4.968 mV um / 0.232 V / sqrt(2 x 5 x 2 um2) = 0.957 %,
+because A_beta is zero on SKY130. The spread of 200 instances is known to about 5 %. The
+prediction reads high where the device is not square-law, because the relation takes the
+threshold sensitivity gm/ID as 2 / (VGS - VT). The tables give gm/ID of 9.42 /V for the SG13G2 nmos
+point against 2 / 0.192 V = 10.4 /V, and 6.31 /V for the SKY130 pmos point against 7.14 /V, which
+are ratios of 1.10 and 1.13. The error is on the safe side, because it sizes a device larger.
+
+The factor-4 fault (``tests/faults/vt_factor.patch``) drops the 4 of the threshold term in the
+prediction function alone. On a copy with the patch, ``cellsizer sigma`` gave ratios of 0.509 and
+0.552 on SKY130 and 0.575 and 0.605 on SG13G2, all outside the band, and ended in SIGMA FAIL. The
+[[fault]] vt_factor of the SKY130 sign-off runs the same command on its fault copy.
+
+2.4 Run time
+------------
+
+On one core (``taskset``), ``cellsizer constants`` took 53 s of CPU time for SKY130 and 6.4 s for
+SG13G2, and ``cellsizer sigma`` 9.5 s and 3.4 s, with the code of commit b755871. A SKY130 instance
+costs about 35 ms and 1 MB to read, because each one carries the kit's model bins, so the SKY130 run
+of 1500 instances takes 1.6 GB. With the tables (section 1.8), the constants come to 6.4 CPU
+minutes against the line of 8 CPU minutes for tables and kit constants in the CI budget. The
+comparison runs in the project tests.

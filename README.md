@@ -7,8 +7,8 @@ segmented 12-bit DAC, with 63 unit cells of 16 uA, a calibration reference unit,
 row-column decoder and the current comparator `icomp` of the calibration loop.
 
 The parts built so far are the SKY130 comparator `icomp`, from schematic to layout to sign-off, and
-the device tables of the sizing tool for both kits. The parts still to be built are listed in
-`signoff/pending`.
+the device tables, kit constants and mismatch relation of the sizing tool for both kits. The parts
+still to be built are listed in `signoff/pending`.
 
 ## 1. Use
 
@@ -16,14 +16,15 @@ The commands below are used from the repository root.
 
 | Command      | Result                                                                        |
 |--------------|-------------------------------------------------------------------------------|
-| `make`       | Builds every netlist, every SKY130 layout and the device tables of both kits |
-| `make test`  | Builds as above and runs the project's own tests                              |
-| `make cases` | Rewrites the decimated device tables committed under `tests/cases/tables`    |
-| `make rings` | Checks the guard rings of the built SKY130 comparator                         |
+| `make`       | Builds every netlist, every SKY130 layout, and the device tables and kit constants of both kits |
+| `make test`  | Builds as above and runs the project's own tests                                                |
+| `make cases` | Rewrites the device tables and kit constants committed under `tests/cases`                      |
+| `make sigma` | Holds the predicted sigma/I against a 200-instance mismatch run on both kits                    |
+| `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
 
 `make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
-is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables are described
-in `doc/sizing.rst`.
+is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables, the kit
+constants and the mismatch relation are described in `doc/sizing.rst`.
 
 `make signoff` runs the sign-off of both configurations. A sign-off run takes minutes.
 
@@ -43,7 +44,7 @@ The tools below must be on the PATH, and `PDK_ROOT` must hold `sky130A` and `ihp
 | Tool      | Version   | Use                                               |
 |-----------|-----------|---------------------------------------------------|
 | tclsh     | 8.6       | sizing tool and tests                             |
-| ngspice   | 45        | benches                                           |
+| ngspice   | 45        | benches, device tables and mismatch runs          |
 | xschem    | 3.4       | schematics and netlists                           |
 | Magic     | 8.3       | layout generator, DRC and extraction              |
 | netgen    | 1.5       | LVS                                               |
