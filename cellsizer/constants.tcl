@@ -19,7 +19,7 @@ namespace eval cellsizer::constants {
 
 # A_VT is the spread of the threshold itself. The relative current spread in
 # the linear region holds the threshold with a factor of 1 and the current
-# factor; the part of each instance's current that follows its own threshold
+# factor. The part of each instance's current that follows its own threshold
 # is removed by a straight-line fit, and A_beta is what remains. Both are
 # pair constants, the spread of one instance times sqrt(2 W L).
 proc cellsizer::constants::shape {vth id w l} {

@@ -23,6 +23,14 @@ proc cellsizer::proof::judge {predicted simulated band} {
     return [dict create ratio $ratio pass [expr {abs($ratio - 1.0) <= $band}]]
 }
 
+# The gate voltage comes from the table, so a run far from the wanted
+# current means a wrong table or a wrong deck, not a mismatch.
+proc cellsizer::proof::on_current {type mean wanted} {
+    if {abs($mean / (1e-6 * $wanted) - 1.0) > 0.1} {
+        error "$type carries [format %.4g [expr {$mean * 1e6}]] uA on average, not $wanted uA"
+    }
+}
+
 # ---------------------------------------------------------------- comparison
 
 # Every point is predicted from the tables and the constants, then all are
@@ -59,13 +67,7 @@ proc cellsizer::proof::sigma {kit options} {
     foreach result $results sample $samples {
         set id [dict get $sample id]
         set mean [cellsizer::instances::mean $id]
-        set wanted [expr {1e-6 * [dict get $result current]}]
-        # The gate voltage comes from the table, so a run far from the wanted
-        # current means a wrong table or a wrong deck, not a mismatch.
-        if {abs($mean / $wanted - 1.0) > 0.1} {
-            error "[dict get $result type] carries [format %.3g [expr {$mean * 1e6}]] uA\
-                on average, not [dict get $result current] uA"
-        }
+        on_current [dict get $result type] $mean [dict get $result current]
         set simulated [expr {[cellsizer::instances::spread $id] / $mean}]
         set verdict [judge [dict get $result predicted] $simulated $band]
         dict set result mean $mean

@@ -315,6 +315,26 @@ test::case "proof: just inside and just past the 25 % band" {
     }
 }
 
+test::case "proof: the run must carry the wanted current within 10 %" {
+    foreach mean {17.598e-6 14.402e-6 16e-6} {
+        cellsizer::proof::on_current nmos $mean 16
+    }
+    foreach mean {17.602e-6 14.398e-6} {
+        test::raises "nmos carries * uA on average, not 16 uA" {
+            cellsizer::proof::on_current nmos $mean 16
+        }
+    }
+}
+
+test::case "proof: fewer than 10 instances are refused" {
+    foreach command {constants sigma} {
+        lassign [mismatch_test::cli $command sg13g2 -instances 9] status output
+        if {!$status || ![string match "*instances '9' is not*" $output]} {
+            error "cellsizer $command -instances 9 gave status $status: $output"
+        }
+    }
+}
+
 test::case "proof: missing and garbled figures are refused" {
     test::raises "predicted sigma/I 'x' is not*" {cellsizer::proof::judge x 1.0 0.25}
     test::raises "simulated sigma/I '0' is not*" {cellsizer::proof::judge 1.0 0 0.25}

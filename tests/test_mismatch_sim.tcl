@@ -80,7 +80,7 @@ test::case "constants: the built files equal the committed ones" {
     }
 }
 
-# Each shape has 250 instances, so a spread is known to about 4.5 %; the
+# Each shape has 250 instances, so a spread is known to about 4.5 %. The
 # limits are 15 % a shape and 10 % for the fit of three shapes.
 test::case "constants: A_VT and A_beta against the kit parameters" {
     foreach name {sky130 sg13g2} {
