@@ -105,9 +105,7 @@ proc cellsizer::constants::extract {kit options} {
     variable corner
     set count [dict get $options instances]
     set seed  [dict get $options seed]
-    if {![string is integer -strict $count] || $count < 10} {
-        error "instances '$count' is not a whole number of 10 or more"
-    }
+    cellsizer::instances::enough $count
     set groups [groups $kit $count]
     set work [file join [dict get $options work] [dict get $kit name]]
     set samples [cellsizer::instances::run $kit $corner $groups $seed $work]
@@ -125,7 +123,7 @@ proc cellsizer::constants::extract {kit options} {
     set text [format_file $kit $rows [fit $rows] $command]
     file mkdir [dict get $options out]
     set path [file join [dict get $options out] [dict get $kit name].txt]
-    cellsizer::tables::write_file $path.part $text
+    cellsizer::kit::write_file $path.part $text
     file rename -force $path.part $path
     return $path
 }

@@ -35,11 +35,7 @@ proc cellsizer::instances::deck {kit corner groups seed} {
     lappend lines ""
     lappend lines ".control"
     lappend lines "set filetype=binary"
-
-    # ngspice drops a save line that is too long, and then keeps every node
-    for {set first 0} {$first < [llength $saves]} {incr first 64} {
-        lappend lines "save [join [lrange $saves $first [expr {$first + 63}]] { }]"
-    }
+    lappend lines {*}[cellsizer::kit::saves $saves]
     lappend lines "op"
     lappend lines "write instances.raw"
     lappend lines ".endc"
@@ -48,6 +44,13 @@ proc cellsizer::instances::deck {kit corner groups seed} {
 }
 
 # ---------------------------------------------------------------- run
+
+# The floor of a run that a spread is taken from
+proc cellsizer::instances::enough {count} {
+    if {![string is integer -strict $count] || $count < 10} {
+        error "instances '$count' is not a whole number of 10 or more"
+    }
+}
 
 # Returns one dict a group, with the lists vth (V) and id (A), both as
 # magnitudes, in instance order.
@@ -68,21 +71,7 @@ proc cellsizer::instances::run {kit corner groups seed folder} {
     }
 
     set folder [file normalize $folder]
-    file delete -force $folder
-    file mkdir $folder
-    cellsizer::tables::write_file [file join $folder deck.sp] \
-        [deck $kit $corner $groups $seed]
-    cellsizer::tables::write_file [file join $folder .spiceinit] \
-        "set num_threads=1\n[cellsizer::kit::spiceinit $kit]\n"
-
-    set home [pwd]
-    cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b -o ngspice.log deck.sp} message]
-    cd $home
-    if {$failed} {
-        error "ngspice failed in $folder: $message"
-    }
+    cellsizer::kit::ngspice $kit $folder [deck $kit $corner $groups $seed]
     set raw [file join $folder instances.raw]
     set result [read_plots $kit $groups [cellsizer::raw::read $raw]]
     file delete $raw

@@ -119,3 +119,38 @@ proc cellsizer::kit::op {kit type name parameter} {
     set map [list %NAME% [string tolower $name] %P% $parameter]
     return [string map $map [dict get [device $kit $type] op]]
 }
+
+# ngspice drops a save line that is too long, and then keeps every node, so
+# the vectors are saved 64 to a line.
+proc cellsizer::kit::saves {vectors} {
+    set lines {}
+    for {set first 0} {$first < [llength $vectors]} {incr first 64} {
+        lappend lines "save [join [lrange $vectors $first [expr {$first + 63}]] { }]"
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------- runs
+
+proc cellsizer::kit::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# One batch run of a deck on one thread, in a run folder emptied first
+proc cellsizer::kit::ngspice {kit folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder deck.sp] $deck
+    write_file [file join $folder .spiceinit] "set num_threads=1\n[spiceinit $kit]\n"
+
+    set home [pwd]
+    cd $folder
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec ngspice -b -o ngspice.log deck.sp} message]
+    cd $home
+    if {$failed} {
+        error "ngspice failed in $folder: $message"
+    }
+}

@@ -41,9 +41,7 @@ proc cellsizer::proof::sigma {kit options} {
     variable corner
     set name [dict get $kit name]
     set count [dict get $options instances]
-    if {![string is integer -strict $count] || $count < 10} {
-        error "instances '$count' is not a whole number of 10 or more"
-    }
+    cellsizer::instances::enough $count
     set constants [cellsizer::constants::load $name [dict get $options constants]]
     set temp [dict get [cellsizer::kit::corner $kit $corner] temp]
 
@@ -70,7 +68,6 @@ proc cellsizer::proof::sigma {kit options} {
         on_current [dict get $result type] $mean [dict get $result current]
         set simulated [expr {[cellsizer::instances::spread $id] / $mean}]
         set verdict [judge [dict get $result predicted] $simulated $band]
-        dict set result mean $mean
         dict set result simulated $simulated
         dict set result count $count
         lappend judged [dict merge $result $verdict]

@@ -113,7 +113,7 @@ proc cellsizer::tables::deck {kit type corner temp grid} {
     lappend lines ".control"
     lappend lines "set filetype=binary"
     lappend lines "set appendwrite"
-    lappend lines "save [join $saves { }]"
+    lappend lines {*}[cellsizer::kit::saves $saves]
     lappend lines "foreach drain $vds"
     lappend lines "  alter vd dc = \$drain"
     foreach segment [dict get $grid segments] {
@@ -143,34 +143,16 @@ proc cellsizer::tables::one {kit type corner temp options} {
     set temp   [cellsizer::kit::temp $kit $temp]
 
     set folder [file normalize [file join $work [file rootname [name $type $corner $temp]]]]
-    file delete -force $folder
-    file mkdir $folder $out
-    write_file [file join $folder deck.sp] [deck $kit $type $corner $temp $grid]
-    write_file [file join $folder .spiceinit] \
-        "set num_threads=1\n[cellsizer::kit::spiceinit $kit]\n"
-
-    set home [pwd]
-    cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b -o ngspice.log deck.sp} message]
-    cd $home
-    if {$failed} {
-        error "ngspice failed in $folder: $message"
-    }
+    cellsizer::kit::ngspice $kit $folder [deck $kit $type $corner $temp $grid]
+    file mkdir $out
 
     set raw [file join $folder table.raw]
     set text [convert $kit $type $corner $temp $grid [cellsizer::raw::read $raw] $options]
     set path [file join $out [name $type $corner $temp]]
-    write_file $path.part $text
+    cellsizer::kit::write_file $path.part $text
     file rename -force $path.part $path
     file delete $raw
     return $path
-}
-
-proc cellsizer::tables::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # ---------------------------------------------------------------- conversion
@@ -416,7 +398,7 @@ proc cellsizer::tables::build {kit options} {
     foreach job $listed {
         lappend lines [name {*}$job]
     }
-    write_file $manifest "[join $lines \n]\n"
+    cellsizer::kit::write_file $manifest "[join $lines \n]\n"
     return $manifest
 }
 

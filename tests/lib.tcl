@@ -83,6 +83,40 @@ proc test::bench {deck path dut} {
     return $figures
 }
 
+# A fresh file must equal the committed one line by line, with numbers
+# allowed one part in 10^4 plus 1e-9 apart and every other field exact.
+proc test::same_numbers {committed fresh} {
+    set texts {}
+    foreach path [list $committed $fresh] {
+        set handle [open $path]
+        lappend texts [split [string trimright [read $handle] \n] \n]
+        close $handle
+    }
+    lassign $texts old new
+    if {[llength $old] != [llength $new]} {
+        error "$fresh: [llength $new] lines, [llength $old] in $committed"
+    }
+    set number 0
+    foreach a $old b $new {
+        incr number
+        if {$a eq $b} {
+            continue
+        }
+        if {[string match #* $a] || [llength $a] != [llength $b]} {
+            error "$fresh:$number differs: '$b' against '$a'"
+        }
+        foreach x $a y $b {
+            if {$x eq $y} {
+                continue
+            }
+            if {![string is double -strict $x] || ![string is double -strict $y]
+                || abs($x - $y) > 1e-4 * max(abs($x), abs($y)) + 1e-9} {
+                error "$fresh:$number differs: '$b' against '$a'"
+            }
+        }
+    }
+}
+
 proc test::summary {} {
     variable passed
     variable failed

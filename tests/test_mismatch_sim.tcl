@@ -50,33 +50,12 @@ proc mismatch_sim::expected {kit type w l} {
     return [list $a_vt $a_beta]
 }
 
-proc mismatch_sim::text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # ---------------------------------------------------------------- constants
 
 test::case "constants: the built files equal the committed ones" {
     foreach name {sky130 sg13g2} {
-        set built [split [string trim [mismatch_sim::text [cellsizer::constants::path $name $mismatch_sim::built]]] \n]
-        set kept [split [string trim [mismatch_sim::text [cellsizer::constants::path $name $mismatch_sim::cases]]] \n]
-        if {[llength $built] != [llength $kept]} {
-            error "$name: [llength $built] lines built, [llength $kept] committed"
-        }
-        foreach one $built other $kept {
-            foreach a $one b $other {
-                if {[string is double -strict $a] && [string is double -strict $b]} {
-                    if {abs($a - $b) > 1e-4 * (1 + abs($b))} {
-                        error "$name: '$one' differs from '$other'"
-                    }
-                } elseif {$a ne $b} {
-                    error "$name: '$one' differs from '$other'"
-                }
-            }
-        }
+        test::same_numbers [cellsizer::constants::path $name $mismatch_sim::cases] \
+            [cellsizer::constants::path $name $mismatch_sim::built]
     }
 }
 

@@ -237,31 +237,7 @@ test::case "tables sim: committed case tables equal a fresh decimated run" {
             error "$name: committed '$committed', fresh '$fresh'"
         }
         foreach file $committed {
-            set texts {}
-            foreach folder [list [file join $tables_sim::cases $name] $out] {
-                set handle [open [file join $folder $file]]
-                lappend texts [split [read $handle] \n]
-                close $handle
-            }
-            lassign $texts old new
-            if {[llength $old] != [llength $new]} {
-                error "$name/$file: [llength $old] lines committed, [llength $new] fresh"
-            }
-            set number 0
-            foreach a $old b $new {
-                incr number
-                if {$a eq $b} {
-                    continue
-                }
-                if {[string match #* $a] || [llength $a] != [llength $b]} {
-                    error "$name/$file:$number differs: '$a' against '$b'"
-                }
-                foreach x $a y $b {
-                    if {abs($x - $y) > 1e-4 * max(abs($x), abs($y)) + 1e-9} {
-                        error "$name/$file:$number differs: '$a' against '$b'"
-                    }
-                }
-            }
+            test::same_numbers [file join $tables_sim::cases $name $file] [file join $out $file]
         }
     }
 }
