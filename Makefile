@@ -17,6 +17,7 @@ NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
 LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
 TABLES    := $(KITS:%=build/tables/%/tables.txt)
 CONSTANTS := $(KITS:%=build/constants/%.txt)
+SIZED     := $(KITS:%=build/sizes/%.tcl)
 CELLSIZER := tclsh cellsizer/cellsizer
 PYTHON    := $(or $(PYTHON_EXE),python3)
 TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
@@ -25,9 +26,9 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables constants cases sigma rings test signoff clean
+.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings test signoff clean
 
-all: netlists layouts tables constants
+all: netlists layouts tables constants sizing
 
 netlists: $(NETLISTS)
 
@@ -36,6 +37,10 @@ layouts: $(LAYOUTS)
 tables: $(TABLES)
 
 constants: $(CONSTANTS)
+
+# The kits are sized side by side, each on one thread.
+sizing:
+	$(MAKE) -j2 $(SIZED)
 
 # ---------------------------------------------------------------- netlists
 
@@ -68,7 +73,24 @@ cases:
 build/constants/%.txt: kits/%.tcl $(TOOL)
 	$(CELLSIZER) constants $*
 
+# ---------------------------------------------------------------- sizes
+
+# The tool writes into build/sizes, and a test holds the result against the
+# committed sizes and predictions. 'make resize' rewrites the committed ones.
+# A target that no size meets is written as the best design with its UNMET
+# lines, which signoff/pending must hold.
+build/sizes/%.tcl: targets/%.tcl build/tables/%/tables.txt build/constants/%.txt $(TOOL)
+	$(CELLSIZER) size $* targets/$*.tcl -best 1
+
+resize: tables constants
+	$(foreach kit,$(KITS),$(CELLSIZER) size $(kit) targets/$(kit).tcl -best 1 -out sizes &&) true
+
 # ---------------------------------------------------------------- checks
+
+# sized unit cell against ngspice
+proofs: sizing
+	$(foreach kit,$(KITS),$(CELLSIZER) prove $(kit) &&) true
+
 
 # predicted sigma/I against a 200-instance mismatch run
 sigma: tables constants

@@ -6,8 +6,8 @@ namespace eval cellsizer::instances {}
 
 # ---------------------------------------------------------------- deck
 
-# Each group is a dict of type, w, l, vgs, vds and count, with voltages as
-# magnitudes. Every instance has a drain source of its own, so its drain
+# Each group is a dict of type, w, l, vgs, vds, count and optional parts,
+# with voltages as magnitudes. Every instance has a drain source of its own, so its drain
 # current is a branch current, and all instances of a group share one gate
 # and one drain voltage.
 proc cellsizer::instances::deck {kit corner groups seed} {
@@ -24,10 +24,15 @@ proc cellsizer::instances::deck {kit corner groups seed} {
         lappend lines ""
         lappend lines "vg$number  g$number  0  [expr {$sign * $vgs}]"
         lappend lines "vd$number  d$number  0  [expr {$sign * $vds}]"
+        # A device drawn as two halves is two instances on one drain source.
+        set parts [expr {[dict exists $group parts] ? [dict get $group parts] : 1}]
         for {set index 0} {$index < $count} {incr index} {
             set name ${number}_$index
             lappend lines "vm$name  d$number  m$name  0"
             lappend lines [cellsizer::kit::instance $kit $type a$name m$name g$number 0 0 $w $l]
+            for {set part 1} {$part < $parts} {incr part} {
+                lappend lines [cellsizer::kit::instance $kit $type p${part}_$name m$name g$number 0 0 $w $l]
+            }
             lappend saves i(vm$name) [cellsizer::kit::op $kit $type a$name vth]
         }
         incr number

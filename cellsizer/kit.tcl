@@ -5,8 +5,8 @@
 namespace eval cellsizer::kit {
     variable folder [file normalize [file join [file dirname [info script]] .. kits]]
     variable keys   {name folder limits supply temps corners models spiceinit mismatch devices grid}
-    variable device_keys {model polarity lmin instance op columns}
-    variable columns {gm gds gmb vth vdsat cgg cdd}
+    variable device_keys {model word polarity lmin wmin instance op columns}
+    variable columns {gm gds gmb vth vdsat cgg cdd isub}
 }
 
 proc cellsizer::kit::names {} {

@@ -12,8 +12,9 @@ proc cellsizer::mismatch::positive {label value} {
 
 # ---------------------------------------------------------------- relation
 
-# sigma/I of one device from W and L in um, the overdrive VGS - VT in V and
-# the pair constants of cellsizer::constants::load
+# sigma/I of one device from W and L in um, the overdrive in V and the pair
+# constants of cellsizer::constants::load. The callers take the overdrive as
+# 2 ID/gm, which equals VGS - VT in strong inversion.
 proc cellsizer::mismatch::sigma {constants type w l overdrive} {
     if {![dict exists $constants devices $type]} {
         error "the constants hold no device '$type': they hold\

@@ -51,8 +51,7 @@ proc cellsizer::proof::sigma {kit options} {
         set table [cellsizer::table::load $name $type $corner $temp [dict get $options tables]]
         set density [expr {double($current) / $w}]
         set vgs [cellsizer::table::vgs_for_density $table $density $l 0 $vds]
-        set vth [cellsizer::table::value $table vth $l 0 $vds $vgs]
-        set overdrive [expr {$vgs - $vth}]
+        set overdrive [expr {2.0 / [cellsizer::table::gmid $table $l 0 $vds $vgs]}]
         set predicted [cellsizer::mismatch::sigma $constants $type $w $l $overdrive]
         lappend results [dict create type $type w $w l $l current $current vds $vds \
             vgs $vgs overdrive $overdrive predicted $predicted]

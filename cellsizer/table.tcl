@@ -4,8 +4,8 @@
 
 namespace eval cellsizer::table {
     variable axes       {l vsb vds vgs}
-    variable quantities {id gm gds gdt gmb vth vdsat cgg cdd}
-    variable units      {um V V V uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um}
+    variable quantities {id gm gds gdt gmb vth vdsat cgg cdd isub gsb}
+    variable units      {um V V V uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um uA/um uS/um}
     variable header     {kit device corner temp width delta l vsb vds vgs columns units}
     variable cache      [dict create]
     variable folder     [file join build tables]
@@ -81,6 +81,7 @@ proc cellsizer::table::read {path} {
     foreach quantity $quantities {
         set data($quantity) {}
     }
+    set fields [expr {[llength $axes] + [llength $quantities]}]
     set first [expr {$number - 1}]
     set number $first
     foreach l $ls {
@@ -89,10 +90,10 @@ proc cellsizer::table::read {path} {
                 foreach vgs $vgss {
                     set line [lindex $lines $number]
                     incr number
-                    if {[llength $line] != 13} {
-                        error "$path:$number: [llength $line] fields, not 13"
+                    if {[llength $line] != $fields} {
+                        error "$path:$number: [llength $line] fields, not $fields"
                     }
-                    lassign $line gl gvsb gvds gvgs id gm gds gdt gmb vth vdsat cgg cdd
+                    set values [lassign $line gl gvsb gvds gvgs]
                     if {$gl ne $l || $gvsb ne $vsb || $gvds ne $vds || $gvgs ne $vgs} {
                         foreach want [list $l $vsb $vds $vgs] got [list $gl $gvsb $gvds $gvgs] \
                             axis $axes {
@@ -101,15 +102,9 @@ proc cellsizer::table::read {path} {
                             }
                         }
                     }
-                    lappend data(id) $id
-                    lappend data(gm) $gm
-                    lappend data(gds) $gds
-                    lappend data(gdt) $gdt
-                    lappend data(gmb) $gmb
-                    lappend data(vth) $vth
-                    lappend data(vdsat) $vdsat
-                    lappend data(cgg) $cgg
-                    lappend data(cdd) $cdd
+                    foreach quantity $quantities value $values {
+                        lappend data($quantity) $value
+                    }
                 }
             }
         }

@@ -85,7 +85,9 @@ proc cellsizer::tables::deck {kit type corner temp grid} {
     }
 
     # Each device sits behind its own drain copy, so its whole drain current
-    # is a branch current. The twin t sees VDS + delta.
+    # is a branch current. The twin t sees VDS + delta, and only its drain
+    # current and substrate current are kept.
+    set parameters [lsort -unique [concat {*}[dict values [dict get $device columns]]]]
     set row 0
     foreach vsb [dict get $grid vsb] {
         set column 0
@@ -97,8 +99,11 @@ proc cellsizer::tables::deck {kit type corner temp grid} {
             lappend lines [cellsizer::kit::instance $kit $type a$tag da$tag g 0 b$row $width $length]
             lappend lines [cellsizer::kit::instance $kit $type t$tag dt$tag g 0 b$row $width $length]
             lappend saves i(ea$tag) i(et$tag)
-            foreach parameter [lsort -unique [concat {*}[dict values [dict get $device columns]]]] {
+            foreach parameter $parameters {
                 lappend saves [cellsizer::kit::op $kit $type a$tag $parameter]
+            }
+            foreach parameter [dict get $device columns isub] {
+                lappend saves [cellsizer::kit::op $kit $type t$tag $parameter]
             }
             incr column
         }
@@ -233,7 +238,7 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
         foreach vsb [dict get $grid vsb] {
             set tag ${column}_$row
             set names {}
-            foreach quantity {gm gds gmb vth vdsat cgg cdd} {
+            foreach quantity $cellsizer::kit::columns {
                 set parts {}
                 foreach parameter [dict get $columns $quantity] {
                     lappend parts [cellsizer::raw::bare \
@@ -241,6 +246,12 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
                 }
                 dict set names $quantity $parts
             }
+            # substrate current of the twin, summed like a column
+            set twins {}
+            foreach parameter [dict get $columns isub] {
+                lappend twins [cellsizer::raw::bare [cellsizer::kit::op $kit $type t$tag $parameter]]
+            }
+            dict set names twin $twins
             foreach vds [dict get $grid vds] plot $plots {
                 set vectors [dict get $plot vectors]
                 foreach name [list ea$tag et$tag {*}[concat {*}[dict values $names]]] {
@@ -254,7 +265,7 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
                 if {[catch {
                     set series(id)  [lmap a $main {expr {-$sign * $a * $scale_i}}]
                     set series(gdt) [lmap a $main b $twin {expr {-$sign * ($b - $a) / $delta * $scale_i}}]
-                    foreach quantity {gm gds gmb vth vdsat cgg cdd} {
+                    foreach quantity [dict keys $names] {
                         set parts [dict get $names $quantity]
                         set sum [dict get $vectors [lindex $parts 0]]
                         foreach part [lrange $parts 1 end] {
@@ -263,9 +274,11 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
                         switch -- $quantity {
                             vth - vdsat { set series($quantity) [lmap a $sum {expr {abs($a)}}] }
                             cgg - cdd   { set series($quantity) [lmap a $sum {expr {$a * $scale_c}}] }
+                            isub - twin { set series($quantity) [lmap a $sum {expr {abs($a) * $scale_i}}] }
                             default     { set series($quantity) [lmap a $sum {expr {$a * $scale_i}}] }
                         }
                     }
+                    set series(gsb) [lmap a $series(isub) b $series(twin) {expr {($b - $a) / $delta}}]
                 }]} {
                     error "a value is not finite at L $length, VSB $vsb, VDS $vds"
                 }
@@ -275,8 +288,10 @@ proc cellsizer::tables::convert {kit type corner temp grid plots options} {
                     }
                 }
                 foreach vgs $vgss a $series(id) b $series(gm) c $series(gds) d $series(gdt) \
-                    e $series(gmb) f $series(vth) g $series(vdsat) h $series(cgg) i $series(cdd) {
-                    lappend lines [format $pattern $length $vsb $vds $vgs $a $b $c $d $e $f $g $h $i]
+                    e $series(gmb) f $series(vth) g $series(vdsat) h $series(cgg) i $series(cdd) \
+                    j $series(isub) k $series(gsb) {
+                    lappend lines [format $pattern $length $vsb $vds $vgs $a $b $c $d $e $f $g $h $i \
+                        $j $k]
                 }
             }
             incr row

@@ -10,13 +10,16 @@ their test or run exists.
 ===========
 
 Rows R1 to R10 were found before any design work by working concrete cases with single-device
-operating points from the kits. Rows S1 to S4 were found later by reading the architecture and the
-specification, and nothing was simulated for them. This release builds the SKY130 comparator icomp,
-and the device tables, the kit constants and the mismatch relation of the sizing tool for both kits. The runs that exist are those of ``signoff
-run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, the decision testbench at 30
-points and the offset testbench at 20 mismatch samples on the extracted icomp, and the ring check
-on the clean and the guard-ring fault copy), the table and mismatch checks of ``make test``, and
-``cellsizer sigma`` on the clean and the factor-4 fault copy. Section numbers refer to the
+operating points from the kits. Rows R11 to R15 were found in the review of the changes after the
+first cell, on small ngspice decks of the icomp schematic and an estimated unit cell. Rows S1 to S4
+were found later by reading the architecture and the specification, and nothing was simulated for
+them. This release builds the SKY130 comparator icomp, and the device tables, the kit constants, the
+mismatch relation and the unit-cell sizing of the tool for both kits. The runs that exist are those
+of ``signoff run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, the decision
+testbench at 30 points and the offset testbench at 20 mismatch samples on the extracted icomp, and
+the ring check on the clean and the guard-ring fault copy), the table, mismatch and sizing checks of
+``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, and ``cellsizer prove``
+on the sized unit cell of both kits (``doc/sizing.rst``, section 3). Section numbers refer to the
 architecture. The findings are listed in the table below.
 
 .. list-table::
@@ -33,11 +36,13 @@ architecture. The findings are listed in the table below.
      - high
      - Every budget line is taken at its own worst point, and the bias keeps V1 inside a window
        that is open at both -40 C and 125 C (sections 2, 3 and 7).
-     - Partly. The device tables of both kits hold every corner at -40, 27 and 125 C. Read from
-       them at ss, the saturation voltage of a 16 uA device grows 1.57 to 1.68 times from -40 C to
-       125 C on both kits (``doc/sizing.rst``, section 1.7). Reduced ss tables at -40 C and 125 C
-       are committed as test cases. The tool test on them and the rout row at 20 points on both
-       kits are pending.
+     - Partly. ``cellsizer size`` takes every budget line at its own worst point over 20 points a
+       kit and places V1 inside its window at both temperatures. A test on the committed reduced ss
+       tables, with the two temperatures given in both orders, refuses M1 and M2 sized for 0.25 V
+       and 0.15 V of overdrive at -40 C and names the shortfall in volts at ss, 125 C. The sized
+       SKY130 cell keeps at least 10 MOhm at all 20 points in the unit-cell proof. The rout row of
+       the segment is pending, and the SG13G2 cell misses 10 MOhm (section 3.6 of the sizing
+       document).
    * - R2. A diode-connected PMOS input put CBUS at 0.36 V at 1.62 V, below vout_lo. The selected
        cell then sent 100 nA less to the comparator than to IOUTP, which the decide rows cannot
        see because they drive icomp from ideal sources.
@@ -70,9 +75,10 @@ architecture. The findings are listed in the table below.
        A_VT of every shape lies within 7.9 % of the kit's per-instance parameter times sqrt(2)
        (``doc/sizing.rst``, section 2.2). ``cellsizer sigma`` holds the prediction of a 16 uA
        source against 200 instances within 25 % on both kits for nmos and pmos (ratios 1.018 to
-       1.112), and the factor-4 fault moves the ratios to 0.509 to 0.605, which the [[fault]]
-       vt_factor catches. The comparison with the sized unit cell and the segment's own mismatch
-       run is pending.
+       1.112 with VGS - VT, 0.973 to 1.018 with the overdrive taken as 2 ID/gm), and the factor-4
+       fault moves the ratios to 0.487 to 0.576, which the [[fault]] vt_factor catches. The sized M1
+       of both kits is held against 200 instances of its two halves (section 3.5 of the sizing
+       document). The segment's own mismatch run is pending.
    * - R5. Sizes passed as symbol parameters did not reach the netlists, because a placed xschem
        instance keeps its template value. When M1 grows from 4 to 4.4 um, the netlist keeps 4 um
        and LVS fails on SKY130.
@@ -86,8 +92,10 @@ architecture. The findings are listed in the table below.
      - medium
      - A separate compliance sweep from 0.3 V prints the output voltage at which the output
        resistance falls to 10 MOhm (section 8).
-     - Not built yet. The sweep at tt and two extreme corners on both kits, and a case with the
-       prediction moved by 60 mV that must fail, are pending.
+     - ``cellsizer prove`` sweeps the output of the sized unit cell from 0.3 V to VDD at tt and the
+       two extreme corners on both kits and holds the edge against the prediction within 50 mV.
+       A test moves the prediction by 60 mV either way, and each copy must fail. The SKY130 edge at
+       ss and -40 C misses (section 3.5 of the sizing document) and is a listed miss.
    * - R7. Three inversions made COUT low when the cell exceeds the reference. An oversized M8
        always reads the cell as larger, so a mirror fault named on decide_pos is never caught. A
        fallback taken from a failed measure also voids the run.
@@ -154,3 +162,50 @@ architecture. The findings are listed in the table below.
      - Addresses 0 to 62 select the cells that codes 1 to 63 add, and address 63 selects none.
        The testbench uses address 0 with code 1, and every address is checked.
      - Not built yet, because the decoder is not built. The check is listed in signoff/pending.
+   * - R11. The cell-change case breaks the decision bench. An ideal source pulls an empty CBUS to
+       -6.9 V and voids the run, and with a real cell CBUS sits near 0 V for 0.8 us, so the
+       minimum over the run fails cbus_floor.
+     - high
+     - cbus_v and the supply-range test are taken inside the decision windows only, and the case is
+       driven by a compliance-limited cell built from the sizes file (section 8).
+     - Not built yet. The sizes file now holds the unit cell and bias of both kits that such a
+       cell is built from. The cell-change case is pending.
+   * - R12. Output resistance has a second minimum at -40 C near VDD, set by the substrate current
+       of M2, which the operating point reports apart from gds. M2 of 2.56/0.20 passes at 125 C
+       and falls to 7.6 MOhm at 1.97 V and -40 C.
+     - high
+     - The tables carry the derivative of the total drain current and the substrate current, and
+       the output resistance is predicted and sized over the whole window at both temperatures and
+       every supply (sections 2 and 7).
+     - The tables hold gdt, and the substrate current isub and its derivative gsb beside gds, held
+       against a second simulation at ss and -40 C (``doc/sizing.rst``, section 1.6). The tool
+       adds the substrate current of M2 and of the switch outside the cascode and searches each of
+       20 points over the whole window. The SKY130 output sweep finds its least output resistance
+       at vout_lo at all 20 points, within 25 % of the prediction there. The rout row of the
+       segment is pending.
+   * - R13. The drain-voltage difference between CBUS and node S alone exceeds the 10 nA offset
+       budget, and cal_error reaches 22.1 nA at sf, -40 C and 1.62 V with a cell of 2.56/0.20.
+     - high
+     - The calibration path is cascoded. M3A and a matching device in the reference unit's path
+       share a gate voltage and stay saturated, so V2 of the selected cell equals V2 of the
+       reference unit (sections 2 and 5).
+     - Partly. M3A and M3R take the size of the data switches and their gate to VDD while they
+       conduct. The tool predicts cal_error at every point with CBUS at the floor that keeps M3A
+       saturated, and names that floor (1.357 V at sf, 125 C and 1.98 V on SKY130), which the
+       comparator must hold for CBUS and node S. On SKY130 the worst prediction is -2.07 nA, and
+       the unit-cell proof holds it within 2 nA of ngspice. The COUT sign row and the cal_error row
+       of the segment are pending, and the SG13G2 cell misses its 8 nA design budget.
+   * - R14. A shorter settling time T cannot be bought with more follower bias, which lifts CBUS and
+       squeezes M5 at fs, 125 C and 1.98 V, and fs at -40 C settles slower than ss.
+     - medium
+     - The tool derives T from the largest follower bias that keeps the margin of M5 and the
+       mirror's share of the offset at the slowest corner over all, or uses a pull-down that acts
+       only during reset (section 5).
+     - Not built yet. Comparator sizing and the cell-change case are pending.
+   * - R15. No row read COUT on the real block, so a 36.6 nA offset would pass, and the cal_error
+       points never put tt or ss at 1.98 V.
+     - medium
+     - The calibrate testbench prints a figure for each sign, held by a row of the project's own at
+       both supplies and at -40 C and 125 C on every corner (sections 8 and 11).
+     - Not built yet. The unit-cell proof already runs cal_error at both supplies and both
+       temperatures on every corner. The calibrate testbench of the segment is pending.

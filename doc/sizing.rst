@@ -28,6 +28,10 @@ which sets the output resistance of the cascode near VDD at -40 C, so the tool t
 resistance from gdt. The relative tolerance of the runs is 1e-7, because gdt is the difference of
 two currents that differ by a few parts in 10^4 or less.
 
+The substrate current isub is read from the operating point and stored beside gds, together with
+its derivative gsb along VDS, which is taken from the twin as gdt is. The substrate part of the
+drain conductance is thus available on its own, where gdt holds it mixed with the channel part.
+
 SKY130 runs read the files of one corner section directly, as sign-off does, because ``.lib`` on
 the whole library costs 6 to 8 s a run. SG13G2 runs read the MOS section of ``cornerMOSlv.lib``,
 after ``psp103.osdi`` is loaded from the run folder's ``.spiceinit``. The facts of each kit (device
@@ -44,7 +48,7 @@ those of the NMOS devices. VGS is finer below the knee, where gm/ID changes fast
 Axis           SKY130                                      SG13G2
 =============  ==========================================  ==========================================
 L (um)         0.15, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 4      0.13, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 4
-VSB (V)        0 to 1.2 in steps of 0.3                    0 to 0.8 in steps of 0.2
+VSB (V)        0 to 1.5 in steps of 0.3                    0 to 1.0 in steps of 0.2
 VDS (V)        0 to 0.4 in 0.05, then to 2.0 in 0.1        0 to 0.4 in 0.05, then to 1.4 in 0.1
 VGS (V)        0 to 1.5 in 0.025, then to 2.0 in 0.05      0 to 0.8 in 0.025, then to 1.4 in 0.05
 Width (um)     5                                           5
@@ -56,7 +60,7 @@ is scaled by its width. The width effects that this leaves out are given in sect
 1.3 Columns
 -----------
 
-Each line of a table holds the four axis values and the nine quantities below.
+Each line of a table holds the four axis values and the eleven quantities below.
 
 =======  ======  ==============================================  =====================  ======================
 Column   Unit    Quantity                                        SKY130 parameters      SG13G2 parameters
@@ -70,7 +74,13 @@ vth      V       Threshold voltage, magnitude                    vth            
 vdsat    V       Saturation voltage, magnitude                   vdsat                  vdss
 cgg      fF/um   Gate capacitance with overlaps                  cgg, cgso, cgdo, cgbo  cgg, cgsol, cgdol
 cdd      fF/um   Drain capacitance with overlap and junction     cdd, cgdo, capbd       cdd, cgdol, cjd
+isub     uA/um   Substrate current of impact ionisation          isub                   iavl
+gsb      uS/um   Derivative of isub over 5 mV of VDS             isub of twin device    iavl of twin device
 =======  ======  ==============================================  =====================  ======================
+
+isub is stored as a magnitude. It is zero at VDS = 0, and exactly zero in the ss tables of the
+SKY130 PMOS device at L = 0.5 um, where the model of the ss corner gives no substrate current at the
+reference width. Such values are joined linearly (section 1.4).
 
 The capacitance columns are sums of the parameters listed, because the intrinsic cgg and cdd of both
 models leave out the overlaps. Each sum was matched against the imaginary part of an AC gate and
@@ -129,7 +139,8 @@ that leakage currents below about 10^-5 uA/um are compared more loosely.
 ----------
 
 The figures below were printed by ``make test`` in ``.ci/run`` on commit 0c0439a, pinned to two
-cores. Each check runs on the built tables at tt and 27 C.
+cores. Each check runs on the built tables at tt and 27 C, except the substrate current check, which
+runs on those at ss and -40 C.
 
 gm/ID is held against the slope of the stored drain current of the same sweep, taken over 25 mV to
 either side of the grid point nearest to gm/ID = 10, at L = 0.5 um, VSB = 0 and VDS = 0.6 V. The
@@ -188,6 +199,28 @@ SG13G2     nmos     -1.0 %  -0.8 %  -0.7 %  -0.1 %  +0.1 %
 SG13G2     pmos     -1.0 %  -0.8 %  -0.7 %  -0.2 %  +0.1 %
 =========  =======  ======  ======  ======  ======  ======
 
+The substrate current is held against a second simulation on the NMOS tables at ss and -40 C,
+because impact ionisation grows as the temperature falls. The point is L = 0.5 um, VDS = 1.8 V and
+VGS = 0.9 V on SKY130, and L = 0.13 um, VDS = 1.3 V and VGS = 0.6 V on SG13G2, both at VSB = 0. The
+second simulation holds one device at the reference width in its own ngspice run, with two copies
+10 mV below and above in VDS. isub is held against the terminal drain current less the channel
+current of the operating point (id on SKY130, ids on SG13G2), and gsb against the central difference
+of the copies' isub. The limits are 3 % for isub and 10 % for gsb. These figures were printed by
+``tclsh tests/run.tcl`` on the working tree of e54fdd8. The table gives the stored figure over the
+simulated one for the device of 5 um, and the stored gdt for scale.
+
+=========  =====  ==============  ==============
+Quantity   Unit   SKY130 nmos     SG13G2 nmos
+=========  =====  ==============  ==============
+isub       nA     24.60/24.60     1.128/1.128
+gsb        nS     144.5/142.8     13.53/13.21
+gdt        nS     5120            23580
+=========  =====  ==============  ==============
+
+The stored gsb is a difference over the 5 mV above the grid point, and gsb rises steeply with VDS,
+so it lies above the central difference by 1.2 % on SKY130 and 2.4 % on SG13G2. At these points gsb
+is 2.8 % of gdt on SKY130 and 0.06 % on SG13G2.
+
 Two cases miss their limits and stay listed as misses in the tests. Between the SKY130 NMOS lengths
 of 0.2 um and 0.3 um the threshold changes fastest with L, and at L = 0.25 um the interpolated
 current is 13.5 % high (VSB = 0, VDS = 0.6 V, VGS = 0.8 V), so short lengths must be taken from the
@@ -239,10 +272,12 @@ a calibrated 12-bit current-steering Digital-to-Analog Converter".
     (sigma_I / I)^2 = (1 / (2 W L)) * (A_beta^2 + 4 A_VT^2 / (VGS - VT)^2)
 
 sigma_I / I is the spread of one device, and A_VT and A_beta are Pelgrom's pair constants, the
-spread of the difference of two devices times the square root of W L. The overdrive VGS - VT is
-read from the device tables, VGS at the drain current of the device and VT from the vth column at
-that point. The function ``cellsizer::mismatch::sigma`` refuses an overdrive at or below zero, a
-device that the constants do not hold and a missing constant.
+spread of the difference of two devices times the square root of W L. The term 2 / (VGS - VT) is
+the threshold sensitivity gm/ID of a square-law device, so the tool takes the overdrive as
+2 ID / gm, read from the device tables at the drain current of the device. This equals VGS - VT in
+strong inversion and stays finite near weak inversion, where the M1 of SG13G2 operates and VGS - VT
+from the vth column falls to zero. The function ``cellsizer::mismatch::sigma`` refuses an overdrive
+at or below zero, a device that the constants do not hold and a missing constant.
 
 The 3-sigma INL of a unary array of 2^N elements follows section 2.3.2 of the same thesis.
 
@@ -317,28 +352,26 @@ run of 200 instances at tt and 27 C, with another seed than the fit (``.option s
 voltage of all instances is the VGS that the tables give for 16 uA, and the run must average within
 10 % of 16 uA. The width is the 5 um of the tables, and neither gate area is one of the fit. The
 command ends in SIGMA PASS when every point lies within 25 % of the run, and in SIGMA FAIL with a
-non-zero exit otherwise. The points and the results of ``cellsizer sigma`` on commit b755871 are
+non-zero exit otherwise. The points and the results of ``cellsizer sigma`` on commit COMMIT are
 given below.
 
 =========  =======  ======  ========  =============  ==============  ==============  =======
-Kit        Device   W/L     |VDS|     Overdrive      Predicted       200 instances   Ratio
+Kit        Device   W/L     |VDS|     2 ID/gm        Predicted       200 instances   Ratio
 =========  =======  ======  ========  =============  ==============  ==============  =======
 SKY130     nmos     5/2     0.4 V     0.232 V        0.957 %         0.940 %         1.018
-SKY130     pmos     5/1     0.6 V     0.280 V        1.855 %         1.681 %         1.103
-SG13G2     nmos     5/2     0.4 V     0.192 V        1.316 %         1.183 %         1.112
-SG13G2     pmos     5/1     0.6 V     0.274 V        0.745 %         0.695 %         1.072
+SKY130     pmos     5/1     0.6 V     0.317 V        1.636 %         1.681 %         0.973
+SG13G2     nmos     5/2     0.4 V     0.212 V        1.193 %         1.183 %         1.008
+SG13G2     pmos     5/1     0.6 V     0.294 V        0.699 %         0.695 %         1.005
 =========  =======  ======  ========  =============  ==============  ==============  =======
 
 The hand calculation of the first row is 2 x 4.968 mV um / 0.232 V / sqrt(2 x 5 x 2 um2) = 0.957 %,
-because A_beta is zero on SKY130. The spread of 200 instances is known to about 5 %. The
-prediction reads high where the device is not square-law, because the relation takes the
-threshold sensitivity gm/ID as 2 / (VGS - VT). The tables give gm/ID of 9.42 /V for the SG13G2 nmos
-point against 2 / 0.192 V = 10.4 /V, and 6.31 /V for the SKY130 pmos point against 7.14 /V, which
-are ratios of 1.10 and 1.13. The error is on the safe side, because it sizes a device larger.
+because A_beta is zero on SKY130. The spread of 200 instances is known to about 5 %. With VGS - VT
+from the vth column in place of 2 ID/gm, the same points read 1.018, 1.103, 1.112 and 1.072 (commit
+b755871), because the devices are not square-law.
 
 The factor-4 fault (``tests/faults/vt_factor.patch``) drops the 4 of the threshold term in the
 prediction function alone. On a copy with the patch, ``cellsizer sigma`` gave ratios of 0.509 and
-0.552 on SKY130 and 0.575 and 0.605 on SG13G2, all outside the band, and ended in SIGMA FAIL. The
+0.487 on SKY130 and 0.525 and 0.576 on SG13G2, all outside the band, and ended in SIGMA FAIL. The
 [[fault]] vt_factor of the SKY130 sign-off runs the same command on its fault copy.
 
 2.4 Run time
@@ -350,3 +383,235 @@ costs about 35 ms and 1 MB to read, because each one carries the kit's model bin
 of 1500 instances takes 1.6 GB. With the tables (section 1.8), the constants come to 6.4 CPU
 minutes against the line of 8 CPU minutes for tables and kit constants in the CI budget. The
 comparison runs in the project tests.
+
+3. Unit cell
+============
+
+3.1 Design
+----------
+
+The unit cell sinks 16 uA from the output that its switch selects. M1, drawn as two halves of the
+array, is the current source, and the cascode M2 holds its drain at V1. The data switches M4 and M5
+and the calibration switch M3A meet at V2, the drain of M2. M4 and M5 are driven by the latch
+output stage, and M3A by the cell's select logic. M3A has the size of the data switches and takes
+its gate to VDD while it conducts, as the matching device M3R in the path of the calibration
+reference unit does. V2 in calibration then equals V2 in normal mode wherever the data switch is
+saturated at the window centre, and the cell current changes only by what the small difference of
+V2 leaves through the output conductance of M1 and M2.
+
+The bias holds VBN and VCAS. IREF flows into the drain of the cascode of the reference unit, whose
+M1 gate is tied to that drain (a low-voltage cascode diode), so the reference M1 sees the V1 of the
+cells. A copy unit without a cascode feeds the PMOS diode MP1, and MP2 mirrors that current into the
+VCAS diode MCAS. Where the length of the tables is too short for the VGS that VCAS needs, MCAS is
+two devices in series (MCAS and MCASB in the sizes file). Devices wider than the 5 um of the tables
+are drawn as m units near 5 um, because the tables describe that width best.
+
+3.2 Targets
+-----------
+
+``targets/sky130.tcl`` and ``targets/sg13g2.tcl`` hold the targets that ``make`` uses, one
+``target KEY VALUE UNIT`` a line. The reader names the file and line of every fault: an unknown key,
+a key given twice, a wrong unit, a value that is no number or lies outside its range, a missing key,
+a supply range that does not rise, a vout_lo at or above the lowest supply, and targets of another
+kit or at a temperature that the kit's tables do not hold.
+
+==============  ==============  ==============  ==============================================
+Key             SKY130          SG13G2          Meaning
+==============  ==============  ==============  ==============================================
+unit_current    16 uA           16 uA           Unit current
+reference       16 uA           16 uA           Reference current, copied at a ratio of 1
+sigma           0.8 %           0.8 %           Design target of sigma/I of M1
+rout            10 MOhm         10 MOhm         Output resistance over vout_lo to VDD
+vout_lo         0.70 V          0.50 V          Bottom of the output window
+supply          1.62, 1.98 V    1.08, 1.32 V    Supply extremes
+temps           -40, 125 C      -40, 125 C      Temperature extremes
+margin          50 mV           50 mV           Saturation margin of every device
+switch_drop     20 mV           20 mV           Drop of the data switch with the output at vout_lo
+cascode_gmid    15 /V           20 /V           gm/ID of M2 at tt and 27 C
+cal_error       8 nA            8 nA            Design budget of the cell, half of the 16 nA row
+edge            0.5 ns          0.5 ns          Rising edge of a switch gate
+skew            2               2               Rise over fall drive of the latch output stage
+==============  ==============  ==============  ==============================================
+
+SG13G2 takes a higher gm/ID of M2, because its cascode at 15 /V leaves too little of the 0.48 V
+of V2 at 125 C for the window of V1.
+
+3.3 Method
+----------
+
+``cellsizer size KIT TARGETS`` reads the built tables and constants and takes every budget line at
+its own worst point over the process corners of the tables, both supply extremes and both
+temperature extremes (20 points a kit). The steps follow.
+
+1. The data switches are sized at the least drain current density over the points, in triode with
+   the gate at VDD and the output at vout_lo, for switch_drop at 1 % above the unit current. The
+   lowest supply at -40 C binds on both kits.
+2. M2 is sized at its gm/ID, for each length of the table grid from the shortest.
+3. The overdrive of M1 is the largest for which a VCAS diode holds V1 inside its window at every
+   point. The window runs from the saturation voltage of M1 plus the margin to V2 at vout_lo less
+   the saturation voltage of M2 and the margin. The diode is the shortest whose width is not below
+   the floor, and the window must stay open by a reserve of 10 mV, which covers the estimate of V1
+   against the full solve of the cell.
+4. The gate area of M1 gives sigma/I of 0.8 % at that overdrive, from the relation of section 2.1
+   and the pair constants, and sets the length of M1.
+5. The output resistance of the cell is solved over vout_lo to VDD at every point (steps of 0.1 V,
+   refined by golden section around the least). A length that misses the target is followed by the
+   same length with M1 1.4, 2 and 2.8 times longer, and then by the next length of M2.
+6. cal_error is solved at every point with the output at the window centre and CBUS at its floor,
+   the lowest voltage that keeps M3A saturated with the margin.
+7. The PMOS mirror of the bias is sized at the cascode's gm/ID, and the latch output stage charges
+   the on-state gate of a data switch within the edge time at the weakest point. Its NMOS is weaker
+   by the skew at every point and is made longer where it would fall below the narrowest width.
+
+M1 and the VCAS diode are held at or above the 5 um of the tables, because a 0.43 um diode reads
+57 mV below its simulated VGS at ss and -40 C and a 2.5 um one 16 mV. Where every length shuts the
+window, the floor falls to 2.5 um and then to the kit's narrowest device.
+
+Every device is solved from the tables. V1 is found where M1 and the channel current of M2 agree,
+and V2 where the top device agrees with both. The substrate current of M2 and of the top device
+leaves the drain for the body, so it is added to the output current and not passed through the
+stack. The output conductance follows bottom up, each device stacked on the conductance g below it.
+
+    g_out = gds g / (g + gds + gm + gmb) + gsb (1 - gds / (g + gds + gm + gmb))
+
+The bias is solved as built, with the copy unit at the VDS that the PMOS diode leaves it and the
+mirror output at the VSD above VCAS. A target that no length meets ends the command with the
+shortfall in volts, square micrometres, MOhm or nA and a non-zero exit. With ``-best 1``, which
+``make`` uses, the command writes the design of the largest output resistance instead, lists every
+line that it misses as UNMET, and exits 0. signoff/pending then holds the miss.
+
+The command writes the unit and bias sections of ``sizes/KIT.tcl`` and keeps every other section
+of the file. It also writes ``sizes/KIT_predictions.txt``, which lists the budget lines at their
+worst points, the lengths tried, and the predicted rows: V1 and V2 at vout_lo at every point, sigma/I
+and the overdrive at tt and 27 C, the least output resistance at every point with its output
+voltage, the compliance edge at tt and the two extreme corners, and cal_error with V2 in calibration
+at every point. Both files name the command that wrote them. ``make`` writes them into
+``build/sizes``, a test holds them against the committed ones, and ``make resize`` rewrites the
+committed ones.
+
+3.4 Sizes
+---------
+
+The sizes below were written by ``cellsizer size KIT targets/KIT.tcl -best 1 -out sizes`` on the
+working tree of commit COMMIT, and the same run made the figures of this section. Widths are given
+per unit, and m units of that width are drawn in parallel. M1 is given per half, and the two halves
+make one M1. The bias devices not listed copy the cell: the units of the reference unit, the copy
+unit and the calibration reference unit are those of M1, their cascodes those of M2, and M3R that
+of M3A.
+
+==========  =====================  =====================  ==============================================
+Device      SKY130 W/L x m (um)    SG13G2 W/L x m (um)    Set by
+==========  =====================  =====================  ==============================================
+M1 half     4.27/2.05 x 3          4.99/2.58 x 2          overdrive from the V1 window, area from sigma/I
+M2          3.33/0.30              4.68/0.30 x 2          rout (SKY130), best rout (SG13G2)
+M4, M5      4.68/0.15 x 2          4.96/0.13 x 5          switch drop at vout_lo
+M3A         4.68/0.15 x 2          4.96/0.13 x 5          equal to the data switches
+MCAS        5.34/4.00, two series  0.48/0.30              V1 centred in its window
+MP1, MP2    4.76/0.70 x 9          5.01/0.70 x 12         gm/ID of the cascode, saturated above VCAS
+MLP         0.52/0.15              0.94/0.13              switch gate edge of 0.5 ns
+MLN         0.52/4.00              0.15/0.13              rise over fall drive of 2
+==========  =====================  =====================  ==============================================
+
+The budget lines of SKY130 are given below, each at its own worst point. A positive margin is met.
+
+==============================================  ==========  ========  =========  =========================
+Line                                            Value       Limit     Margin     Worst point
+==============================================  ==========  ========  =========  =========================
+VDS of M1 above vdsat, output at vout_lo        82 mV       50 mV     +32 mV     fs, -40 C, 1.62 V
+VDS of the reference cascode above vdsat        145 mV      50 mV     +95 mV     sf, 125 C, 1.62 V
+Switch drop, output at vout_lo                  19.8 mV     20 mV     +0.2 mV    ss, -40 C, 1.62 V
+VDS of M2 above vdsat, output at vout_lo        261 mV      50 mV     +211 mV    ss, 125 C, 1.98 V
+sigma/I of M1 (overdrive 0.122 V)               0.796 %     0.8 %     +0.004 %   tt, 27 C
+Least rout over vout_lo to VDD                  11.65 MOhm  10 MOhm   +1.65      ff, -40 C, 1.62 V, 0.70 V
+cal_error, CBUS at its floor                    -2.06 nA    8 nA      +5.94 nA   ff, -40 C, 1.62 V
+VDS of M2 above vdsat in calibration            401 mV      50 mV     +351 mV    ss, 125 C, 1.62 V
+VSD of the bias mirror above vdsat              427 mV      50 mV     +377 mV    fs, 125 C, 1.62 V
+Switch gate edge                                0.4996 ns   0.5 ns    +0.4 ps    sf, -40 C, 1.62 V
+Latch rise over fall drive                      2.048       2         +0.048     sf, -40 C, 1.62 V
+==============================================  ==========  ========  =========  =========================
+
+The search of SKY130 found the V1 window shut with M2 at 0.15 um (by 0.300 V at ff, 125 C) and at
+0.20 um (by 0.294 V at ss, 125 C), because the short cascode at its gm/ID has a large saturation
+voltage, and L of 0.30 um met every line with M1 at its matching length. The lowest CBUS and node S
+that keep M3A saturated is 1.358 V at sf, 125 C and 1.98 V, which the comparator must hold.
+
+3.5 Prediction against simulation
+---------------------------------
+
+``cellsizer prove KIT`` builds a unit-cell deck per process corner from the committed sizes, with M1
+as its two halves, M2, the on switch in triode and M3A, placed twice on one bias: once in normal
+mode with the output swept and once in calibration mode with CBUS at the predicted floor. The bias
+is the one of section 3.1, fed with an ideal 16 uA as IREF. Each deck runs both supply extremes at
+-40 C and 125 C, and the tt deck also runs 1.8 V at 27 C. The sweep runs from 0.3 V to VDD in 5 mV
+steps with a relative tolerance of 1e-7, and the output resistance is the central difference of
+the output current. The least output resistance from vout_lo to VDD is compared with the tool's
+prediction at the voltage where the sweep finds it (25 %), the compliance edge at tt and the two
+extreme corners with the prediction (50 mV), cal_error at its predicted worst point (30 % or 2 nA,
+whichever is larger), and sigma/I of M1 with a run of 200 instances of its two halves at tt and
+27 C (``.option seed=3``, 25 %). The command ends in PROOF PASS or PROOF FAIL.
+
+The figures below were printed by ``cellsizer prove`` on the committed sizes of the working tree of
+commit COMMIT.
+
+============================  ================================  ================================
+Comparison                    SKY130                            SG13G2
+============================  ================================  ================================
+rout, 20 points               ratio 0.796 to 0.924, all pass    ratio 0.981 to 1.044, all pass
+Least simulated rout          14.24 MOhm (ff, -40 C, 1.62 V)    1.86 MOhm (ss, 125 C, 1.32 V)
+Compliance edge, tt           0.500 / 0.466 V, +34 mV           0.500 / 0.500 V (vout_lo)
+Compliance edge, ss, -40 C    0.590 / 0.513 V, +77 mV, miss     0.500 / 0.500 V (vout_lo)
+Compliance edge, ff, 125 C    0.535 / 0.514 V, +20 mV           0.500 / 0.500 V (vout_lo)
+cal_error at its worst point  -2.06 / -1.85 nA (ff, -40 C)      +19.68 / +18.39 nA (ff, 125 C)
+sigma/I of M1                 0.796 / 0.788 %, ratio 1.010      0.797 / 0.767 %, ratio 1.039
+============================  ================================  ================================
+
+The SKY130 prediction reads low at every point, by 8 to 20 %, and most at -40 C, where M1 runs
+32 mV above its saturation margin and its output conductance changes fast with V1. The tables
+place V1 a few millivolts low there. The same error moves the compliance edge at ss and -40 C,
+where the output resistance crosses 10 MOhm at a shallow slope, 77 mV above the swept edge. That
+case is kept in the tests as a listed miss, with the case whose prediction is moved 60 mV lower and
+so comes within 17 mV. The SG13G2 cell never reaches 10 MOhm, so both edges sit at vout_lo by
+definition and that comparison holds nothing.
+
+Tests apply copies of the committed predictions moved by a factor of 2 (rout, sigma/I and cal_error,
+also by a half for rout and sigma/I) and by 60 mV either way (compliance). Each moved copy must fail
+its comparison against the same runs.
+
+A hand calculation at SKY130, ss, -40 C and 1.62 V with the output at 0.70 V uses the table values
+that the tool solves there (uS): M1 has gds 6.518, M2 gm 271.79, gmb 56.70 and gds 4.683, and the
+switch in triode gm 245.70, gmb 29.62 and gds 899.62. The cascode gives
+4.683 x 6.518 / (6.518 + 4.683 + 271.79 + 56.70) = 0.08986 uS, and the switch on top
+899.62 x 0.08986 / (0.08986 + 899.62 + 245.70 + 29.62) = 0.06880 uS, or 14.53 MOhm. The tool gives
+14.536 MOhm, and the sweep 17.41 MOhm. The substrate currents there are below 1e-12 uA and add
+nothing.
+
+3.6 SG13G2 shortfall
+--------------------
+
+The SG13G2 cell meets no length of M2. Its window for V1 at 1.08 V is at most a few tens of
+millivolts wide at 125 C, and the sg13_lv_nmos devices have a low output resistance near their
+saturation voltage. Three attempts were made and recorded, all with the targets of section 3.2.
+
+1. M2 at gm/ID of 15 /V, with the overdrive taken as VGS - VT: the least output resistance was 1.95
+   to 2.62 MOhm for L of M2 from 0.13 to 0.3 um, and at 0.5 um sigma/I of 0.8 % needed 219 um2 of M1
+   at an overdrive of 0.067 V, beyond what L of 4 um gives.
+2. M2 at gm/ID of 20 /V, M1 and the diode at any width: the least output resistance grew from 1.95
+   to 4.57 MOhm as L of M2 went from 0.13 to 4 um, at tt, -40 C and 1.08 V with the output at
+   0.50 V, and M1 at 4 um gave 4.75 MOhm.
+3. The committed run, with the floors of section 3.3 and M1 made longer: the floors of 5 um and
+   2.5 um shut the window on every length, and the kit's own floor gave 1.69 to 2.69 MOhm, every
+   length from 0.7 um up shutting the window again.
+
+The committed design is the best of the third attempt (1.94 MOhm at tt, 125 C and 1.32 V). It also
+misses the cal_error budget (19.7 nA at ff, 125 C and 1.32 V), M2 saturation at vout_lo by 9 mV,
+and the saturation of the reference cascode by 0.22 V, because M1 runs near weak inversion with a
+VGS of 0.31 V, too little for a low-voltage cascode diode. signoff/pending holds the row with these
+figures. The predictions of this design agree with ngspice within 4.4 % on every point.
+
+3.7 Run time
+------------
+
+On one core, ``cellsizer size`` took 207 s of CPU time for SKY130 and 293 s for SG13G2, with about
+40 s of each spent reading the 30 tables of the kit. ``make`` sizes both kits side by side. The
+unit-cell deck of one candidate (21 sweeps and operating points) takes ngspice 10.3 s on SKY130 and
+29.5 s on SG13G2 on one core. COUNTS

@@ -33,13 +33,15 @@ dict set kit mismatch  {off {} on _mismatch}
 # ---------------------------------------------------------------- devices
 
 # Sizes carry the unit suffix, because the kit works in metres.
-foreach {type model} {
-    nmos  sg13_lv_nmos
-    pmos  sg13_lv_pmos
+foreach {type model word} {
+    nmos  sg13_lv_nmos  nmos
+    pmos  sg13_lv_pmos  pmos
 } {
+    dict set kit devices $type word      $word
     dict set kit devices $type model     $model
     dict set kit devices $type polarity  [expr {$type eq "nmos" ? 1 : -1}]
     dict set kit devices $type lmin      0.13
+    dict set kit devices $type wmin      0.15
     dict set kit devices $type instance  "x%NAME% %D% %G% %S% %B% $model w=%W%u l=%L%u ng=1"
     dict set kit devices $type op        "@n.x%NAME%.n$model\[%P%\]"
     dict set kit devices $type columns {
@@ -50,6 +52,7 @@ foreach {type model} {
         vdsat  {vdss}
         cgg    {cgg cgsol cgdol}
         cdd    {cdd cgdol cjd}
+        isub   {iavl}
     }
 }
 
@@ -58,7 +61,7 @@ foreach {type model} {
 dict set kit grid  width   5.0
 dict set kit grid  delta   0.005
 dict set kit grid  l       {0.13 0.2 0.3 0.5 0.7 1 1.5 2 4}
-dict set kit grid  vsb     {0 0.2 0.4 0.6 0.8}
+dict set kit grid  vsb     {0 0.2 0.4 0.6 0.8 1.0}
 dict set kit grid  vds     {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8
                             0.9 1.0 1.1 1.2 1.3 1.4}
 

@@ -42,13 +42,15 @@ dict set kit mismatch  {off 0 on 1}
 
 # Sizes are plain numbers in um, because the kit scales by 1e-6. Each table
 # column is the sum of the operating-point parameters listed for it.
-foreach {type model} {
-    nmos  sky130_fd_pr__nfet_01v8
-    pmos  sky130_fd_pr__pfet_01v8
+foreach {type model word} {
+    nmos  sky130_fd_pr__nfet_01v8  nfet
+    pmos  sky130_fd_pr__pfet_01v8  pfet
 } {
+    dict set kit devices $type word      $word
     dict set kit devices $type model     $model
     dict set kit devices $type polarity  [expr {$type eq "nmos" ? 1 : -1}]
     dict set kit devices $type lmin      0.15
+    dict set kit devices $type wmin      0.42
     dict set kit devices $type instance  "x%NAME% %D% %G% %S% %B% $model w=%W% l=%L%"
     dict set kit devices $type op        "@m.x%NAME%.m$model\[%P%\]"
     dict set kit devices $type columns {
@@ -59,6 +61,7 @@ foreach {type model} {
         vdsat  {vdsat}
         cgg    {cgg cgso cgdo cgbo}
         cdd    {cdd cgdo capbd}
+        isub   {isub}
     }
 }
 
@@ -67,7 +70,7 @@ foreach {type model} {
 dict set kit grid  width   5.0
 dict set kit grid  delta   0.005
 dict set kit grid  l       {0.15 0.2 0.3 0.5 0.7 1 1.5 2 4}
-dict set kit grid  vsb     {0 0.3 0.6 0.9 1.2}
+dict set kit grid  vsb     {0 0.3 0.6 0.9 1.2 1.5}
 dict set kit grid  vds     {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8
                             0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0}
 

@@ -52,8 +52,8 @@ proc tables_test::synthetic {name axes formula} {
     foreach axis {l vsb vds vgs} {
         lappend lines "# $axis [dict get $axes $axis]"
     }
-    lappend lines "# columns  l vsb vds vgs id gm gds gdt gmb vth vdsat cgg cdd"
-    lappend lines "# units    um V V V uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um"
+    lappend lines "# columns  l vsb vds vgs id gm gds gdt gmb vth vdsat cgg cdd isub gsb"
+    lappend lines "# units    um V V V uA/um uS/um uS/um uS/um uS/um V V fF/um fF/um uA/um uS/um"
     foreach l [dict get $axes l] {
         foreach vsb [dict get $axes vsb] {
             foreach vds [dict get $axes vds] {
@@ -230,7 +230,7 @@ proc tables_test::formula {l vsb vds vgs} {
 test::case "tables: interpolation is exact on a synthetic table of its own joins" {
     set axes {l {0.5 1 3} vsb {0 0.4} vds {0.1 0.5 0.9} vgs {0.2 0.4 0.6 0.8}}
     set path [tables_test::synthetic joins $axes {
-        lrepeat 9 [tables_test::formula $l $vsb $vds $vgs]
+        lrepeat 11 [tables_test::formula $l $vsb $vds $vgs]
     }]
     set table [cellsizer::table::read $path]
     foreach point {{0.5 0 0.1 0.2} {0.73 0.1 0.33 0.47} {2.9 0.4 0.9 0.8} {1 0.2 0.7 0.25}
@@ -251,7 +251,7 @@ test::case "tables: interpolation is exact on a synthetic table of its own joins
 test::case "tables: whole-number lengths interpolate between their neighbours" {
     set axes {l {1 2 4} vsb {0} vds {1} vgs {0 1}}
     set table [cellsizer::table::read [tables_test::synthetic whole $axes {
-        lrepeat 9 [expr {8.0 / $l}]
+        lrepeat 11 [expr {8.0 / $l}]
     }]]
     test::near "id at L 3" [cellsizer::table::value $table id 3 0 1 1] [expr {8.0 / 3}] 1e-9
     test::near "id at L 3.0" [cellsizer::table::value $table id 3.0 0 1 1] [expr {8.0 / 3}] 1e-9
@@ -262,7 +262,7 @@ test::case "tables: whole-number lengths interpolate between their neighbours" {
 test::case "tables: values that change sign are joined linearly on every axis" {
     set axes {l {1 3} vsb {0 1} vds {0 1} vgs {0 1}}
     set table [cellsizer::table::read [tables_test::synthetic sign $axes {
-        lrepeat 9 [expr {($l - 2.0) + ($vsb - 0.5) + ($vds - 0.5) + ($vgs - 0.5)}]
+        lrepeat 11 [expr {($l - 2.0) + ($vsb - 0.5) + ($vds - 0.5) + ($vgs - 0.5)}]
     }]]
     foreach point {{1.5 0 0 0} {2.5 1 1 0} {1 0.25 1 1} {1 1 0.25 1} {1 1 1 0.25}} {
         lassign $point l vsb vds vgs
@@ -273,7 +273,7 @@ test::case "tables: values that change sign are joined linearly on every axis" {
 
 test::case "tables: a table with one value on an axis takes only that value" {
     set axes {l {0.5} vsb {0} vds {0.5} vgs {0.2 0.4}}
-    set table [cellsizer::table::read [tables_test::synthetic single $axes {lrepeat 9 1.0}]]
+    set table [cellsizer::table::read [tables_test::synthetic single $axes {lrepeat 11 1.0}]]
     test::near id [cellsizer::table::value $table id 0.5 0 0.5 0.3] 1.0 1e-12
     test::raises "*vsb 0.01 is outside*" {cellsizer::table::value $table id 0.5 0.01 0.5 0.3}
 }
@@ -301,12 +301,14 @@ test::case "tables: a garbled number names the file and line" {
     set lines [tables_test::lines [tables_test::case_path sky130 nmos tt/27]]
     set path [tables_test::garble number 500 [lreplace [lindex $lines 499] 5 5 x7]]
     test::raises "*number.tbl:500: gm 'x7' is not a number" {cellsizer::table::read $path}
+    set path [tables_test::garble substrate 510 [lreplace [lindex $lines 509] 13 13 3.1e-O5]]
+    test::raises "*substrate.tbl:510: isub '3.1e-O5' is not a number" {cellsizer::table::read $path}
 }
 
 test::case "tables: a line with a field missing names the file and line" {
     set lines [tables_test::lines [tables_test::case_path sky130 nmos tt/27]]
     set path [tables_test::garble short 620 [lrange [lindex $lines 619] 0 end-1]]
-    test::raises "*short.tbl:620: 12 fields, not 13" {cellsizer::table::read $path}
+    test::raises "*short.tbl:620: 14 fields, not 15" {cellsizer::table::read $path}
 }
 
 test::case "tables: a line out of place names the file and line" {
@@ -331,7 +333,7 @@ test::case "tables: a value that is not finite names the file and line" {
 test::case "tables: a cut table and a line beyond the grid fail" {
     set lines [tables_test::lines [tables_test::case_path sky130 nmos tt/27]]
     set path [tables_test::write cut [lrange $lines 0 end-1]]
-    test::raises "*cut.tbl:[llength $lines]: 0 fields, not 13" {cellsizer::table::read $path}
+    test::raises "*cut.tbl:[llength $lines]: 0 fields, not 15" {cellsizer::table::read $path}
     set path [tables_test::write long [concat $lines [list [lindex $lines end]]]]
     test::raises "*long.tbl:[expr {[llength $lines] + 1}]: line beyond the last grid point" {
         cellsizer::table::read $path
@@ -345,11 +347,82 @@ test::case "tables: a header without an axis or with other columns fails" {
     test::raises "*noaxis.tbl: header has no 'vds' line" {cellsizer::table::read $path}
     set number [lsearch -glob $lines "# columns *"]
     set path [tables_test::write columns [lreplace $lines $number $number \
-        "# columns  l vsb vds vgs id gds gm gdt gmb vth vdsat cgg cdd"]]
+        "# columns  l vsb vds vgs id gds gm gdt gmb vth vdsat cgg cdd isub gsb"]]
     test::raises "*columns.tbl: columns are *" {cellsizer::table::read $path}
     set number [lsearch -glob $lines "# vgs *"]
     set path [tables_test::write falling [lreplace $lines $number $number "# vgs 0 0.1 0.1 0.2"]]
     test::raises "*falling.tbl: axis vgs does not rise at 0.1" {cellsizer::table::read $path}
+}
+
+# A table of the format before the substrate current, with 13 fields a line
+test::case "tables: a table without the isub and gsb columns fails" {
+    set lines {}
+    foreach line [tables_test::lines [tables_test::case_path sky130 nmos tt/27]] {
+        if {[string match "# columns *" $line] || [string match "# units *" $line]
+                || ![string match #* $line]} {
+            set line [join [lrange $line 0 end-2] { }]
+        }
+        lappend lines $line
+    }
+    set path [tables_test::write older $lines]
+    test::raises "*older.tbl: columns are '* cgg cdd', not '* cdd isub gsb'" {
+        cellsizer::table::read $path
+    }
+}
+
+# ---------------------------------------------------------------- substrate current
+
+# isub must be a magnitude and gsb a finite number on every data line.
+proc tables_test::substrate {path} {
+    set table [cellsizer::table::read $path]
+    set columns [dict get $table columns]
+    foreach quantity {isub gsb} {
+        set column($quantity) [lsearch -exact $columns $quantity]
+        if {$column($quantity) < 0} {
+            error "$path: no $quantity column"
+        }
+    }
+    set number 0
+    set count 0
+    foreach line [tables_test::lines $path] {
+        incr number
+        if {[string match #* $line]} {
+            continue
+        }
+        set current [lindex $line $column(isub)]
+        set slope [lindex $line $column(gsb)]
+        if {![string is double -strict $current] || !($current >= 0 && $current < Inf)} {
+            error "$path:$number: isub '$current' is not a finite magnitude"
+        }
+        if {![string is double -strict $slope] || !($slope > -Inf && $slope < Inf)} {
+            error "$path:$number: gsb '$slope' is not finite"
+        }
+        incr count
+    }
+    return $count
+}
+
+test::case "tables: isub is a magnitude and gsb finite in every case table" {
+    foreach kit {sky130 sg13g2} {
+        foreach device {nmos pmos} {
+            foreach point {tt/27 ss/-40 ss/125} {
+                set path [tables_test::case_path $kit $device $point]
+                if {[tables_test::substrate $path] == 0} {
+                    error "$path holds no data line"
+                }
+            }
+        }
+    }
+}
+
+test::case "tables: a negative isub or a missing gsb names the file and line" {
+    set lines [tables_test::lines [tables_test::case_path sky130 nmos tt/27]]
+    set path [tables_test::garble negative 520 [lreplace [lindex $lines 519] 13 13 -2e-05]]
+    test::raises "*negative.tbl:520: isub '-2e-05' is not a finite magnitude" {
+        tables_test::substrate $path
+    }
+    set path [tables_test::garble nogsb 530 [lrange [lindex $lines 529] 0 end-1]]
+    test::raises "*nogsb.tbl:530: 14 fields, not 15" {tables_test::substrate $path}
 }
 
 # ---------------------------------------------------------------- inverse lookups
@@ -423,7 +496,7 @@ foreach {order profile} {
         set axes {l {1} vsb {0} vds {0.5} vgs {0.1 0.2 0.3 0.4 0.5}}
         set table [cellsizer::table::read [tables_test::synthetic "gmid_[join $profile _]" $axes {
             set gm [lindex {@P} $index]
-            list 1.0 $gm 0.1 0.1 0.1 0.4 0.1 1 1
+            list 1.0 $gm 0.1 0.1 0.1 0.4 0.1 1 1 0.01 0.1
         }]]
         set vgs [cellsizer::table::vgs_for_gmid $table 10 1 0 0.5]
         if {$vgs < 0.4 || $vgs > 0.5} {
@@ -438,7 +511,7 @@ foreach {order profile} {
 test::case "tables: no current at the top of VGS is named as such" {
     set axes {l {1} vsb {0} vds {0 0.5} vgs {0.1 0.2}}
     set table [cellsizer::table::read [tables_test::synthetic nocurrent $axes {
-        list [expr {$vds > 0 ? 1.0 : 0.0}] 10 0.1 0.1 0.1 0.4 0.1 1 1
+        list [expr {$vds > 0 ? 1.0 : 0.0}] 10 0.1 0.1 0.1 0.4 0.1 1 1 0.01 0.1
     }]]
     test::raises "*no drain current at the top VGS 0.2*" {
         cellsizer::table::vgs_for_gmid $table 5 1 0 0
@@ -457,7 +530,7 @@ test::case "tables: a table under another name or with other units fails" {
     }
     set number [lsearch -glob $lines "# units *"]
     set path [tables_test::write units [lreplace $lines $number $number \
-        "# units    um V V V A/um uS/um uS/um uS/um uS/um V V fF/um fF/um"]]
+        "# units    um V V V A/um uS/um uS/um uS/um uS/um V V fF/um fF/um uA/um uS/um"]]
     test::raises "*units.tbl: units are *" {cellsizer::table::read $path}
 }
 
@@ -472,7 +545,9 @@ test::case "tables: VGS segments that do not rise are refused" {
 # ngspice results of one device written as plots by hand. The NMOS drain
 # current flows out of its drain copy, so the branch current is negative,
 # and the PMOS one is positive; both must come out as a positive density.
-proc tables_test::plots {kit type grid id gdt} {
+# The substrate current is given the polarity sign, although both models
+# report it positive, so that the PMOS case tests the magnitude rule.
+proc tables_test::plots {kit type grid id gdt isub gsb} {
     set device [cellsizer::kit::device $kit $type]
     set sign [dict get $device polarity]
     set delta [dict get $grid delta]
@@ -500,6 +575,12 @@ proc tables_test::plots {kit type grid id gdt} {
                 dict set vectors $name [lrepeat $count $value]
             }
         }
+        foreach parameter [dict get $device columns isub] {
+            foreach tag {a0_0 t0_0} value [list $isub [expr {$isub + $gsb * $delta}]] {
+                set name [cellsizer::raw::bare [cellsizer::kit::op $kit $type $tag $parameter]]
+                dict set vectors $name [lrepeat $count [expr {$sign * $value}]]
+            }
+        }
         lappend plots [dict create name dc points $count vectors $vectors]
     }
     return $plots
@@ -515,7 +596,7 @@ foreach {kit type} {sky130 nmos sky130 pmos sg13g2 nmos sg13g2 pmos} {
             [list @K $kit @T $type] {
         set facts [cellsizer::kit::load @K]
         set grid [tables_test::small_grid]
-        set plots [tables_test::plots $facts @T $grid 10e-6 1e-7]
+        set plots [tables_test::plots $facts @T $grid 10e-6 1e-7 4e-8 1e-6]
         set text [cellsizer::tables::convert $facts @T tt 27 $grid $plots {decimate 1}]
         set path [file join $tables_test::folder convert_@K_@T.tbl]
         set handle [open $path w]
@@ -525,7 +606,8 @@ foreach {kit type} {sky130 nmos sky130 pmos sg13g2 nmos sg13g2 pmos} {
         set cap [llength [dict get [cellsizer::kit::device $facts @T] columns cgg]]
         set drain [llength [dict get [cellsizer::kit::device $facts @T] columns cdd]]
         foreach {quantity want} [list id 5.0 gm 15.0 gds 0.1 gdt 0.05 gmb 2.0 vth 0.45 \
-                vdsat 0.12 cgg [expr {0.5 * $cap}] cdd [expr {0.5 * $drain}]] {
+                vdsat 0.12 cgg [expr {0.5 * $cap}] cdd [expr {0.5 * $drain}] \
+                isub 0.02 gsb 0.5] {
             test::near $quantity [cellsizer::table::value $table $quantity 0.5 0.3 0.6 0.6] \
                 $want [expr {1e-6 * abs($want)}]
         }
@@ -541,7 +623,7 @@ proc tables_test::alter {plots index path value} {
 test::case "tables: conversion refuses short, shifted and broken sweeps" {
     set kit [cellsizer::kit::load sky130]
     set grid [tables_test::small_grid]
-    set plots [tables_test::plots $kit nmos $grid 10e-6 1e-7]
+    set plots [tables_test::plots $kit nmos $grid 10e-6 1e-7 4e-8 1e-6]
     set convert {cellsizer::tables::convert $kit nmos tt 27 $grid $bad {decimate 1}}
     set bad [lrange $plots 0 0]
     test::raises "*wrote 1 sweeps, not 2*" $convert
@@ -558,6 +640,10 @@ test::case "tables: conversion refuses short, shifted and broken sweeps" {
     set vectors [dict remove [dict get [lindex $plots 0] vectors] et0_0]
     set bad [tables_test::alter $plots 0 vectors $vectors]
     test::raises "*holds no vector et0_0*" $convert
+    set twin [cellsizer::raw::bare [cellsizer::kit::op $kit nmos t0_0 isub]]
+    set vectors [dict remove [dict get [lindex $plots 1] vectors] $twin]
+    set bad [tables_test::alter $plots 1 vectors $vectors]
+    test::raises "*sweep at VDS 0.6 holds no vector [string map {[ \\[ ] \\]} $twin]" $convert
 }
 
 # ---------------------------------------------------------------- raw files
@@ -627,7 +713,7 @@ test::case "cli: unknown options and missing values are refused" {
         {tables sky130 -points tt-27}          "*point 'tt-27' is not CORNER/TEMP*"
         {table sky130 nmos tt}                 "*needs 4 arguments*"
         {op sky130 nmos tt 27 -w 1 -l 1 -id 1} "*-vds '' is not a number*"
-        {size sky130}                          "*unknown command 'size'*"
+        {shrink sky130}                        "*unknown command 'shrink'*"
     } {
         lassign [tables_test::cli {*}$words] status output
         if {!$status || ![string match $pattern $output]} {

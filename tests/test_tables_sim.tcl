@@ -11,6 +11,12 @@ namespace eval tables_sim {
     variable cases  [file join tests cases tables]
     variable tool   [file join cellsizer cellsizer]
     variable point  {l 0.5 vds 0.6 gmid 10}
+
+    # substrate current points and the channel current parameter of each model
+    variable substrate {
+        sky130  {l 0.5   vds 1.8  vgs 0.9  channel id}
+        sg13g2  {l 0.13  vds 1.3  vgs 0.6  channel ids}
+    }
     file mkdir $folder
 }
 
@@ -220,6 +226,123 @@ foreach kit {sky130 sg13g2} {
             }
             puts "      table/simulation: [join $report {, }]"
         }]
+    }
+}
+
+# ---------------------------------------------------------------- substrate current
+
+# One device at the corner and temperature of a table, with the body and
+# source grounded, and two copies 10 mV below and above in VDS. The
+# substrate current is the terminal drain current less the channel current,
+# and its slope is the central difference of the two copies' own isub.
+proc tables_sim::substrate_deck {kit device corner temp vds vgs width length} {
+    variable substrate
+    set facts [cellsizer::kit::device $kit $device]
+    set sign [dict get $facts polarity]
+    set name [dict get $kit name]
+    set lines [list "substrate check $name $device" [cellsizer::kit::models $kit $corner] \
+        ".temp $temp" "" "vg  g  0  dc [expr {$sign * $vgs}]"]
+    foreach copy {c l h} step {0 -0.01 0.01} {
+        lappend lines "vd$copy  d$copy  0  dc [expr {$sign * ($vds + $step)}]"
+        lappend lines [cellsizer::kit::instance $kit $device $copy d$copy g 0 0 $width $length]
+    }
+    set parameter [lindex [dict get $facts columns isub] 0]
+    set channel [cellsizer::kit::op $kit $device c [dict get $substrate $name channel]]
+    set low [cellsizer::kit::op $kit $device l $parameter]
+    set high [cellsizer::kit::op $kit $device h $parameter]
+    lappend lines "" ".control" "op" \
+        "let isub = abs(i(vdc)) - abs($channel)" \
+        "let gsb = (abs($high) - abs($low)) / 0.02" \
+        "echo \"isub = \$&isub\"" "echo \"gsb = \$&gsb\"" \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc tables_sim::nearest {axis value} {
+    set best [lindex $axis 0]
+    foreach candidate $axis {
+        if {abs($candidate - $value) < abs($best - $value)} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Stored isub and gsb of an NMOS table at ss and -40 C against the
+# substrate deck. The figures are printed ahead of the limits, so that a
+# miss shows both.
+proc tables_sim::substrate_check {kit table} {
+    variable substrate
+    set name [dict get $kit name]
+    dict with substrate $name {}
+    set vgs [nearest [dict get $table vgs] $vgs]
+    set width [dict get $table width]
+    set figures [run ${name}_substrate [substrate_deck $kit nmos ss -40 $vds $vgs $width $l] \
+        [cellsizer::kit::spiceinit $kit]]
+    set report {}
+    set checks {}
+    foreach {quantity unit tolerance} {isub nA 0.03 gsb nS 0.10} {
+        if {![dict exists $figures $quantity]} {
+            error "the substrate deck printed no $quantity"
+        }
+        set simulated [expr {[dict get $figures $quantity] * 1e9}]
+        set stored [expr {[cellsizer::table::value $table $quantity $l 0 $vds $vgs] * $width * 1e3}]
+        lappend report "$quantity [format %#.4g $stored]/[format %#.4g $simulated] $unit\
+            ([format %+.2f [expr {100 * ($stored / $simulated - 1)}]] %)"
+        lappend checks $quantity $stored $simulated $tolerance
+    }
+    set gdt [expr {[cellsizer::table::value $table gdt $l 0 $vds $vgs] * $width * 1e3}]
+    lappend report "gdt [format %.4g $gdt] nS"
+    puts "      table/simulation at L $l, VDS $vds, VGS $vgs: [join $report {, }]"
+    foreach {quantity stored simulated tolerance} $checks {
+        if {$simulated <= 0} {
+            error "the simulated $quantity is $simulated, so the point shows no impact ionisation"
+        }
+        test::near "$quantity at L $l, VDS $vds, VGS $vgs" $stored $simulated \
+            [expr {$tolerance * $simulated}]
+    }
+}
+
+foreach kit {sky130 sg13g2} {
+    test::case "tables sim: $kit nmos isub and gsb against a second simulation at ss and -40 C" \
+            [string map [list @K $kit] {
+        tables_sim::substrate_check [cellsizer::kit::load @K] [tables_sim::table @K nmos ss -40]
+    }]
+}
+
+# Copies of the built table with the checked line garbled, scaled 10 % up
+# and without the two columns
+test::case "tables sim: the substrate check fails on a garbled, wrong or missing isub" {
+    set kit [cellsizer::kit::load sky130]
+    set source [cellsizer::table::path sky130 nmos ss -40 [file join $tables_sim::built sky130]]
+    set handle [open $source]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    dict with tables_sim::substrate sky130 {}
+    set number [lsearch -glob $lines "$l 0 $vds $vgs *"]
+    set line [lindex $lines $number]
+    set older [lmap text $lines {
+        if {[string match #* $text] && ![regexp {^# (columns|units) } $text]} {
+            set text
+        } else {
+            join [lrange $text 0 end-2] { }
+        }
+    }]
+    set folder [file join $tables_sim::folder garbled]
+    file mkdir $folder
+    foreach {name text pattern} [list \
+        word  [lreplace $lines $number $number [lreplace $line 13 13 2.46e-O3]] \
+            "*word.tbl:[expr {$number + 1}]: isub '2.46e-O3' is not a number" \
+        wrong [lreplace $lines $number $number \
+            [lreplace $line 13 13 [format %.6g [expr {1.1 * [lindex $line 13]}]]]] \
+            "isub at L $l, VDS $vds, VGS $vgs is *" \
+        older $older "*older.tbl: columns are *" \
+    ] {
+        set path [file join $folder $name.tbl]
+        set handle [open $path w]
+        puts $handle [join $text \n]
+        close $handle
+        test::raises $pattern {tables_sim::substrate_check $kit [cellsizer::table::read $path]}
     }
 }
 

@@ -7,8 +7,9 @@ segmented 12-bit DAC, with 63 unit cells of 16 uA, a calibration reference unit,
 row-column decoder and the current comparator `icomp` of the calibration loop.
 
 The parts built so far are the SKY130 comparator `icomp`, from schematic to layout to sign-off, and
-the device tables, kit constants and mismatch relation of the sizing tool for both kits. The parts
-still to be built are listed in `signoff/pending`.
+the device tables, kit constants, mismatch relation and unit-cell sizing of the sizing tool for both
+kits, with the sized unit cell held against ngspice. The parts still to be built are listed in
+`signoff/pending`.
 
 ## 1. Use
 
@@ -20,11 +21,15 @@ The commands below are used from the repository root.
 | `make test`  | Builds as above and runs the project's own tests                                                |
 | `make cases` | Rewrites the device tables and kit constants committed under `tests/cases`                      |
 | `make sigma` | Holds the predicted sigma/I against a 200-instance mismatch run on both kits                    |
+| `make sizing` | Sizes the unit cell and bias of both kits from `targets/` into `build/sizes`                   |
+| `make resize` | Rewrites the committed sizes and predictions under `sizes/` from the targets                    |
+| `make proofs` | Holds the committed predictions of the unit cell against ngspice on both kits                  |
 | `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
 
 `make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
 is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables, the kit
-constants and the mismatch relation are described in `doc/sizing.rst`.
+constants, the mismatch relation and the unit-cell sizing are described in `doc/sizing.rst`, and
+the time of CI against its budget in `doc/budget.rst`.
 
 `make signoff` runs the sign-off of both configurations. A sign-off run takes minutes.
 
@@ -66,7 +71,7 @@ committed.
 | `cellsizer/` | Tcl package and command                                          |
 | `kits/`      | per-kit facts                                                    |
 | `targets/`   | default targets per kit                                          |
-| `sizes/`     | device sizes per kit, read by the schematics and the layouts     |
+| `sizes/`     | device sizes and predictions per kit, written by the tool        |
 | `xschem/`    | schematics and symbols per kit                                   |
 | `benches/`   | ngspice decks for sign-off                                       |
 | `layout/`    | Magic Tcl layout generator                                       |
