@@ -19,8 +19,8 @@ of ``signoff run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, t
 testbench at 30 points and the offset testbench at 20 mismatch samples on the extracted icomp, and
 the ring check on the clean and the guard-ring fault copy), the table, mismatch and sizing checks of
 ``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, and ``cellsizer prove``
-on the sized unit cell of both kits (``doc/sizing.rst``, section 3). Section numbers refer to the
-architecture. The findings are listed in the table below.
+on the sized unit cell of both kits ("Sizing tool, SKY130 and SG13G2", section 3). Section numbers
+refer to the architecture. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ architecture. The findings are listed in the table below.
        tables, with the two temperatures given in both orders, refuses M1 and M2 sized for 0.25 V
        and 0.15 V of overdrive at -40 C and names the shortfall in volts at ss, 125 C. The sized
        SKY130 cell keeps at least 10 MOhm at all 20 points in the unit-cell proof. The rout row of
-       the segment is pending, and the SG13G2 cell misses 10 MOhm (section 3.6 of the sizing
-       document).
+       the segment is pending, and the SG13G2 cell misses 10 MOhm ("Sizing tool, SKY130 and
+       SG13G2", section 3.6).
    * - R2. A diode-connected PMOS input put CBUS at 0.36 V at 1.62 V, below vout_lo. The selected
        cell then sent 100 nA less to the comparator than to IOUTP, which the decide rows cannot
        see because they drive icomp from ideal sources.
@@ -73,12 +73,12 @@ architecture. The findings are listed in the table below.
        stays below the 1.0 % row with 99 % probability (section 7).
      - Partly. ``cellsizer constants`` extracts pair constants on both kits, and the extracted
        A_VT of every shape lies within 7.9 % of the kit's per-instance parameter times sqrt(2)
-       (``doc/sizing.rst``, section 2.2). ``cellsizer sigma`` holds the prediction of a 16 uA
-       source against 200 instances within 25 % on both kits for nmos and pmos (ratios 1.018 to
+       ("Sizing tool, SKY130 and SG13G2", section 2.2). ``cellsizer sigma`` holds the prediction
+       of a 16 uA source against 200 instances within 25 % on both kits for nmos and pmos (ratios 1.018 to
        1.112 with VGS - VT, 0.973 to 1.018 with the overdrive taken as 2 ID/gm), and the factor-4
        fault moves the ratios to 0.487 to 0.576, which the [[fault]] vt_factor catches. The sized M1
-       of both kits is held against 200 instances of its two halves (section 3.5 of the sizing
-       document). The segment's own mismatch run is pending.
+       of both kits is held against 200 instances of its two halves ("Sizing tool, SKY130 and
+       SG13G2", section 3.5). The segment's own mismatch run is pending.
    * - R5. Sizes passed as symbol parameters did not reach the netlists, because a placed xschem
        instance keeps its template value. When M1 grows from 4 to 4.4 um, the netlist keeps 4 um
        and LVS fails on SKY130.
@@ -95,7 +95,7 @@ architecture. The findings are listed in the table below.
      - ``cellsizer prove`` sweeps the output of the sized unit cell from 0.3 V to VDD at tt and the
        two extreme corners on both kits and holds the edge against the prediction within 50 mV.
        A test moves the prediction by 60 mV either way, and each copy must fail. The SKY130 edge at
-       ss and -40 C misses (section 3.5 of the sizing document) and is a listed miss.
+       ss and -40 C misses ("Sizing tool, SKY130 and SG13G2", section 3.5) and is a listed miss.
    * - R7. Three inversions made COUT low when the cell exceeds the reference. An oversized M8
        always reads the cell as larger, so a mirror fault named on decide_pos is never caught. A
        fallback taken from a failed measure also voids the run.
@@ -123,7 +123,8 @@ architecture. The findings are listed in the table below.
        125 C on every corner. The offset testbench on the extracted icomp with nominal models gives
        a systematic offset of -1.4 to -9.4 nA over every corner, 1.62 and 1.98 V, and -40, 27 and
        125 C, worst at ss, 125 C and 1.98 V, where a DC sweep gives -9.98 nA against the 10 nA
-       budget (``doc/icomp.rst``, section 7). The leakage budget test of the tool is not built yet.
+       budget ("icomp current comparator, SKY130", section 7). The leakage budget test of the tool
+       is not built yet.
    * - R10. With the copy unit cascoded by VCAS, nothing conducts at power-up while VCAS is 0 V.
        The bias can rest at zero current, and no DC operating point shows it.
      - low
@@ -178,7 +179,8 @@ architecture. The findings are listed in the table below.
        the output resistance is predicted and sized over the whole window at both temperatures and
        every supply (sections 2 and 7).
      - The tables hold gdt, and the substrate current isub and its derivative gsb beside gds, held
-       against a second simulation at ss and -40 C (``doc/sizing.rst``, section 1.6). The tool
+       against a second simulation at ss and -40 C ("Sizing tool, SKY130 and SG13G2", section
+       1.6). The tool
        adds the substrate current of M2 and of the switch outside the cascode and searches each of
        20 points over the whole window. The SKY130 output sweep finds its least output resistance
        at vout_lo at all 20 points, within 25 % of the prediction there. The rout row of the

@@ -254,11 +254,13 @@ saturation voltage of the budget is taken at 125 C.
 1.8 Run time
 ------------
 
-On commit 0c0439a, ``cellsizer tables`` took 200 s of CPU time for SKY130 and 123 s for SG13G2, each
-with one job pinned to one core (``taskset``), or 5.4 CPU minutes together. This is held against the
-line of 8 CPU minutes for the tables and the kit constants in the CI budget of the architecture, and
-leaves 2.6 minutes for the constants. About a third of the time of a table is spent in Tcl, reading
-the raw file and writing the table.
+With the code of commit 33180b5, ``cellsizer tables`` took 278 s of CPU time for SKY130 and 202 s for
+SG13G2, each with one job pinned to one core (``taskset``), or 8.0 CPU minutes together. On commit
+0c0439a it took 200 s and 123 s. The growth comes from the substrate-current columns and from the
+VSB axis, which now reaches 1.5 V on SKY130 and 1.0 V on SG13G2, because the source of a data switch
+sits at V2. With the kit constants (section 2.4) this is 9.0 CPU minutes against the line of
+8 CPU minutes for tables and kit constants in the CI budget of the architecture, 1.0 minute over.
+About a third of the time of a table is spent in Tcl, reading the raw file and writing the table.
 
 2. Mismatch
 ===========
@@ -352,8 +354,8 @@ run of 200 instances at tt and 27 C, with another seed than the fit (``.option s
 voltage of all instances is the VGS that the tables give for 16 uA, and the run must average within
 10 % of 16 uA. The width is the 5 um of the tables, and neither gate area is one of the fit. The
 command ends in SIGMA PASS when every point lies within 25 % of the run, and in SIGMA FAIL with a
-non-zero exit otherwise. The points and the results of ``cellsizer sigma`` on commit COMMIT are
-given below.
+non-zero exit otherwise. The points and the results of ``cellsizer sigma`` with the code of commit
+33180b5 are given below.
 
 =========  =======  ======  ========  =============  ==============  ==============  =======
 Kit        Device   W/L     |VDS|     2 ID/gm        Predicted       200 instances   Ratio
@@ -380,9 +382,9 @@ prediction function alone. On a copy with the patch, ``cellsizer sigma`` gave ra
 On one core (``taskset``), ``cellsizer constants`` took 53 s of CPU time for SKY130 and 6.4 s for
 SG13G2, and ``cellsizer sigma`` 9.5 s and 3.4 s, with the code of commit b755871. A SKY130 instance
 costs about 35 ms and 1 MB to read, because each one carries the kit's model bins, so the SKY130 run
-of 1500 instances takes 1.6 GB. With the tables (section 1.8), the constants come to 6.4 CPU
-minutes against the line of 8 CPU minutes for tables and kit constants in the CI budget. The
-comparison runs in the project tests.
+of 1500 instances takes 1.6 GB. With the tables of commit 0c0439a the constants came to 6.4 CPU
+minutes, and with those of commit 33180b5 to 9.0 CPU minutes (section 1.8), against the line of 8
+CPU minutes for tables and kit constants in the CI budget. The comparison runs in the project tests.
 
 3. Unit cell
 ============
@@ -492,8 +494,8 @@ committed ones.
 3.4 Sizes
 ---------
 
-The sizes below were written by ``cellsizer size KIT targets/KIT.tcl -best 1 -out sizes`` on the
-working tree of commit COMMIT, and the same run made the figures of this section. Widths are given
+The sizes below were written by ``cellsizer size KIT targets/KIT.tcl -best 1 -out sizes`` with the
+code of commit 33180b5, and the same run made the figures of this section. Widths are given
 per unit, and m units of that width are drawn in parallel. M1 is given per half, and the two halves
 make one M1. The bias devices not listed copy the cell: the units of the reference unit, the copy
 unit and the calibration reference unit are those of M1, their cascodes those of M2, and M3R that
@@ -550,8 +552,8 @@ extreme corners with the prediction (50 mV), cal_error at its predicted worst po
 whichever is larger), and sigma/I of M1 with a run of 200 instances of its two halves at tt and
 27 C (``.option seed=3``, 25 %). The command ends in PROOF PASS or PROOF FAIL.
 
-The figures below were printed by ``cellsizer prove`` on the committed sizes of the working tree of
-commit COMMIT.
+The figures below were printed by ``cellsizer prove`` on the committed sizes, with the code of
+commit 33180b5.
 
 ============================  ================================  ================================
 Comparison                    SKY130                            SG13G2
@@ -569,8 +571,9 @@ The SKY130 prediction reads low at every point, by 8 to 20 %, and most at -40 C,
 32 mV above its saturation margin and its output conductance changes fast with V1. The tables
 place V1 a few millivolts low there. The same error moves the compliance edge at ss and -40 C,
 where the output resistance crosses 10 MOhm at a shallow slope, 77 mV above the swept edge. That
-case is kept in the tests as a listed miss, with the case whose prediction is moved 60 mV lower and
-so comes within 17 mV. The SG13G2 cell never reaches 10 MOhm, so both edges sit at vout_lo by
+case is kept in the tests as a listed miss. Because all three SKY130 edges read 20 to 77 mV high, a
+copy of the predictions moved 60 mV lower lands within 50 mV at all three points, and that case is
+a listed miss as well. The SG13G2 cell never reaches 10 MOhm, so both edges sit at vout_lo by
 definition and that comparison holds nothing.
 
 Tests apply copies of the committed predictions moved by a factor of 2 (rout, sigma/I and cal_error,
@@ -613,5 +616,15 @@ figures. The predictions of this design agree with ngspice within 4.4 % on every
 
 On one core, ``cellsizer size`` took 207 s of CPU time for SKY130 and 293 s for SG13G2, with about
 40 s of each spent reading the 30 tables of the kit. ``make`` sizes both kits side by side. The
-unit-cell deck of one candidate (21 sweeps and operating points) takes ngspice 10.3 s on SKY130 and
-29.5 s on SG13G2 on one core. COUNTS
+search alone, counted in a second run while other jobs shared the machine, took 177 s for SKY130 and
+343 s for SG13G2. It tried 64 and 383 densities of M1 for the V1 window, each at the 11 process and
+temperature points, and solved the output resistance over the window at 20 and 25 points.
+
+To judge the same candidates by simulation, ngspice would need the operating points of the bias and
+the cell at every point for each density of M1, and the sweeps for each complete candidate. Timed
+on one core from the decks of ``cellsizer prove``, the operating points of one candidate at every
+point take 5.3 s on SKY130 and 5.1 s on SG13G2, and the full decks with the sweeps 9.0 s and 18.8 s.
+Scaled to the counts above, simulation would take 64 x 5.3 + 9.0 = 348 s on SKY130 and
+383 x 5.1 + 1.25 x 18.8 = 1977 s on SG13G2. The tool takes 0.51 and 0.17 of that time. The gain is
+small, because a cell solve of the tool costs about 35 ms of Tcl, while ngspice solves an operating
+point of a small deck in a few milliseconds once its models are loaded.

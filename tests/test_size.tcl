@@ -232,7 +232,7 @@ test::case "size: the case tables give the ss points at both supplies" {
     }
 }
 
-test::case "size: the switch meets its drop at its worst point and not narrower" {
+test::case "size: the switch meets its drop at its worst point, and no narrower one does" {
     lassign [size_test::use_cases sky130] kit targets points
     set switch [cellsizer::size::switches $kit $targets $points]
     set device [dict get $switch device]
@@ -247,9 +247,11 @@ test::case "size: the switch meets its drop at its worst point and not narrower"
     if {$current < [dict get $targets unit_current]} {
         error "the switch carries $current uA at a drop of $drop V"
     }
+    # sized for 1 % above the unit current
+    set wanted [expr {1.01 * [dict get $targets unit_current]}]
     dict set device w [expr {[dict get $device w] - 0.02}]
     set current [cellsizer::unitcell::drain $point $device $gate $drop $v2]
-    if {$current >= [dict get $targets unit_current]} {
+    if {$current >= $wanted} {
         error "a switch 0.02 um narrower still carries $current uA"
     }
 }

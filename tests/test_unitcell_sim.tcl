@@ -68,12 +68,13 @@ proc unit_test::failed {results kind} {
     return $count
 }
 
-# The SKY130 edge at ss and -40 C lies 77 mV above the sweep's, so a copy
-# 60 mV lower passes there.
+# The SKY130 edges lie 20 to 77 mV above the swept ones, so the edge at ss
+# and -40 C misses its band, and a copy 60 mV lower lands inside it at all
+# three points.
 test::miss "unit cell: sky130 compliance prediction against ngspice" \
     "the predicted edge at ss, -40 C, 1.62 V lies 77 mV above the swept one"
 test::miss "unit cell: sky130 compliance prediction moved to 60 mV lower fails" \
-    "the clean edge at ss, -40 C lies 77 mV high, so 60 mV lower comes within 17 mV"
+    "the clean edges lie 20 to 77 mV above the swept ones, so 60 mV lower lands within 50 mV at all three"
 
 # ---------------------------------------------------------------- built files
 
