@@ -827,6 +827,9 @@ proc cellsizer::size::tried_text {result} {
 # Names the shortfall of the last length tried
 proc cellsizer::size::shortfall {targets tried} {
     variable reserve
+    if {![llength $tried]} {
+        fail "no length of M2 was tried"
+    }
     set last [lindex $tried end]
     switch -- [dict get $last status] {
         shut {

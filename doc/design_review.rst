@@ -74,11 +74,11 @@ refer to the architecture. The findings are listed in the table below.
      - Partly. ``cellsizer constants`` extracts pair constants on both kits, and the extracted
        A_VT of every shape lies within 7.9 % of the kit's per-instance parameter times sqrt(2)
        ("Sizing tool, SKY130 and SG13G2", section 2.2). ``cellsizer sigma`` holds the prediction
-       of a 16 uA source against 200 instances within 25 % on both kits for nmos and pmos (ratios 1.018 to
-       1.112 with VGS - VT, 0.973 to 1.018 with the overdrive taken as 2 ID/gm), and the factor-4
-       fault moves the ratios to 0.487 to 0.576, which the [[fault]] vt_factor catches. The sized M1
-       of both kits is held against 200 instances of its two halves ("Sizing tool, SKY130 and
-       SG13G2", section 3.5). The segment's own mismatch run is pending.
+       of a 16 uA source against 200 instances within 25 % on both kits for nmos and pmos (ratios
+       1.018 to 1.112 with VGS - VT, 0.973 to 1.018 with the overdrive taken as 2 ID/gm), and the
+       factor-4 fault moves the ratios to 0.487 to 0.576, which the [[fault]] vt_factor catches. The
+       sized M1 of both kits is held against 200 instances of its two halves ("Sizing tool, SKY130
+       and SG13G2", section 3.5). The segment's own mismatch run is pending.
    * - R5. Sizes passed as symbol parameters did not reach the netlists, because a placed xschem
        instance keeps its template value. When M1 grows from 4 to 4.4 um, the netlist keeps 4 um
        and LVS fails on SKY130.

@@ -296,8 +296,8 @@ currents.
 ``cellsizer constants KIT`` extracts A_VT and A_beta of both devices of a kit from one ngspice run
 under the kit's mismatch section at tt and 27 C, where every device instance draws its own
 mismatch. The run holds 250 instances of each of three shapes per device, 2/1, 4/2 and 8/4 um (gate
-areas of 2, 8 and 32 um2), all in the linear region at |VDS| = 50 mV with the gate at the nominal
-supply. The seed is fixed (``.option seed=1``), so the run is repeatable.
+areas of 2, 8 and 32 um2), all in the linear region at a VDS magnitude of 50 mV with the gate at
+the nominal supply. The seed is fixed (``.option seed=1``), so the run is repeatable.
 
 A_VT is the spread of the threshold voltage that the model reports for each instance, times
 sqrt(2 W L). A_beta comes from the relative spread of the linear-region current. That spread holds
@@ -358,7 +358,7 @@ non-zero exit otherwise. The points and the results of ``cellsizer sigma`` with 
 33180b5 are given below.
 
 =========  =======  ======  ========  =============  ==============  ==============  =======
-Kit        Device   W/L     |VDS|     2 ID/gm        Predicted       200 instances   Ratio
+Kit        Device   W/L     VDS       2 ID/gm        Predicted       200 instances   Ratio
 =========  =======  ======  ========  =============  ==============  ==============  =======
 SKY130     nmos     5/2     0.4 V     0.232 V        0.957 %         0.940 %         1.018
 SKY130     pmos     5/1     0.6 V     0.317 V        1.636 %         1.681 %         0.973

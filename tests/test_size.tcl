@@ -324,3 +324,22 @@ test::case "size: a garbled table is refused with its file and line" {
         error "a garbled table gave $status: $output"
     }
 }
+
+test::case "size: a target that no length meets names its shortfall" {
+    set kit [cellsizer::kit::load sky130]
+    set targets [cellsizer::targets::load $kit [file join targets sky130.tcl]]
+    set point [dict create process ss temp 125 vdd 1.62]
+    set shut [dict create l2 0.5 status shut shut [dict create point $point margin -0.02]]
+    test::raises "the V1 window is shut by 0.030 V at ss, 125 C, 1.62 V, with L of M2 at 0.5 um*" {
+        cellsizer::size::shortfall $targets [list $shut]
+    }
+    set short [dict create l2 4 status rout unmet {{rout 1.20 MOhm short of 10 MOhm at ss, 125 C, 1.62 V}}]
+    test::raises "rout 1.20 MOhm short of 10 MOhm at ss, 125 C, 1.62 V, with L of M2 at 4 um" {
+        cellsizer::size::shortfall $targets [list $shut $short]
+    }
+    set room [dict create l2 1 status room cal [dict create worst [dict create point $point saturation -0.004]]]
+    test::raises "M2 leaves saturation in calibration by 0.004 V at ss, 125 C, 1.62 V*" {
+        cellsizer::size::shortfall $targets [list $room]
+    }
+    test::raises "no length of M2 was tried" {cellsizer::size::shortfall $targets {}}
+}
