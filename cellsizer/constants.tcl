@@ -174,9 +174,7 @@ proc cellsizer::constants::load {name {folder {}}} {
     if {![file isfile $path]} {
         error "$path: no constants file (make constants builds it)"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
 
     set result [dict create kit {} areas {} devices {}]
     set number 0

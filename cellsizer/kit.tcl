@@ -132,6 +132,13 @@ proc cellsizer::kit::saves {vectors} {
 
 # ---------------------------------------------------------------- runs
 
+proc cellsizer::kit::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc cellsizer::kit::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text

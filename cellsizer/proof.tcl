@@ -15,9 +15,10 @@ namespace eval cellsizer::proof {
 
 # ---------------------------------------------------------------- judgement
 
-proc cellsizer::proof::judge {predicted simulated band} {
-    cellsizer::mismatch::positive "predicted sigma/I" $predicted
-    cellsizer::mismatch::positive "simulated sigma/I" $simulated
+# A predicted figure against a simulated one, within a band of their ratio
+proc cellsizer::proof::judge {predicted simulated band {figure sigma/I}} {
+    cellsizer::mismatch::positive "predicted $figure" $predicted
+    cellsizer::mismatch::positive "simulated $figure" $simulated
     cellsizer::mismatch::positive band $band
     set ratio [expr {double($predicted) / $simulated}]
     return [dict create ratio $ratio pass [expr {abs($ratio - 1.0) <= $band}]]
@@ -91,10 +92,16 @@ proc cellsizer::proof::report {name results} {
         }
         lappend lines $text
     }
-    if {![llength $results]} {
-        lappend lines "no point was compared"
+    return [verdict $lines $failed SIGMA "no point was compared"]
+}
+
+# The lines of a report with its last line, PASS only when something was
+# compared and nothing failed. Returns the pass flag and the text.
+proc cellsizer::proof::verdict {lines failed word empty} {
+    if {![llength $lines]} {
+        lappend lines $empty
         incr failed
     }
-    lappend lines [expr {$failed ? "SIGMA FAIL" : "SIGMA PASS"}]
+    lappend lines [expr {$failed ? "$word FAIL" : "$word PASS"}]
     return [list [expr {$failed == 0}] [join $lines \n]]
 }

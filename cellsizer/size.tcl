@@ -443,7 +443,7 @@ proc cellsizer::size::normal_at_centre {point cell bias targets} {
     return [cellsizer::unitcell::cell $point $cell $bias normal $centre]
 }
 
-proc cellsizer::size::thermal_key {point} {
+proc cellsizer::size::point_key {point} {
     return "[dict get $point process] [dict get $point temp] [dict get $point vdd]"
 }
 
@@ -452,7 +452,7 @@ proc cellsizer::size::cal_all {points cell biases targets normals} {
     set margin [dict get $targets margin]
     set results {}
     foreach point $points normal $normals {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set result [cal_point $point $cell $bias $targets $normal]
         set v1 [dict get $result v1]
         set v2 [dict get $result v2]
@@ -477,7 +477,7 @@ proc cellsizer::size::mirror {points biases targets lengths} {
     set w [up [expr {$current / $density}]]
     set entries {}
     foreach point $points {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set vsd [expr {[dict get $point vdd] - [dict get $bias vcas]}]
         set table [cellsizer::unitcell::table $point pmos]
         set vsg [cellsizer::table::vgs_for_density $table [expr {$current / $w}] $l 0 $vsd]
@@ -541,7 +541,7 @@ proc cellsizer::size::fail {text} {
 proc cellsizer::size::biases {points cell current} {
     set biases [dict create]
     foreach point $points {
-        dict set biases [thermal_key $point] [cellsizer::unitcell::bias $point $cell $current]
+        dict set biases [point_key $point] [cellsizer::unitcell::bias $point $cell $current]
     }
     return $biases
 }
@@ -634,7 +634,7 @@ proc cellsizer::size::try_length {setup l2 stretch lenient} {
     set scans {}
     set candidate [dict create l2 $l2 l1 $l1 m1 $m1 m2 $m2]
     foreach point [linsert [lsearch -all -inline -not -exact $points $lead] 0 {*}$lead] {
-        set scan [rout_scan $point $cell [dict get $biases [thermal_key $point]] $targets]
+        set scan [rout_scan $point $cell [dict get $biases [point_key $point]] $targets]
         lappend scans $scan
         if {[dict get $scan rout] < [dict get $targets rout] && !$lenient} {
             set lead [list $point]
@@ -658,7 +658,7 @@ proc cellsizer::size::try_length {setup l2 stretch lenient} {
     # calibration path, M3A as wide as the data switches
     set normals {}
     foreach point $points {
-        lappend normals [normal_at_centre $point $cell [dict get $biases [thermal_key $point]] $targets]
+        lappend normals [normal_at_centre $point $cell [dict get $biases [point_key $point]] $targets]
     }
     set results [cal_all $points $cell $biases $targets $normals]
     set saturation [least $results saturation]
@@ -902,7 +902,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
     set drops {}
     set highs {}
     foreach point $points {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set result [cellsizer::unitcell::cell $point $cell $bias normal $vout_lo]
         set v1 [dict get $result v1]
         set v2 [dict get $result v2]
@@ -925,7 +925,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
     # M1 runs near weak inversion.
     set refs {}
     foreach point $thermal {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set v1 [dict get $bias v1]
         set vds [expr {[dict get $bias vbn] - $v1}]
         set vdsat [cellsizer::unitcell::value $point $m2 vdsat [expr {[dict get $bias vcas] - $v1}] $vds $v1]
@@ -959,7 +959,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
     # output resistance over the window
     set scans {}
     foreach point $points {
-        set scan [rout_scan $point $cell [dict get $biases [thermal_key $point]] $targets]
+        set scan [rout_scan $point $cell [dict get $biases [point_key $point]] $targets]
         lappend scans $scan
         lappend rows [list rout [dict get $point process] [dict get $point temp] [dict get $point vdd] \
             [dict get $scan rout] MOhm [dict get $scan vout]]
@@ -987,7 +987,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
     # calibration path
     set results {}
     foreach point $points {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set normal [normal_at_centre $point $cell $bias $targets]
         set result [cal_point $point $cell $bias $targets $normal]
         set v1 [dict get $result v1]
@@ -1015,7 +1015,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
     set mp [dict get $cell mp]
     set entries {}
     foreach point $points {
-        set bias [dict get $biases [thermal_key $point]]
+        set bias [dict get $biases [point_key $point]]
         set vsd [expr {[dict get $point vdd] - [dict get $bias vcas]}]
         set table [cellsizer::unitcell::table $point pmos]
         set vsg [cellsizer::table::vgs_for_density $table [expr {$current / [dict get $mp w]}] \

@@ -14,9 +14,7 @@ proc cellsizer::sizes::read {path} {
         error "$path: no such sizes file"
     }
     set child [interp create -safe]
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
     $child eval {set sizes [dict create]}
     if {[catch {$child eval $text} message]} {
         interp delete $child
@@ -112,9 +110,7 @@ proc cellsizer::sizes::write {kit cell path base command} {
     set name [dict get $kit name]
     set kept {}
     if {[file isfile $base]} {
-        set handle [open $base]
-        set old [::read $handle]
-        close $handle
+        set old [cellsizer::kit::read_file $base]
         foreach {section text} [split_sections $old] {
             if {$section ni $sections} {
                 lappend kept $text
@@ -205,9 +201,7 @@ proc cellsizer::sizes::read_predictions {path} {
     if {![file isfile $path]} {
         error "$path: no such prediction file"
     }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {

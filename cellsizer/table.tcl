@@ -21,9 +21,7 @@ proc cellsizer::table::read {path} {
     if {![file isfile $path]} {
         error "$path: no such table"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
 
     set table [dict create path $path]
     set lines [split $text \n]
@@ -261,30 +259,42 @@ proc cellsizer::table::plane {table data index places ivgs} {
 
 # Value at a VGS index, interpolated in VSB, VDS and L
 proc cellsizer::table::node {table data places lower fraction l ivgs} {
+    if {$fraction <= 0.0} {
+        return [plane $table $data $lower $places $ivgs]
+    }
     set ends {}
-    foreach index [list $lower [expr {$lower + ($fraction > 0.0)}]] {
+    foreach index [list $lower [expr {$lower + 1}]] {
         lappend ends [plane $table $data $index $places $ivgs]
     }
     return [along_l $table $l $lower $fraction {*}$ends]
 }
 
 # VGS is joined last, so that a value between VGS points follows the same
-# join as the inverse lookups.
-proc cellsizer::table::value {table quantity l vsb vds vgs} {
+# join as the inverse lookups. Several quantities at one point share the
+# places on the axes.
+proc cellsizer::table::values {table names l vsb vds vgs} {
     variable quantities
-    if {$quantity ni $quantities} {
-        error "no quantity '$quantity': the quantities are [join $quantities {, }]"
-    }
     lassign [place $table l $l] lower fraction
     set places [concat [place $table vsb $vsb] [place $table vds $vds]]
     lassign [place $table vgs $vgs] ivgs fvgs
-    set data [dict get $table data $quantity]
-    set low [node $table $data $places $lower $fraction $l $ivgs]
-    if {$fvgs <= 0.0} {
-        return $low
+    set result {}
+    foreach quantity $names {
+        if {$quantity ni $quantities} {
+            error "no quantity '$quantity': the quantities are [join $quantities {, }]"
+        }
+        set data [dict get $table data $quantity]
+        set value [node $table $data $places $lower $fraction $l $ivgs]
+        if {$fvgs > 0.0} {
+            set high [node $table $data $places $lower $fraction $l [expr {$ivgs + 1}]]
+            set value [join_two $value $high $fvgs 1]
+        }
+        lappend result $value
     }
-    set high [node $table $data $places $lower $fraction $l [expr {$ivgs + 1}]]
-    return [join_two $low $high $fvgs 1]
+    return $result
+}
+
+proc cellsizer::table::value {table quantity l vsb vds vgs} {
+    return [lindex [values $table [list $quantity] $l $vsb $vds $vgs] 0]
 }
 
 # Values at every VGS point of the table, for one L, VSB and VDS

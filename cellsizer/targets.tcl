@@ -34,9 +34,7 @@ proc cellsizer::targets::read {path} {
     if {![file isfile $path]} {
         error "$path: no such targets file"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
 
     set targets [dict create path $path]
     set number 0

@@ -38,9 +38,7 @@ proc cellsizer::unitcell::available {where} {
     if {![file isfile $path]} {
         error "$path: no table manifest (make tables builds it)"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [cellsizer::kit::read_file $path]
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^(nmos|pmos)_([a-z]+)_(-?[0-9]+)\.tbl$} [string trim $line] -> type process temp]} {
@@ -139,35 +137,15 @@ proc cellsizer::unitcell::greatest {entries key} {
 
 # ---------------------------------------------------------------- device values
 
-# Several quantities of a device at one point, with the places on the axes
-# found once. A device is a dict of type, w (um, all parts together) and l
-# (um). Currents come back in uA and conductances in uS, for the whole width.
+# Several quantities of a device at one point. A device is a dict of type,
+# w (um, all parts together) and l (um). Currents come back in uA and
+# conductances in uS, for the whole width.
 proc cellsizer::unitcell::values {point device quantities vgs vds vsb} {
     set table [table $point [dict get $device type]]
-    set vgs [expr {max(0.0, $vgs)}]
-    set vds [expr {max(0.0, $vds)}]
-    set vsb [expr {max(0.0, $vsb)}]
-    set l [dict get $device l]
     set w [dict get $device w]
-    lassign [cellsizer::table::place $table l $l] lower fraction
-    set places [concat [cellsizer::table::place $table vsb $vsb] [cellsizer::table::place $table vds $vds]]
-    lassign [cellsizer::table::place $table vgs $vgs] ivgs fvgs
-    # A length on the grid needs one plane a VGS point, not two.
-    if {$fraction <= 0.0} {
-        set join [list cellsizer::table::plane $table]
-        set at [list $lower $places]
-    } else {
-        set join [list cellsizer::table::node $table]
-        set at [list $places $lower $fraction $l]
-    }
     set result {}
-    foreach quantity $quantities {
-        set data [dict get $table data $quantity]
-        set value [{*}$join $data {*}$at $ivgs]
-        if {$fvgs > 0.0} {
-            set high [{*}$join $data {*}$at [expr {$ivgs + 1}]]
-            set value [cellsizer::table::join_two $value $high $fvgs 1]
-        }
+    foreach quantity $quantities value [cellsizer::table::values $table $quantities [dict get $device l] \
+            [expr {max(0.0, $vsb)}] [expr {max(0.0, $vds)}] [expr {max(0.0, $vgs)}]] {
         if {$quantity ni {vth vdsat}} {
             set value [expr {$w * $value}]
         }
@@ -354,5 +332,5 @@ proc cellsizer::unitcell::bias {point cell current} {
         set feed [expr {$copy * $ratio}]
     }
     set v1 [dict get [lower $point $cell $vbn $vcas $vbn] v1]
-    return [dict create vbn $vbn vcas $vcas v1 $v1 feed $feed]
+    return [dict create vbn $vbn vcas $vcas v1 $v1]
 }

@@ -149,13 +149,13 @@ proc cellsizer::unitproof::least_rout {volts routs low high} {
 # target, scanning down from vout_lo as the tool does. Returns the edge and
 # whether the sweep ended first.
 proc cellsizer::unitproof::edge {volts routs vout_lo target} {
-    set start {}
-    foreach volt $volts {
-        if {$volt <= $vout_lo + 1e-9} {
-            set start [lsearch -exact $volts $volt]
+    set start -1
+    for {set index 0} {$index < [llength $volts]} {incr index} {
+        if {[lindex $volts $index] <= $vout_lo + 1e-9} {
+            set start $index
         }
     }
-    if {$start eq {}} {
+    if {$start < 0} {
         error "the sweep starts above vout_lo"
     }
     set above [lindex $routs $start]
@@ -271,13 +271,6 @@ proc cellsizer::unitproof::find {results process vdd temp} {
 
 # ---------------------------------------------------------------- judgement
 
-proc cellsizer::unitproof::judge_ratio {predicted simulated band} {
-    cellsizer::mismatch::positive predicted $predicted
-    cellsizer::mismatch::positive simulated $simulated
-    set ratio [expr {double($predicted) / $simulated}]
-    return [dict create ratio $ratio pass [expr {abs($ratio - 1.0) <= $band}]]
-}
-
 proc cellsizer::unitproof::judge_edge {predicted simulated band} {
     foreach value [list $predicted $simulated] {
         if {![string is double -strict $value]} {
@@ -326,7 +319,7 @@ proc cellsizer::unitproof::compare {kit targets sizes rows sims samples tables {
         set bias [cellsizer::unitcell::bias $point $cell $current]
         set predicted [dict get [cellsizer::unitcell::cell $point $cell $bias normal \
             [dict get $least vout]] rout]
-        set verdict [judge_ratio $predicted [dict get $least rout] $rout_band]
+        set verdict [cellsizer::proof::judge $predicted [dict get $least rout] $rout_band rout]
         lappend results [dict merge [dict create kind rout process $process temp $temp vdd $vdd \
             vout [dict get $least vout] predicted $predicted simulated [dict get $least rout] \
             least $value least_at $at] $verdict]
@@ -376,7 +369,7 @@ proc cellsizer::unitproof::compare {kit targets sizes rows sims samples tables {
     set mean [cellsizer::instances::mean [dict get $samples id]]
     cellsizer::proof::on_current nmos $mean $current
     set simulated [expr {[cellsizer::instances::spread [dict get $samples id]] / $mean}]
-    set verdict [judge_ratio $predicted $simulated $sigma_band]
+    set verdict [cellsizer::proof::judge $predicted $simulated $sigma_band]
     lappend results [dict merge [dict create kind sigma process tt temp 27 vdd - \
         predicted $predicted simulated $simulated count [llength [dict get $samples id]]] $verdict]
     return $results
@@ -435,10 +428,5 @@ proc cellsizer::unitproof::report {name results} {
         }
         lappend lines $text
     }
-    if {![llength $results]} {
-        lappend lines "no comparison was made"
-        incr failed
-    }
-    lappend lines [expr {$failed ? "PROOF FAIL" : "PROOF PASS"}]
-    return [list [expr {$failed == 0}] [join $lines \n]]
+    return [cellsizer::proof::verdict $lines $failed PROOF "no comparison was made"]
 }

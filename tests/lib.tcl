@@ -45,6 +45,13 @@ proc test::near {label got want tolerance} {
     }
 }
 
+# The command-line tool with its arguments: exit status and output
+proc test::cli {args} {
+    set tool [file join cellsizer cellsizer]
+    set status [catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
 # The body must fail, with a message that matches the glob pattern.
 proc test::raises {pattern body} {
     if {![catch {uplevel 1 $body} message]} {

@@ -8,15 +8,8 @@ package require cellsizer
 namespace eval mismatch_test {
     variable cases  [file join tests cases constants]
     variable folder [file join build tests constants]
-    variable tool   [file join cellsizer cellsizer]
     file delete -force $folder
     file mkdir $folder
-}
-
-proc mismatch_test::cli {args} {
-    variable tool
-    set status [catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output]
-    return [list $status $output]
 }
 
 # A copy of the committed SKY130 constants with the first line that matches
@@ -120,7 +113,7 @@ test::case "inl: the thesis example gives 9.9 uA, about 10 bits" {
 }
 
 test::case "inl: the command prints the thesis example" {
-    lassign [mismatch_test::cli inl 7.3e-3 12] status output
+    lassign [test::cli inl 7.3e-3 12] status output
     if {$status || ![regexp {^inl = ([0-9.]+) unit currents} $output -> inl]} {
         error "cellsizer inl gave status $status: $output"
     }
@@ -138,7 +131,7 @@ test::case "inl: bad sigma and resolution are refused" {
     test::raises "resolution '0' is not*" {cellsizer::mismatch::inl 1e-3 0}
     test::raises "resolution '1.5' is not*" {cellsizer::mismatch::inl 1e-3 1.5}
     foreach words {{inl} {inl 1e-3} {inl 1e-3 12 4} {inl x 12}} {
-        lassign [mismatch_test::cli {*}$words] status output
+        lassign [test::cli {*}$words] status output
         if {!$status} {
             error "cellsizer $words passed: $output"
         }
@@ -328,7 +321,7 @@ test::case "proof: the run must carry the wanted current within 10 %" {
 
 test::case "proof: fewer than 10 instances are refused" {
     foreach command {constants sigma} {
-        lassign [mismatch_test::cli $command sg13g2 -instances 9] status output
+        lassign [test::cli $command sg13g2 -instances 9] status output
         if {!$status || ![string match "*instances '9' is not*" $output]} {
             error "cellsizer $command -instances 9 gave status $status: $output"
         }
@@ -369,11 +362,11 @@ test::case "proof: one point outside fails the report, in either order" {
 }
 
 test::case "proof: missing constants and unknown kit fail the command" {
-    lassign [mismatch_test::cli sigma sky130 -constants build/tests/none] status output
+    lassign [test::cli sigma sky130 -constants build/tests/none] status output
     if {!$status || ![string match "*no constants file*" $output]} {
         error "cellsizer sigma gave status $status: $output"
     }
-    lassign [mismatch_test::cli sigma nokit] status output
+    lassign [test::cli sigma nokit] status output
     if {!$status || ![string match "*unknown kit 'nokit'*" $output]} {
         error "cellsizer sigma nokit gave status $status: $output"
     }

@@ -7,16 +7,9 @@ package require cellsizer
 
 namespace eval size_test {
     variable folder [file join build tests size]
-    variable tool   [file join cellsizer cellsizer]
     variable cases  [file join tests cases tables]
     file delete -force $folder
     file mkdir $folder
-}
-
-proc size_test::cli {args} {
-    variable tool
-    set status [catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output]
-    return [list $status $output]
 }
 
 # A copy of the SKY130 targets with the first line matching each pattern
@@ -114,19 +107,19 @@ test::case "targets: values just inside and just past the ranges" {
 }
 
 test::case "size: nokit, a missing targets file and missing tables are refused" {
-    lassign [size_test::cli size nokit targets/sky130.tcl] status output
+    lassign [test::cli size nokit targets/sky130.tcl] status output
     if {!$status || ![string match "*unknown kit 'nokit'*" $output]} {
         error "nokit gave $status: $output"
     }
-    lassign [size_test::cli size sky130 targets/nothere.tcl] status output
+    lassign [test::cli size sky130 targets/nothere.tcl] status output
     if {!$status || ![string match "*targets/nothere.tcl: no such targets file*" $output]} {
         error "a missing targets file gave $status: $output"
     }
-    lassign [size_test::cli size sky130 targets/sky130.tcl -tables $size_test::folder/none] status output
+    lassign [test::cli size sky130 targets/sky130.tcl -tables $size_test::folder/none] status output
     if {!$status || ![string match "*none/tables.txt: no table manifest*" $output]} {
         error "missing tables gave $status: $output"
     }
-    lassign [size_test::cli size sky130] status output
+    lassign [test::cli size sky130] status output
     if {!$status || ![string match "*needs 2 arguments*" $output]} {
         error "a missing argument gave $status: $output"
     }
@@ -318,7 +311,7 @@ test::case "size: a garbled table is refused with its file and line" {
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]
     close $handle
-    lassign [size_test::cli size sky130 targets/sky130.tcl -tables $copy -constants tests/cases/constants \
+    lassign [test::cli size sky130 targets/sky130.tcl -tables $copy -constants tests/cases/constants \
         -out [file join $size_test::folder out]] status output
     if {!$status || ![string match "*nmos_ss_125.tbl:41: 5 fields, not 15*" $output]} {
         error "a garbled table gave $status: $output"
@@ -342,4 +335,16 @@ test::case "size: a target that no length meets names its shortfall" {
         cellsizer::size::shortfall $targets [list $room]
     }
     test::raises "no length of M2 was tried" {cellsizer::size::shortfall $targets {}}
+}
+
+test::case "size: a missing table is refused with its file" {
+    set copy [file join $size_test::folder missing]
+    file delete -force $copy
+    file copy [file join tests cases tables sky130] $copy
+    file delete [file join $copy nmos_ss_125.tbl]
+    lassign [test::cli size sky130 targets/sky130.tcl -tables $copy -constants tests/cases/constants \
+        -out [file join $size_test::folder out]] status output
+    if {!$status || ![string match "*nmos_ss_125.tbl: no such table*" $output]} {
+        error "a missing table gave $status: $output"
+    }
 }

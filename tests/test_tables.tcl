@@ -8,7 +8,6 @@ package require cellsizer
 namespace eval tables_test {
     variable cases  [file join tests cases tables]
     variable folder [file join build tests tables]
-    variable tool   [file join cellsizer cellsizer]
     file mkdir $folder
 }
 
@@ -70,17 +69,11 @@ proc tables_test::synthetic {name axes formula} {
     return [write $name $lines]
 }
 
-proc tables_test::cli {args} {
-    variable tool
-    set status [catch {exec [info nameofexecutable] $tool {*}$args 2>@1} output]
-    return [list $status $output]
-}
-
 # ---------------------------------------------------------------- kit facts
 
 test::case "kits: nokit is refused" {
     test::raises "unknown kit 'nokit'*" {cellsizer::kit::load nokit}
-    lassign [tables_test::cli tables nokit] status output
+    lassign [test::cli tables nokit] status output
     if {!$status || ![string match "*unknown kit 'nokit'*" $output]} {
         error "cellsizer tables nokit gave status $status: $output"
     }
@@ -92,7 +85,7 @@ test::case "kits: unknown corner, device and temperature are refused" {
     test::raises "*no device 'nfet'*" {cellsizer::kit::device $kit nfet}
     test::raises "*no temperature '85'*" {cellsizer::kit::temp $kit 85}
     test::raises "*no temperature 'hot'*" {cellsizer::kit::temp $kit hot}
-    lassign [tables_test::cli table sky130 nmos tt 85] status output
+    lassign [test::cli table sky130 nmos tt 85] status output
     if {!$status || ![string match "*no temperature '85'*" $output]} {
         error "cellsizer table at 85 C gave status $status: $output"
     }
@@ -290,7 +283,7 @@ test::case "tables: a missing table names the file" {
     test::raises "*build/tests/tables/absent.tbl: no such table*" {
         cellsizer::table::read [file join $tables_test::folder absent.tbl]
     }
-    lassign [tables_test::cli op sky130 nmos tt 27 -w 1 -l 1 -id 1 -vds 0.5 \
+    lassign [test::cli op sky130 nmos tt 27 -w 1 -l 1 -id 1 -vds 0.5 \
         -tables $tables_test::folder] status output
     if {!$status || ![string match "*nmos_tt_27.tbl: no such table*" $output]} {
         error "cellsizer op without a table gave status $status: $output"
@@ -715,7 +708,7 @@ test::case "cli: unknown options and missing values are refused" {
         {op sky130 nmos tt 27 -w 1 -l 1 -id 1} "*-vds '' is not a number*"
         {shrink sky130}                        "*unknown command 'shrink'*"
     } {
-        lassign [tables_test::cli {*}$words] status output
+        lassign [test::cli {*}$words] status output
         if {!$status || ![string match $pattern $output]} {
             error "cellsizer $words gave status $status: $output"
         }

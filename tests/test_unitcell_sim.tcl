@@ -129,8 +129,8 @@ foreach name {sky130 sg13g2} {
                 foreach result $results {
                     if {[dict get $result kind] eq "rout"} {
                         set predicted [{*}@C [dict get $result predicted]]
-                        set result [dict merge $result [cellsizer::unitproof::judge_ratio $predicted \
-                            [dict get $result simulated] $cellsizer::unitproof::rout_band]]
+                        set result [dict merge $result [cellsizer::proof::judge $predicted \
+                            [dict get $result simulated] $cellsizer::unitproof::rout_band rout]]
                     }
                     lappend moved $result
                 }
@@ -155,7 +155,7 @@ foreach name {sky130 sg13g2} {
 
 test::case "unit cell: judgements just inside and just past each band" {
     foreach {predicted simulated pass} {1.2499 1.0 1  1.2501 1.0 0  0.7501 1.0 1  0.7499 1.0 0} {
-        if {[dict get [cellsizer::unitproof::judge_ratio $predicted $simulated 0.25] pass] != $pass} {
+        if {[dict get [cellsizer::proof::judge $predicted $simulated 0.25 rout] pass] != $pass} {
             error "ratio $predicted / $simulated is not judged $pass"
         }
     }
@@ -170,7 +170,7 @@ test::case "unit cell: judgements just inside and just past each band" {
             error "cal_error $predicted against $simulated is not judged $pass"
         }
     }
-    test::raises "*not a number above zero" {cellsizer::unitproof::judge_ratio 0 1 0.25}
+    test::raises "predicted rout '0' is not a number above zero" {cellsizer::proof::judge 0 1 0.25 rout}
     test::raises "*'x' is not a number" {cellsizer::unitproof::judge_edge x 0.5 0.05}
 }
 
