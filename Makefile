@@ -3,17 +3,21 @@
 # ----------------------------------------------------------------------------
 
 ifndef PDK_ROOT
-$(error PDK_ROOT must point to the folder that holds sky130A)
+$(error PDK_ROOT must point to the folder that holds sky130A and ihp-sg13g2)
 endif
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SG13G2RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS_SKY130 := icomp
+CELLS_SG13G2 := icomp
 KITS         := sky130 sg13g2
 JOBS         ?= $(shell nproc)
 
-NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice)
+NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice) \
+             $(CELLS_SG13G2:%=build/netlist/sg13g2/%.spice)
+BENCHES   := $(KITS:%=build/benches/%/cells.spice)
 LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
 TABLES    := $(KITS:%=build/tables/%/tables.txt)
 CONSTANTS := $(KITS:%=build/constants/%.txt)
@@ -26,11 +30,11 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings test signoff clean
+.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings test signoff compare clean
 
 all: netlists layouts tables constants sizing
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BENCHES)
 
 layouts: $(LAYOUTS)
 
@@ -49,6 +53,18 @@ build/netlist/sky130/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set lvs_netlist 1' -o $(@D) $<
 	@test -s $@
+
+# The SG13G2 symbols write M lines for LVS, which ngspice cannot run on the
+# kit's subcircuit models, so the cell is written as a subcircuit of X lines.
+build/netlist/sg13g2/%.spice: xschem/sg13g2/%.sch $(wildcard xschem/sg13g2/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(SG13G2RC) -n -s -q -x --tcl 'set top_is_subckt 1' -o $(@D) $<
+	@test -s $@
+
+# The decision testbenches take their bias, cells and settling time from
+# the sizes and predictions.
+build/benches/%/cells.spice: sizes/%.tcl sizes/%_predictions.txt kits/%.tcl $(TOOL)
+	$(CELLSIZER) cells $*
 
 # ---------------------------------------------------------------- layouts
 
@@ -102,6 +118,10 @@ rings: layouts
 
 test: all
 	tclsh tests/run.tcl
+
+# comparator predictions against the last sign-off run of both kits
+compare:
+	tclsh tests/run.tcl signoff
 
 signoff: all
 	signoff run signoff/seg6_sky130.toml

@@ -63,17 +63,19 @@ if last gt 0
 end
 
 * ---------------------------------------------------------------- figures
-* CBUS more than a junction drop outside the supplies means the comparator
-* did not load the bench, so no figure is printed and the run gives no value.
-let low    = vecmin(v(cbus))
-let high   = vecmax(v(cbus))
+* CBUS more than a junction drop outside the supplies during a window means
+* the comparator did not load the bench, so no figure is printed and the run
+* gives no value. Only the windows count, as in the cell-change testbench.
+let inside = (time ge 1.0005u) * (time le 1.6005u) + (time ge 2.8005u) * (time le 3.4005u)
+let low    = vecmin(v(cbus) + (1 - inside) * 1e3)
+let high   = vecmax(v(cbus) - (1 - inside) * 1e3)
 let sound  = (low gt -0.5) * (high lt v(vdd)[0] + 0.5)
 if sound
   echo "decide_pos_ns = $&pos"
   echo "decide_neg_ns = $&neg"
   echo "cbus_v = $&low"
 else
-  echo "decision: CBUS spans $&low to $&high V, no figure printed"
+  echo "decision: CBUS spans $&low to $&high V in the windows, no figure printed"
 end
 .endc
 

@@ -853,7 +853,8 @@ proc cellsizer::size::shortfall {targets tried} {
 # ---------------------------------------------------------------- budget
 
 # A budget line as measured: its limit is the target 'key', which the value
-# must reach (min) or not pass (max), or whose size must not pass (size).
+# must reach (min) or not pass (max), or whose size must not pass (size). A
+# line without a key that must stay above zero has the sense 'positive'.
 proc cellsizer::size::measure {name value unit key sense point {at {}}} {
     return [dict create name $name value $value unit $unit key $key sense $sense point $point at $at]
 }
@@ -864,6 +865,10 @@ proc cellsizer::size::judge {lines targets} {
     foreach line $lines {
         set key [dict get $line key]
         set value [dict get $line value]
+        if {$key eq {} && [dict get $line sense] eq "positive"} {
+            lappend result [dict merge $line [dict create limit 0 margin $value]]
+            continue
+        }
         if {$key eq {}} {
             lappend result [dict merge $line [dict create limit {} margin {}]]
             continue

@@ -19,6 +19,11 @@ namespace eval cellsizer::targets {
                    cal_error       nA     1      0       1e4
                    edge            ns     1      0       1e3
                    skew            {}     1      1       100
+                   bias_current    uA     1      0       1e3
+                   offset          nA     1      0       1e4
+                   offset_sigma    nA     1      0       1e5
+                   decide          ns     1      0       1e5
+                   cout_load       fF     1      0       1e6
     }
     variable keys [dict create]
     foreach {key unit count low high} $table {

@@ -13,14 +13,17 @@ Rows R1 to R10 were found before any design work by working concrete cases with 
 operating points from the kits. Rows R11 to R15 were found in the review of the changes after the
 first cell, on small ngspice decks of the icomp schematic and an estimated unit cell. Rows S1 to S4
 were found later by reading the architecture and the specification, and nothing was simulated for
-them. This release builds the SKY130 comparator icomp, and the device tables, the kit constants, the
-mismatch relation and the unit-cell sizing of the tool for both kits. The runs that exist are those
-of ``signoff run signoff/seg6_sky130.toml`` (DRC, LVS and extraction of icomp, the decision
-testbench at 30 points and the offset testbench at 20 mismatch samples on the extracted icomp, and
-the ring check on the clean and the guard-ring fault copy), the table, mismatch and sizing checks of
-``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, and ``cellsizer prove``
-on the sized unit cell of both kits ("Sizing tool, SKY130 and SG13G2", section 3). Section numbers
-refer to the architecture. The findings are listed in the table below.
+them. Rows C1 to C4 were found while the comparator sizing was built, on ngspice runs of the sized
+comparators. This release builds the comparator icomp of both kits, laid out and extracted on
+SKY130 and at schematic level on SG13G2, and the device tables, the kit constants, the mismatch
+relation, the unit-cell sizing and the comparator sizing of the tool for both kits. The runs that
+exist are those of ``signoff run`` on both configurations (DRC, LVS and extraction of the SKY130
+icomp, the decision and cell-change testbenches at 30 points each and the offset testbench at 20
+mismatch samples, and the ring check on the clean and the guard-ring fault copy), the table,
+mismatch and sizing checks of ``make test``, ``cellsizer sigma`` on the clean and the factor-4
+fault copy, ``cellsizer prove`` on the sized unit cell of both kits, and ``make compare`` on the
+sign-off results ("Sizing tool, SKY130 and SG13G2", sections 3 and 4). Section numbers refer to the
+architecture. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +53,11 @@ refer to the architecture. The findings are listed in the table below.
      - The mirror gate is driven from CBUS through an NMOS source follower, which holds CBUS
        between vout_lo and the saturation limit of M5 and M7. The binding row cal_error (16 nA at
        most) was added (sections 5 and 8).
-     - Partly. The project's own row cbus_floor holds cbus_v, the lowest CBUS voltage of the
-       decision testbench, at or above 0.70 V at all 30 points on the extracted icomp. The
-       calibrate testbench, the cal_error row and the CBUS prediction check are not built yet.
+     - Partly. The project's own row cbus_floor holds cbus_v, the lowest CBUS voltage inside the
+       decision windows, at or above vout_lo at all 30 points, on the extracted SKY130 icomp and
+       on the SG13G2 schematic. ``make compare`` holds the predicted CBUS of the tool against
+       cbus_v at 20 points of each kit within 50 mV, and a copy moved by a factor of 2 fails. The
+       calibrate testbench and the cal_error row are not built yet.
    * - R3. The CI budget left out runs, one of the six faults and most of the SG13G2 cost, and
        decks that load the whole SKY130 library spent 8 s a run on models. The plan came to about
        142 CPU minutes, or 71 minutes on 2 cores against the 60-minute limit.
@@ -119,12 +124,12 @@ refer to the architecture. The findings are listed in the table below.
      - low
      - Followers are drawn at L of 0.5 um or more, and their leakage at the hot, high-supply
        corner is counted in the offset budget (section 5).
-     - Partly. The followers are drawn at L of 1 um, and the decision testbench runs at 1.98 V and
-       125 C on every corner. The offset testbench on the extracted icomp with nominal models gives
-       a systematic offset of -1.4 to -9.4 nA over every corner, 1.62 and 1.98 V, and -40, 27 and
-       125 C, worst at ss, 125 C and 1.98 V, where a DC sweep gives -9.98 nA against the 10 nA
-       budget ("icomp current comparator, SKY130", section 7). The leakage budget test of the tool
-       is not built yet.
+     - The followers are drawn at L of 1 um, and the decision testbench runs at 1.98 V and 125 C
+       on every corner. The tool counts the follower leakage into node S at every point as a term
+       of the offset budget (0.0001 nA on SKY130, 0.51 nA on SG13G2, each at its worst point), and
+       a test with a 300/0.15 um follower on the committed ss tables at 125 C must report the
+       budget exceeded while a 0.42/1 um one must not ("Sizing tool, SKY130 and SG13G2", section
+       4.3).
    * - R10. With the copy unit cascoded by VCAS, nothing conducts at power-up while VCAS is 0 V.
        The bias can rest at zero current, and no DC operating point shows it.
      - low
@@ -169,8 +174,12 @@ refer to the architecture. The findings are listed in the table below.
      - high
      - cbus_v and the supply-range test are taken inside the decision windows only, and the case is
        driven by a compliance-limited cell built from the sizes file (section 8).
-     - Not built yet. The sizes file now holds the unit cell and bias of both kits that such a
-       cell is built from. The cell-change case is pending.
+     - The cell-change testbench (``benches/KIT/change.sp``) drives CBUS from a unit cell and its
+       bias built from the sizes file, and takes cbus_v and the supply-range test inside the
+       decision windows only. It runs at every point of both kits, and the own rows change_pos and
+       change_neg hold both decisions within 500 ns after T ("icomp current comparator", sections
+       4 and 8). Tests of the scan drive CBUS to -6.9 V and 3.0 V while CRST is high and must
+       still get figures, and 10 mV outside the supplies inside a window and must get none.
    * - R12. Output resistance has a second minimum at -40 C near VDD, set by the substrate current
        of M2, which the operating point reports apart from gds. M2 of 2.56/0.20 passes at 125 C
        and falls to 7.6 MOhm at 1.97 V and -40 C.
@@ -193,17 +202,25 @@ refer to the architecture. The findings are listed in the table below.
        reference unit (sections 2 and 5).
      - Partly. M3A and M3R take the size of the data switches and their gate to VDD while they
        conduct. The tool predicts cal_error at every point with CBUS at the floor that keeps M3A
-       saturated, and names that floor (1.357 V at sf, 125 C and 1.98 V on SKY130), which the
-       comparator must hold for CBUS and node S. On SKY130 the worst prediction is -2.07 nA, and
-       the unit-cell proof holds it within 2 nA of ngspice. The COUT sign row and the cal_error row
-       of the segment are pending, and the SG13G2 cell misses its 8 nA design budget.
+       saturated, and the comparator sizing holds CBUS at that floor on SKY130. Node S rests at
+       the inverter trip point and misses the floor of M3R on both kits (row C1), so the
+       calibration path adds 20.1 nA (SKY130) and 15.7 nA (SG13G2) to the offset budget. The COUT
+       sign row and the cal_error row of the segment are pending.
    * - R14. A shorter settling time T cannot be bought with more follower bias, which lifts CBUS and
        squeezes M5 at fs, 125 C and 1.98 V, and fs at -40 C settles slower than ss.
      - medium
      - The tool derives T from the largest follower bias that keeps the margin of M5 and the
        mirror's share of the offset at the slowest corner over all, or uses a pull-down that acts
        only during reset (section 5).
-     - Not built yet. Comparator sizing and the cell-change case are pending.
+     - The tool finishes the follower input at biases of 4 uA down to 0.25 uA and keeps, among
+       the designs that keep every bound, the one of the least predicted systematic offset, the
+       largest bias winning among offsets within 1 nA. On SKY130 this is 0.5 uA, where the mirror
+       error is 5.9 nA against 29.6 nA at 4 uA. T is 1.5 times the slowest predicted recovery over
+       every point, 2.8 us on SKY130 and 0.1 us on SG13G2 ("Sizing tool, SKY130 and SG13G2",
+       section 4). The own rows change_pos and change_neg hold the decisions after T at every point
+       on both kits, and ``make compare`` holds the predicted recovery against recover_ns of the
+       cell-change testbench within a factor of 1.5 (0.963 and 0.928). The pull-down during reset
+       is not used.
    * - R15. No row read COUT on the real block, so a 36.6 nA offset would pass, and the cal_error
        points never put tt or ss at 1.98 V.
      - medium
@@ -211,3 +228,40 @@ refer to the architecture. The findings are listed in the table below.
        both supplies and at -40 C and 125 C on every corner (sections 8 and 11).
      - Not built yet. The unit-cell proof already runs cal_error at both supplies and both
        temperatures on every corner. The calibrate testbench of the segment is pending.
+   * - C1. Node S cannot reach the floor of M3R. The calibration path keeps V2 of the cell and of
+       the reference unit equal only while M3A and M3R are saturated, which puts CBUS and node S
+       within a threshold voltage of VDD. Node S rests at the trip point of the inverter, which
+       moves with the corners unlike the floor: at sf, -40 C and 1.98 V it lies 0.35 V below the
+       floor on SKY130, and the path error reaches 20.1 nA against the 10 nA offset budget
+       (15.7 nA on SG13G2, which also misses the floor of M3A by 0.19 V).
+     - high
+     - None in this release. A gate voltage of M3A and M3R below VDD, or a node S held by a bias
+       in place of the trip point, would change the architecture and needs its own review. The
+       change rows use a step of 32 nA, as the decide rows and the planned COUT sign check do; at
+       16 nA the SG13G2 schematic missed change_neg at 8 of 30 points.
+     - The tool's budget lines, held in plan:size:comparator ("Sizing tool, SKY130 and SG13G2",
+       section 4.5).
+   * - C2. A mirror of twice the area of the first comparator rang. With the mirror sized for the
+       128 nA offset sigma target (122/2 um a side) the loop through the follower and the mirror
+       gate oscillated after the second reset at ss, -40 C and 1.62 V on the SKY130 schematic
+       (node S from 0.2 to 1.5 V, decide_neg 601 ns), and so did 88/2 um.
+     - medium
+     - The tool holds the gate area of a mirror side to the 128 um2 of the first comparator,
+       whose loop settled, so the offset sigma target is not met on SKY130 (151.8 nA predicted,
+       124.1 nA from the 20 samples of offset_sigma).
+       A model of the loop is not written.
+     - The decide and change rows at every point, and plan:size:comparator.
+   * - C3. An inverter of 53.76/0.15 um, which placed node S nearest to CBUS, made the loop of
+       the followers oscillate after the release on the SKY130 schematic (S from 0.7 to 1.5 V).
+     - medium
+     - The tool holds the PMOS of the inverter to 8 um at 0.5 um or the mirror's length.
+     - The decide rows at every point.
+   * - C4. The calibration switch of an unselected SG13G2 cell leaks. Five 4.96/0.13 um
+       sg13_lv_nmos devices leak 44 nA from CBUS at tt, 125 C and 1.08 V, so the 62 unselected
+       cells of the segment would put about 2.7 uA on CBUS. A first cell-change testbench with a
+       second, unselected cell on CBUS missed change_neg at 125 C for this reason.
+     - high
+     - None in this release. The unit-cell sizing has no leakage line yet, and the cell-change
+       testbench uses one cell, which leaves this out of the recovery case.
+     - Not covered yet. The calibrate testbench of the segment and a leakage line of the unit-cell
+       sizing are pending (plan:size:unit and the cal_error row).

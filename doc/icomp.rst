@@ -1,6 +1,6 @@
-================================
-icomp current comparator, SKY130
-================================
+========================
+icomp current comparator
+========================
 
 1. Design
 =========
@@ -12,24 +12,29 @@ complementary source-follower pair (M1, M2) at S, driven by the inverter M3, M4,
 impedance once the decision is made. Three output inverters follow the inverter, so COUT is high when
 the cell current exceeds the reference.
 
-The mirror gate is not taken from a diode at CBUS. A pfet_01v8 needs about 1.26 V of VSG at 16 uA
-at ss and -40 C, which would leave CBUS near 0.36 V at 1.62 V. The gate is driven instead by the
-NMOS source follower MF from CBUS, so CBUS settles one follower VGS above the mirror gate:
+The input of the mirror is chosen per kit by the sizing tool from the bounds on CBUS (section 2). On
+SKY130 a diode-connected pfet_01v8 would leave CBUS far below vout_lo, so the mirror gate is driven
+from CBUS by the NMOS source follower MF, biased by MT, and CBUS settles one follower VGS above the
+mirror gate:
 
     V(CBUS) = VDD - VSG(M7) + VGS(MF)
 
-The cascode gate VCASP is set by the diode MD, fed by a copy of IBIAS, so that M7 and M5 both stay
-saturated between CBUS and VDD.
+On SG13G2 the follower would leave too little of the 1.08 V supply for M7 and M5, so the input is a
+low-voltage cascode diode: the gates of M7 and M8 are tied to CBUS, and CBUS sits one VSG of M7
+below VDD. On both kits the cascode gate VCASP is set by the diode MD, fed by a copy of IBIAS
+through MC.
 
 While CRST is high, the transmission gate MRN, MRP shorts S to the inverter output, so S starts
-every decision at the inverter trip point.
+every decision at the inverter trip point. A calibration step is an address change with CRST high,
+a settling time T with CRST still high, and then the 600 ns decision window. T is given per kit in
+section 4.
 
 The ports are listed below.
 
 ======  ==========  ===============================================================
 Port    Direction   Function
 ======  ==========  ===============================================================
-VDD     supply      1.62 to 1.98 V
+VDD     supply      1.62 to 1.98 V on SKY130, 1.08 to 1.32 V on SG13G2
 VSS     supply      ground
 IBIAS   input       bias current of 4 uA sunk by the comparator
 CBUS    input       current of the selected cell, sunk from this node
@@ -41,70 +46,130 @@ COUT    output      high when the CBUS current exceeds the CREF current
 2. Sizes
 ========
 
-The sizes are kept in ``sizes/sky130.tcl``, which the layout generator reads. The schematic holds
-the same numbers. Each M7 and M8 unit carries 2 uA. The bias copies are set by the ratios below.
+The sizes are written by ``cellsizer size KIT targets/KIT.tcl`` into the icomp section of
+``sizes/KIT.tcl``, which the SKY130 layout generator reads. The schematics hold the same numbers.
+The method and the budget lines are given in "Sizing tool, SKY130 and SG13G2", section 4.
 
-=========  ======================  ====================================================
-Branch     Devices                 Current
-=========  ======================  ====================================================
-Follower   MT against MB           4 uA x (1/8) / (2/2) = 0.5 uA
-Cascode    MC against MB           4 uA x (2/2) / (2/2) = 4 uA, into MD (0.42/1)
-Mirror     8 M7 units, 8 M8 units  16 uA, 2 uA per unit of 8/2
-=========  ======================  ====================================================
+The sizes below are those of the committed sizes files, written with the code of this release.
+Widths are the total of one instance over its fingers, and x m gives the number of units.
 
-The first cut was made by hand and checked with operating points at the corners that bound each
-margin. The reasons for the less obvious values follow.
+=========  ======================  ======================
+Device     SKY130                  SG13G2
+=========  ======================  ======================
+MB, MC     2/2                     2/2
+MT         2/16                    not used
+MD         5/4                     5/1.5
+MF         53.76/0.15 nf 9         not used
+M7, M8     8/2 nf 2 x 8            4.14/1 nf 2 x 8
+M5, M6     55.7/1 nf 10            349.8/1 nf 60
+M1         0.42/1                  0.15/1
+M2         0.42/1                  0.15/1
+M3, MO1N   0.42/4                  0.3/1
+M4, MO1P   8/0.5 nf 2              8/0.5 nf 2
+MRN, MRP   0.42/0.15               0.15/0.13
+MIN, MIP   0.42/0.15, 0.84/0.15    0.15/0.13, 0.3/0.13
+MO2N/P     0.42/0.15, 0.84/0.15    0.15/0.13, 0.3/0.13
+MO3N/P     0.84/0.15, 1.68/0.15    0.3/0.13, 0.6/0.13
+=========  ======================  ======================
 
-- MF is wide and short (40/0.15) and biased at 0.5 uA, so it works in weak inversion and its VGS is
-  as small as the body effect allows. A smaller VGS lowers CBUS at the hot, high-supply corners,
-  where M5 would otherwise leave saturation. A cascode out of saturation lets the drains of M7 and
-  M8 differ, and the mirror then copies the CBUS current with an error of tens of nA.
-- M5 and M6 are 96/1, so their saturation voltage stays near 0.1 V at 125 C.
-- MD is 0.42/1 at 4 uA. It places VCASP so that the headroom between CBUS and VDD is shared between
-  M7 and M5 at both -40 C and 125 C. The binding case is 125 C and 1.98 V with the fast PMOS.
-- The followers M1 and M2 are 0.42/1, so their leakage at 125 C stays far below the 32 nA step.
-- The inverter M3, M4 (0.42/4 and 8/0.5) raises the trip point of S toward CBUS, and the first
-  output inverter is a copy of it, so COUT changes where S crosses the trip point.
+On SKY130 the follower input is biased at 0.5 uA (MT 2/16 against MB 2/2). Of the follower biases
+of 4 uA to 0.25 uA and the mirror lengths of 1 to 4 um, this design keeps every bound of CBUS with
+the least predicted systematic offset, 26.1 nA. Larger biases lift CBUS, squeeze M5 at the hot,
+high-supply corners and raise the mirror error from 5.9 nA at 0.5 uA to 29.6 nA at 4 uA. The mirror
+keeps the gate area of the first comparator, 8/2 um units, because larger mirrors made the follower
+loop ring. On SG13G2 the diode input is kept, although its stack keeps only 17 mV of the 50 mV
+margin at ff, 125 C and 1.32 V, because the follower input leaves less. The wide cascodes M5 and M6
+of SG13G2 lower their saturation voltage for that stack.
 
 3. Decision time
 ================
 
-After reset, S must move by about 30 mV before the output inverters switch. The node capacitance of
-S is estimated by hand at about 75 fF (the drain of M6 about 20 fF, the gates of M3 and M4 about
-50 fF, the followers and the reset switch a few fF). At 32 nA this gives
+After reset, node S starts at the inverter trip point, and X and the first output stage Y1 start
+on the wrong side, because the input difference has flowed through the reset switch into X. The
+tool estimates the decision by stepping S, X and Y1 on the tables with the capacitances of the
+devices, and adds the delay of the two last stages into the 10 fF load. The estimate leaves out
+the wiring and the charge that the reset switch injects at the release.
 
-    t = C x dV / I = 75 fF x 30 mV / 32 nA = 70 ns
+=========  ======================  ======================  ========================================
+Kit        Estimate, slowest       decide_neg, slowest     Testbench
+=========  ======================  ======================  ========================================
+SKY130     29.2 ns (ss, -40 C)     138.8 ns (ss, -40 C)    extracted, both at 1.62 V
+SG13G2     5.4 ns (ff, 125 C)      12.8 ns (ff, 125 C)     schematic, both at 1.32 V
+=========  ======================  ======================  ========================================
 
-which is the same order as the simulated decision times, and well inside the 500 ns limit.
+The estimate reads 0.21 and 0.42 of the testbench and misses the band of a factor of 1.5 on both
+kits. Both cases stay in ``make compare`` as listed misses. The schematic of the first SKY130
+comparator gave 41.25 ns at ss, -40 C and 1.62 V against 30.7 ns estimated, so most of the
+difference on SKY130 is the wiring of the extracted netlist.
 
-4. Offset
+4. Settling after a cell change
+===============================
+
+When the selected cell changes, CBUS is empty for 100 ns and rises towards VDD, and the mirror
+gate follows it. On SKY130 the follower then lowers the mirror gate with its bias alone, from VDD
+less the VGS of MF to its place at the unit current, and the recovery is the gate capacitance of
+both mirror sides and MF times that swing over the bias. On SG13G2 the cell lowers CBUS, the
+mirror gate itself, with its full current. The settling time T is 1.5 times the slowest predicted
+recovery over every point, rounded up to 0.1 us.
+
+=========  ======================  ======================  =======
+Kit        Predicted recovery      recover_ns, slowest     T
+=========  ======================  ======================  =======
+SKY130     1819 ns (sf, -40 C)     1888 ns (sf, -40 C)     2.8 us
+SG13G2     23.4 ns (ss, 125 C)     25.2 ns (ff, 125 C)     0.1 us
+=========  ======================  ======================  =======
+
+The predicted recovery at 1.62 V lies within 4 % of the slowest recovery of the cell-change
+testbench on SKY130, which falls at 1.98 V, and within 8 % on SG13G2. With T after each change the
+comparator decides within 163.3 ns (change_neg, ss, -40 C, 1.62 V) on the extracted SKY130
+comparator and within 28.3 ns (change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. The
+fastest corners decide at once (0 ns at fs, -40 C on SKY130 and SG13G2).
+
+5. Offset
 =========
 
 The offset is the input difference I(CBUS) - I(CREF) at which COUT changes state. Its random part is
-set by the threshold mismatch between the mirror halves M7 and M8. In the SKY130 model a
-pfet_01v8 gets a threshold spread of 5.856 mV um divided by the square root of its gate area, and
-no current-factor spread. Each half is 16 fingers of 4/2, or 128 um2, so the two halves differ by
+set by the threshold mismatch between the mirror halves M7 and M8. The tool predicts it from the
+relation of "Sizing tool, SKY130 and SG13G2", section 2.1, as sqrt(2) times the sigma/I of one
+mirror side times 16 uA, with the overdrive 2 ID/gm and the pair constants of the kit.
 
-    sigma(dVT) = sqrt(2) x 5.856 mV um / sqrt(128 um2) = 0.732 mV
+=========  ======================  ======================  =======
+Kit        Predicted sigma         offset_sigma, 20        Ratio
+=========  ======================  ======================  =======
+SKY130     151.8 nA                124.1 nA                1.223
+SG13G2     127.9 nA                162.2 nA                0.788
+=========  ======================  ======================  =======
 
-An M7 finger works at gm/ID = 13.15 /V at tt and 27 C (operating point of the extracted netlist,
-and 13.12 /V from the device table at 2 uA in 8/2), so the mirror error and the offset are
+Both lie within the 30 % band of ``make compare``. A 20-sample sigma has a sampling error of about
+16 %. The SKY130 mirror misses the 128 nA target, because its gate area is held to that of the
+first comparator.
 
-    sigma(offset) = 16 uA x 13.15 /V x 0.732 mV = 154 nA
+The systematic part is counted by the tool term by term at each term's worst point: the mirror
+error from the drain difference of CBUS and node S, the leakage of the followers into node S, and
+the error of the calibration path, the cell with its drain at CBUS against the reference unit with
+its drain at node S.
 
-The cascodes M5 and M6 add about 0.4 nA through the output conductance of M7, and the inverter and
-the followers act on S as a voltage, which the current balance does not see. The systematic part
-comes from the drain voltage difference of the mirror halves and from the leakage of the followers
-at 125 C.
+=========================  =================================  =================================
+Term                       SKY130                             SG13G2
+=========================  =================================  =================================
+Mirror error               5.9 nA (sf, -40 C, 1.98 V)         6.9 nA (ff, 125 C, 1.32 V)
+Follower leakage           0.0001 nA (sf, 125 C, 1.62 V)      0.51 nA (ff, 125 C, 1.08 V)
+Calibration path           20.1 nA (sf, -40 C, 1.98 V)        15.7 nA (ff, 125 C, 1.32 V)
+Sum, against 10 nA         26.1 nA                            23.1 nA
+=========================  =================================  =================================
 
-5. Layout
+The calibration path dominates on both kits. Node S rests at the trip point of the inverter, which
+lies below the edge of saturation of M3R at most points, while CBUS meets that of M3A at most
+points on SKY130. The budget is not met, and signoff/pending holds it in plan:size:comparator.
+
+6. Layout
 =========
 
-The layout is drawn by ``layout/sky130/icomp.tcl`` from the sizes file. The M7 and M8 units are
-placed in two rows, ABABABAB over BABABABA, with the cascodes M5 and M6 above them and the logic
+The SKY130 layout is drawn by ``layout/sky130/icomp.tcl`` from the sizes file. The M7 and M8 units
+are placed in two rows, ABABABAB over BABABABA, with the cascodes M5 and M6 above them and the logic
 row below. A closed n-well ring of n-tap tied to VDD surrounds every device, and a closed substrate
 ring of p-tap tied to VSS surrounds the n-well ring. Both rings carry tap diffusion, contacts,
-local interconnect and metal1 on every side.
+local interconnect and metal1 on every side. The SG13G2 comparator is not laid out in this release.
 
 A ring carries no device, so neither LVS nor the testbenches can see a missing or broken ring. The
 ring check ``layout/check_rings.py`` reads the built GDS and fails unless each ring is one closed
@@ -113,24 +178,38 @@ device for the substrate ring, every PMOS for the n-well ring), and is connected
 metal stack to the net that carries its supply label and to no other label. A missing file, top
 cell or layer is a failure. ``make rings`` runs it on the built icomp.
 
-6. Verification
+7. Verification
 ===============
 
 The decision testbench ``benches/decision.sp`` drives CBUS and CREF from ideal current sources
 16 nA above and below 16 uA, releases the reset, and then swaps the two. It prints decide_pos_ns,
-decide_neg_ns and cbus_v, the lowest CBUS voltage of the run. A decision is the time after which
-COUT stays correct up to the end of the 600 ns window, and 601 ns when COUT is wrong at the end.
-When CBUS leaves the supply range by more than 0.5 V at any time, the solution is not physical, and
-the testbench prints no figure, so the run gives no value and fails. The testbench runs at every
-corner of the specification and at 1.62 V and 1.98 V, at -40, 27 and 125 C, on the extracted
-netlist.
+decide_neg_ns and cbus_v, the lowest CBUS voltage inside the two decision windows. A decision is the
+time after which COUT stays correct up to the end of the 600 ns window, and 601 ns when COUT is
+wrong at the end. When CBUS leaves the supply range by more than 0.5 V inside a window, the solution
+is not physical, and the testbench prints no figure, so the run gives no value and fails.
+
+The cell-change testbench ``benches/KIT/change.sp`` takes its bias, unit cell and reference path
+from ``build/benches/KIT/cells.spice``, which ``cellsizer cells KIT`` writes from the sizes file,
+together with T from the predictions. No ideal source drives CBUS, so CBUS is held by a real,
+compliance-limited cell. The cell starts 32 nA below the reference, leaves CBUS for 100 ns while
+its trim current at V1 is reversed, and returns 32 nA above it. CRST is released T after the
+return, and the window gives change_pos_ns. The same step in the other direction gives
+change_neg_ns. The testbench also prints recover_ns, the longer of the two times from the return of
+the cell until CBUS stays within 10 mV of its value at the release. cbus_v and the supply-range
+test of both testbenches are taken inside the decision windows only, because CBUS falls towards
+0 V while CRST is high after a cell change.
+
+Both testbenches run at every corner of the specification and at both supply extremes, at -40, 27
+and 125 C: on the extracted netlist on SKY130, and on the schematic netlist on SG13G2. The own rows
+change_pos and change_neg hold both decisions within 500 ns on both kits, and cbus_floor holds
+cbus_v at or above vout_lo.
 
 The offset testbench ``benches/offset.sp`` holds CRST low and ramps the input difference from
 -800 nA to +800 nA in 1 ms and back in another 1 ms. Each flip of COUT is placed after the last
 sample on its old side of VDD/2 in its half of the ramp. The testbench prints offset_na, the mean
-of the rising and the falling flip, so the lag of COUT behind the ramp (about 5 nA each way)
-cancels. It prints no figure when COUT does not flip once each way. The stretch row offset_sigma
-takes the sigma of 20 mismatch samples at tt.
+of the rising and the falling flip, so the lag of COUT behind the ramp cancels. It prints no figure
+when COUT does not flip once each way. The stretch row offset_sigma takes the sigma of 20 mismatch
+samples at tt.
 
 Two planted faults are run by sign-off. ``tests/faults/mirror_size.patch`` draws the M8 units 20 %
 wider in the sizes file and in the schematic, and must fail the decide_neg row at 601 ns.
@@ -138,46 +217,28 @@ wider in the sizes file and in the schematic, and must fail the decide_neg row a
 contacts or the n-well of the ring. That layout is still clean in DRC and LVS, and ``make rings``
 must fail on it with "no closed substrate ring".
 
-7. Results
+8. Results
 ==========
 
-The figures below are taken from ``signoff run signoff/seg6_sky130.toml`` on commit 9cd179d, run by
-``.ci/run`` on 2 cores. Each holds on the extracted netlist over the 30 points of the decision
-testbench.
+The figures below are taken from ``signoff run`` on both configurations with the sizes of this
+release, run on the working tree before the commit that carries this text. SKY130 is judged on the
+extracted netlist and SG13G2 on the schematic netlist, at every corner of the specification, at
+both supply extremes and at -40, 27 and 125 C (30 points).
 
-===================  ==========  ==================  ======================  ======
-Figure               Limit       Worst               Where                   Unit
-===================  ==========  ==================  ======================  ======
-decide_pos           500 max     109.4               ss, -40 C, 1.62 V       ns
-decide_neg           500 max     136.4               ss, -40 C, 1.62 V       ns
-cbus_v               0.70 min    0.888               sf, -40 C, 1.62 V       V
-Area                             2134                                        um2
-===================  ==========  ==================  ======================  ======
+=============  ==========  ==========================  ==========================  ======
+Figure         Limit       SKY130, worst               SG13G2, worst               Unit
+=============  ==========  ==========================  ==========================  ======
+decide_pos     500 max     108.3 (ss, -40 C, 1.62 V)   0 at every point            ns
+decide_neg     500 max     138.8 (ss, -40 C, 1.62 V)   12.8 (ff, 125 C, 1.32 V)    ns
+change_pos     500 max     84.8 (sf, -40 C, 1.62 V)    0 at every point            ns
+change_neg     500 max     163.3 (ss, -40 C, 1.62 V)   28.3 (ff, 125 C, 1.32 V)    ns
+cbus_v         vout_lo     0.873 (sf, -40 C, 1.62 V)   0.567 (ss, -40 C, 1.08 V)   V
+offset_sigma   stretch     124.1 (tt)                  162.2 (tt)                  nA
+Area                       2570                                                    um2
+=============  ==========  ==========================  ==========================  ======
 
-At 125 C and 1.98 V the decisions take 0 ns (positive) and 23.3 ns (negative) at ss, and 0 ns and
-19.0 ns at fs. A positive decision of 0 ns means that COUT was already high when the reset was
-released and stayed high to the end of the window. The mirror-size fault gives 601 ns on decide_neg
-at all 30 points.
-
-The offset figures below are taken on the extracted netlist with the testbench and layout of commit
-e085f74. The stretch row is from ``signoff run signoff/seg6_sky130.toml`` on that commit, the
-300-sample figure from ``signoff sim signoff/seg6_sky130.toml offset --corner tt --samples 300``,
-and the systematic offset from ``signoff sim signoff/seg6_sky130.toml offset --samples 0 --at
-vdd=1.62,1.98 --at temp=-40,27,125`` at every corner.
-
-==============================  ===============  ==================================  ======
-Figure                          Value            Where                               Unit
-==============================  ===============  ==================================  ======
-offset_sigma, 20 samples        185.2            tt, 27 C, 1.8 V                     nA
-Offset sigma, 300 samples       162.8            tt, 27 C, 1.8 V                     nA
-Offset sigma, hand estimate     154              section 4                           nA
-Systematic offset               -1.4 to -9.4     worst at ss, 125 C, 1.98 V          nA
-==============================  ===============  ==================================  ======
-
-The 300-sample sigma lies 5.7 % above the hand estimate, against a sampling error of 4.1 % for 300
-samples, and the 20-sample sigma 20 % above it, against 16 %. The 300-sample mean is 17.9 nA. The
-mean of the two flips reads -9.4 nA at ss, 125 C and 1.98 V, 0.6 nA short of the slow limit. A ramp four times
-slower gave -10.05 nA and a DC sweep of CBUS on the same netlist gave -9.98 nA (one-off decks, not
-committed). The systematic offset therefore reaches the 10 nA budget of the comparator at that
-corner. The guard-ring fault fails ``make rings`` with "no closed substrate ring" and "no closed
-n-well ring", and the same check passes on the clean icomp in the same sign-off run.
+The SKY130 comparator is clean in DRC and LVS, and the mirror-size fault gives 601 ns on decide_neg.
+SG13G2 has no layout in this release, so its rows are held on the schematic, and signoff/pending
+keeps them open for the layout. The predicted CBUS agrees with cbus_v within 25.3 mV on SKY130
+(ff, 125 C, 1.62 V) and 6.8 mV on SG13G2 (ff, 125 C, 1.32 V), the largest difference of 20 points
+each.

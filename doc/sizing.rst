@@ -482,8 +482,8 @@ shortfall in volts, square micrometres, MOhm or nA and a non-zero exit. With ``-
 ``make`` uses, the command writes the design of the largest output resistance instead, lists every
 line that it misses as UNMET, and exits 0. signoff/pending then holds the miss.
 
-The command writes the unit and bias sections of ``sizes/KIT.tcl`` and keeps every other section
-of the file. It also writes ``sizes/KIT_predictions.txt``, which lists the budget lines at their
+The command writes the unit and bias sections of ``sizes/KIT.tcl``, and the icomp section of
+section 4, and keeps every other section of the file. It also writes ``sizes/KIT_predictions.txt``, which lists the budget lines at their
 worst points, the lengths tried, and the predicted rows: V1 and V2 at vout_lo at every point, sigma/I
 and the overdrive at tt and 27 C, the least output resistance at every point with its output
 voltage, the compliance edge at tt and the two extreme corners, and cal_error with V2 in calibration
@@ -628,3 +628,173 @@ Scaled to the counts above, simulation would take 64 x 5.3 + 9.0 = 348 s on SKY1
 383 x 5.1 + 1.25 x 18.8 = 1977 s on SG13G2. The tool takes 0.51 and 0.17 of that time. The gain is
 small, because a cell solve of the tool costs about 35 ms of Tcl, while ngspice solves an operating
 point of a small deck in a few milliseconds once its models are loaded.
+
+4. Comparator
+=============
+
+4.1 Design
+----------
+
+The comparator icomp ("icomp current comparator", section 1) mirrors the current of CBUS into node
+S, where the reference unit sinks its own, and decides on the difference. The tool sizes every
+device of it from the tables, the kit constants, the sized unit cell and the targets below, and
+writes the icomp section of ``sizes/KIT.tcl`` and the comparator rows of the predictions.
+
+==============  ==============  ==============  ==============================================
+Key             SKY130          SG13G2          Meaning
+==============  ==============  ==============  ==============================================
+bias_current    4 uA            4 uA            IBIAS, copied by MB into MC, MD and MT
+offset          10 nA           10 nA           Systematic offset budget of the comparator
+offset_sigma    128 nA          128 nA          Offset sigma of the mirror, the unit sigma of 0.8 %
+decide          500 ns          500 ns          Decision time of the decide rows
+cout_load       10 fF           10 fF           Load that COUT drives
+==============  ==============  ==============  ==============================================
+
+The offset sigma target follows from the calibration. The offset is common to every cell that the
+comparator calibrates, so the trim range that covers the cell spread covers the offset too when its
+sigma is no larger than that of a cell.
+
+4.2 Bounds of CBUS and node S
+-----------------------------
+
+CBUS must stay at or above vout_lo with the margin, so that the selected cell delivers the same
+current to CBUS as to its output, and at or below VDD less the saturation voltages of M7 and M5 and
+one margin. Both M7 and M5 must stay saturated. CBUS and node S must also keep M3A of the selected
+cell and M3R of the reference unit saturated, which the unit-cell sizing states as the calibration
+floor of each point (section 3.3, step 6). The tool takes the floor without its margin as the edge
+of saturation and asks for the margin above it. Node S rests at the trip point of the inverter M3,
+M4 and must keep M8 and M6 saturated in the same way.
+
+4.3 Method
+----------
+
+``cellsizer size KIT TARGETS`` sizes the comparator after the unit cell, over the same 20 points.
+The steps follow.
+
+1. The cascodes M5 and M6 take the cascode gm/ID of the unit cell at L of 1 um, and are widened two
+   or four times where their lower saturation voltage leaves more room for the stack.
+2. For each mirror length of 1, 1.5, 2 and 4 um, a side of the mirror (8 units of 2 fingers) gets
+   the least width whose offset sigma meets offset_sigma. The offset sigma is the difference of two
+   sides from the relation of section 2.1, sqrt(2) times the sigma/I of one side times the unit
+   current, with the overdrive 2 ID/gm at tt and 27 C. The gate area of a side is held to
+   128 um2, because the follower loop through the mirror gate is not modelled and a larger mirror
+   made it ring (section 4.6).
+3. The diode input is taken where CBUS, one VSG of M7 below VDD, keeps vout_lo and the stack bounds
+   at every point. Otherwise the follower input is searched: MF at every length of the tables and
+   at widths from the kit's narrowest to 96 um, at follower biases of 4, 2, 1, 0.5 and 0.25 uA, and
+   at each bias the MF of the largest least margin of those bounds is kept. CBUS is then one VGS of
+   MF above the mirror gate, with the body effect at the mirror gate voltage.
+4. Each candidate is finished. The diode MD is chosen for VCASP, the inverter M3, M4 for node S,
+   and MD again with node S known, now for the least mirror error among the diodes that keep M7,
+   M5, M8 and M6 saturated. MT copies IBIAS at the ratio of the follower bias.
+5. Among the finished designs that keep every bound, the one of the least systematic offset wins,
+   counted as in the budget below. Offsets within 1 nA are taken as equal, and then the smallest
+   mirror and the largest follower bias win, because a larger bias settles CBUS sooner after a
+   cell change. The calibration floor of CBUS is not a bound of the search: a CBUS lifted to the
+   floor of M3A while node S stays below the floor of M3R adds to the calibration path error, which
+   the offset counts. Where no design keeps every bound, the one of the largest least margin is
+   written, designs within 10 mV of it being taken as equal, because the tables read CBUS within
+   about 10 mV of ngspice.
+6. The inverter is searched with the NMOS at the kit's narrowest width or twice that at every
+   length, and the PMOS at 0.5 um or the mirror's length and widths up to 8 um, for the trip point
+   inside the bounds of node S at every point and nearest to CBUS. A stronger inverter made the loop
+   of the followers oscillate (section 4.6). The first output inverter copies the inverter, and the
+   logic devices are drawn at the kit's narrowest NMOS, twice that for the PMOS and the last stage.
+
+Every budget line is then taken at its own worst point. The offset is counted term by term, each at
+its own worst point: the mirror error from the drain difference of CBUS and node S through the
+cascoded mirror, the leakage of the followers into node S with their gates at S, and the
+calibration path error, the current of the cell with its drain at CBUS less that of the reference
+unit with its drain at node S, both solved with M3A at VDD. The three magnitudes are added and held
+against offset.
+
+4.4 Decision time and settling time
+-----------------------------------
+
+The decision time is estimated by stepping three nodes on the tables. While CRST is high, the input
+difference flows through the reset switch into X, which the inverter sinks, so X rests off the trip
+point and Y1 on the wrong side. After the release the difference charges node S, the inverter
+drives X and X drives Y1 through the first output stage, and the decision falls where Y1 crosses the
+trip point of the second stage. The node capacitances are the cgg and cdd of the tables, and the
+nodes move by at most 5 mV a step. The two last stages add their load charged through half the
+supply by the device that drives it. The estimate leaves out the wiring and the charge that the
+reset switch injects.
+
+After a cell change CBUS is empty for 100 ns, rises towards VDD, and the mirror gate follows it.
+The follower input then lowers the gate with the follower bias alone, from VDD less the VGS of MF
+to its place at the unit current, and the recovery is the gate capacitance of both sides and of MF
+times that swing over the bias. The diode input lowers CBUS with the cell current, from the VSG
+that its own current holds at the end of the empty 100 ns, about n UT C / 100 ns in weak inversion,
+with the bus capacitance of 64 cells' M3A drains added. The settling time T is 1.5 times the
+slowest recovery over every point, rounded up to 0.1 us, and at least 0.1 us. The factor covers the
+estimate, which read 0.80 of the simulated recovery (1420 against 1767 ns) on the schematic of the
+first SKY130 comparator at ss, -40 C and 1.62 V, a figure that was seen before the factor was set.
+
+4.5 Results
+-----------
+
+The sizes and figures below were written by ``cellsizer size KIT targets/KIT.tcl -best 1`` with the
+code of this release, and the committed sizes files hold them. The budget lines are listed at their
+own worst points.
+
+=================================================  ===========================  ===========================
+Line                                               SKY130                       SG13G2
+=================================================  ===========================  ===========================
+Input                                              follower at 0.5 uA           low-voltage cascode diode
+Mirror side                                        8 x 8/2 um                   8 x 4.14/1 um
+CBUS above vout_lo                                 0.273 V (sf, -40 C, 1.62 V)  0.063 V (ss, -40 C, 1.08 V)
+CBUS above the edge of saturation of M3A           -0.049 V (sf, 125 C, 1.62 V) -0.190 V (fs, 125 C, 1.08 V)
+M7 and M5 above their saturation voltages          0.194 V (fs, 125 C, 1.98 V)  0.017 V (ff, 125 C, 1.32 V)
+Node S above the edge of saturation of M3R         -0.353 V (sf, -40 C, 1.98 V) -0.203 V (fs, 125 C, 1.32 V)
+Systematic offset, three terms                     26.1 nA                      23.1 nA
+Offset sigma of the mirror                         151.8 nA                     127.9 nA
+Decision time estimate                             29.2 ns (ss, -40 C, 1.62 V)  5.4 ns (ff, 125 C, 1.32 V)
+Recovery after a cell change                       1819 ns (sf, -40 C, 1.62 V)  23.4 ns (ss, 125 C, 1.32 V)
+Settling time T                                    2.8 us                       0.1 us
+=================================================  ===========================  ===========================
+
+Every line that misses its target is written as UNMET in the predictions and held in
+signoff/pending (plan:size:comparator). The designs tried on SKY130, with the least bound margin,
+the margin of CBUS over the calibration floor and the predicted offset of each, are listed in
+``sizes/sky130_predictions.txt``. Of the twelve finished follower designs, those that lift CBUS to
+the floor of M3A carry 39 to 50 nA of offset, because node S stays below the floor of M3R and the
+mirror is squeezed at the hot corners, while the design of 0.5 uA that leaves CBUS 0.10 V under the
+floor at sf, 125 C and 1.62 V carries 26.1 nA.
+
+4.6 Prediction against the sign-off testbenches
+-----------------------------------------------
+
+``make compare`` reads the values table and the run logs of the last ``signoff run`` of both kits
+and holds four predictions against them, each with copies moved by a factor of 2 and 1/2 that must
+fail. The figures below are those of the sign-off runs of section 8 of "icomp current comparator".
+
+===================================  =======================  =======================  ==========
+Prediction                           SKY130                   SG13G2                   Band
+===================================  =======================  =======================  ==========
+CBUS against cbus_v, largest gap     -25.3 mV                 -6.8 mV                  50 mV
+Slowest decision against decide_neg  0.211                    0.420                    x 1.5
+Slowest recovery against recover_ns  0.963                    0.928                    x 1.5
+Offset sigma against offset_sigma    1.223                    0.788                    30 %
+===================================  =======================  =======================  ==========
+
+The decision-time estimate misses its band on both kits and stays in as a listed miss. It leaves out
+the wiring of the extracted SKY130 netlist and the charge that the reset switch injects at the
+release. On SG13G2 the estimate is so far off that a copy moved by a factor of 2 lands inside the
+band, which is a listed miss as well.
+
+Two ngspice findings bound the search and are not modelled by the tool. A mirror side of 122/2 um,
+sized for the offset sigma target, made the loop through the follower and the mirror gate ring
+after the reset at ss, -40 C and 1.62 V on the SKY130 schematic (node S from 0.2 to 1.5 V, decide_neg
+601 ns), and so did 88/2 um, while 78/2 um and the 64/2 um of the first comparator settled. An
+inverter PMOS of 53.76/0.15 um oscillated the same way. The tool holds the mirror to 128 um2 of
+gate a side and the inverter PMOS to 8 um. The mirror error of the tables was held once against
+ngspice: 78.5 nA predicted against 80 nA simulated with node S at 0.9 V for a 128/1 um mirror at fs,
+125 C and 1.98 V.
+
+4.7 Run time
+------------
+
+The comparator part took 442 s of wall time for SKY130 and 396 s for SG13G2 in one ``cellsizer
+size`` run each, the unit cell included, with both runs sharing two cores. On SKY130 it finishes
+twelve follower designs, each with two searches of the VCASP diode and one of the inverter.
+

@@ -22,3 +22,14 @@ target  cascode_gmid     20             1/V
 target  cal_error        8              nA
 target  edge             0.5            ns
 target  skew             2
+
+# ---------------------------------------------------------------- comparator
+
+# The comparator offset is common to every cell that it calibrates, so its
+# sigma is held to the unit sigma (0.8 % of 16 uA), and the trim range that
+# covers the cell spread then covers the offset as well.
+target  bias_current     4              uA
+target  offset           10             nA
+target  offset_sigma     128            nA
+target  decide           500            ns
+target  cout_load        10             fF

@@ -62,14 +62,31 @@ proc test::raises {pattern body} {
     }
 }
 
-# Runs a bench deck with its xdut line replaced by the given lines, and
-# returns the output and every "name = value" figure it printed.
-proc test::bench {deck path dut} {
+# The text of a deck with every include of a project file read in, and
+# the files of swaps read in place of the ones they stand for
+proc test::inline {deck swaps} {
     set source [open $deck]
     set text [read $source]
     close $source
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)$} $line -> name]} {
+            if {[dict exists $swaps $name]} {
+                set name [dict get $swaps $name]
+            }
+            lappend lines [inline $name $swaps]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Runs a bench deck with its xdut line replaced by the given lines, and
+# returns the output and every "name = value" figure it printed.
+proc test::bench {deck path dut {swaps {}}} {
+    set lines {}
+    foreach line [split [inline $deck $swaps] \n] {
         if {[string match xdut* $line]} {
             lappend lines $dut
         } else {

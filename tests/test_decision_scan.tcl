@@ -105,30 +105,36 @@ test::case "decision scan: short then long wrong pulse" {
 }
 
 test::case "decision scan: lowest CBUS, deep dip first" {
-    set cbus "pwl(0 1.2 500n 1.2 510n 0.6 520n 1.2 2.5u 1.2 2.51u 0.8 2.52u 1.2)"
+    set cbus "pwl(0 1.2 1.1u 1.2 1.11u 0.6 1.12u 1.2 2.9u 1.2 2.91u 0.8 2.92u 1.2)"
     set f [decision_scan::run dipfirst [decision_scan::wave 1 [list 1900]] $cbus]
     test::near cbus_v [decision_scan::figure $f cbus_v] 0.6 0.001
 }
 
 test::case "decision scan: lowest CBUS, deep dip last" {
-    set cbus "pwl(0 1.2 500n 1.2 510n 0.8 520n 1.2 2.5u 1.2 2.51u 0.6 2.52u 1.2)"
+    set cbus "pwl(0 1.2 1.1u 1.2 1.11u 0.8 1.12u 1.2 2.9u 1.2 2.91u 0.6 2.92u 1.2)"
     set f [decision_scan::run diplast [decision_scan::wave 1 [list 1900]] $cbus]
     test::near cbus_v [decision_scan::figure $f cbus_v] 0.6 0.001
 }
 
+test::case "decision scan: CBUS outside the windows is not judged" {
+    set cbus "pwl(0 1.2 500n 1.2 510n -6.9 520n 1.2 1.1u 1.2 1.11u 0.9 1.12u 1.2 2.0u 1.2 2.01u 3.0 2.02u 1.2)"
+    set f [decision_scan::run outside [decision_scan::wave 1 [list 1900]] $cbus]
+    test::near cbus_v [decision_scan::figure $f cbus_v] 0.9 0.001
+}
+
 test::case "decision scan: CBUS 10 mV inside the supply range" {
-    set cbus "pwl(0 1.2 500n 1.2 510n -0.49 520n 1.2 2.5u 1.2 2.51u 2.29 2.52u 1.2)"
+    set cbus "pwl(0 1.2 1.1u 1.2 1.11u -0.49 1.12u 1.2 2.9u 1.2 2.91u 2.29 2.92u 1.2)"
     set f [decision_scan::run inside [decision_scan::wave 1 [list 1900]] $cbus]
     test::near cbus_v [decision_scan::figure $f cbus_v] -0.49 0.001
 }
 
 test::case "decision scan: CBUS 10 mV below the supply range" {
-    set cbus "pwl(0 1.2 500n 1.2 510n -0.51 520n 1.2)"
+    set cbus "pwl(0 1.2 1.1u 1.2 1.11u -0.51 1.12u 1.2)"
     decision_scan::silent [decision_scan::run below [decision_scan::wave 1 [list 1900]] $cbus]
 }
 
 test::case "decision scan: CBUS 10 mV above the supply range" {
-    set cbus "pwl(0 1.2 2.5u 1.2 2.51u 2.31 2.52u 1.2)"
+    set cbus "pwl(0 1.2 2.9u 1.2 2.91u 2.31 2.92u 1.2)"
     decision_scan::silent [decision_scan::run above [decision_scan::wave 1 [list 1900]] $cbus]
 }
 

@@ -24,8 +24,8 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MT
-L=8
-W=1
+L=16
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,8 +60,8 @@ C {lab_pin.sym} 220 200 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 260 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD
-L=1
-W=0.42
+L=4
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MF
 L=0.15
-W=40
-nf=8
+W=53.76
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,8 +133,8 @@ C {lab_pin.sym} 740 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M5
 L=1
-W=96
-nf=16
+W=55.7
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,8 +151,8 @@ C {lab_pin.sym} 500 -30 0 1 {name=l31 sig_type=std_logic lab=D7}
 C {lab_pin.sym} 500 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M6
 L=1
-W=96
-nf=16
+W=55.7
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -6,9 +6,10 @@ comparator sizes on SKY130 and SG13G2. The block is `seg6`, the 6-bit unary segm
 segmented 12-bit DAC, with 63 unit cells of 16 uA, a calibration reference unit, the bias, a
 row-column decoder and the current comparator `icomp` of the calibration loop.
 
-The parts built so far are the SKY130 comparator `icomp`, from schematic to layout to sign-off, and
-the device tables, kit constants, mismatch relation and unit-cell sizing of the sizing tool for both
-kits, with the sized unit cell held against ngspice. The parts still to be built are listed in
+The parts built so far are the comparator `icomp` of both kits, from schematic to layout to sign-off
+on SKY130 and at schematic level on SG13G2, and the device tables, kit constants, mismatch relation,
+unit-cell sizing and comparator sizing of the sizing tool for both kits, with the sized unit cell
+held against ngspice and the sized comparator against the sign-off testbenches. The parts still to be built are listed in
 `signoff/pending`.
 
 ## 1. Use
@@ -21,17 +22,21 @@ The commands below are used from the repository root.
 | `make test`  | Builds as above and runs the project's own tests                                                |
 | `make cases` | Rewrites the device tables and kit constants committed under `tests/cases`                      |
 | `make sigma` | Holds the predicted sigma/I against a 200-instance mismatch run on both kits                    |
-| `make sizing` | Sizes the unit cell and bias of both kits from `targets/` into `build/sizes`                   |
+| `make sizing` | Sizes the unit cell, bias and comparator of both kits from `targets/` into `build/sizes`     |
 | `make resize` | Rewrites the committed sizes and predictions under `sizes/` from the targets                    |
 | `make proofs` | Holds the committed predictions of the unit cell against ngspice on both kits                  |
 | `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
+| `make compare` | Holds the comparator predictions against the last sign-off run of both kits                   |
 
 `make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
 is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables, the kit
-constants, the mismatch relation and the unit-cell sizing are described in `doc/sizing.rst`, and
-the time of CI against its budget in `doc/budget.rst`.
+constants, the mismatch relation, the unit-cell sizing and the comparator sizing are described in
+`doc/sizing.rst`, the comparator of both kits in `doc/icomp.rst`, and the time of CI against its
+budget in `doc/budget.rst`.
 
-`make signoff` runs the sign-off of both configurations. A sign-off run takes minutes.
+`make signoff` runs the sign-off of both configurations, and `make compare` then reads their
+results. A sign-off run takes minutes. The continuous integration runs `make test`, both sign-off
+runs and `make compare` in that order.
 
 ```
 signoff run signoff/seg6_sky130.toml
