@@ -499,6 +499,8 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
 
         # The cascode is widened where its lower saturation voltage helps,
         # and a mirror too narrow for the tables at some point is no candidate.
+        # Its reason names the table file without the folder, so that the
+        # predictions read the same in every checkout.
         set design {}
         set least {}
         foreach factor {1 2 4} {
@@ -516,6 +518,7 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
             }
         }
         if {$design eq {}} {
+            regsub {^\S*/([^/]+\.tbl):} $reason {\1:} reason
             lappend tried [dict create l $l area $area rank -100.0 reason $reason]
             continue
         }

@@ -160,7 +160,10 @@ architecture. The findings are listed in the table below.
      - medium
      - The term is added to the offset budget. A seg6 check at every corner and supply extreme
        sets the selected cell 32 nA above, then below, the reference and reads COUT.
-     - Not built yet, because seg6 is not built. The check is listed in signoff/pending.
+     - Partly. The comparator sizing counts the term at every point as the calibration path
+       error, the cell with its drain at CBUS against the reference unit with its drain at node S:
+       20.1 nA on SKY130 and 15.7 nA on SG13G2, held in plan:size:comparator (row C1). The seg6
+       check is not built yet, because seg6 is not built, and is listed in signoff/pending.
    * - S4. Code 1 turns on cell (0,0) by section 6, while the one-hot address D = 1 selects cell
        (0,1). The calibrate testbench pairs address 1 with code 1, so it compares two different
        cells.

@@ -120,7 +120,9 @@ SG13G2     23.4 ns (ss, 125 C)     25.2 ns (ff, 125 C)     0.1 us
 =========  ======================  ======================  =======
 
 The predicted recovery at 1.62 V lies within 4 % of the slowest recovery of the cell-change
-testbench on SKY130, which falls at 1.98 V, and within 8 % on SG13G2. With T after each change the
+testbench on SKY130, which falls at 1.98 V, and within 8 % on SG13G2. The fastest recovery of the
+testbench is 1418 ns on SKY130 (fs, 125 C, 1.98 V) and 11.6 ns on SG13G2 (fs, -40 C, 1.32 V), so T
+covers every point with 0.91 us (SKY130) and 75 ns (SG13G2) to spare at the slowest. With T after each change the
 comparator decides within 163.3 ns (change_neg, ss, -40 C, 1.62 V) on the extracted SKY130
 comparator and within 28.3 ns (change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. The
 fastest corners decide at once (0 ns at fs, -40 C on SKY130 and SG13G2).
