@@ -6,68 +6,6 @@ namespace eval cellsizer::benchcells {}
 
 # ---------------------------------------------------------------- inputs
 
-# The sizes of a file, refused with the file and the line at fault
-proc cellsizer::benchcells::sizes {path} {
-    if {![catch {cellsizer::sizes::read $path} sizes]} {
-        return $sizes
-    }
-    if {![file isfile $path] || [regexp {^.*?:\d+: } $sizes]} {
-        error $sizes
-    }
-    set message [string range $sizes [string length "$path: "] end]
-    set line [locate $path $message]
-    if {$line eq {}} {
-        error $sizes
-    }
-    error "$path:$line: $message"
-}
-
-# The line of a sizes file that holds the fault of a message from
-# cellsizer::sizes::read, or nothing when it cannot be placed
-proc cellsizer::benchcells::locate {path message} {
-    set lines [split [cellsizer::kit::read_file $path] \n]
-
-    # an entry with a bad field
-    if {[regexp {^(\w+) (\w+) (has|holds) } $message -> section name]} {
-        set number 0
-        foreach line $lines {
-            incr number
-            if {[regexp "^\\s*dict\\s+set\\s+sizes\\s+$section\\s+$name\\s" $line]} {
-                return $number
-            }
-        }
-        return {}
-    }
-
-    # a script error, found command by command
-    set child [interp create -safe]
-    $child eval {set sizes [dict create]}
-    set command {}
-    set first 0
-    set number 0
-    set found {}
-    foreach line $lines {
-        incr number
-        if {$command eq {}} {
-            set first $number
-        }
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        if {[catch {$child eval $command}]} {
-            set found $first
-            break
-        }
-        set command {}
-    }
-    if {$found eq {} && [string trim $command] ne {}} {
-        set found $first
-    }
-    interp delete $child
-    return $found
-}
-
 # Settling time in seconds from the one settle row of the predictions
 proc cellsizer::benchcells::settle {path} {
     set rows [cellsizer::sizes::read_predictions $path]
@@ -174,7 +112,7 @@ proc cellsizer::benchcells::text {kit sizes path tsettle header} {
 proc cellsizer::benchcells::write {kit options command} {
     set sizes_path [dict get $options sizes]
     set predictions_path [dict get $options predictions]
-    set sizes [sizes $sizes_path]
+    set sizes [cellsizer::sizes::read $sizes_path]
     set tsettle [settle $predictions_path]
     set header [list \
         "* cellsizer bench cells" \

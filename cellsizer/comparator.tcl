@@ -232,11 +232,10 @@ proc cellsizer::comparator::worst {entries} {
     return $result
 }
 
-# Smallest width of a mirror side that meets the offset sigma at L, and its
-# offset sigma in nA
+# Smallest width of a mirror side that meets the offset sigma at L
 proc cellsizer::comparator::mirror_width {constants targets l current} {
     set point [cellsizer::size::typical]
-    set limit [offset_limit $targets]
+    set limit [dict get $targets offset_sigma]
     set low 1.0
     set high 4000.0
     if {[mirror_sigma $constants $point [device pmos $high $l] $current] > $limit} {
@@ -253,10 +252,6 @@ proc cellsizer::comparator::mirror_width {constants targets l current} {
         }
     }
     return $high
-}
-
-proc cellsizer::comparator::offset_limit {targets} {
-    return [dict get $targets offset_sigma]
 }
 
 # Offset sigma in nA of two mirror sides from the relation: the difference
@@ -389,7 +384,6 @@ proc cellsizer::comparator::better {a b by_error} {
 proc cellsizer::comparator::inverter {kit bounds cbus tops mirror_l} {
     set wmin [dict get [cellsizer::kit::device $kit nmos] wmin]
     set pmin [dict get [cellsizer::kit::device $kit pmos] wmin]
-    set lmin [dict get [cellsizer::kit::device $kit pmos] lmin]
     variable inverter_w
     set widths {}
     foreach factor {1 2 4 8 16 32 64} {
@@ -442,7 +436,6 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
     variable cascode_l
     variable finger_w
     variable mirror_l
-    variable follower_i
     variable cache
     set cache [dict create]
     cellsizer::unitcell::use [dict get $kit name] $where
@@ -491,7 +484,6 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
         lappend sides [dict create l $l unit $unit area [expr {$unit * $units * $l}]]
     }
     set tried {}
-    set best {}
     set finished {}
     foreach side [lsort -real -index 5 $sides] {
         dict with side {}
@@ -580,7 +572,6 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
 # The VCASP diode, the inverter of node S and the diode again with node S
 # known, and the rank of the finished design over every point
 proc cellsizer::comparator::finish {kit points bounds design current margin cell biases} {
-    variable finger_w
     set m5 [dict get $design m5]
     set diode [cascode_diode $kit $points $design $current]
     dict set design md [dict get $diode md]
@@ -608,17 +599,16 @@ proc cellsizer::comparator::finish {kit points bounds design current margin cell
     set diode [cascode_diode $kit $points $design $current $nodes]
     dict set design md [dict get $diode md]
 
-    # follower bias copy and fingers
+    # follower bias copy, longer or wider than MB by the ratio of the currents
     if {[dict get $design structure] eq "follower"} {
-        lassign [list [dict get $design mb w] [dict get $design mb l]] wb lb
+        set wb [dict get $design mb w]
+        set lb [dict get $design mb l]
         set ratio [expr {double([dict get $design follower]) / [dict get $design bias]}]
         if {$ratio <= 1.0} {
             dict set design mt [device nmos $wb [cellsizer::size::up [expr {$lb / $ratio}]]]
         } else {
             dict set design mt [device nmos [cellsizer::size::up [expr {$wb * $ratio}]] $lb]
         }
-        set mf [dict get $design mf]
-        dict set design mf nf [expr {max(1, int(ceil([dict get $mf w] / $finger_w)))}]
     }
 
     # The saturation of the mirror and CBUS above vout_lo come first, the
@@ -701,7 +691,6 @@ proc cellsizer::comparator::node {point design op current} {
     set mirror [expr {1e3 * ([dict get $side current] - [dict get $op current])}]
     set leak [leakage $point $design $s]
     return [dict create s $s room8 [dict get $side room7] room6 [dict get $side room5] \
-        vsd6 [dict get $side vsd5] vsd8 [dict get $side vsd7] \
         mirror $mirror leak $leak offset [expr {-($mirror + $leak)}]]
 }
 
@@ -724,14 +713,13 @@ proc cellsizer::comparator::leakage {point design s} {
 
 # ---------------------------------------------------------------- timing
 
+# Drain current in uA, none without drain voltage and the leakage of VGS 0
+# below it
 proc cellsizer::comparator::current {point device vgs vds vsb} {
-    if {$vgs <= 0 || $vds <= 0} {
-        if {$vds <= 0} {
-            return 0.0
-        }
-        set vgs 0.0
+    if {$vds <= 0} {
+        return 0.0
     }
-    return [cellsizer::comparator::value $point $device id $vgs $vds $vsb]
+    return [value $point $device id [expr {max(0.0, $vgs)}] $vds $vsb]
 }
 
 proc cellsizer::comparator::capacitance {point device quantity vgs vds vsb} {
@@ -768,9 +756,9 @@ proc cellsizer::comparator::loads {point design op s} {
 }
 
 # Node currents in uA into S, X and Y1 with the reset open
-proc cellsizer::comparator::flows {point design s x y step} {
+proc cellsizer::comparator::flows {point design s x y difference} {
     set vdd [dict get $point vdd]
-    set i_s [expr {$step \
+    set i_s [expr {$difference \
         + [current $point [dict get $design m1] [expr {$x - $s}] [expr {$vdd - $s}] $s] \
         - [current $point [dict get $design m2] [expr {$s - $x}] $s [expr {$vdd - $s}]]}]
     set i_x [expr {[current $point [dict get $design m4] [expr {$vdd - $s}] [expr {$vdd - $x}] 0] \
@@ -791,12 +779,12 @@ proc cellsizer::comparator::decision {point design op difference load} {
     variable window
     variable step
     set vdd [dict get $point vdd]
-    set s0 [trip $point [dict get $design m3] [dict get $design m4]]
-    lassign [loads $point $design $op $s0] c_s c_x c_y
+    set rest [trip $point [dict get $design m3] [dict get $design m4]]
+    lassign [loads $point $design $op $rest] c_s c_x c_y
 
     # reset point: the switch carries the difference from S to X
-    set tg [expr {[cellsizer::comparator::value $point [dict get $design mrn] gds [expr {$vdd - $s0}] 0 $s0] \
-                + [cellsizer::comparator::value $point [dict get $design mrp] gds $s0 0 [expr {$vdd - $s0}]]}]
+    set tg [expr {[value $point [dict get $design mrn] gds [expr {$vdd - $rest}] 0 $rest] \
+                + [value $point [dict get $design mrp] gds $rest 0 [expr {$vdd - $rest}]]}]
     set drop [expr {$difference / $tg}]
     set x [cellsizer::unitcell::root [list apply {{point design difference drop x} {
         set vdd [dict get $point vdd]
@@ -817,17 +805,16 @@ proc cellsizer::comparator::decision {point design op difference load} {
     set threshold [trip $point [dict get $design mo2n] [dict get $design mo2p]]
     set want [expr {$difference > 0 ? 1 : -1}]
     if {($y - $threshold) * $want > 0} {
-        return [dict create time 0.0 s0 $s x0 $x y0 $y threshold $threshold c_s $c_s c_x $c_x c_y $c_y]
+        return 0.0
     }
 
     set time 0.0
-    set limit $step
     while {$time < $window} {
         lassign [flows $point $design $s $x $y $difference] i_s i_x i_y
         set dt 2.0
         foreach i [list $i_s $i_x $i_y] c [list $c_s $c_x $c_y] {
             if {$i != 0} {
-                set dt [expr {min($dt, $limit * $c / abs($i))}]
+                set dt [expr {min($dt, $step * $c / abs($i))}]
             }
         }
         set s [expr {min($vdd, max(0.0, $s + $i_s * $dt / $c_s))}]
@@ -836,11 +823,10 @@ proc cellsizer::comparator::decision {point design op difference load} {
         set time [expr {$time + $dt}]
         if {($y - $threshold) * $want > 0} {
             set time [expr {$time + [outputs $point $design $want $load]}]
-            return [dict create time [expr {min($time, $window + 1)}] s0 [expr {$x + $drop}] \
-                threshold $threshold c_s $c_s c_x $c_x c_y $c_y]
+            return [expr {min($time, $window + 1)}]
         }
     }
-    return [dict create time [expr {$window + 1}] threshold $threshold c_s $c_s c_x $c_x c_y $c_y]
+    return [expr {$window + 1}]
 }
 
 # Delay in ns of the two output stages after Y1 has crossed, each taken as
@@ -885,15 +871,13 @@ proc cellsizer::comparator::recovery {point design op bus} {
             set ng [expr {$vdd - [gate $point $mf $bias [expr {$vdd - $ng}] $ng]}]
         }
         set load [expr {$gates + [capacitance $point $mf cgg 0 [expr {$vdd - $ng}] $ng]}]
-        set swing [expr {$ng - [dict get $op ng]}]
-        return [dict create time [expr {$load * $swing / $bias}] load $load swing $swing]
+        return [expr {$load * ($ng - [dict get $op ng]) / $bias}]
     }
     set load [expr {$gates + $bus + [capacitance $point [dict get $design m5] cdd \
         [expr {[dict get $op d] - [dict get $op vcasp]}] [dict get $op vsd5] [dict get $op vsd7]]}]
     set empty [expr {0.04 * $load / $gap}]
     set low [gate $point $m7 [expr {max($empty, 1e-4)}] [dict get $op vsd7]]
-    set swing [expr {$vsg - $low}]
-    return [dict create time [expr {$load * $swing / [dict get $op current]}] load $load swing $swing]
+    return [expr {$load * ($vsg - $low) / [dict get $op current]}]
 }
 
 # ---------------------------------------------------------------- budget
@@ -910,8 +894,8 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
     set margin  [dict get $targets margin]
     set vout_lo [dict get $targets vout_lo]
     set biases  [cellsizer::size::biases $points $cell $current]
-    set step    $difference
-    set bus     [expr {64 * [bus_load $points $cell]}]
+    set load    [dict get $targets cout_load]
+    set bus     [expr {64 * [bus_load $cell]}]
     set entries {}
     set rows {}
     foreach point $points {
@@ -923,8 +907,8 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
         set s [dict get $side s]
         set bias [dict get $biases $key]
         set path [path_error $point $cell $bias $cbus $s]
-        set positive [decision $point $design $op $step [dict get $targets cout_load]]
-        set negative [decision $point $design $op [expr {-$step}] [dict get $targets cout_load]]
+        set positive [decision $point $design $op $difference $load]
+        set negative [decision $point $design $op [expr {-$difference}] $load]
         set back [recovery $point $design $op $bus]
         lappend entries [dict create point $point \
             cbus_low [expr {$cbus - $vout_lo}] cbus_floor [expr {$cbus - $floor}] \
@@ -936,8 +920,7 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
             mirror [dict get $side mirror] mirror_size [expr {abs([dict get $side mirror])}] \
             leak [dict get $side leak] leak_size [expr {abs([dict get $side leak])}] \
             path $path path_size [expr {abs($path)}] \
-            decide [expr {max([dict get $positive time], [dict get $negative time])}] \
-            recover [dict get $back time]]
+            decide [expr {max($positive, $negative)}] recover $back]
         set where [list [dict get $point process] [dict get $point temp] [dict get $point vdd]]
         lappend rows [list cbus {*}$where $cbus V -]
         lappend rows [list node {*}$where $s V -]
@@ -945,9 +928,9 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
         lappend rows [list leakage {*}$where [dict get $side leak] nA -]
         lappend rows [list offset {*}$where [dict get $side offset] nA -]
         lappend rows [list path_error {*}$where $path nA -]
-        lappend rows [list decide_pos {*}$where [dict get $positive time] ns -]
-        lappend rows [list decide_neg {*}$where [dict get $negative time] ns -]
-        lappend rows [list recover {*}$where [dict get $back time] ns -]
+        lappend rows [list decide_pos {*}$where $positive ns -]
+        lappend rows [list decide_neg {*}$where $negative ns -]
+        lappend rows [list recover {*}$where $back ns -]
     }
 
     set lines {}
@@ -968,8 +951,8 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
             [expr {$limit eq {} ? "positive" : "min"}] [dict get $worst point]]
     }
 
-    # offset terms, each at its own worst point, and their sum
-    # The sum is placed at the point of its largest term.
+    # offset terms, each at its own worst point, and their sum at the point
+    # of its largest term
     set total 0.0
     set largest {}
     foreach {key name} {
@@ -1008,7 +991,7 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
 }
 
 # Drain capacitance in fF that one cell's M3A adds to CBUS
-proc cellsizer::comparator::bus_load {points cell} {
+proc cellsizer::comparator::bus_load {cell} {
     set point [cellsizer::size::typical]
     set m3a [dict get $cell m3a]
     return [capacitance $point $m3a cdd 0 0.5 0.5]

@@ -9,28 +9,55 @@ namespace eval cellsizer::sizes {
 
 # ---------------------------------------------------------------- sizes file
 
+# The file is Tcl to the eye and is run command by command in a safe
+# interpreter, so that every fault names the line where its command starts.
 proc cellsizer::sizes::read {path} {
     if {![file isfile $path]} {
         error "$path: no such sizes file"
     }
     set child [interp create -safe]
-    set text [cellsizer::kit::read_file $path]
     $child eval {set sizes [dict create]}
-    if {[catch {$child eval $text} message]} {
+    set lines [dict create]
+    set command {}
+    set number 0
+    foreach line [split [cellsizer::kit::read_file $path] \n] {
+        incr number
+        if {$command eq {}} {
+            set first $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {$child eval $command} message]} {
+            interp delete $child
+            error "$path:$first: $message"
+        }
+        if {[regexp {^\s*dict\s+set\s+sizes\s+(\S+)\s+(\S+)\s} $command -> section name]} {
+            dict set lines "$section $name" $first
+        }
+        set command {}
+    }
+    if {[string trim $command] ne {}} {
+        catch {$child eval $command} message
         interp delete $child
-        error "$path: $message"
+        error "$path:$first: $message"
     }
     set sizes [$child eval {set sizes}]
     interp delete $child
     dict for {section devices} $sizes {
         dict for {name entry} $devices {
+            set at $path
+            if {[dict exists $lines "$section $name"]} {
+                append at : [dict get $lines "$section $name"]
+            }
             if {[llength $entry] != 5} {
-                error "$path: $section $name has [llength $entry] fields, not 5"
+                error "$at: $section $name has [llength $entry] fields, not 5"
             }
             lassign $entry type w l nf m
             foreach value [list $w $l $nf $m] {
                 if {![string is double -strict $value] || $value <= 0} {
-                    error "$path: $section $name holds '$value'"
+                    error "$at: $section $name holds '$value'"
                 }
             }
         }

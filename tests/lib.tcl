@@ -62,6 +62,19 @@ proc test::raises {pattern body} {
     }
 }
 
+# A PWL source text for COUT: an initial level, high or low, and a list of
+# toggle times in ns, each edge 0.1 ns long
+proc test::wave {start toggles high} {
+    set level [expr {$start ? $high : 0.0}]
+    set points [list 0 $level]
+    foreach time $toggles {
+        lappend points [format %.4fn $time] $level
+        set level [expr {$level > 0 ? 0.0 : $high}]
+        lappend points [format %.4fn [expr {$time + 0.1}]] $level
+    }
+    return "pwl([join $points { }])"
+}
+
 # The text of a deck with every include of a project file read in, and
 # the files of swaps read in place of the ones they stand for
 proc test::inline {deck swaps} {

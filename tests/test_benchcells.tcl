@@ -19,6 +19,28 @@ namespace eval benchcells_test {
     }
 }
 
+# A copy of the case sizes with the lines that match a pattern replaced,
+# or dropped where the replacement is empty
+proc benchcells_test::variant {name pattern replacement} {
+    variable cases
+    variable folder
+    set lines {}
+    foreach line [split [string trimright [contents [file join $cases sizes.tcl]] \n] \n] {
+        if {[string match $pattern $line]} {
+            if {$replacement ne {}} {
+                lappend lines $replacement
+            }
+        } else {
+            lappend lines $line
+        }
+    }
+    set path [file join $folder $name.tcl]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 proc benchcells_test::contents {path} {
     set handle [open $path]
     set text [read $handle]
@@ -180,13 +202,15 @@ test::case "bench cells: an unknown kit is refused" {
 }
 
 test::case "bench cells: an unclosed sizes entry is refused with its file and line" {
-    set path [file join $benchcells_test::cases garbled.tcl]
+    set path [benchcells_test::variant garbled {dict set sizes unit  M2 *} \
+        "dict set sizes unit  M2    \{nfet    1.00   0.50  1   2"]
     set line [benchcells_test::line_of $path {dict set sizes unit  M2 *}]
     benchcells_test::refused "*garbled.tcl:$line: missing close-brace*" sky130 -sizes $path
 }
 
 test::case "bench cells: a width that is no number is refused with its file and line" {
-    set path [file join $benchcells_test::cases field.tcl]
+    set path [benchcells_test::variant field {dict set sizes unit  M4 *} \
+        "dict set sizes unit  M4    \{nfet    wide   0.15  1   5\}"]
     set line [benchcells_test::line_of $path {dict set sizes unit  M4 *}]
     benchcells_test::refused "*field.tcl:$line: unit M4 holds 'wide'*" sky130 -sizes $path
 }
@@ -198,7 +222,7 @@ test::case "bench cells: a missing sizes file is refused" {
 
 test::case "bench cells: a missing entry is refused" {
     benchcells_test::refused "*missing.tcl: the sizes hold no unit M3A*" sky130 \
-        -sizes [file join $benchcells_test::cases missing.tcl]
+        -sizes [benchcells_test::variant missing {dict set sizes unit  M3A *} {}]
 }
 
 test::case "bench cells: predictions without a settle row are refused" {

@@ -14,17 +14,9 @@ namespace eval change_scan {
     variable joined   {1100.5 3000.5}
 }
 
-# COUT from an initial level and a list of toggle times in ns
 proc change_scan::wave {start toggles} {
     variable high
-    set level [expr {$start ? $high : 0.0}]
-    set points [list 0 $level]
-    foreach time $toggles {
-        lappend points [format %.4fn $time] $level
-        set level [expr {$level > 0 ? 0.0 : $high}]
-        lappend points [format %.4fn [expr {$time + 0.1}]] $level
-    }
-    return "pwl([join $points { }])"
+    return [test::wave $start $toggles $high]
 }
 
 # CBUS at 1.2 V with a list of excursions in time order, each a start in

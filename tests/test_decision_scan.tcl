@@ -8,17 +8,9 @@ namespace eval decision_scan {
     variable high    1.8
 }
 
-# COUT from an initial level and a list of toggle times in ns
 proc decision_scan::wave {start toggles} {
     variable high
-    set level [expr {$start ? $high : 0.0}]
-    set points [list 0 $level]
-    foreach time $toggles {
-        lappend points [format %.4fn $time] $level
-        set level [expr {$level > 0 ? 0.0 : $high}]
-        lappend points [format %.4fn [expr {$time + 0.1}]] $level
-    }
-    return "pwl([join $points { }])"
+    return [test::wave $start $toggles $high]
 }
 
 # Runs the bench with its comparator replaced by driven nodes.
