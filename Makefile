@@ -10,15 +10,16 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SG13G2RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS_SKY130 := icomp
-CELLS_SG13G2 := icomp
+CELLS_SKY130 := icomp unit
+CELLS_SG13G2 := icomp unit
+LAID_SKY130  := icomp
 KITS         := sky130 sg13g2
 JOBS         ?= $(shell nproc)
 
 NETLISTS  := $(CELLS_SKY130:%=build/netlist/sky130/%.spice) \
              $(CELLS_SG13G2:%=build/netlist/sg13g2/%.spice)
 BENCHES   := $(KITS:%=build/benches/%/cells.spice)
-LAYOUTS   := $(CELLS_SKY130:%=build/layout/sky130/%.gds)
+LAYOUTS   := $(LAID_SKY130:%=build/layout/sky130/%.gds)
 TABLES    := $(KITS:%=build/tables/%/tables.txt)
 CONSTANTS := $(KITS:%=build/constants/%.txt)
 SIZED     := $(KITS:%=build/sizes/%.tcl)
@@ -30,7 +31,7 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings test signoff compare clean
+.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings sizes schematics test signoff compare clean
 
 all: netlists layouts tables constants sizing
 
@@ -112,11 +113,19 @@ proofs: sizing
 sigma: tables constants
 	$(foreach kit,$(KITS),$(CELLSIZER) sigma $(kit) &&) true
 
+# every MOS of the built netlists against the sizes file, within 0.5 %
+sizes: netlists
+	$(foreach kit,$(KITS),$(CELLSIZER) check $(kit) &&) true
+
+# rewrites the sizes in the committed schematics and symbols
+schematics:
+	$(foreach kit,$(KITS),$(CELLSIZER) xschem $(kit) &&) true
+
 # The Python must hold the klayout module ($PYTHON_EXE on this machine).
 rings: layouts
 	$(PYTHON) layout/check_rings.py build/layout/sky130/icomp.gds icomp
 
-test: all
+test: all sizes
 	tclsh tests/run.tcl
 
 # comparator predictions against the last sign-off run of both kits
@@ -126,6 +135,57 @@ compare:
 signoff: all
 	signoff run signoff/seg6_sky130.toml
 	signoff run signoff/seg6_sg13g2.toml
+
+# ---------------------------------------------------------------- CACE
+
+# CACE is installed from PyPI into a virtual environment of its own, pinned
+# to one release. Each datasheet runs CACE_JOBS simulations at a time, each on
+# one thread, and CACE's own summary is copied to build/cace/KIT/SHEET.md.
+# The short form holds tt and the two extreme corners.
+CACE_VERSION  := 2.13.0
+VENV          := build/venv
+CACE          := $(VENV)/bin/cace
+CACE_JOBS     ?= 2
+CACE_CELLS    := icomp unit
+CACE_NETLISTS := $(foreach kit,$(KITS),$(CACE_CELLS:%=build/netlist/$(kit)/%.spice))
+
+.PHONY: venv cace cace-short
+
+venv: $(CACE)
+
+$(CACE):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check cace==$(CACE_VERSION)
+	@test -x $@
+
+# Every datasheet runs even when one fails. CACE exits 2 when a result misses
+# its limit, which the tests under tests/cace judge against their listed
+# misses, and any other code is a run that failed. Each run folder is emptied
+# first, and the summary and the results of each parameter are copied out.
+define cace_sheets
+	@mkdir -p $(KITS:%=build/cace/%)
+	@status=0; for kit in $(KITS); do for sheet in $(1); do \
+	    rm -rf build/cace/$$kit/$$sheet build/cace/$$kit/$$sheet.results build/cace/$$kit/$$sheet.md; \
+	    OMP_NUM_THREADS=1 $(CACE) cace/$$kit/$$sheet.yaml -s schematic -j $(CACE_JOBS) \
+	        --max-runs 1 --run-path build/cace/$$kit/$$sheet --no-progress-bar --no-plot \
+	        > build/cace/$$kit/$$sheet.log 2>&1; code=$$?; \
+	    echo "cace $$kit $$sheet: exit $$code, summary in build/cace/$$kit/$$sheet.md"; \
+	    test $$code -eq 0 -o $$code -eq 2 || status=1; \
+	    cp build/cace/$$kit/$$sheet/RUN_*/summary.md build/cace/$$kit/$$sheet.md || status=1; \
+	    mkdir -p build/cace/$$kit/$$sheet.results; \
+	    for folder in build/cace/$$kit/$$sheet/RUN_*/parameters/*; do \
+	        cp $$folder/simulation_summary.csv build/cace/$$kit/$$sheet.results/$$(basename $$folder).csv || status=1; \
+	    done; \
+	done; done; exit $$status
+endef
+
+cace: $(CACE) $(CACE_NETLISTS)
+	$(call cace_sheets,$(CACE_CELLS))
+
+# The short form runs in CI, and its results are judged by tests/cace.
+cace-short: $(CACE) $(CACE_NETLISTS)
+	$(call cace_sheets,$(CACE_CELLS:%=%_short))
+	tclsh tests/run.tcl cace
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ proc cellsizer::table::read {path} {
     variable units
     variable header
     if {![file isfile $path]} {
-        error "$path: no such table"
+        error "$path: no such table, run 'make tables' to build the tables"
     }
     set text [cellsizer::kit::read_file $path]
 
@@ -356,11 +356,26 @@ proc cellsizer::table::vgs_for_gmid {table gmid l vsb vds} {
                 return $v0
             }
 
-            # The same joins as in value: logarithmic for positive gm and ID
+            # The same joins as in value: logarithmic for positive gm and ID.
+            # Where gm is not positive at one end, gm is joined in a line and
+            # ID still in log, and the share has no closed form, so it is
+            # found by 60 halvings.
             if {$gm0 > 0 && $gm1 > 0} {
                 set share [expr {log($gmid / $ratio0) / log($ratio1 / $ratio0)}]
             } else {
-                set share [expr {($gmid * $id0 - $gm0) / (($gm1 - $gm0) - $gmid * ($id1 - $id0))}]
+                set low 0.0
+                set high 1.0
+                for {set step 0} {$step < 60} {incr step} {
+                    set share [expr {($low + $high) / 2.0}]
+                    set gm [expr {$gm0 + $share * ($gm1 - $gm0)}]
+                    set id [expr {exp(log($id0) + $share * (log($id1) - log($id0)))}]
+                    if {$gm / $id >= $gmid} {
+                        set low $share
+                    } else {
+                        set high $share
+                    }
+                }
+                set share [expr {($low + $high) / 2.0}]
             }
             return [expr {$v0 + $share * ($v1 - $v0)}]
         }

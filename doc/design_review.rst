@@ -14,16 +14,20 @@ operating points from the kits. Rows R11 to R15 were found in the review of the 
 first cell, on small ngspice decks of the icomp schematic and an estimated unit cell. Rows S1 to S4
 were found later by reading the architecture and the specification, and nothing was simulated for
 them. Rows C1 to C4 were found while the comparator sizing was built, on ngspice runs of the sized
-comparators. This release builds the comparator icomp of both kits, laid out and extracted on
-SKY130 and at schematic level on SG13G2, and the device tables, the kit constants, the mismatch
-relation, the unit-cell sizing and the comparator sizing of the tool for both kits. The runs that
-exist are those of ``signoff run`` on both configurations (DRC, LVS and extraction of the SKY130
-icomp, the decision and cell-change testbenches at 30 points each and the offset testbench at 20
-mismatch samples, and the ring check on the clean and the guard-ring fault copy), the table,
-mismatch and sizing checks of ``make test``, ``cellsizer sigma`` on the clean and the factor-4
-fault copy, ``cellsizer prove`` on the sized unit cell of both kits, and ``make compare`` on the
-sign-off results ("Sizing tool, SKY130 and SG13G2", sections 3 and 4). Section numbers refer to the
-architecture. The findings are listed in the table below.
+comparators. Row C5 was found by a random draw of 10 device faults on the extracted SKY130 icomp,
+row C6 by the offset testbench without mismatch on the SG13G2 schematic, and row C7 by a CACE run of
+the unit cell. This release builds the comparator icomp of both kits, laid out and extracted on
+SKY130 and at schematic level on SG13G2, the unit-cell schematics of both kits, and the device
+tables, the kit constants, the mismatch relation, the unit-cell sizing, the comparator sizing and
+the schematic and CACE writers of the tool for both kits. The runs that exist are those of ``signoff
+run`` on both configurations (DRC, LVS and extraction of the SKY130 icomp, the decision and
+cell-change testbenches at 30 points each, the offset testbench at 20 mismatch samples and at 20
+points without mismatch, the mirror-size and cascode-unit faults, and the ring check on the clean
+and the guard-ring fault copy), the table, mismatch, sizing and netlist size checks of ``make
+test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, ``cellsizer prove`` on the
+sized unit cell of both kits, the CACE datasheets of both kits on the schematic netlists, and ``make
+compare`` on the sign-off results ("Sizing tool, SKY130 and SG13G2", sections 3 to 5). Section
+numbers refer to the architecture. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +94,10 @@ architecture. The findings are listed in the table below.
      - medium
      - The sizes file is the single source, and the tool writes plain numbers into every device
        instance. A check fails on a netlist size more than 0.5 % off the sizes file (section 7).
-     - Not built yet. The size check and a copy with one edited schematic value that must fail it
-       are pending.
+     - ``cellsizer xschem`` writes the sizes into the icomp and unit schematics of both kits, and
+       ``make sizes`` holds every built netlist against the sizes file ("Sizing tool, SKY130 and
+       SG13G2", section 5). ``tests/test_xschem.tcl`` netlists a schematic copy with the width of
+       M2 edited by 2 % after writing, and the check fails on it.
    * - R6. The predicted compliance edge had nothing to compare with. On SKY130 at tt the edge is
        near 0.55 V, and the rout testbench starts at 0.70 V.
      - medium
@@ -268,3 +274,32 @@ architecture. The findings are listed in the table below.
        testbench uses one cell, which leaves this out of the recovery case.
      - Not covered yet. The calibrate testbench of the segment and a leakage line of the unit-cell
        sizing are pending (plan:size:unit and the cal_error row).
+   * - C5. No row held the systematic offset. Three device faults on the parallel cascode units
+       between D7 and CBUS of the extracted icomp (one unit removed, one with L doubled) passed
+       both decide rows, and moved the offset at tt, 27 C and 1.8 V without mismatch from
+       -2.59 nA to -6.29 nA and -4.59 nA.
+     - medium
+     - A row of the project's own, offset_sys, holds offset_na without mismatch within the 10 nA
+       budget at every corner, both supply extremes and -40 C and 125 C (20 points). A fault
+       removes one of the ten fingers of M5 in the layout generator and the schematic.
+     - offset_sys on the extracted SKY130 icomp, from -5.79 to -1.79 nA, and the fault
+       cascode_unit, which moves it to -29.39 to -20.99 nA and fails the row at all 20 points.
+   * - C6. The SG13G2 comparator misses the systematic offset budget on the schematic. The offset
+       testbench without mismatch gives -10.59 nA at ff, 125 C and 1.32 V, and -5.39 to 0.61 nA
+       at the other 19 points.
+     - medium
+     - None in this release. The comparator sizing already counts 23.1 nA of systematic offset on
+       SG13G2 against 10 nA (row C1), and a sizing that meets it is not found yet.
+     - The SG13G2 row offset_sys, printed as a stretch row until the sizing meets it, and
+       plan:size:comparator.
+   * - C7. A SKY130 device of m units in one instance has the mismatch of one unit. The SKY130
+       mismatch section draws one sample an instance whatever its m, so 200 unit cells with each
+       half of M1 written as one instance of m=3 gave a sigma/I of 1.374 % in a CACE run, against
+       0.803 % with three instances, and the mismatch testbench of the segment would fail for no
+       fault of the sizes.
+     - medium
+     - The writer puts a SKY130 device of m units into the schematic as a vector instance of m
+       members of one unit each, and the size check counts the members as units. SG13G2 keeps m,
+       because its models scale the mismatch with it.
+     - The sigma/I of the short CACE run on both kits, and the vector-instance cases of
+       ``tests/test_xschem.tcl``.

@@ -164,6 +164,23 @@ The calibration path dominates on both kits. Node S rests at the trip point of t
 lies below the edge of saturation of M3R at most points, while CBUS meets that of M3A at most
 points on SKY130. The budget is not met, and signoff/pending holds it in plan:size:comparator.
 
+The row offset_sys of the project holds offset_na of the offset testbench without mismatch within
+the 10 nA budget at every corner, at both supply extremes and at -40 C and 125 C (20 points). The
+figures below were taken with ``signoff sim CONFIG offset --samples 0`` on the work tree of eafaf16
+with the row added, whose comparator is the one of this release: extracted on SKY130, schematic on
+SG13G2. The tool's sum of terms above is a bound at each term's own worst point, and the testbench
+lies well inside it.
+
+=========  ===================================  ===================================
+Kit        Worst offset_na                      Range over 20 points
+=========  ===================================  ===================================
+SKY130     -5.79 nA (ss, -40 C, 1.98 V)         -5.79 to -1.79 nA
+SG13G2     -10.59 nA (ff, 125 C, 1.32 V)        -10.59 to 0.61 nA
+=========  ===================================  ===================================
+
+SKY130 meets the row. SG13G2 misses it at one point by 0.59 nA, so its row is a stretch row that
+is printed and gates nothing, and plan:size:comparator in signoff/pending holds the miss.
+
 6. Layout
 =========
 
@@ -213,11 +230,14 @@ of the rising and the falling flip, so the lag of COUT behind the ramp cancels. 
 when COUT does not flip once each way. The stretch row offset_sigma takes the sigma of 20 mismatch
 samples at tt.
 
-Two planted faults are run by sign-off. ``tests/faults/mirror_size.patch`` draws the M8 units 20 %
-wider in the sizes file and in the schematic, and must fail the decide_neg row at 601 ns.
-``tests/faults/guard_ring.patch`` draws both supply loops in metal1 only, without tap diffusion,
-contacts or the n-well of the ring. That layout is still clean in DRC and LVS, and ``make rings``
-must fail on it with "no closed substrate ring".
+Three planted faults of the comparator are run by sign-off. ``tests/faults/mirror_size.patch`` draws
+the M8 units 20 % wider in the sizes file and in the schematic, and must fail the decide_neg row at
+601 ns. ``tests/faults/cascode_unit.patch`` removes one of the ten fingers of M5 in the layout
+generator and in the schematic, and must fail offset_sys. In a ``signoff sim`` run of a patched copy
+of the same work tree, the offset lies from -29.39 to -20.99 nA over the 20 points, so every point
+fails. ``tests/faults/guard_ring.patch`` draws both supply loops in metal1 only, without tap
+diffusion, contacts or the n-well of the ring. That layout is still clean in DRC and LVS, and ``make
+rings`` must fail on it with "no closed substrate ring".
 
 8. Results
 ==========

@@ -798,3 +798,78 @@ The comparator part took 442 s of wall time for SKY130 and 396 s for SG13G2 in o
 size`` run each, the unit cell included, with both runs sharing two cores. On SKY130 it finishes
 twelve follower designs, each with two searches of the VCASP diode and one of the inverter.
 
+
+5. Schematics and size check
+============================
+
+5.1 Writer
+----------
+
+The sizes file is the only source of device sizes. ``cellsizer xschem KIT`` (``make schematics``
+for both kits) reads ``sizes/KIT.tcl`` and writes plain numbers for W, L, nf and m into every device
+instance of every schematic under ``xschem/KIT``. Each schematic takes the section of its own name,
+so ``icomp.sch`` takes the icomp section and ``unit.sch`` the unit section. The latch and bias
+sections have no schematic yet. No schematic reads a Tcl variable or an expression at netlist time,
+because netgen compares numbers.
+
+The parameter names follow the kit's symbols, which the kit files list.
+
+=========  ===================================  =====  =====  =====  ======  ======
+Kit        Symbol                               W      L      nf     m       Unit
+=========  ===================================  =====  =====  =====  ======  ======
+SKY130     sky130_fd_pr/nfet_01v8, pfet_01v8    W      L      nf     mult    um
+SG13G2     sg13g2_pr/sg13_lv_nmos, lv_pmos      w      l      ng     m       u
+=========  ===================================  =====  =====  =====  ======  ======
+
+W is the total width of one instance over its fingers, as in the sizes file. The SKY130 mismatch
+model draws one sample an instance whatever its m, so a SKY130 device of m units is written as a
+vector instance of m members (``M7[7:0]`` with mult=1), which xschem netlists as m instances of one
+unit each. With one instance of m=3 for each half of M1, 200 unit cells in the mismatch section
+gave a sigma/I of 1.374 % in place of 0.803 % in a CACE run. The SG13G2 models scale the mismatch
+with m, so an SG13G2 device keeps one instance with its m. The same command
+writes the sizes of each cell into its symbol as parameters of the symbol block (``size_M5`` and
+so on, with ``size_command`` naming the command) and as text below the outline. It also places a
+note in the schematic that names the command. The schematic and symbol files are rewritten only
+where their text changes, so a second run changes no byte.
+
+The writer refuses the following, and writes nothing on a refusal:
+
+* a kit that the tool does not know (the tests use nokit),
+* a garbled sizes file, named with its file and line,
+* a device of a schematic with no entry in its section, or an entry with no device,
+* a device whose symbol is of the other type than its entry (a pfet entry on an nfet symbol).
+
+5.2 Unit-cell schematic
+-----------------------
+
+``xschem/KIT/unit.sch`` holds the analog part of one cell as the segment will place it: M1 as its
+two halves M1A and M1B, the cascode M2, the data switches M4 and M5 and the calibration switch M3A.
+The latch and the decode gate are placed with the segment.
+
+=======  =========  ================================================
+Port     Direction  Function
+=======  =========  ================================================
+VBN      inout      Gate of M1A and M1B, from the bias
+VCAS     inout      Gate of the cascode M2, from the bias
+GP, GN   input      Gates of the data switches M4 and M5
+G3       input      Gate of the calibration switch M3A
+OUTP     inout      Drain of M4, to IOUTP
+OUTN     inout      Drain of M5, to IOUTN
+CBUS     inout      Drain of M3A, the comparator input bus
+VSS      inout      Sources of M1A and M1B, and every bulk
+=======  =========  ================================================
+
+5.3 Size check
+--------------
+
+``cellsizer check KIT`` (``make sizes``, which ``make test`` runs) reads every netlist under
+``build/netlist/KIT`` and holds every MOS against its entry in the section named by its subcircuit.
+The members of a vector instance are counted as the units of one device. The total width W x m and L
+must lie within 0.5 % of the sizes file, and nf and m must be equal. A device on one side only, a
+subcircuit with no section, a value that is no number or lacks the kit's unit, an instance line with
+the wrong number of nodes and an unknown model each fail the check.
+
+The cases of ``tests/test_xschem.tcl`` edit a copy of the built unit netlist. A width 1 % wide or
+narrow, 0.6 % wide or a length 1 % long fails and names the device, while 0.4 % either way passes.
+A schematic copy with the width of M2 edited from 3.33 to 3.4 um after writing is netlisted by
+xschem, and the check fails on it with the device named.

@@ -67,3 +67,15 @@ dict set kit grid  vds     {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.
 
 # VGS runs in segments of start, stop and step, finer where gm/ID changes fast
 dict set kit grid  vgs     {{0 0.8 0.025} {0.85 1.4 0.05}}
+
+# ---------------------------------------------------------------- xschem
+
+# The kit's device symbols and the names of their size parameters. Sizes are
+# written in um with the unit that the symbol's netlist needs.
+#                  symbol                       w   l   nf  m     unit
+dict set kit xschem nmos {sg13g2_pr/sg13_lv_nmos.sym   w   l   ng  m     u}
+dict set kit xschem pmos {sg13g2_pr/sg13_lv_pmos.sym   w   l   ng  m     u}
+
+# The kit's mismatch model scales with m, so the units of a device are one
+# instance with its m.
+dict set kit xschem_units m

@@ -76,3 +76,15 @@ dict set kit grid  vds     {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.
 
 # VGS runs in segments of start, stop and step, finer where gm/ID changes fast
 dict set kit grid  vgs     {{0 1.5 0.025} {1.55 2.0 0.05}}
+
+# ---------------------------------------------------------------- xschem
+
+# The kit's device symbols and the names of their size parameters. Sizes are
+# written in um with the unit that the symbol's netlist needs.
+#                  symbol                       w   l   nf  m     unit
+dict set kit xschem nmos {sky130_fd_pr/nfet_01v8.sym   W   L   nf  mult  {}}
+dict set kit xschem pmos {sky130_fd_pr/pfet_01v8.sym   W   L   nf  mult  {}}
+
+# The kit's mismatch model draws one sample an instance whatever its m, so
+# the m units of a device are written as m instances of a vector name.
+dict set kit xschem_units instances

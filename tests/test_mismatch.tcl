@@ -361,6 +361,41 @@ test::case "proof: one point outside fails the report, in either order" {
     }
 }
 
+# Neither figure is 0.1, where 100 / x would equal 100 x.
+test::case "proof: the report prints the compared figures in percent" {
+    set points {nmos 0.00834 0.00791 pmos 0.0123 0.0149}
+    set results {}
+    foreach {type predicted simulated} $points {
+        set verdict [cellsizer::proof::judge $predicted $simulated 0.25]
+        lappend results [dict merge [dict create type $type w 5 l 2 current 16 overdrive 0.2 \
+            predicted $predicted simulated $simulated count 200] $verdict]
+    }
+    lassign [cellsizer::proof::report demo $results] passed text
+    set lines [lrange [split $text \n] 0 end-1]
+    if {[llength $lines] != [llength $results]} {
+        error "[llength $lines] point lines for [llength $results] points: $text"
+    }
+
+    # Three decimals are printed, so each figure is read within half a unit
+    # of the last.
+    set tolerance 5.1e-4
+    foreach result $results line $lines {
+        if {![regexp {^sigma demo (\w+) .*, predicted (\S+) %, simulated (\S+) % \((\d+)\
+                instances\), ratio (\S+),} $line -> type predicted simulated count ratio]} {
+            error "unreadable report line: $line"
+        }
+        if {$type ne [dict get $result type] || $count != [dict get $result count]} {
+            error "the line of [dict get $result type] reads $type, $count instances: $line"
+        }
+        foreach {label got want} [list \
+                predicted $predicted [expr {100 * [dict get $result predicted]}] \
+                simulated $simulated [expr {100 * [dict get $result simulated]}] \
+                ratio     $ratio     [dict get $result ratio]] {
+            test::near "$type $label" $got $want $tolerance
+        }
+    }
+}
+
 test::case "proof: missing constants and unknown kit fail the command" {
     lassign [test::cli sigma sky130 -constants build/tests/none] status output
     if {!$status || ![string match "*no constants file*" $output]} {

@@ -279,14 +279,21 @@ test::case "tables: an unknown quantity is refused" {
 
 # ---------------------------------------------------------------- bad tables
 
-test::case "tables: a missing table names the file" {
-    test::raises "*build/tests/tables/absent.tbl: no such table*" {
+test::case "tables: a missing table names the file and make tables" {
+    test::raises "*build/tests/tables/absent.tbl: no such table, run 'make tables'*" {
         cellsizer::table::read [file join $tables_test::folder absent.tbl]
     }
-    lassign [test::cli op sky130 nmos tt 27 -w 1 -l 1 -id 1 -vds 0.5 \
-        -tables $tables_test::folder] status output
-    if {!$status || ![string match "*nmos_tt_27.tbl: no such table*" $output]} {
-        error "cellsizer op without a table gave status $status: $output"
+
+    # A folder without the table, and one never built
+    set unbuilt [file join $tables_test::folder unbuilt]
+    file delete -force $unbuilt
+    foreach folder [list $tables_test::folder $unbuilt] {
+        lassign [test::cli op sky130 nmos tt 27 -w 1 -l 1 -id 1 -vds 0.5 -tables $folder] \
+            status output
+        if {!$status || ![string match "*nmos_tt_27.tbl: no such table, run 'make tables'*" \
+                $output]} {
+            error "cellsizer op without a table in $folder gave status $status: $output"
+        }
     }
 }
 
@@ -499,6 +506,34 @@ foreach {order profile} {
             cellsizer::table::vgs_for_gmid $table 30 1 0 0.5
         }
     }]
+}
+
+# The hand-written table ends each VDS line with a VGS step from positive gm
+# to gm at or below zero, where gm is joined linearly and ID in log. At VDS
+# 0.05 V the current is level across that step, and at 0.1 V it rises.
+proc tables_test::below_zero {vds} {
+    variable cases
+    set table [cellsizer::table::read [file join $cases handwritten gm_below_zero.tbl]]
+    set gms [cellsizer::table::column $table gm 1 0 $vds]
+    if {[lindex $gms end-1] <= 0 || [lindex $gms end] > 0} {
+        error "gm at VDS $vds runs [lindex $gms end-1] to [lindex $gms end] over the top step"
+    }
+    foreach gmid {0.02 0.07 0.13} {
+        set vgs [cellsizer::table::vgs_for_gmid $table $gmid 1 0 $vds]
+        if {$vgs <= 1.6 || $vgs >= 1.8} {
+            error "VGS $vgs for gm/ID $gmid lies outside the top step, 1.6 to 1.8 V"
+        }
+        test::near "gm/ID at VDS $vds, VGS $vgs" [cellsizer::table::gmid $table 1 0 $vds $vgs] \
+            $gmid [expr {1e-9 * $gmid}]
+    }
+}
+
+test::case "tables: gm/ID back across a step where gm falls below zero, level current" {
+    tables_test::below_zero 0.05
+}
+
+test::case "tables: gm/ID back across a step where gm falls to zero, rising current" {
+    tables_test::below_zero 0.1
 }
 
 test::case "tables: no current at the top of VGS is named as such" {

@@ -264,3 +264,4 @@ C {iopin.sym} -200 -240 0 0 {name=p4 lab=CBUS}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=CREF}
 C {ipin.sym} -200 -160 0 0 {name=p6 lab=CRST}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=COUT}
+T {sizes written by cellsizer xschem sg13g2} 0 -210 0 0 0.3 0.3 {cellsizer=written}

@@ -95,11 +95,11 @@ C {lab_pin.sym} 740 170 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 200 0 0 {name=l18 sig_type=std_logic lab=CBUS}
 C {lab_pin.sym} 740 230 0 1 {name=l19 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 740 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M7[7:0]
 L=2
 W=8
 nf=2
-mult=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -113,11 +113,11 @@ C {lab_pin.sym} 260 30 0 1 {name=l21 sig_type=std_logic lab=D7}
 C {lab_pin.sym} 220 0 0 0 {name=l22 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 260 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M8[7:0]
 L=2
 W=8
 nf=2
-mult=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -426,3 +426,4 @@ C {iopin.sym} -200 -240 0 0 {name=p4 lab=CBUS}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=CREF}
 C {ipin.sym} -200 -160 0 0 {name=p6 lab=CRST}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=COUT}
+T {sizes written by cellsizer xschem sky130} 0 -210 0 0 0.3 0.3 {cellsizer=written}

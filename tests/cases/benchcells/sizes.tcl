@@ -13,8 +13,12 @@ dict set sizes unit  M2    {nfet    1.00   0.50  1   2}
 dict set sizes unit  M4    {nfet    1.00   0.15  1   5}
 dict set sizes unit  M5    {nfet    1.00   0.15  1   6}
 dict set sizes unit  M3A   {nfet    1.00   0.15  1   7}
-dict set sizes unit  MLP   {pfet    0.42   0.15  1   1}
-dict set sizes unit  MLN   {nfet    0.42   1.00  1   1}
+
+# ----------------------------------------------------------- latch
+
+#                    name   type    w       l     nf  m
+dict set sizes latch MLP   {pfet    0.42   0.15  1   1}
+dict set sizes latch MLN   {nfet    0.42   1.00  1   1}
 
 # ------------------------------------------------------------ bias
 

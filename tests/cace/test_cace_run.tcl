@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# test_cace_run.tcl   results of the last short CACE run
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join $root cellsizer]
+package require cellsizer
+
+namespace eval cace_run {
+    variable results [file join build cace]
+    variable cases   [file join tests cases cace]
+    variable band    0.05
+    variable sheets  {icomp_short unit_short}
+}
+
+# ---------------------------------------------------------------- limits
+
+test::miss "cace run: SG13G2 unit_short output_tt rout_min" \
+    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
+test::miss "cace run: SG13G2 unit_short output_ss rout_min" \
+    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
+test::miss "cace run: SG13G2 unit_short output_ff rout_min" \
+    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
+test::miss "cace run: SG13G2 unit_short output_tt edge_v" \
+    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
+test::miss "cace run: SG13G2 unit_short output_ss edge_v" \
+    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
+test::miss "cace run: SG13G2 unit_short output_ff edge_v" \
+    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
+
+foreach kit {sky130 sg13g2} {
+    foreach sheet $cace_run::sheets {
+        set datasheet [file join cace $kit $sheet.yaml]
+        set summary [file join $cace_run::results $kit $sheet.md]
+        set title "cace run: [string toupper $kit] $sheet"
+        if {[catch {cellsizer::cace::statuses $datasheet $summary} statuses]} {
+            test::case "$title summary" {error $statuses}
+            continue
+        }
+        test::case "$title summary" {}
+        foreach item $statuses {
+            lassign $item parameter result value status
+            test::case "$title $parameter $result" {
+                if {$status ne "Pass"} {
+                    error "$value, $status"
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- other runs
+
+# The decision times and the least output resistance at ss, -40 C, 1.62 V
+# against 'signoff sim' on the schematic and the proof deck of the tool
+proc cace_run::within {label cace reference} {
+    variable band
+    set verdict [cellsizer::cace::judge $cace $reference $band]
+    if {![dict get $verdict pass]} {
+        error [format "%s: CACE %.4g against %.4g, ratio %.4f, outside 5 %%" \
+            $label $cace $reference [dict get $verdict ratio]]
+    }
+}
+
+test::case "cace run: SKY130 decision times at ss, -40 C, 1.62 V within 5 % of signoff sim" {
+    set path [file join $cace_run::results sky130 icomp_short.results decision_ss.csv]
+    set reference [file join $cace_run::cases sky130 signoff_decision_ss.txt]
+    set figures [cellsizer::cace::signoff_figures $reference decision ss]
+    foreach name {decide_pos decide_neg} {
+        cace_run::within $name [expr {1e9 * [cellsizer::cace::figure $path ${name}_ns]}] \
+            [dict get $figures ${name}_ns]
+    }
+}
+
+test::case "cace run: SKY130 least output resistance at ss, -40 C, 1.62 V within 5 % of the proof deck" {
+    set path [file join $cace_run::results sky130 unit_short.results output_ss.csv]
+    set reference [file join $cace_run::cases sky130 prove.txt]
+    cace_run::within rout [expr {1e-6 * [cellsizer::cace::figure $path rout_min]}] \
+        [cellsizer::cace::proof_rout $reference sky130 ss -40 1.62]
+}

@@ -1,0 +1,316 @@
+# ----------------------------------------------------------------------------
+# test_xschem.tcl   sizes into schematics, and the netlist size check
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join $root cellsizer]
+package require cellsizer
+
+namespace eval xschem_test {
+    variable folder [file join build tests xschem]
+    file delete -force $folder
+    file mkdir $folder
+}
+
+proc xschem_test::contents {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc xschem_test::store {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# A fresh copy of the committed schematics and symbols of a kit
+proc xschem_test::schematics {kit name} {
+    variable folder
+    set copy [file join $folder $name $kit]
+    file delete -force $copy
+    file mkdir $copy
+    foreach path [glob -directory [file join xschem $kit] *.sch *.sym] {
+        file copy $path $copy
+    }
+    return $copy
+}
+
+# Every file of a folder with its bytes
+proc xschem_test::snapshot {copy} {
+    set files {}
+    foreach path [lsort [glob -directory $copy *]] {
+        dict set files [file tail $path] [contents $path]
+    }
+    return $files
+}
+
+# A copy of a file with one exact text replaced, which must be there
+proc xschem_test::edited {source target old new} {
+    set text [contents $source]
+    if {[string first $old $text] < 0} {
+        error "$source holds no '$old'"
+    }
+    return [store $target [string map [list $old $new] $text]]
+}
+
+proc xschem_test::netlist {kit cell copy out} {
+    set rc [file join $::env(PDK_ROOT) [expr {$kit eq "sky130" ? "sky130A" : "ihp-sg13g2"}] \
+        libs.tech xschem xschemrc]
+    set setting [expr {$kit eq "sky130" ? "set lvs_netlist 1" : "set top_is_subckt 1"}]
+    file mkdir $out [file join $::env(HOME) .xschem]
+    exec xschem --rcfile $rc -n -s -q -x --tcl $setting -o $out [file join $copy $cell.sch] 2>@1
+    set path [file join $out $cell.spice]
+    if {![file size $path]} {
+        error "xschem wrote no netlist of $cell"
+    }
+    return $path
+}
+
+# ---------------------------------------------------------------- writer
+
+foreach kit {sky130 sg13g2} {
+    test::case "xschem: the committed $kit schematics and symbols hold the sizes" {
+        set copy [xschem_test::schematics $kit committed]
+        set changed [cellsizer::xschem::write [cellsizer::kit::load $kit] sizes/$kit.tcl $copy \
+            "cellsizer xschem $kit"]
+        if {[llength $changed]} {
+            error "the writer changed [join $changed {, }]: run make schematics"
+        }
+    }
+}
+
+test::case "xschem: a new size is written once, and a second run changes no byte" {
+    set kit [cellsizer::kit::load sky130]
+    set copy [xschem_test::schematics sky130 twice]
+    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "unit  M2    \{nfet    3.33" "unit  M2    \{nfet    3.50"]
+    set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sky130"]
+    if {[lsort [lmap path $changed {file tail $path}]] ne {unit.sch unit.sym}} {
+        error "the first run changed [join $changed {, }]"
+    }
+    set first [xschem_test::snapshot $copy]
+    set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sky130"]
+    if {[llength $changed] || [xschem_test::snapshot $copy] ne $first} {
+        error "the second run changed [join $changed {, }]"
+    }
+    set schematic [xschem_test::contents [file join $copy unit.sch]]
+    if {![regexp {\{name=M2\nL=0.3\nW=3.5\nnf=1\nmult=1\n} $schematic]} {
+        error "unit.sch holds no M2 of 3.5/0.3"
+    }
+}
+
+test::case "xschem: the symbol shows the sizes, and both files name their command" {
+    set copy [xschem_test::schematics sg13g2 symbol]
+    set sizes [xschem_test::edited sizes/sg13g2.tcl [file join $copy .. sizes.tcl] \
+        "icomp MD    \{pmos    5.00   1.50" "icomp MD    \{pmos    5.00   2.00"]
+    cellsizer::xschem::write [cellsizer::kit::load sg13g2] $sizes $copy "cellsizer xschem sg13g2 -x"
+    set symbol [xschem_test::contents [file join $copy icomp.sym]]
+    foreach want {
+        {size_MD="pmos W=5 L=2 nf=1 m=1"}
+        {T {MD    pmos 5/2 nf 1 m 1}}
+        {size_command="cellsizer xschem sg13g2 -x"}
+    } {
+        if {[string first $want $symbol] < 0} {
+            error "icomp.sym holds no '$want'"
+        }
+    }
+    set schematic [xschem_test::contents [file join $copy icomp.sch]]
+    if {[string first "T {sizes written by cellsizer xschem sg13g2 -x}" $schematic] < 0} {
+        error "icomp.sch does not name the command that wrote it"
+    }
+    if {![regexp {\{name=MD\nl=2u\nw=5u\nng=1\nm=1\n} $schematic]} {
+        error "icomp.sch holds no MD of 5u/2u"
+    }
+}
+
+# ---------------------------------------------------------------- refusals
+
+proc xschem_test::refused {name pattern sizes copy before} {
+    test::raises $pattern {
+        cellsizer::xschem::write [cellsizer::kit::load sky130] $sizes $copy "cellsizer xschem sky130"
+    }
+    if {[snapshot $copy] ne $before} {
+        error "$name: a refused run wrote files"
+    }
+}
+
+test::case "xschem: the kit nokit is refused" {
+    lassign [test::cli xschem nokit] status output
+    if {!$status || ![string match "*unknown kit 'nokit'*" $output]} {
+        error "exit $status: $output"
+    }
+}
+
+test::case "xschem: a garbled sizes file is refused with its line, and nothing is written" {
+    set copy [xschem_test::schematics sky130 garbled]
+    set before [xschem_test::snapshot $copy]
+    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "unit  M4    \{nfet    4.68" "unit  M4    \{nfet    4.6x8"]
+    set number [lsearch -glob [split [xschem_test::contents $sizes] \n] "*unit  M4 *"]
+    xschem_test::refused garbled "*sizes.tcl:[incr number]: unit M4 holds '4.6x8'" $sizes $copy $before
+}
+
+test::case "xschem: a device with no sizes entry is refused, and nothing is written" {
+    set copy [xschem_test::schematics sky130 device]
+    xschem_test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
+        "\{name=M2\n" "\{name=M9\n"
+    set before [xschem_test::snapshot $copy]
+    xschem_test::refused device "*unit.sch: device M9 has no entry in the unit section*" \
+        sizes/sky130.tcl $copy $before
+}
+
+test::case "xschem: a sizes entry with no device is refused, and nothing is written" {
+    set copy [xschem_test::schematics sky130 entry]
+    set before [xschem_test::snapshot $copy]
+    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "dict set sizes unit  M2 " "dict set sizes unit  M9    {nfet 1 1 1 1}\ndict set sizes unit  M2 "]
+    xschem_test::refused entry "*the sizes entry unit M9 has no device in unit*" $sizes $copy $before
+}
+
+test::case "xschem: an entry of the other device type is refused" {
+    set copy [xschem_test::schematics sky130 type]
+    set before [xschem_test::snapshot $copy]
+    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "unit  M2    \{nfet" "unit  M2    \{pfet"]
+    xschem_test::refused type "*device M2 is a sky130_fd_pr/nfet_01v8.sym, and its entry is a pfet" \
+        $sizes $copy $before
+}
+
+# ---------------------------------------------------------------- size check
+
+namespace eval xschem_test {
+    variable nets [file join $folder netlists]
+    file mkdir $nets
+}
+
+# The faults of the check on one edited copy of the built unit netlist
+proc xschem_test::faults {kit old new} {
+    variable nets
+    set source [file join build netlist $kit unit.spice]
+    set copy [edited $source [file join $nets $kit unit.spice] $old $new]
+    set result [cellsizer::xschem::check [cellsizer::kit::load $kit] sizes/$kit.tcl [list $copy]]
+    return [dict get $result faults]
+}
+
+foreach kit {sky130 sg13g2} {
+    test::case "size check: the built $kit netlists match the sizes" {
+        set netlists [glob -directory [file join build netlist $kit] *.spice]
+        set result [cellsizer::xschem::check [cellsizer::kit::load $kit] sizes/$kit.tcl $netlists]
+        if {[llength [dict get $result faults]]} {
+            error [join [dict get $result faults] \n]
+        }
+        if {[lsort [dict get $result cells]] ne {icomp unit}} {
+            error "checked [dict get $result cells]"
+        }
+    }
+}
+
+# M2 of SKY130 is 3.33 um wide and 0.30 um long. Each fault named must be
+# reported, and no other.
+foreach {label old new fails} {
+    "width 1 % wide"       {L=0.3 W=3.33 }   {L=0.3 W=3.3633 }  {{unit M2: total width 3.3633 um*(1.00 %)}}
+    "width 1 % narrow"     {L=0.3 W=3.33 }   {L=0.3 W=3.2967 }  {{unit M2: total width 3.2967 um*(1.00 %)}}
+    "width 0.6 % wide"     {L=0.3 W=3.33 }   {L=0.3 W=3.35 }    {{unit M2: total width*(0.60 %)}}
+    "width 0.4 % wide"     {L=0.3 W=3.33 }   {L=0.3 W=3.3433 }  {}
+    "width 0.4 % narrow"   {L=0.3 W=3.33 }   {L=0.3 W=3.3167 }  {}
+    "length 1 % long"      {L=0.3 W=3.33 }   {L=0.303 W=3.33 }  {{unit M2: length 0.303 um*}}
+    "one finger more"      {W=3.33 nf=1}     {W=3.33 nf=2}      {{unit M2: 2 fingers in the netlist, 1 in the sizes}}
+    "one unit more"        {W=3.33 nf=1 m=1} {W=3.33 nf=1 m=2}  {{unit M2: total width 6.66 um*}
+                                                                 {unit M2: 2 units in the netlist, 1 in the sizes}}
+} {
+    test::case "size check: $label" {
+        set faults [xschem_test::faults sky130 $old $new]
+        if {[llength $faults] != [llength $fails]} {
+            error "faults: [join $faults {; }]"
+        }
+        foreach pattern $fails fault $faults {
+            if {![string match $pattern $fault]} {
+                error "'$fault' is not '$pattern'"
+            }
+        }
+    }
+}
+
+test::case "size check: a device missing from the netlist fails" {
+    set faults [xschem_test::faults sky130 "XM2 V2 VCAS V1 VSS" "* XM2 V2 VCAS V1 VSS"]
+    if {$faults ne {{unit M2: in the sizes, not in the netlist}}} {
+        error "faults: [join $faults {; }]"
+    }
+}
+
+test::case "size check: a device missing from the sizes fails" {
+    set faults [xschem_test::faults sg13g2 "XM2 V2" "XM9 V2"]
+    if {[lsort $faults] ne [lsort {{unit M9: in the netlist, not in the sizes}
+            {unit M2: in the sizes, not in the netlist}}]} {
+        error "faults: [join $faults {; }]"
+    }
+}
+
+foreach {label kit old new pattern} {
+    "a garbled value"         sky130 {L=0.3 W=3.33 } {L=0.3 W=3.3x3 }  {*unit.spice:*: '3.3x3' is no size}
+    "a size without its unit" sg13g2 {w=4.68u}       {w=4.68}          {*unit.spice:*: '4.68' lacks the unit u}
+    "a cut instance line"     sky130 {XM2 V2 VCAS V1 VSS} {XM2 V2 VCAS VSS} {*unit.spice:*: a MOS needs four nodes*}
+    "an unknown model"        sky130 {V1 VSS sky130_fd_pr__nfet_01v8 L=0.3} {V1 VSS nfet_typo L=0.3} {*unknown model 'nfet_typo'}
+} {
+    test::case "size check: $label fails" {
+        test::raises $pattern {xschem_test::faults $kit $old $new}
+    }
+}
+
+test::case "size check: no netlist at all fails" {
+    file mkdir [file join $xschem_test::folder empty]
+    lassign [test::cli check sky130 -netlists [file join $xschem_test::folder empty]] status output
+    if {!$status || ![string match "*no netlist to check*" $output]} {
+        error "exit $status: $output"
+    }
+}
+
+test::case "size check: a schematic edited after writing is caught" {
+    set copy [xschem_test::schematics sky130 edited]
+    xschem_test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
+        "\{name=M2\nL=0.3\nW=3.33\n" "\{name=M2\nL=0.3\nW=3.4\n"
+    set netlist [xschem_test::netlist sky130 unit $copy [file join $copy out]]
+    lassign [test::cli check sky130 -netlists [file dirname $netlist]] status output
+    if {!$status || ![string match "*FAIL  unit M2: total width 3.4 um*" $output]} {
+        error "exit $status: $output"
+    }
+}
+
+# ---------------------------------------------------------------- units
+
+test::case "xschem: a SKY130 device of m units is written as m instances, which the check counts" {
+    set copy [xschem_test::schematics sky130 vector]
+    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "unit  M2    \{nfet    3.33   0.30  1   1\}" "unit  M2    \{nfet    3.33   0.30  1   3\}"]
+    cellsizer::xschem::write [cellsizer::kit::load sky130] $sizes $copy "cellsizer xschem sky130"
+    set schematic [xschem_test::contents [file join $copy unit.sch]]
+    if {![regexp {\{name=M2\[2:0\]\nL=0.3\nW=3.33\nnf=1\nmult=1\n} $schematic]} {
+        error "unit.sch holds no M2\[2:0\] of one unit each"
+    }
+    set netlist [xschem_test::netlist sky130 unit $copy [file join $copy out]]
+    if {[regexp -all -line {^XM2\[\d\] .* m=1$} [xschem_test::contents $netlist]] != 3} {
+        error "the netlist holds no three members of M2"
+    }
+    set result [cellsizer::xschem::check [cellsizer::kit::load sky130] $sizes [list $netlist]]
+    if {[llength [dict get $result faults]]} {
+        error [join [dict get $result faults] \n]
+    }
+}
+
+test::case "size check: a member of a vector instance dropped fails" {
+    set faults [xschem_test::faults sky130 "XM1A\[0\] V1 VBN VSS VSS" "* XM1A\[0\] V1 VBN VSS VSS"]
+    if {[lsort $faults] ne [lsort {{unit M1A: total width 8.54 um in the netlist, 12.81 um in the sizes (33.33 %)}
+            {unit M1A: 2 units in the netlist, 3 in the sizes}}]} {
+        error "faults: [join $faults {; }]"
+    }
+}
+
+test::case "size check: members of a vector instance of unequal size fail" {
+    test::raises "*unit.spice:*: the instances of M1A differ in type or size" {
+        xschem_test::faults sky130 "XM1A\[1\] V1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2.05 W=4.27" \
+            "XM1A\[1\] V1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2.05 W=4.3"
+    }
+}

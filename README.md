@@ -9,8 +9,9 @@ row-column decoder and the current comparator `icomp` of the calibration loop.
 The parts built so far are the comparator `icomp` of both kits, from schematic to layout to sign-off
 on SKY130 and at schematic level on SG13G2, and the device tables, kit constants, mismatch relation,
 unit-cell sizing and comparator sizing of the sizing tool for both kits, with the sized unit cell
-held against ngspice and the sized comparator against the sign-off testbenches. The parts still to be built are listed in
-`signoff/pending`.
+held against ngspice and the sized comparator against the sign-off testbenches. The tool writes its
+sizes into the comparator and unit-cell schematics of both kits, and a check holds every built
+netlist against the sizes file. The parts still to be built are listed in `signoff/pending`.
 
 ## 1. Use
 
@@ -19,7 +20,7 @@ The commands below are used from the repository root.
 | Command      | Result                                                                        |
 |--------------|-------------------------------------------------------------------------------|
 | `make`       | Builds every netlist, every SKY130 layout, and the device tables and kit constants of both kits |
-| `make test`  | Builds as above and runs the project's own tests                                                |
+| `make test`  | Builds as above, runs the size check and runs the project's own tests                           |
 | `make cases` | Rewrites the device tables and kit constants committed under `tests/cases`                      |
 | `make sigma` | Holds the predicted sigma/I against a 200-instance mismatch run on both kits                    |
 | `make sizing` | Sizes the unit cell, bias and comparator of both kits from `targets/` into `build/sizes`     |
@@ -27,16 +28,23 @@ The commands below are used from the repository root.
 | `make proofs` | Holds the committed predictions of the unit cell against ngspice on both kits                  |
 | `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
 | `make compare` | Holds the comparator predictions against the last sign-off run of both kits                   |
+| `make schematics` | Writes the sizes of `sizes/` into the schematics and symbols under `xschem/`              |
+| `make sizes` | Holds every MOS of the built netlists against the sizes file within 0.5 %                      |
+| `make venv` | Installs the pinned CACE release from PyPI into `build/venv`                                   |
+| `make cace` | Runs the CACE datasheets of the comparator and the unit cell of both kits whole                 |
+| `make cace-short` | Runs the same datasheets at tt and the two extreme corners and judges them, as CI does   |
 
 `make` runs as many table jobs as `nproc` gives, and `JOBS=N` sets another number. The sizing tool
 is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables, the kit
-constants, the mismatch relation, the unit-cell sizing and the comparator sizing are described in
-`doc/sizing.rst`, the comparator of both kits in `doc/icomp.rst`, and the time of CI against its
-budget in `doc/budget.rst`.
+constants, the mismatch relation, the unit-cell and comparator sizing, the schematic writer and the
+size check are described in "Sizing tool, SKY130 and SG13G2", the comparator of both kits in
+"icomp current comparator", the CACE datasheets and their results in "seg6 CACE characterisation
+of icomp and unit", and the time of CI against its budget in "seg6 CI time budget", all under
+`doc/`.
 
 `make signoff` runs the sign-off of both configurations, and `make compare` then reads their
-results. A sign-off run takes minutes. The continuous integration runs `make test`, both sign-off
-runs and `make compare` in that order.
+results. A sign-off run takes minutes. The continuous integration runs `make venv`, `make test`,
+`make cace-short`, both sign-off runs and `make compare` in that order.
 
 ```
 signoff run signoff/seg6_sky130.toml
@@ -59,7 +67,7 @@ The tools below must be on the PATH, and `PDK_ROOT` must hold `sky130A` and `ihp
 | Magic     | 8.3       | layout generator, DRC and extraction              |
 | netgen    | 1.5       | LVS                                               |
 | KLayout   | 0.30      | DRC with the kit's deck, and the ring check       |
-| CACE      | from PyPI | characterisation (not used yet)                   |
+| CACE      | 2.13.0    | characterisation of `icomp` and `unit` on the schematic netlists, installed from PyPI into `build/venv` by `make venv` |
 | signoff   |           | sign-off                                          |
 
 The ring check runs in the Python named by `PYTHON_EXE` (or `python3`), which must hold the
@@ -77,7 +85,8 @@ committed.
 | `kits/`      | per-kit facts                                                    |
 | `targets/`   | default targets per kit                                          |
 | `sizes/`     | device sizes and predictions per kit, written by the tool        |
-| `xschem/`    | schematics and symbols per kit                                   |
+| `xschem/`    | schematics and symbols per kit, with sizes written by the tool   |
+| `cace/`      | CACE datasheets and templates per kit, written by the tool       |
 | `benches/`   | ngspice decks for sign-off                                       |
 | `layout/`    | Magic Tcl layout generator                                       |
 | `signoff/`   | configurations, locked specification copies and `pending`        |
