@@ -481,7 +481,7 @@ proc cellsizer::cace::parameter {name about template results conditions kit_name
     lappend lines "        spiceinit_path: cace/$kit_name/templates/spiceinit"
     lappend lines "    conditions:"
     foreach {condition values} $conditions {
-        set unit [dict get {corner {} vdd V temperature °C} $condition]
+        set unit [dict get [list corner {} vdd V temperature \u00b0C] $condition]
         lappend lines {*}[enumerate "      " $condition $unit $values]
     }
     return $lines
@@ -511,7 +511,7 @@ proc cellsizer::cace::datasheet {kit cell about header parameters} {
     lappend lines "" "default_conditions:"
     lappend lines "  corner:" "    typical: $process"
     lappend lines "  vdd:" "    unit: V" "    typical: $vdd"
-    lappend lines "  temperature:" "    unit: °C" "    typical: $temp"
+    lappend lines "  temperature:" "    unit: \u00b0C" "    typical: $temp"
     lappend lines "" "parameters:"
     lappend lines {*}$parameters
     return "[join $lines \n]\n"
@@ -874,10 +874,15 @@ proc cellsizer::cace::statuses {datasheet summary} {
     if {![file isfile $summary]} {
         error "$summary: no such CACE summary"
     }
+    # CACE writes UTF-8, whatever the locale of the run
+    set handle [open $summary]
+    fconfigure $handle -encoding utf-8
+    set text [read $handle]
+    close $handle
     set rows {}
     set number 0
     set header 0
-    foreach line [split [cellsizer::kit::read_file $summary] \n] {
+    foreach line [split $text \n] {
         incr number
         if {![string match |* $line]} {
             continue

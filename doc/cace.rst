@@ -98,24 +98,26 @@ status of pass or fail, and unless every result passes. The results that the des
 miss are listed misses, and are named in section 4. The same tests hold two figures of the short
 run against other runs (section 5).
 
-The CPU times below were measured with ``/usr/bin/time -v`` on ``taskset -c 4,5 make ...`` in the
-work tree of eafaf16 with the files of this release uncommitted and the netlists built.
+The CPU times below were measured with ``/usr/bin/time -v`` on ``taskset -c 4,5 make cace`` and
+then ``make cace-short`` in a clean clone of commit 23bf716, after ``make netlists`` and ``make
+venv``.
 
 =====================  ============  ===========  ===========
 Target                 Simulations   CPU time     Wall time
 =====================  ============  ===========  ===========
-``make cace-short``    14            68.4 s       54.7 s
-``make cace``          102           261.5 s      140.4 s
+``make cace-short``    14            63.6 s       50.8 s
+``make cace``          102           284.8 s      153.0 s
 =====================  ============  ===========  ===========
 
 The short form in CI takes 1.1 of the 10 CPU minutes that the plan gives to the project's tests,
-proofs and CACE together. The whole run takes 4.4 CPU minutes and is not run in CI.
+proofs and CACE together. The whole run takes 4.7 CPU minutes and is not run in CI.
 
 4. Results
 ==========
 
-The tables below come from the ``make cace`` run of section 3. Each figure is the worst over the
-datasheet's conditions, with the point where it occurs. Sigma/I is taken at tt only.
+The tables below come from the ``make cace`` run of section 3 on commit 23bf716. Each figure is
+the worst over the datasheet's conditions, with the point where it occurs. Sigma/I is taken at tt
+only.
 
 SKY130:
 
@@ -154,7 +156,8 @@ point, so its edge lies above vout_lo, from 0.565 to 0.985 V. Both are listed mi
 tests.
 
 The SKY130 sigma/I of 0.803 % is that of a netlist with each device of m units written as m
-instances. An earlier run with each half of M1 written as one instance of m=3 read 1.374 %,
+instances. An earlier run in the work tree of eafaf16, with each half of M1 written as one
+instance of m=3, read 1.374 %,
 because the SKY130 mismatch section draws one sample an instance whatever its m ("Sizing tool,
 SKY130 and SG13G2", section 5.1).
 

@@ -283,10 +283,11 @@ numbers refer to the architecture. The findings are listed in the table below.
        budget at every corner, both supply extremes and -40 C and 125 C (20 points). A fault
        removes one of the ten fingers of M5 in the layout generator and the schematic.
      - offset_sys on the extracted SKY130 icomp, from -5.79 to -1.79 nA, and the fault
-       cascode_unit, which moves it to -29.39 to -20.99 nA and fails the row at all 20 points.
+       cascode_unit, which moves it to -29.39 to -20.99 nA and fails the row at all 20 points
+       (sign-off run in CI on commit 23bf716).
    * - C6. The SG13G2 comparator misses the systematic offset budget on the schematic. The offset
-       testbench without mismatch gives -10.59 nA at ff, 125 C and 1.32 V, and -5.39 to 0.61 nA
-       at the other 19 points.
+       testbench without mismatch gives -10.59 nA at ff, 125 C and 1.32 V, and -6.99 to 0.61 nA
+       at the other 19 points (sign-off run in CI on commit 23bf716).
      - medium
      - None in this release. The comparator sizing already counts 23.1 nA of systematic offset on
        SG13G2 against 10 nA (row C1), and a sizing that meets it is not found yet.
@@ -295,8 +296,8 @@ numbers refer to the architecture. The findings are listed in the table below.
    * - C7. A SKY130 device of m units in one instance has the mismatch of one unit. The SKY130
        mismatch section draws one sample an instance whatever its m, so 200 unit cells with each
        half of M1 written as one instance of m=3 gave a sigma/I of 1.374 % in a CACE run, against
-       0.803 % with three instances, and the mismatch testbench of the segment would fail for no
-       fault of the sizes.
+       0.803 % with three instances ("seg6 CACE characterisation of icomp and unit", section 4),
+       and the mismatch testbench of the segment would fail for no fault of the sizes.
      - medium
      - The writer puts a SKY130 device of m units into the schematic as a vector instance of m
        members of one unit each, and the size check counts the members as units. SG13G2 keeps m,

@@ -166,10 +166,9 @@ points on SKY130. The budget is not met, and signoff/pending holds it in plan:si
 
 The row offset_sys of the project holds offset_na of the offset testbench without mismatch within
 the 10 nA budget at every corner, at both supply extremes and at -40 C and 125 C (20 points). The
-figures below were taken with ``signoff sim CONFIG offset --samples 0`` on the work tree of eafaf16
-with the row added, whose comparator is the one of this release: extracted on SKY130, schematic on
-SG13G2. The tool's sum of terms above is a bound at each term's own worst point, and the testbench
-lies well inside it.
+figures below come from ``signoff run`` on both configurations in the CI run of a clean clone of
+commit 23bf716: extracted on SKY130, schematic on SG13G2. The tool's sum of terms above is a bound
+at each term's own worst point, and the testbench lies well inside it.
 
 =========  ===================================  ===================================
 Kit        Worst offset_na                      Range over 20 points
@@ -233,19 +232,19 @@ samples at tt.
 Three planted faults of the comparator are run by sign-off. ``tests/faults/mirror_size.patch`` draws
 the M8 units 20 % wider in the sizes file and in the schematic, and must fail the decide_neg row at
 601 ns. ``tests/faults/cascode_unit.patch`` removes one of the ten fingers of M5 in the layout
-generator and in the schematic, and must fail offset_sys. In a ``signoff sim`` run of a patched copy
-of the same work tree, the offset lies from -29.39 to -20.99 nA over the 20 points, so every point
-fails. ``tests/faults/guard_ring.patch`` draws both supply loops in metal1 only, without tap
-diffusion, contacts or the n-well of the ring. That layout is still clean in DRC and LVS, and ``make
-rings`` must fail on it with "no closed substrate ring".
+generator and in the schematic, and must fail offset_sys. In the same SKY130 run, the offset with
+the fault lies from -29.39 to -20.99 nA over the 20 points, so every point fails.
+``tests/faults/guard_ring.patch`` draws both supply loops in metal1 only, without tap diffusion,
+contacts or the n-well of the ring. That layout is still clean in DRC and LVS, and ``make rings``
+must fail on it with "no closed substrate ring".
 
 8. Results
 ==========
 
-The figures below are taken from ``signoff run`` on both configurations with the sizes of this
-release, run on the working tree before the commit that carries this text. SKY130 is judged on the
-extracted netlist and SG13G2 on the schematic netlist, at every corner of the specification, at
-both supply extremes and at -40, 27 and 125 C (30 points).
+The figures below are taken from ``signoff run`` on both configurations in the CI run of a clean
+clone of commit 23bf716, with the sizes of this release. SKY130 is judged on the extracted netlist
+and SG13G2 on the schematic netlist, at every corner of the specification, at both supply extremes
+and at -40, 27 and 125 C (30 points, and 20 at -40 and 125 C for offset_sys).
 
 =============  ==========  ==========================  ==========================  ======
 Figure         Limit       SKY130, worst               SG13G2, worst               Unit
@@ -256,10 +255,13 @@ change_pos     500 max     84.8 (sf, -40 C, 1.62 V)    0 at every point         
 change_neg     500 max     163.3 (ss, -40 C, 1.62 V)   28.3 (ff, 125 C, 1.32 V)    ns
 cbus_v         vout_lo     0.873 (sf, -40 C, 1.62 V)   0.567 (ss, -40 C, 1.08 V)   V
 offset_sigma   stretch     124.1 (tt)                  162.2 (tt)                  nA
+offset_sys     -10..10     -5.79 (ss, -40 C, 1.98 V)   -10.59 (ff, 125 C, 1.32 V)  nA
 Area                       2570                                                    um2
 =============  ==========  ==========================  ==========================  ======
 
-The SKY130 comparator is clean in DRC and LVS, and the mirror-size fault gives 601 ns on decide_neg.
+The SKY130 comparator is clean in DRC and LVS, the mirror-size fault gives 601 ns on decide_neg,
+and the cascode-unit fault moves offset_sys to -29.39 nA. The SG13G2 row offset_sys is a stretch
+row (section 5).
 SG13G2 has no layout in this release, so its rows are held on the schematic, and signoff/pending
 keeps them open for the layout. The predicted CBUS agrees with cbus_v within 25.3 mV on SKY130
 (ff, 125 C, 1.62 V) and 6.8 mV on SG13G2 (ff, 125 C, 1.32 V), the largest difference of 20 points

@@ -824,13 +824,15 @@ SG13G2     sg13g2_pr/sg13_lv_nmos, lv_pmos      w      l      ng     m       u
 W is the total width of one instance over its fingers, as in the sizes file. The SKY130 mismatch
 model draws one sample an instance whatever its m, so a SKY130 device of m units is written as a
 vector instance of m members (``M7[7:0]`` with mult=1), which xschem netlists as m instances of one
-unit each. With one instance of m=3 for each half of M1, 200 unit cells in the mismatch section
-gave a sigma/I of 1.374 % in place of 0.803 % in a CACE run. The SG13G2 models scale the mismatch
-with m, so an SG13G2 device keeps one instance with its m. The same command
-writes the sizes of each cell into its symbol as parameters of the symbol block (``size_M5`` and
-so on, with ``size_command`` naming the command) and as text below the outline. It also places a
-note in the schematic that names the command. The schematic and symbol files are rewritten only
-where their text changes, so a second run changes no byte.
+unit each. With one instance of m=3 for each half of M1, 200 unit cells in the mismatch section gave
+a sigma/I of 1.374 % in place of 0.803 % in CACE runs of the unit datasheet ("seg6 CACE
+characterisation of icomp and unit", section 4). The SG13G2 models scale the mismatch with m, so an
+SG13G2 device keeps one instance with its m.
+
+The same command writes the sizes of each cell into its symbol as parameters of the symbol block
+(``size_M5`` and so on, with ``size_command`` naming the command) and as text below the outline. It
+also places a note in the schematic that names the command. The schematic and symbol files are
+rewritten only where their text changes, so a second run changes no byte.
 
 The writer refuses the following, and writes nothing on a refusal:
 

@@ -6,9 +6,11 @@ lappend auto_path [file join $root cellsizer]
 package require cellsizer
 
 namespace eval cace_test {
-    variable folder [file join build tests cace]
-    variable cases  [file join tests cases cace]
-    variable band   0.05
+    variable folder     [file join build tests cace]
+    variable cases      [file join tests cases cace]
+    variable band       0.05
+    variable summary    [file join $cases sg13g2 unit_short.md]
+    variable datasheet  [file join $cases sg13g2 unit_short.yaml]
     file delete -force $folder
     file mkdir $folder
 
@@ -165,6 +167,33 @@ test::case "cace: committed datasheets and templates equal a fresh run" {
     }
 }
 
+# Without a locale Tcl reads and writes Latin-1, which must not change the
+# degree sign of the datasheets nor the reading of CACE's summaries.
+test::case "cace: the datasheets and the summary reader do not depend on the locale" {
+    set bare [list env -u LANG -u LC_ALL -u LC_CTYPE]
+    foreach {kit limits} $cace_test::kits {
+        set out [file join $cace_test::folder bare $kit]
+        if {[catch {exec {*}$bare [info nameofexecutable] cellsizer/cellsizer cace $kit -out $out} \
+                output]} {
+            error "cellsizer cace $kit without a locale: $output"
+        }
+        set differ [cace_test::compare_folders [file join cace $kit] $out]
+        if {[llength $differ]} {
+            error "cace/$kit: [join $differ {, }] differ without a locale"
+        }
+    }
+    set script {
+        lappend auto_path cellsizer
+        package require cellsizer
+        puts [lindex [cellsizer::cace::statuses [lindex $argv 0] [lindex $argv 1]] 1 2]
+    }
+    set path [cace_test::put [file join $cace_test::folder bare read.tcl] $script]
+    set value [exec {*}$bare [info nameofexecutable] $path $cace_test::datasheet $cace_test::summary]
+    if {$value ne "0.760 V"} {
+        error "output_tt edge_v reads '$value' without a locale"
+    }
+}
+
 test::case "cace: every datasheet names its generator in its first lines" {
     foreach {kit limits} $cace_test::kits {
         foreach name [cace_test::listing [file join cace $kit]] {
@@ -280,10 +309,6 @@ test::case "cace: figures just inside 5 % either way pass the comparison" {
 
 # A committed CACE summary of the SG13G2 unit cell, read against its
 # datasheet, and copies with one row dropped, swapped or garbled
-namespace eval cace_test {
-    variable summary   [file join $cases sg13g2 unit_short.md]
-    variable datasheet [file join $cases sg13g2 unit_short.yaml]
-}
 
 test::case "cace: a summary is read result by result, in the order of the datasheet" {
     set statuses [cellsizer::cace::statuses $cace_test::datasheet $cace_test::summary]
