@@ -60,23 +60,10 @@ proc cellsizer::benchcells::text {kit sizes path tsettle header} {
     lappend lines "" [title bias] ""
     lappend lines ".subckt bench_bias iref vbn vcas vdd vss"
     lappend lines "vjoin  iref  vbn  0"
-    lappend lines {*}[devices $kit $sizes $path bias {
-        MR1A  r1    vbn   vss  vss
-        MR1B  r1    vbn   vss  vss
-        MR2   iref  vcas  r1   vss
-        MC1A  pd    vbn   vss  vss
-        MC1B  pd    vbn   vss  vss
-        MP1   pd    pd    vdd  vdd
-        MP2   vcas  pd    vdd  vdd
-    }]
-    if {[dict exists $sizes bias MCASB]} {
-        lappend lines {*}[devices $kit $sizes $path bias {
-            MCAS   ncas  vcas  vss   vss
-            MCASB  vcas  vcas  ncas  vss
-        }]
-    } else {
-        lappend lines {*}[devices $kit $sizes $path bias {MCAS vcas vcas vss vss}]
+    if {[catch {cellsizer::unitproof::bias $kit $sizes iref vss} found]} {
+        error "$path: $found"
     }
+    lappend lines {*}$found
     lappend lines ".ends"
 
     # cell

@@ -246,29 +246,6 @@ proc cellsizer::cace::decision_deck {kit root} {
     return [join $lines \n]
 }
 
-# Bias lines of the proof deck, from the sizes
-proc cellsizer::cace::bias {kit sizes} {
-    set lines {}
-    foreach {name drain gate source bulk} {
-        MR1A  r1    vbn   0    0
-        MR1B  r1    vbn   0    0
-        MR2   vbn   vcas  r1   0
-        MC1A  pd    vbn   0    0
-        MC1B  pd    vbn   0    0
-        MP1   pd    pd    vdd  vdd
-        MP2   vcas  pd    vdd  vdd
-    } {
-        lappend lines {*}[cellsizer::unitproof::units $kit $sizes bias $name $drain $gate $source $bulk]
-    }
-    if {[dict exists $sizes bias MCASB]} {
-        lappend lines {*}[cellsizer::unitproof::units $kit $sizes bias MCAS ncas vcas 0 0]
-        lappend lines {*}[cellsizer::unitproof::units $kit $sizes bias MCASB vcas vcas ncas 0]
-    } else {
-        lappend lines {*}[cellsizer::unitproof::units $kit $sizes bias MCAS vcas vcas 0 0]
-    }
-    return $lines
-}
-
 proc cellsizer::cace::unit_head {kit sizes title mismatch vout_lo} {
     set name [dict get $kit name]
     set lines [list "* $title of unit, $name, from the proof deck of cellsizer/unitproof.tcl"]
@@ -284,7 +261,7 @@ proc cellsizer::cace::unit_head {kit sizes title mismatch vout_lo} {
     lappend lines "iref  vdd  vbn  16u"
     lappend lines "vcen  cen  0    {centre}"
     lappend lines "" "* reference unit, a low-voltage cascode diode, and the VCAS diode"
-    lappend lines {*}[bias $kit $sizes]
+    lappend lines {*}[cellsizer::unitproof::bias $kit $sizes]
     return $lines
 }
 
@@ -431,9 +408,9 @@ proc cellsizer::cace::schematic {name header deck} {
     return "[join $lines \n]\n"
 }
 
-# The start-up of the sign-off runs: SKY130 widths are totals over the
-# fingers only in the HSPICE mode, so the mode is set as the kit's own
-# start-up file sets it.
+# The start-up of the runs, in the ngspice mode of the sign-off runs. On
+# SKY130 that is the HSPICE mode, without which the decision times of the
+# comparator at ss, -40 C, 1.62 V move by up to 1.5 ns.
 proc cellsizer::cace::spiceinit {kit} {
     variable modes
     set lines [list "* ngspice start-up of the CACE runs, one thread a run" \
@@ -856,6 +833,36 @@ proc cellsizer::cace::proof_rout {path kit_name process temp vdd} {
         }
     }
     error "$path: no rout line at $where"
+}
+
+# A CACE figure against its reference, both in the reference's unit. It
+# fails outside the band.
+proc cellsizer::cace::hold {label cace reference band} {
+    set verdict [judge $cace $reference $band]
+    if {![dict get $verdict pass]} {
+        error [format "%s: CACE %.6g against %.6g, ratio %.4f, outside %g %%" \
+            $label $cace $reference [dict get $verdict ratio] [expr {100 * $band}]]
+    }
+}
+
+# The decision times of a one-point CACE result against the output of
+# 'signoff sim' at the same corner, in ns
+proc cellsizer::cace::hold_decision {result reference corner band} {
+    set figures [signoff_figures $reference decision $corner]
+    foreach name {decide_pos decide_neg} {
+        if {![dict exists $figures ${name}_ns]} {
+            error "$reference: no ${name}_ns at $corner"
+        }
+        hold "$name at $corner" [expr {1e9 * [figure $result ${name}_ns]}] \
+            [dict get $figures ${name}_ns] $band
+    }
+}
+
+# The least output resistance of a one-point CACE result against the proof
+# deck's at the same point, in MOhm
+proc cellsizer::cace::hold_rout {result reference kit_name process temp vdd band} {
+    hold "rout at $process, $temp C, $vdd V" [expr {1e-6 * [figure $result rout_min]}] \
+        [proof_rout $reference $kit_name $process $temp $vdd] $band
 }
 
 # ---------------------------------------------------------------- summaries

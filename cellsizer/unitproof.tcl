@@ -29,6 +29,30 @@ proc cellsizer::unitproof::units {kit sizes section name drain gate source bulk}
     return $lines
 }
 
+# The bias from the sizes: the reference unit as a low-voltage cascode diode
+# that drains the given node, the copy unit and the VCAS diode, on the given
+# ground
+proc cellsizer::unitproof::bias {kit sizes {diode vbn} {ground 0}} {
+    set lines {}
+    set entries [list \
+        MR1A  r1      vbn   $ground  $ground \
+        MR1B  r1      vbn   $ground  $ground \
+        MR2   $diode  vcas  r1       $ground \
+        MC1A  pd      vbn   $ground  $ground \
+        MC1B  pd      vbn   $ground  $ground \
+        MP1   pd      pd    vdd      vdd \
+        MP2   vcas    pd    vdd      vdd]
+    if {[dict exists $sizes bias MCASB]} {
+        lappend entries MCAS ncas vcas $ground $ground MCASB vcas vcas ncas $ground
+    } else {
+        lappend entries MCAS vcas vcas $ground $ground
+    }
+    foreach {name drain gate source bulk} $entries {
+        lappend lines {*}[units $kit $sizes bias $name $drain $gate $source $bulk]
+    }
+    return $lines
+}
+
 # One deck a process corner. The cell is placed twice on one bias, once in
 # normal mode with its output swept and once in calibration mode, and each
 # supply and temperature of the list is run in turn.
@@ -62,23 +86,7 @@ proc cellsizer::unitproof::deck {kit sizes process combos vout_lo} {
     lappend lines "vcen  cen  0  1.2"
     lappend lines ""
     lappend lines "* reference unit, a low-voltage cascode diode, and the VCAS diode"
-    foreach {name drain gate source bulk} {
-        MR1A  r1    vbn   0    0
-        MR1B  r1    vbn   0    0
-        MR2   vbn   vcas  r1   0
-        MC1A  pd    vbn   0    0
-        MC1B  pd    vbn   0    0
-        MP1   pd    pd    vdd  vdd
-        MP2   vcas  pd    vdd  vdd
-    } {
-        lappend lines {*}[units $kit $sizes bias $name $drain $gate $source $bulk]
-    }
-    if {[dict exists $sizes bias MCASB]} {
-        lappend lines {*}[units $kit $sizes bias MCAS ncas vcas 0 0]
-        lappend lines {*}[units $kit $sizes bias MCASB vcas vcas ncas 0]
-    } else {
-        lappend lines {*}[units $kit $sizes bias MCAS vcas vcas 0 0]
-    }
+    lappend lines {*}[bias $kit $sizes]
     lappend lines ""
     lappend lines "* cells in normal and calibration mode"
     lappend lines "vout  outp  0  1.2"

@@ -24,15 +24,6 @@ proc cellsizer::xschem::symbol_type {kit symbol} {
     return {}
 }
 
-proc cellsizer::xschem::entry_type {kit word} {
-    dict for {type device} [dict get $kit devices] {
-        if {[dict get $device word] eq $word} {
-            return $type
-        }
-    }
-    return {}
-}
-
 # ---------------------------------------------------------------- schematic
 
 # The lines of one schematic with the sizes of its section written into every
@@ -83,7 +74,10 @@ proc cellsizer::xschem::schematic {kit sizes section path command} {
             error "$path: device $name has no entry in the $section section of the sizes"
         }
         lassign [dict get $entries $name] word w l nf m
-        if {[entry_type $kit $word] ne $type} {
+        if {[catch {cellsizer::sizes::device $kit $sizes $section $name} device]} {
+            error "$path: $device"
+        }
+        if {[dict get $device type] ne $type} {
             error "$path: device $name is a $symbol, and its entry is a $word"
         }
         lassign [dict get $kit xschem $type] symbol_name wkey lkey nfkey mkey unit

@@ -45,6 +45,35 @@ proc test::near {label got want tolerance} {
     }
 }
 
+# ---------------------------------------------------------------- files
+
+# Files are read and written as bytes, so that a comparison sees every one.
+proc test::contents {path} {
+    set handle [open $path rb]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc test::store {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path wb]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# A copy of a file with the first occurrence of a text replaced, which must
+# be there
+proc test::edited {source target old new} {
+    set text [contents $source]
+    set at [string first $old $text]
+    if {$at < 0} {
+        error "$source holds no '$old'"
+    }
+    return [store $target [string replace $text $at [expr {$at + [string length $old] - 1}] $new]]
+}
+
 # The command-line tool with its arguments: exit status and output
 proc test::cli {args} {
     set tool [file join cellsizer cellsizer]

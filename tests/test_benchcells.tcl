@@ -25,7 +25,7 @@ proc benchcells_test::variant {name pattern replacement} {
     variable cases
     variable folder
     set lines {}
-    foreach line [split [string trimright [contents [file join $cases sizes.tcl]] \n] \n] {
+    foreach line [split [string trimright [test::contents [file join $cases sizes.tcl]] \n] \n] {
         if {[string match $pattern $line]} {
             if {$replacement ne {}} {
                 lappend lines $replacement
@@ -41,18 +41,11 @@ proc benchcells_test::variant {name pattern replacement} {
     return $path
 }
 
-proc benchcells_test::contents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Instance count of each entry name in each subcircuit of a written file
 proc benchcells_test::counts {path} {
     set counts [dict create]
     set inside {}
-    foreach line [split [contents $path] \n] {
+    foreach line [split [test::contents $path] \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
             set inside $name
             dict set counts $inside [dict create]
@@ -99,7 +92,7 @@ proc benchcells_test::check_counts {name sizes_path predictions out} {
 
 # The value of the settle row, read apart from the tool
 proc benchcells_test::settle_row {path} {
-    foreach line [split [contents $path] \n] {
+    foreach line [split [test::contents $path] \n] {
         if {[lindex $line 0] eq "settle"} {
             return [lindex $line 4]
         }
@@ -108,7 +101,7 @@ proc benchcells_test::settle_row {path} {
 }
 
 proc benchcells_test::tsettle {path} {
-    if {![regexp -line {^\.param tsettle = (\S+)$} [contents $path] -> value]} {
+    if {![regexp -line {^\.param tsettle = (\S+)$} [test::contents $path] -> value]} {
         error "$path holds no tsettle line"
     }
     return $value
@@ -132,7 +125,7 @@ proc benchcells_test::refused {pattern args} {
 }
 
 proc benchcells_test::line_of {path pattern} {
-    set lines [split [contents $path] \n]
+    set lines [split [test::contents $path] \n]
     return [expr {[lsearch -glob $lines $pattern] + 1}]
 }
 
@@ -142,7 +135,7 @@ test::case "bench cells: instances of the hand-made sizes equal each m" {
     set out [file join $benchcells_test::folder case.spice]
     benchcells_test::check_counts sky130 [file join $benchcells_test::cases sizes.tcl] \
         [file join $benchcells_test::cases predictions.txt] $out
-    set text [benchcells_test::contents $out]
+    set text [test::contents $out]
     if {[regexp -line {^xmcasb_} $text] || ![regexp -line {^xmcas_1 vcas vcas vss vss } $text]} {
         error "MCAS is not drawn as one diode"
     }
@@ -158,7 +151,7 @@ foreach name {sky130 sg13g2} {
 
 test::case "bench cells: the cell brings V1 out and the bias joins IREF to VBN" {
     set out [file join $benchcells_test::folder case.spice]
-    set text [benchcells_test::contents $out]
+    set text [test::contents $out]
     foreach pattern {
         {^\.subckt bench_bias iref vbn vcas vdd vss$}
         {^\.subckt bench_cell outp outn cbus v1 gp gn g3 vbn vcas vss$}
@@ -189,7 +182,7 @@ test::case "bench cells: tsettle from the settle row" {
 
 test::case "bench cells: the first lines name the command" {
     set out [file join $benchcells_test::folder sky130.spice]
-    set lines [split [benchcells_test::contents $out] \n]
+    set lines [split [test::contents $out] \n]
     if {![string match "* cellsizer cells sky130 -sizes *" [lindex $lines 1]]} {
         error "line 2 is '[lindex $lines 1]'"
     }

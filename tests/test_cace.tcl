@@ -21,21 +21,6 @@ namespace eval cace_test {
     }
 }
 
-proc cace_test::contents {path} {
-    set handle [open $path rb]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc cace_test::put {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path wb]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # Every file below a folder, as paths relative to it
 proc cace_test::listing {base} {
     set found {}
@@ -58,44 +43,23 @@ proc cace_test::compare_folders {first second} {
     foreach name $names {
         set a [file join $first $name]
         set b [file join $second $name]
-        if {![file isfile $a] || ![file isfile $b] || [contents $a] ne [contents $b]} {
+        if {![file isfile $a] || ![file isfile $b] || [test::contents $a] ne [test::contents $b]} {
             lappend differ $name
         }
     }
     return $differ
 }
 
-# A copy of a file with one exact text replaced once
-proc cace_test::edited {source target old new} {
-    set text [contents $source]
-    set at [string first $old $text]
-    if {$at < 0} {
-        error "$source holds no '$old'"
-    }
-    set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
-    return [put $target $text]
-}
-
 # A CACE summary with one figure scaled
 proc cace_test::scaled {source target column factor} {
     set rows [cellsizer::cace::summary_rows $source]
-    set columns [split [string trim [lindex [split [contents $source] \n] 0]] ,]
+    set columns [split [string trim [lindex [split [test::contents $source] \n] 0]] ,]
     set lines [list [join $columns ,]]
     foreach row $rows {
         dict set row $column [expr {[dict get $row $column] * $factor}]
         lappend lines [join [lmap name $columns {dict get $row $name}] ,]
     }
-    return [put $target "[join $lines \n]\n"]
-}
-
-# CACE figure against its reference, both in the reference's unit
-proc cace_test::within {label cace reference} {
-    variable band
-    set verdict [cellsizer::cace::judge $cace $reference $band]
-    if {![dict get $verdict pass]} {
-        error [format "%s: CACE %.6g against %.6g, ratio %.4f, outside %g %%" \
-            $label $cace $reference [dict get $verdict ratio] [expr {100 * $band}]]
-    }
+    return [test::store $target "[join $lines \n]\n"]
 }
 
 # ---------------------------------------------------------------- refusals
@@ -115,7 +79,7 @@ test::case "cace: kit nokit refused, nothing written" {
 }
 
 test::case "cace: garbled sizes refused with file and line, nothing written" {
-    set garbled [cace_test::edited sizes/sky130.tcl [file join $cace_test::folder garbled.tcl] \
+    set garbled [test::edited sizes/sky130.tcl [file join $cace_test::folder garbled.tcl] \
         "dict set sizes unit  M2 " "dict set sizes unit  M2 \{"]
     set out [file join $cace_test::folder garbled]
     lassign [test::cli cace sky130 -sizes $garbled -out $out] status output
@@ -131,7 +95,7 @@ test::case "cace: garbled sizes refused with file and line, nothing written" {
 }
 
 test::case "cace: garbled limits file refused with file and line" {
-    set path [cace_test::edited signoff/seg6_sky130.limits.toml \
+    set path [test::edited signoff/seg6_sky130.limits.toml \
         [file join $cace_test::folder garbled.limits.toml] "max    = 500" "max    = \[500"]
     test::raises "*garbled.limits.toml:*" {
         cellsizer::cace::limits $path
@@ -187,7 +151,7 @@ test::case "cace: the datasheets and the summary reader do not depend on the loc
         package require cellsizer
         puts [lindex [cellsizer::cace::statuses [lindex $argv 0] [lindex $argv 1]] 1 2]
     }
-    set path [cace_test::put [file join $cace_test::folder bare read.tcl] $script]
+    set path [test::store [file join $cace_test::folder bare read.tcl] $script]
     set value [exec {*}$bare [info nameofexecutable] $path $cace_test::datasheet $cace_test::summary]
     if {$value ne "0.760 V"} {
         error "output_tt edge_v reads '$value' without a locale"
@@ -200,7 +164,7 @@ test::case "cace: every datasheet names its generator in its first lines" {
             if {[file tail $name] eq "spiceinit"} {
                 continue
             }
-            set head [join [lrange [split [cace_test::contents [file join cace $kit $name]] \n] 0 5] \n]
+            set head [join [lrange [split [test::contents [file join cace $kit $name]] \n] 0 5] \n]
             if {![string match "*Written by cellsizer/cace.tcl: cellsizer cace $kit*" $head]} {
                 error "cace/$kit/$name does not name its generator in its first lines"
             }
@@ -219,12 +183,12 @@ test::case "cace: datasheets hold the limits and corners of the limits files" {
 
 test::case "cace: a datasheet with a limit edited fails the check" {
     set kit [cellsizer::kit::load sky130]
-    set copy [cace_test::edited cace/sky130/icomp.yaml [file join $cace_test::folder limit.yaml] \
+    set copy [test::edited cace/sky130/icomp.yaml [file join $cace_test::folder limit.yaml] \
         "          value: 500" "          value: 600"]
     test::raises "*decide_pos_ns: maximum 600, the limits give 500*" {
         cellsizer::cace::check $kit $copy signoff/seg6_sky130.limits.toml
     }
-    set copy [cace_test::edited cace/sky130/unit.yaml [file join $cace_test::folder rout.yaml] \
+    set copy [test::edited cace/sky130/unit.yaml [file join $cace_test::folder rout.yaml] \
         "          value: 10\n" "          value: 5\n"]
     test::raises "*rout_min: minimum 5, the limits give 10*" {
         cellsizer::cace::check $kit $copy signoff/seg6_sky130.limits.toml
@@ -233,7 +197,7 @@ test::case "cace: a datasheet with a limit edited fails the check" {
 
 test::case "cace: a datasheet with a temperature dropped fails the check" {
     set kit [cellsizer::kit::load sky130]
-    set copy [cace_test::edited cace/sky130/icomp.yaml [file join $cace_test::folder temps.yaml] \
+    set copy [test::edited cace/sky130/icomp.yaml [file join $cace_test::folder temps.yaml] \
         "enumerate: \[-40, 27, 125\]" "enumerate: \[-40, 125\]"]
     test::raises "*decision: temperature -40, 125, the limits give -40, 27, 125*" {
         cellsizer::cace::check $kit $copy signoff/seg6_sky130.limits.toml
@@ -252,23 +216,20 @@ namespace eval cace_test {
     variable prove    [file join $sky130 prove.txt]
 }
 
-proc cace_test::decision_pair {path name} {
+proc cace_test::decision_pair {path} {
     variable signoff
-    set cace [expr {1e9 * [cellsizer::cace::figure $path ${name}_ns]}]
-    set reference [dict get [cellsizer::cace::signoff_figures $signoff decision ss] ${name}_ns]
-    within "$name at ss, -40 C, 1.62 V" $cace $reference
+    variable band
+    cellsizer::cace::hold_decision $path $signoff ss $band
 }
 
 proc cace_test::rout_pair {path} {
     variable prove
-    set cace [expr {1e-6 * [cellsizer::cace::figure $path rout_min]}]
-    set reference [cellsizer::cace::proof_rout $prove sky130 ss -40 1.62]
-    within "rout at ss, -40 C, 1.62 V" $cace $reference
+    variable band
+    cellsizer::cace::hold_rout $path $prove sky130 ss -40 1.62 $band
 }
 
 test::case "cace: decision times at ss, -40 C, 1.62 V within 5 % of signoff sim" {
-    cace_test::decision_pair $cace_test::decision decide_pos
-    cace_test::decision_pair $cace_test::decision decide_neg
+    cace_test::decision_pair $cace_test::decision
 }
 
 test::case "cace: rout minimum at ss, -40 C, 1.62 V within 5 % of the proof deck" {
@@ -281,7 +242,7 @@ test::case "cace: decision times just past 5 % either way fail the comparison" {
             set path [cace_test::scaled $cace_test::decision \
                 [file join $cace_test::folder decision_$factor.csv] ${name}_ns $factor]
             test::raises "*outside 5 %*" {
-                cace_test::decision_pair $path $name
+                cace_test::decision_pair $path
             }
         }
     }
@@ -335,7 +296,7 @@ foreach {label old new pattern} {
     "a missing column"    {| ngspice              | rout_min} {| rout_min} {*9 columns, not 10}
 } {
     test::case "cace: a summary with $label fails" {
-        set path [cace_test::edited $cace_test::summary \
+        set path [test::edited $cace_test::summary \
             [file join $cace_test::folder "summary [string map {{ } _} $label].md"] $old $new]
         test::raises $pattern {cellsizer::cace::statuses $cace_test::datasheet $path}
     }

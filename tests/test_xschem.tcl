@@ -11,21 +11,6 @@ namespace eval xschem_test {
     file mkdir $folder
 }
 
-proc xschem_test::contents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc xschem_test::store {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # A fresh copy of the committed schematics and symbols of a kit
 proc xschem_test::schematics {kit name} {
     variable folder
@@ -42,18 +27,9 @@ proc xschem_test::schematics {kit name} {
 proc xschem_test::snapshot {copy} {
     set files {}
     foreach path [lsort [glob -directory $copy *]] {
-        dict set files [file tail $path] [contents $path]
+        dict set files [file tail $path] [test::contents $path]
     }
     return $files
-}
-
-# A copy of a file with one exact text replaced, which must be there
-proc xschem_test::edited {source target old new} {
-    set text [contents $source]
-    if {[string first $old $text] < 0} {
-        error "$source holds no '$old'"
-    }
-    return [store $target [string map [list $old $new] $text]]
 }
 
 proc xschem_test::netlist {kit cell copy out} {
@@ -85,7 +61,7 @@ foreach kit {sky130 sg13g2} {
 test::case "xschem: a new size is written once, and a second run changes no byte" {
     set kit [cellsizer::kit::load sky130]
     set copy [xschem_test::schematics sky130 twice]
-    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "unit  M2    \{nfet    3.33" "unit  M2    \{nfet    3.50"]
     set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sky130"]
     if {[lsort [lmap path $changed {file tail $path}]] ne {unit.sch unit.sym}} {
@@ -96,7 +72,7 @@ test::case "xschem: a new size is written once, and a second run changes no byte
     if {[llength $changed] || [xschem_test::snapshot $copy] ne $first} {
         error "the second run changed [join $changed {, }]"
     }
-    set schematic [xschem_test::contents [file join $copy unit.sch]]
+    set schematic [test::contents [file join $copy unit.sch]]
     if {![regexp {\{name=M2\nL=0.3\nW=3.5\nnf=1\nmult=1\n} $schematic]} {
         error "unit.sch holds no M2 of 3.5/0.3"
     }
@@ -104,10 +80,10 @@ test::case "xschem: a new size is written once, and a second run changes no byte
 
 test::case "xschem: the symbol shows the sizes, and both files name their command" {
     set copy [xschem_test::schematics sg13g2 symbol]
-    set sizes [xschem_test::edited sizes/sg13g2.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sg13g2.tcl [file join $copy .. sizes.tcl] \
         "icomp MD    \{pmos    5.00   1.50" "icomp MD    \{pmos    5.00   2.00"]
     cellsizer::xschem::write [cellsizer::kit::load sg13g2] $sizes $copy "cellsizer xschem sg13g2 -x"
-    set symbol [xschem_test::contents [file join $copy icomp.sym]]
+    set symbol [test::contents [file join $copy icomp.sym]]
     foreach want {
         {size_MD="pmos W=5 L=2 nf=1 m=1"}
         {T {MD    pmos 5/2 nf 1 m 1}}
@@ -117,7 +93,7 @@ test::case "xschem: the symbol shows the sizes, and both files name their comman
             error "icomp.sym holds no '$want'"
         }
     }
-    set schematic [xschem_test::contents [file join $copy icomp.sch]]
+    set schematic [test::contents [file join $copy icomp.sch]]
     if {[string first "T {sizes written by cellsizer xschem sg13g2 -x}" $schematic] < 0} {
         error "icomp.sch does not name the command that wrote it"
     }
@@ -147,15 +123,15 @@ test::case "xschem: the kit nokit is refused" {
 test::case "xschem: a garbled sizes file is refused with its line, and nothing is written" {
     set copy [xschem_test::schematics sky130 garbled]
     set before [xschem_test::snapshot $copy]
-    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "unit  M4    \{nfet    4.68" "unit  M4    \{nfet    4.6x8"]
-    set number [lsearch -glob [split [xschem_test::contents $sizes] \n] "*unit  M4 *"]
+    set number [lsearch -glob [split [test::contents $sizes] \n] "*unit  M4 *"]
     xschem_test::refused garbled "*sizes.tcl:[incr number]: unit M4 holds '4.6x8'" $sizes $copy $before
 }
 
 test::case "xschem: a device with no sizes entry is refused, and nothing is written" {
     set copy [xschem_test::schematics sky130 device]
-    xschem_test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
+    test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
         "\{name=M2\n" "\{name=M9\n"
     set before [xschem_test::snapshot $copy]
     xschem_test::refused device "*unit.sch: device M9 has no entry in the unit section*" \
@@ -165,7 +141,7 @@ test::case "xschem: a device with no sizes entry is refused, and nothing is writ
 test::case "xschem: a sizes entry with no device is refused, and nothing is written" {
     set copy [xschem_test::schematics sky130 entry]
     set before [xschem_test::snapshot $copy]
-    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "dict set sizes unit  M2 " "dict set sizes unit  M9    {nfet 1 1 1 1}\ndict set sizes unit  M2 "]
     xschem_test::refused entry "*the sizes entry unit M9 has no device in unit*" $sizes $copy $before
 }
@@ -173,7 +149,7 @@ test::case "xschem: a sizes entry with no device is refused, and nothing is writ
 test::case "xschem: an entry of the other device type is refused" {
     set copy [xschem_test::schematics sky130 type]
     set before [xschem_test::snapshot $copy]
-    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "unit  M2    \{nfet" "unit  M2    \{pfet"]
     xschem_test::refused type "*device M2 is a sky130_fd_pr/nfet_01v8.sym, and its entry is a pfet" \
         $sizes $copy $before
@@ -190,7 +166,7 @@ namespace eval xschem_test {
 proc xschem_test::faults {kit old new} {
     variable nets
     set source [file join build netlist $kit unit.spice]
-    set copy [edited $source [file join $nets $kit unit.spice] $old $new]
+    set copy [test::edited $source [file join $nets $kit unit.spice] $old $new]
     set result [cellsizer::xschem::check [cellsizer::kit::load $kit] sizes/$kit.tcl [list $copy]]
     return [dict get $result faults]
 }
@@ -270,7 +246,7 @@ test::case "size check: no netlist at all fails" {
 
 test::case "size check: a schematic edited after writing is caught" {
     set copy [xschem_test::schematics sky130 edited]
-    xschem_test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
+    test::edited [file join $copy unit.sch] [file join $copy unit.sch] \
         "\{name=M2\nL=0.3\nW=3.33\n" "\{name=M2\nL=0.3\nW=3.4\n"
     set netlist [xschem_test::netlist sky130 unit $copy [file join $copy out]]
     lassign [test::cli check sky130 -netlists [file dirname $netlist]] status output
@@ -283,15 +259,15 @@ test::case "size check: a schematic edited after writing is caught" {
 
 test::case "xschem: a SKY130 device of m units is written as m instances, which the check counts" {
     set copy [xschem_test::schematics sky130 vector]
-    set sizes [xschem_test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "unit  M2    \{nfet    3.33   0.30  1   1\}" "unit  M2    \{nfet    3.33   0.30  1   3\}"]
     cellsizer::xschem::write [cellsizer::kit::load sky130] $sizes $copy "cellsizer xschem sky130"
-    set schematic [xschem_test::contents [file join $copy unit.sch]]
+    set schematic [test::contents [file join $copy unit.sch]]
     if {![regexp {\{name=M2\[2:0\]\nL=0.3\nW=3.33\nnf=1\nmult=1\n} $schematic]} {
         error "unit.sch holds no M2\[2:0\] of one unit each"
     }
     set netlist [xschem_test::netlist sky130 unit $copy [file join $copy out]]
-    if {[regexp -all -line {^XM2\[\d\] .* m=1$} [xschem_test::contents $netlist]] != 3} {
+    if {[regexp -all -line {^XM2\[\d\] .* m=1$} [test::contents $netlist]] != 3} {
         error "the netlist holds no three members of M2"
     }
     set result [cellsizer::xschem::check [cellsizer::kit::load sky130] $sizes [list $netlist]]

@@ -52,28 +52,15 @@ foreach kit {sky130 sg13g2} {
 
 # The decision times and the least output resistance at ss, -40 C, 1.62 V
 # against 'signoff sim' on the schematic and the proof deck of the tool
-proc cace_run::within {label cace reference} {
-    variable band
-    set verdict [cellsizer::cace::judge $cace $reference $band]
-    if {![dict get $verdict pass]} {
-        error [format "%s: CACE %.4g against %.4g, ratio %.4f, outside 5 %%" \
-            $label $cace $reference [dict get $verdict ratio]]
-    }
-}
 
 test::case "cace run: SKY130 decision times at ss, -40 C, 1.62 V within 5 % of signoff sim" {
-    set path [file join $cace_run::results sky130 icomp_short.results decision_ss.csv]
-    set reference [file join $cace_run::cases sky130 signoff_decision_ss.txt]
-    set figures [cellsizer::cace::signoff_figures $reference decision ss]
-    foreach name {decide_pos decide_neg} {
-        cace_run::within $name [expr {1e9 * [cellsizer::cace::figure $path ${name}_ns]}] \
-            [dict get $figures ${name}_ns]
-    }
+    cellsizer::cace::hold_decision \
+        [file join $cace_run::results sky130 icomp_short.results decision_ss.csv] \
+        [file join $cace_run::cases sky130 signoff_decision_ss.txt] ss $cace_run::band
 }
 
 test::case "cace run: SKY130 least output resistance at ss, -40 C, 1.62 V within 5 % of the proof deck" {
-    set path [file join $cace_run::results sky130 unit_short.results output_ss.csv]
-    set reference [file join $cace_run::cases sky130 prove.txt]
-    cace_run::within rout [expr {1e-6 * [cellsizer::cace::figure $path rout_min]}] \
-        [cellsizer::cace::proof_rout $reference sky130 ss -40 1.62]
+    cellsizer::cace::hold_rout \
+        [file join $cace_run::results sky130 unit_short.results output_ss.csv] \
+        [file join $cace_run::cases sky130 prove.txt] sky130 ss -40 1.62 $cace_run::band
 }
