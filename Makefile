@@ -10,7 +10,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SG13G2RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS_SKY130 := icomp unit
+CELLS_SKY130 := icomp unit seg6
 CELLS_SG13G2 := icomp unit
 LAID_SKY130  := icomp
 KITS         := sky130 sg13g2
@@ -31,7 +31,7 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings sizes schematics test signoff compare clean
+.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings sizes decoder schematics test signoff compare clean
 
 all: netlists layouts tables constants sizing
 
@@ -44,16 +44,22 @@ tables: $(TABLES)
 constants: $(CONSTANTS)
 
 # The kits are sized side by side, each on one thread.
-sizing:
+sizing: tables constants
 	$(MAKE) -j2 $(SIZED)
 
 # ---------------------------------------------------------------- netlists
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# xschem exits 1 without a netlist when HOME has no .xschem folder. The
+# kit's folder of the project is added to the symbol path, so that a cell
+# finds the symbols of the cells below it.
 build/netlist/sky130/%.spice: xschem/sky130/%.sch $(wildcard xschem/sky130/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set lvs_netlist 1' -o $(@D) $<
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/sky130' -o $(@D) $<
 	@test -s $@
+
+# The segment netlist holds every cell below it.
+build/netlist/sky130/seg6.spice: $(wildcard xschem/sky130/*.sch)
 
 # The SG13G2 symbols write M lines for LVS, which ngspice cannot run on the
 # kit's subcircuit models, so the cell is written as a subcircuit of X lines.
@@ -117,7 +123,12 @@ sigma: tables constants
 sizes: netlists
 	$(foreach kit,$(KITS),$(CELLSIZER) check $(kit) &&) true
 
-# rewrites the sizes in the committed schematics and symbols
+# the decoder and slice logic of the segment netlist at every code
+decoder: netlists
+	$(CELLSIZER) decoder sky130
+
+# rewrites the sizes in the committed schematics and symbols, and draws the
+# segment cells anew
 schematics:
 	$(foreach kit,$(KITS),$(CELLSIZER) xschem $(kit) &&) true
 

@@ -79,6 +79,15 @@ proc cellsizer::benchcells::text {kit sizes path tsettle header} {
     }]
     lappend lines ".ends"
 
+    # a PMOS mirror of the bias mirror's size, for IREF in the power-up bench
+    lappend lines "" [title mirror] ""
+    lappend lines ".subckt bench_mirror in out vdd"
+    lappend lines {*}[devices $kit $sizes $path bias {
+        MP1  in   in   vdd  vdd
+        MP2  out  in   vdd  vdd
+    }]
+    lappend lines ".ends"
+
     # reference path
     lappend lines "" [title reference] ""
     lappend lines ".subckt bench_reference cref g3 vbn vcas vss"

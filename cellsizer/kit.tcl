@@ -4,7 +4,8 @@
 
 namespace eval cellsizer::kit {
     variable folder [file normalize [file join [file dirname [info script]] .. kits]]
-    variable keys   {name folder limits supply temps corners models spiceinit mismatch devices grid xschem xschem_units}
+    variable keys   {name folder limits supply temps corners models spiceinit mismatch devices grid xschem
+                     xschem_units xschem_body segment}
     variable device_keys {model word polarity lmin wmin instance op columns}
     variable columns {gm gds gmb vth vdsat cgg cdd isub}
 }

@@ -10,6 +10,9 @@ namespace eval cellsizer::size {
     # V1 is placed from an estimate of the window, which the full solve of
     # the cell at vout_lo can miss by a few millivolts.
     variable reserve 0.01
+
+    # decoupling of VBN and VCAS, in cell device units each
+    variable decap_units 4
 }
 
 proc cellsizer::size::least {entries key} {
@@ -40,6 +43,32 @@ proc cellsizer::size::split_cell {cell reference} {
     foreach key {m2 m4 m3a mcas mp} {
         dict set cell $key [units [dict get $cell $key] $reference]
     }
+    return $cell
+}
+
+# ---------------------------------------------------------------- segment
+
+# Devices of the segment beside the cell: the mirror leg that feeds the
+# comparator bias, the decoupling of VBN and VCAS in units of the cell
+# device, and the logic devices of the decoder, the local gates and the
+# latches.
+proc cellsizer::size::segment {kit targets cell} {
+    variable decap_units
+    set mp [dict get $cell mp]
+    set ratio [expr {double([dict get $targets bias_current]) / [dict get $targets reference]}]
+    set unit [expr {[dict get $mp w] / [dict get $mp m]}]
+    set leg [dict merge $mp [dict create w [expr {[dict get $mp w] * $ratio}]]]
+    dict set cell mp3 [units $leg $unit]
+
+    set m1 [dict get $cell m1]
+    set m1_unit [expr {[dict get $m1 w] / (2.0 * [dict get $m1 m])}]
+    dict set cell decap [dict merge [nmos [expr {$decap_units * $m1_unit}] [dict get $m1 l]] \
+        [dict create m $decap_units]]
+
+    set nmos [cellsizer::kit::device $kit nmos]
+    set pmos [cellsizer::kit::device $kit pmos]
+    dict set cell ln [nmos [dict get $nmos wmin] [dict get $nmos lmin]]
+    dict set cell lp [pmos [expr {2.0 * [dict get $pmos wmin]}] [dict get $pmos lmin]]
     return $cell
 }
 

@@ -169,11 +169,18 @@ proc cellsizer::xschem::symbol {kit sizes section path command} {
 
 # ---------------------------------------------------------------- writer
 
-# Every schematic of the folder takes the section of its own name. All files
-# are worked out first, so that a refusal writes nothing.
+# Every drawn schematic of the folder takes the section of its own name, and
+# the segment cells of the kit are drawn anew from the sizes. All files are
+# worked out first, so that a refusal writes nothing.
 proc cellsizer::xschem::write {kit sizes_path folder command} {
     set sizes [cellsizer::sizes::read $sizes_path]
-    set schematics [lsort [glob -nocomplain -directory $folder *.sch]]
+    set segment [dict get $kit segment]
+    set schematics {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.sch]] {
+        if {[file rootname [file tail $path]] ni $segment} {
+            lappend schematics $path
+        }
+    }
     if {![llength $schematics]} {
         error "$folder: no schematic"
     }
@@ -190,9 +197,12 @@ proc cellsizer::xschem::write {kit sizes_path folder command} {
         }
         dict set texts $symbol [symbol $kit $sizes $section $symbol $command]
     }
+    if {[llength $segment]} {
+        set texts [dict merge $texts [cellsizer::segment::texts $kit $sizes $folder $command]]
+    }
     set changed {}
     dict for {path text} $texts {
-        if {[cellsizer::kit::read_file $path] ne $text} {
+        if {![file isfile $path] || [cellsizer::kit::read_file $path] ne $text} {
             cellsizer::kit::write_file $path $text
             lappend changed $path
         }
@@ -323,6 +333,7 @@ proc cellsizer::xschem::netlist_devices {kit path} {
 # length within the band, fingers and units exactly
 proc cellsizer::xschem::check {kit sizes_path netlists {band 0.005}} {
     set sizes [cellsizer::sizes::read $sizes_path]
+    set segment [dict get $kit segment]
     if {![llength $netlists]} {
         error "no netlist to check"
     }
@@ -331,12 +342,18 @@ proc cellsizer::xschem::check {kit sizes_path netlists {band 0.005}} {
     set checked {}
     foreach path $netlists {
         dict for {cell devices} [netlist_devices $kit $path] {
-            if {![dict exists $sizes $cell]} {
+            if {$cell in $segment} {
+                if {[catch {cellsizer::segment::expected $sizes $cell} entries]} {
+                    lappend faults "$cell: $entries"
+                    continue
+                }
+            } elseif {![dict exists $sizes $cell]} {
                 lappend faults "$cell: the sizes hold no $cell section"
                 continue
+            } else {
+                set entries [dict get $sizes $cell]
             }
             lappend checked $cell
-            set entries [dict get $sizes $cell]
             dict for {name device} $devices {
                 if {![dict exists $entries $name]} {
                     lappend faults "$cell $name: in the netlist, not in the sizes"

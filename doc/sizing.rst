@@ -532,6 +532,21 @@ Switch gate edge                                0.4996 ns   0.5 ns    +0.4 ps   
 Latch rise over fall drive                      2.048       2         +0.048     sf, -40 C, 1.62 V
 ==============================================  ==========  ========  =========  =========================
 
+The same command writes the devices of the segment beside the cell, each by a fixed rule, as listed
+below. The committed sizes were rewritten with them by ``cellsizer size`` on the code of this
+release, and every other entry and every prediction stayed the same to the byte.
+
+==========  =====================  =====================  ==============================================
+Device      SKY130 W/L x m (um)    SG13G2 W/L x m (um)    Rule
+==========  =====================  =====================  ==============================================
+MP3         5.36/0.70 x 2          5.01/0.70 x 3          MP1 times bias_current over reference (4 of 16
+                                                          uA), in units near the width of MP1
+MDN, MDC    4.27/2.05 x 4          4.99/2.58 x 4          four units of the cell device, one gate on VBN
+                                                          and one on VCAS
+LN          0.42/0.15              0.15/0.13              the kit's narrowest and shortest NMOS
+LP          0.84/0.15              0.30/0.13              twice the narrowest PMOS at the shortest length
+==========  =====================  =====================  ==============================================
+
 The search of SKY130 found the V1 window shut with M2 at 0.15 um (by 0.300 V at ff, 125 C) and at
 0.20 um (by 0.294 V at ss, 125 C), because the short cascode at its gm/ID has a large saturation
 voltage, and L of 0.30 um met every line with M1 at its matching length. The lowest CBUS and node S
@@ -807,10 +822,12 @@ twelve follower designs, each with two searches of the VCASP diode and one of th
 
 The sizes file is the only source of device sizes. ``cellsizer xschem KIT`` (``make schematics``
 for both kits) reads ``sizes/KIT.tcl`` and writes plain numbers for W, L, nf and m into every device
-instance of every schematic under ``xschem/KIT``. Each schematic takes the section of its own name,
-so ``icomp.sch`` takes the icomp section and ``unit.sch`` the unit section. The latch and bias
-sections have no schematic yet. No schematic reads a Tcl variable or an expression at netlist time,
-because netgen compares numbers.
+instance of every drawn schematic under ``xschem/KIT``. Each drawn schematic takes the section of
+its own name, so ``icomp.sch`` takes the icomp section and ``unit.sch`` the unit section. The same
+command draws the cells of the segment that the kit file names (slice, array, bias, decoder and
+seg6 on SKY130, none yet on SG13G2) anew from the sizes, each device taking the entry that the
+generator gives it ("seg6 segment schematic, SKY130", section 2.5). No schematic reads a Tcl
+variable or an expression at netlist time, because netgen compares numbers.
 
 The parameter names follow the kit's symbols, which the kit files list.
 
@@ -866,6 +883,9 @@ VSS      inout      Sources of M1A and M1B, and every bulk
 
 ``cellsizer check KIT`` (``make sizes``, which ``make test`` runs) reads every netlist under
 ``build/netlist/KIT`` and holds every MOS against its entry in the section named by its subcircuit.
+A subcircuit of a segment cell holds its devices against the entries that the generator gives
+them, so the slice, the array, the bias and the decoder of the seg6 netlist are checked device by
+device against the unit, latch, bias and logic sections.
 The members of a vector instance are counted as the units of one device. The total width W x m and L
 must lie within 0.5 % of the sizes file, and nf and m must be equal. A device on one side only, a
 subcircuit with no section, a value that is no number or lacks the kit's unit, an instance line with

@@ -79,3 +79,11 @@ dict set kit xschem pmos {sg13g2_pr/sg13_lv_pmos.sym   w   l   ng  m     u}
 # The kit's mismatch model scales with m, so the units of a device are one
 # instance with its m.
 dict set kit xschem_units m
+
+# properties that follow the sizes of a drawn device
+foreach {type model} {nmos sg13_lv_nmos pmos sg13_lv_pmos} {
+    dict set kit xschem_body $type "model=$model\nspiceprefix=X"
+}
+
+# The segment is drawn with the regulated cells, which are not sized yet.
+dict set kit segment {}

@@ -88,3 +88,20 @@ dict set kit xschem pmos {sky130_fd_pr/pfet_01v8.sym   W   L   nf  mult  {}}
 # The kit's mismatch model draws one sample an instance whatever its m, so
 # the m units of a device are written as m instances of a vector name.
 dict set kit xschem_units instances
+
+# properties that follow the sizes of a drawn device
+foreach {type model} {nmos nfet_01v8 pmos pfet_01v8} {
+    dict set kit xschem_body $type [string map [list %MODEL% $model] {
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=%MODEL%
+spiceprefix=X
+}]
+}
+
+# cells of the segment drawn by cellsizer/segment.tcl
+dict set kit segment {slice array bias decoder seg6}

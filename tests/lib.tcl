@@ -124,14 +124,20 @@ proc test::inline {deck swaps} {
     return [join $lines \n]
 }
 
-# Runs a bench deck with its xdut line replaced by the given lines, and
-# returns the output and every "name = value" figure it printed.
+# Runs a bench deck with its xdut line and the lines that continue it
+# replaced by the given lines, and returns the output and every
+# "name = value" figure it printed.
 proc test::bench {deck path dut {swaps {}}} {
     set lines {}
+    set dropping 0
     foreach line [split [inline $deck $swaps] \n] {
         if {[string match xdut* $line]} {
             lappend lines $dut
+            set dropping 1
+        } elseif {$dropping && [string match +* $line]} {
+            continue
         } else {
+            set dropping 0
             lappend lines $line
         }
     }

@@ -189,13 +189,13 @@ test::case "comparator: a missing or garbled values table is refused" {
 }
 
 test::case "comparator: a run without its figure or a bench without runs is refused" {
-    set root [file join $comparator_test::folder runs]
-    file delete -force $root
-    test::raises "*no runs of the change bench*" {cellsizer::icompproof::logs $root change recover_ns}
-    file mkdir [file join $root spec change tt_temp_27_vdd_1.8]
-    test::raises "*no run log*" {cellsizer::icompproof::logs $root change recover_ns}
+    set runs [file join $comparator_test::folder runs]
+    file delete -force $runs
+    test::raises "*no runs of the change bench*" {cellsizer::icompproof::logs $runs change recover_ns}
+    file mkdir [file join $runs spec change tt_temp_27_vdd_1.8]
+    test::raises "*no run log*" {cellsizer::icompproof::logs $runs change recover_ns}
     comparator_test::copy [file join runs spec change tt_temp_27_vdd_1.8 run.log] "change_pos_ns = 3\n"
-    test::raises "*no recover_ns printed*" {cellsizer::icompproof::logs $root change recover_ns}
+    test::raises "*no recover_ns printed*" {cellsizer::icompproof::logs $runs change recover_ns}
 }
 
 test::case "comparator: compare and size refuse nokit, size a garbled sizes file" {

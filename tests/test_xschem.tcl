@@ -64,7 +64,7 @@ test::case "xschem: a new size is written once, and a second run changes no byte
     set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
         "unit  M2    \{nfet    3.33" "unit  M2    \{nfet    3.50"]
     set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sky130"]
-    if {[lsort [lmap path $changed {file tail $path}]] ne {unit.sch unit.sym}} {
+    if {[lsort [lmap path $changed {file tail $path}]] ne {slice.sch unit.sch unit.sym}} {
         error "the first run changed [join $changed {, }]"
     }
     set first [xschem_test::snapshot $copy]
@@ -178,7 +178,8 @@ foreach kit {sky130 sg13g2} {
         if {[llength [dict get $result faults]]} {
             error [join [dict get $result faults] \n]
         }
-        if {[lsort [dict get $result cells]] ne {icomp unit}} {
+        set want [lsort -unique [concat {icomp unit} [dict get [cellsizer::kit::load $kit] segment]]]
+        if {[lsort -unique [dict get $result cells]] ne $want} {
             error "checked [dict get $result cells]"
         }
     }

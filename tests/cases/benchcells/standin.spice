@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* standin.spice   resistive bench cells for the decision scan tests
+* standin.spice   stand-in bench cells for the testbench scan tests
 * ----------------------------------------------------------------------------
 
 .param tsettle = 1e-06
@@ -18,4 +18,10 @@ rv1    v1    vss  1meg
 
 .subckt bench_reference cref g3 vbn vcas vss
 rcref  cref  vss  1meg
+.ends
+
+* an ideal mirror: out sources the current that in sinks
+.subckt bench_mirror in out vdd
+vin    vdd   in   0
+fout   vdd   out  vin  1
 .ends

@@ -10,8 +10,11 @@ The parts built so far are the comparator `icomp` of both kits, from schematic t
 on SKY130 and at schematic level on SG13G2, and the device tables, kit constants, mismatch relation,
 unit-cell sizing and comparator sizing of the sizing tool for both kits, with the sized unit cell
 held against ngspice and the sized comparator against the sign-off testbenches. The tool writes its
-sizes into the comparator and unit-cell schematics of both kits, and a check holds every built
-netlist against the sizes file. The parts still to be built are listed in `signoff/pending`.
+sizes into the comparator and unit-cell schematics of both kits, draws the SKY130 segment (slices,
+array, bias, decoder and top) from the sizes, and a check holds every built netlist against the
+sizes file. The SKY130 segment is held on its schematic by its full-scale, output-resistance and
+power-up testbenches, and a check runs its decoder and slice logic at every code. The parts still
+to be built are listed in `signoff/pending`.
 
 ## 1. Use
 
@@ -27,8 +30,9 @@ The commands below are used from the repository root.
 | `make resize` | Rewrites the committed sizes and predictions under `sizes/` from the targets                    |
 | `make proofs` | Holds the committed predictions of the unit cell against ngspice on both kits                  |
 | `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
-| `make compare` | Holds the comparator predictions against the last sign-off run of both kits                   |
-| `make schematics` | Writes the sizes of `sizes/` into the schematics and symbols under `xschem/`              |
+| `make compare` | Holds the comparator and segment figures against the last sign-off run of both kits           |
+| `make schematics` | Writes the sizes of `sizes/` into the schematics and symbols under `xschem/`, and draws the segment cells |
+| `make decoder` | Runs the decoder and slice logic of the SKY130 segment netlist at every code in both modes     |
 | `make sizes` | Holds every MOS of the built netlists against the sizes file within 0.5 %                      |
 | `make venv` | Installs the pinned CACE release from PyPI into `build/venv`                                   |
 | `make cace` | Runs the CACE datasheets of the comparator and the unit cell of both kits whole                 |
@@ -38,7 +42,8 @@ The commands below are used from the repository root.
 is `cellsizer/cellsizer`, and `cellsizer help` lists its commands. The device tables, the kit
 constants, the mismatch relation, the unit-cell and comparator sizing, the schematic writer and the
 size check are described in "Sizing tool, SKY130 and SG13G2", the comparator of both kits in
-"icomp current comparator", the CACE datasheets and their results in "seg6 CACE characterisation
+"icomp current comparator", the SKY130 segment, its testbenches and its decoder check in "seg6
+segment schematic, SKY130", the CACE datasheets and their results in "seg6 CACE characterisation
 of icomp and unit", and the time of CI against its budget in "seg6 CI time budget", all under
 `doc/`.
 
