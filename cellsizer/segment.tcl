@@ -159,16 +159,20 @@ proc cellsizer::segment::array {sizes} {
     return [dict create ports $ports devices $devices instances {}]
 }
 
+# M3R takes its gate from an output stage of the slices' kind, so that it
+# sees the gate voltage of the selected M3A whatever level CAL comes at.
 proc cellsizer::segment::bias {sizes} {
     set devices [list \
         [mos MR2 bias MR2 VBN   VCAS R1] \
         [mos MQ2 bias MQ2 Q2    VCAS Q1] \
-        [mos M3R bias M3R CREF  CAL  Q2] \
+        [mos M3R bias M3R CREF  G3R  Q2] \
         [mos MP1 bias MP1 PD    PD   VDD] \
         [mos MP2 bias MP2 VCAS  PD   VDD] \
         [mos MP3 bias MP3 IBIAS PD   VDD] \
         [mos MDN bias MDN VSS   VBN  VSS] \
         [mos MDC bias MDC VSS   VCAS VSS]]
+    lappend devices {*}[inv CI CAL CALB]
+    lappend devices {*}[inv G3R CALB G3R latch MLN MLP]
     set ports {
         CAL in  VBN inout  VCAS inout  R1 inout  Q1 inout  PD inout  IBIAS inout
         CREF inout  VDD inout  VSS inout

@@ -6,50 +6,60 @@ seg6 CI time budget
 =======
 
 ``.ci/run`` installs what it needs, installs CACE into ``build/venv`` (``make venv``), runs ``make
-test`` and ``make cace-short``, then ``signoff run`` on both configurations and then ``make
-compare``. The figures below come from one run of ``.ci/run`` on a clean clone of commit 23bf716,
-pinned to two cores (``taskset -c 0,1``) with an empty HOME, and from the per-check seconds that
-the sign-off runs wrote into their reports. That run ended with exit 1 for one test alone: without a
-locale, Tcl wrote the degree sign of the CACE datasheets in Latin-1, so they differed from the
-committed ones. The next commit writes that sign as an escape and reads CACE's summaries as UTF-8,
-and changes no simulation.
+test`` and ``make cace-short``, then ``signoff run`` on both configurations side by side and then
+``make compare``. The figures below come from one run of ``.ci/run`` on a clean clone of commit
+9e84401, pinned to two cores (``taskset -c 0,1``) with an empty HOME, and from the per-check
+seconds that the sign-off runs wrote into their reports. That run ended with exit 0.
 
 ==========================================  ===========  ==================================================
 Phase                                       Wall time    Contents
 ==========================================  ===========  ==================================================
-``make venv``                               about 33 s   CACE 2.13.0 and its packages from PyPI, not timed
-                                                         apart in this run (33 s alone on two cores)
-``make test``                               1026 s       tables, constants, netlists, layouts, sizing,
+``make venv``                               29 s         CACE 2.13.0 and its packages from PyPI
+``make test``                               775 s        tables, constants, netlists, layouts, sizing,
                                                          size check, tests
-``make cace-short``                         41 s         14 CACE simulations and their tests
-``signoff run signoff/seg6_sky130.toml``    663 s        DRC, LVS, extraction, three testbenches, faults
-``signoff run signoff/seg6_sg13g2.toml``    240 s        three testbenches on the schematic
-``make compare``                            1 s          comparator predictions against both runs
-Whole run                                   2008 s       limit 60 minutes, target 50 minutes
+``make cace-short``                         37 s         14 CACE simulations and their tests
+``signoff run signoff/seg6_sky130.toml``    2431 s       DRC, LVS, extraction, six testbenches, faults,
+                                                         side by side with the SG13G2 run
+``signoff run signoff/seg6_sg13g2.toml``    505 s        three testbenches on the schematic, side by side
+                                                         with the SKY130 run
+``make compare``                            2 s          comparator and segment figures against both runs
+Whole run                                   3275 s       limit 60 minutes, target 50 minutes
 ==========================================  ===========  ==================================================
+
+The whole run took 54.6 minutes, within the limit of 60 minutes and over the target of 50. The
+previous release took 35.2 minutes in the same kind of run (commit 1fbdceb), when the two sign-off
+runs took 950 s one after the other. With the segment testbenches and their two faults they take
+2431 s side by side.
 
 2. Sign-off runs
 ================
 
 The checks of the two sign-off runs took the times below, each as the report gives it, on two
-cores.
+cores shared by both runs.
 
 ===========  ==========  ==========  ===============================================================
 Check        SKY130 (s)  SG13G2 (s)  Contents
 ===========  ==========  ==========  ===============================================================
-drc          6           --          Magic and KLayout DRC of icomp
+drc          101         --          Magic and KLayout DRC of icomp, while the SG13G2 run started
 lvs          2           --          netgen LVS of icomp
 pex          2           --          extraction of icomp
-spec         523         238         decision and cell-change testbenches at 30 points each, offset
-                                     testbench at 20 samples and at 20 points without mismatch
-faults       139         --          mirror_size and cascode_unit with their rebuilds and runs,
-                                     guard_ring, vt_factor
+spec         1692        503         decision and cell-change testbenches at 30 points each, offset
+                                     testbench at 20 samples and at 20 points without mismatch,
+                                     full-scale and output-resistance testbenches of the segment at
+                                     20 points each and its power-up testbench at 2
+faults       738         --          cascode_short, dead_bias, mirror_size and cascode_unit with
+                                     their rebuilds and runs, guard_ring, vt_factor
 ===========  ==========  ==========  ===============================================================
 
+On two cores sign-off ran two faults at a time and the runs of one fault one after another. The
+cascode-short fault runs the 20 points of the rout row, about 10 minutes, so it is listed first and
+the other five faults run beside it.
+
 One run of each testbench was timed again on one core from its own run folder of a sign-off run
-(``ngspice -b run.sp`` at ss, -40 C and the lowest supply), model loading included. The offset
-figure comes from a ``signoff sim`` run in the work tree of eafaf16, and the others from the
-sign-off run of commit 109622b.
+(``ngspice -b run.sp`` at ss, -40 C and the lowest supply, in the compatibility mode that sign-off's
+runs report), model loading included. The figures of the segment come from the run folders of the
+CI run of commit 9e84401, timed on an otherwise idle machine, and the others from earlier releases
+as before.
 
 ===============  ==============  ==============  ==============
 Testbench        SKY130 (s)      SG13G2 (s)      Ceiling (s)
@@ -57,37 +67,41 @@ Testbench        SKY130 (s)      SG13G2 (s)      Ceiling (s)
 decision         6.0             4.2             10
 cell change      21.7            12.8            none yet
 offset           4.5             not timed       none yet
+fullscale        FULLSCALE       not built       12
+rout             ROUT            not built       15
+powerup          POWERUP         not built       none yet
 ===============  ==============  ==============  ==============
 
-The cell-change testbench of SKY130 runs 2.61 us plus twice T (2.8 us), and is the longest run of
-the sign-off.
+Each run of the segment spends about 17 s loading and expanding the kit's models for its 3884 MOS
+instances, and needs about 3.1 GB. Eight such runs at once ended in the kernel's out-of-memory kill
+on a machine of 24 GB, while two at once, as on two cores, fit.
 
 3. Against the plan
 ===================
 
-The plan budgets CPU minutes on one core. The lines that have runs so far are compared below. The
-other lines belong to testbenches and cells that are not built yet.
+The plan budgets CPU minutes on one core. The lines that have runs so far are compared below.
 
 ==========================================  ===========  ====================================================
 Line                                        Plan (min)   Measured
 ==========================================  ===========  ====================================================
+fullscale                                   4            20 runs of FULLSCALE s, FSMIN min
+rout                                        5            20 runs of ROUT s, ROMIN min
+power-up (own row)                          none         2 runs of POWERUP s, PUMIN min
 decision                                    5            SKY130, 30 runs of 6.0 s, 3.0 min, and the cell
                                                          change, 30 runs of 21.7 s, 10.9 min
 Stretch testbenches                         8            offset, 20 mismatch runs on each kit
 Systematic offset (own row)                 none         20 runs of 4.5 s on SKY130, 1.5 min, and 20 runs
                                                          on SG13G2
-DRC, LVS and extraction                     10           10 s on two cores
-Six faults, with their rebuilds             25           four faults, 139 s on two cores
-SG13G2 sign-off on schematics               10           238 s on two cores, at most 7.9 CPU minutes
+DRC, LVS and extraction                     10           icomp only, 105 s on two cores
+Six faults, with their rebuilds             25           six faults, 738 s on two cores
+SG13G2 sign-off on schematics               10           503 s on two cores beside the SKY130 run
 Tables and kit constants                    8            not timed apart in this run
-Project tests, proofs and CACE              10           CACE short form 63.6 CPU seconds; the tests are
-                                                         not timed apart in this run
+Project tests, proofs and CACE              10           CACE short form 37 s; the tests are not timed
+                                                         apart in this run
 ==========================================  ===========  ====================================================
 
-The decision line is over by the cell-change testbench, which the plan counted inside the decision
-runs: 13.9 CPU minutes against 5. The systematic-offset row has no line in the plan and adds about
-1.5 CPU minutes on SKY130. The CACE short form was timed on its own in a clean clone of commit
-23bf716 ("seg6 CACE characterisation of icomp and unit", section 3). The tables, the constants, the
-sizing and the tests are not timed apart in CI, and together they took the 1026 s of ``make test``.
-The whole run took 33.5 minutes, within the target of 50 minutes on two cores, so the plan's lines
-are not revised yet.
+The full-scale and output-resistance lines are over their ceilings by the model loading of the
+segment alone, and the power-up runs and the cell change have no line. The plan's remaining
+segment lines (mismatch, calibrate, transfer, settling) hold 15 s a run or less, which a run of the
+segment cannot meet, so they must be revised with these figures before their testbenches are built
+("seg6 design review", row B2).

@@ -16,18 +16,24 @@ were found later by reading the architecture and the specification, and nothing 
 them. Rows C1 to C4 were found while the comparator sizing was built, on ngspice runs of the sized
 comparators. Row C5 was found by a random draw of 10 device faults on the extracted SKY130 icomp,
 row C6 by the offset testbench without mismatch on the SG13G2 schematic, and row C7 by a CACE run of
-the unit cell. This release builds the comparator icomp of both kits, laid out and extracted on
-SKY130 and at schematic level on SG13G2, the unit-cell schematics of both kits, and the device
-tables, the kit constants, the mismatch relation, the unit-cell sizing, the comparator sizing and
-the schematic and CACE writers of the tool for both kits. The runs that exist are those of ``signoff
-run`` on both configurations (DRC, LVS and extraction of the SKY130 icomp, the decision and
-cell-change testbenches at 30 points each, the offset testbench at 20 mismatch samples and at 20
-points without mismatch, the mirror-size and cascode-unit faults, and the ring check on the clean
-and the guard-ring fault copy), the table, mismatch, sizing and netlist size checks of ``make
-test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, ``cellsizer prove`` on the
-sized unit cell of both kits, the CACE datasheets of both kits on the schematic netlists, and ``make
-compare`` on the sign-off results ("Sizing tool, SKY130 and SG13G2", sections 3 to 5). Section
-numbers refer to the architecture. The findings are listed in the table below.
+the unit cell. Rows B1 to B4 were found while the SKY130 segment schematic and its testbenches were
+built, on ngspice runs of the whole segment, and rows H1 to H4 by one fresh reviewer who read the
+specification, the architecture and the changes of that step, and ran reduced decks of the segment
+netlist. This release builds the comparator icomp of both kits,
+laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell schematics of both
+kits, the SKY130 segment at schematic level, and the device tables, the kit constants, the mismatch
+relation, the unit-cell sizing, the comparator sizing and the schematic, segment and CACE writers
+of the tool for both kits. The runs that exist are those of ``signoff run`` on both configurations
+(DRC, LVS and extraction of the SKY130 icomp, the decision and cell-change testbenches at 30 points
+each, the offset testbench at 20 mismatch samples and at 20 points without mismatch, the
+full-scale and output-resistance testbenches of the segment at 20 points each and its power-up
+testbench at two, the mirror-size, cascode-unit, cascode-short and dead-bias faults, and the ring
+check on the clean and the guard-ring fault copy), the table, mismatch, sizing, netlist size and
+decoder checks of ``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy,
+``cellsizer prove`` on the sized unit cell of both kits, the CACE datasheets of both kits on the
+schematic netlists, and ``make compare`` on the sign-off results ("Sizing tool, SKY130 and SG13G2",
+sections 3 to 5, and "seg6 segment schematic, SKY130"). Section numbers refer to the architecture.
+The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +128,11 @@ numbers refer to the architecture. The findings are listed in the table below.
      - medium
      - Each circuit fault patches the schematic and the layout generator together, cuts both
        halves of one unit, and shorts the slice that code 1 turns on (section 11).
-     - Not built yet for the unit-width and cascode-short faults and for the extraction of each
-       fault copy. The mirror-size fault is caught by decide_neg.
+     - Partly. The cascode-short fault joins V2 of slice 0, the cell that code 1 turns on, to its
+       V1 in the segment generator, and the rout row on the schematic reads 0.58 to 0.95 MOhm at
+       all 20 points with it (CI run of commit 9e84401). Its layout half, the unit-width fault and
+       the extraction of each fault copy are not built yet. The mirror-size fault is caught by
+       decide_neg.
    * - R9. Follower leakage at 125 C was missing from the offset budget. At 1.98 V and 125 C a
        short pfet_01v8 follower leaks about 14 nA per um at zero VGS, so one 2.4 um wide reads
        +32 nA as negative.
@@ -141,8 +150,13 @@ numbers refer to the architecture. The findings are listed in the table below.
      - low
      - The copy unit that feeds the VCAS diode has no cascode and conducts at VCAS of 0 V
        (section 3).
-     - Not built yet. The power-up transient at ss -40 C and ff 125 C, whose full-scale current
-       must settle within 2 %, is pending.
+     - The copy unit drains the PMOS diode directly. The own row powerup holds the power-up
+       testbench (VDD from 0 V in 10 us, IREF from a PMOS mirror on the same supply, code 63) on
+       the schematic at ss, -40 C and ff, 125 C: IOUTP stays within 1 % of its final value from
+       10 us at both, against 20 us. The dead-bias fault cascodes the copy unit by VCAS in the
+       generator, and gives 41 us, the mark of a bias that did not start, at both corners (CI run
+       of commit 9e84401; "seg6 segment schematic, SKY130", sections 3, 4 and 6). The row waits
+       for the extracted segment.
    * - S1. cal_error_na of section 8 is the CBUS current minus the IOUTP current, and the row has
        only a maximum of 16 nA. A cell that loses current into a low CBUS prints a large negative
        value and passes.
@@ -176,7 +190,9 @@ numbers refer to the architecture. The findings are listed in the table below.
      - medium
      - Addresses 0 to 62 select the cells that codes 1 to 63 add, and address 63 selects none.
        The testbench uses address 0 with code 1, and every address is checked.
-     - Not built yet, because the decoder is not built. The check is listed in signoff/pending.
+     - Partly. The decoder check of ``make test`` holds on the built segment netlist that
+       addresses 0 to 62 select the cells that codes 1 to 63 add and that address 63 selects none
+       ("seg6 segment schematic, SKY130", section 5.1). The calibrate testbench is not built yet.
    * - R11. The cell-change case breaks the decision bench. An ideal source pulls an empty CBUS to
        -6.9 V and voids the run, and with a real cell CBUS sits near 0 V for 0.8 us, so the
        minimum over the run fails cbus_floor.
@@ -201,8 +217,10 @@ numbers refer to the architecture. The findings are listed in the table below.
        1.6). The tool
        adds the substrate current of M2 and of the switch outside the cascode and searches each of
        20 points over the whole window. The SKY130 output sweep finds its least output resistance
-       at vout_lo at all 20 points, within 25 % of the prediction there. The rout row of the
-       segment is pending.
+       at vout_lo at all 20 points, within 25 % of the prediction there. The rout row holds the
+       segment schematic at all 20 points from 14.45 MOhm (ff, -40 C, 1.62 V), each in the first
+       step above vout_lo, and the prediction reads 0.789 to 0.908 of it (CI run of commit
+       9e84401). The row waits for the extracted segment.
    * - R13. The drain-voltage difference between CBUS and node S alone exceeds the 10 nA offset
        budget, and cal_error reaches 22.1 nA at sf, -40 C and 1.62 V with a cell of 2.56/0.20.
      - high
@@ -291,8 +309,8 @@ numbers refer to the architecture. The findings are listed in the table below.
      - medium
      - None in this release. The comparator sizing already counts 23.1 nA of systematic offset on
        SG13G2 against 10 nA (row C1), and a sizing that meets it is not found yet.
-     - The SG13G2 row offset_sys, printed as a stretch row until the sizing meets it, and
-       plan:size:comparator.
+     - The SG13G2 row offset_sys, binding, held in signoff/pending with its figure for the
+       schematic until the sizing meets it, and plan:size:comparator.
    * - C7. A SKY130 device of m units in one instance has the mismatch of one unit. The SKY130
        mismatch section draws one sample an instance whatever its m, so 200 unit cells with each
        half of M1 written as one instance of m=3 gave a sigma/I of 1.374 % in a CACE run, against
@@ -304,3 +322,88 @@ numbers refer to the architecture. The findings are listed in the table below.
        because its models scale the mismatch with it.
      - The sigma/I of the short CACE run on both kits, and the vector-instance cases of
        ``tests/test_xschem.tcl``.
+   * - B1. Node sets cannot hold the latch states of the segment. With a node set on both slave
+       nodes of each of the 63 latches, each Newton iteration of the segment took 8.4 times as long
+       (33.2 s against 4.0 s of device loading for 203 iterations), every point of a DC sweep took
+       the 29 iterations of a whole operating point, and at fs, -40 C and 1.62 V the operating
+       point left the latch of cell 0 off despite its node set.
+     - medium
+     - Every segment testbench loads its codes through the clock in a transient, and the output
+       resistance is read from a slow ramp of IOUTP in place of a DC sweep (section 8 asks for
+       node sets).
+     - The full-scale, output-resistance and power-up testbenches at every point of their rows,
+       and a second simulation that holds IOUTP at 0.7000 V and 0.7092 V at fs, -40 C and
+       1.62 V (17.13 MOhm against 17.46 MOhm of the testbench).
+   * - B2. A run of the whole segment costs more than the plan's ceilings. Loading and expanding
+       the kit's models for its 3884 MOS instances takes about 17 s and 3.1 GB a run, so a
+       full-scale run took 30 s and an output-resistance run 26 s on one core, against 12 s and
+       15 s, and the cascode-short fault runs its 20 points one after another. Eight runs at once
+       on this machine's 24 GB ended in the kernel's out-of-memory kill. The CI run of commit
+       9e84401 took 54.6 minutes on two cores, over the 50-minute target, before the mismatch,
+       calibrate, transfer and settling testbenches and the layout of the segment.
+     - high
+     - None that meets the plan's table yet. The long fault is listed first, so that the others
+       run beside it, and the two sign-off runs go side by side. The CPU lines of the segment
+       testbenches must be revised with these figures before their next issue ("seg6 CI time
+       budget").
+     - The CI time of each release, reported in "seg6 CI time budget".
+   * - B3. While the bias is off at power-up, the V1 and V2 nodes of the cells float, and Newton
+       took about 30 iterations a time step, so 12 us of the power-up testbench took 9.4 minutes.
+     - low
+     - The power-up testbench places 1 TOhm from every node to ground (.option rshunt), which
+       carries 1.6 pA at VDD, and the run takes 89 s.
+     - The power-up row on the clean segment, and the dead-bias fault, which still rests at
+       1.5 nA with the shunts in place and gives 41 us.
+   * - B4. The output resistance read between solver points misses the bottom of the window. The
+       first testbench took slopes only at time points at or above vout_lo and read 18.87 MOhm at
+       fs, -40 C and 1.62 V at 0.713 V, where the swept cell gives about 17 MOhm at 0.700 V. With a
+       time point forced at vout_lo, the unequal steps after that corner gave 4.03 MOhm from
+       currents of picoamperes.
+     - medium
+     - The ramp passes vout_lo at a corner of unchanged slope, the run is read on a grid of 10 us
+       that holds vout_lo, and each step of the grid above vout_lo gives one slope.
+     - ``tests/test_segment_benches.tcl`` on stand-in blocks: 9.9 and 10.1 MOhm read as they
+       are, a slope of 1 MOhm below vout_lo is left out, a knee found on either side, and a block
+       of no unit current or no slope prints no figure. The second simulation of row B1.
+   * - H1. M3R works in triode while the comparator is reset. On a deck of the segment's bias and
+       comparator with one selected cell and CRST high, node S sat at 0.62 to 1.21 V, M3R kept 2
+       to 100 mV of VDS against 66 to 168 mV of VDSAT at 17 points while M3A was saturated, and the
+       cell drew up to 14.4 nA more than the reference unit (sf, -40 C, 1.98 V). The same reviewer
+       found that a gate of M3R on the CAL pin follows the driver of CAL, and a CAL 100 mV below
+       VDD moved the reference current by up to 4.3 nA.
+     - high
+     - The gate of M3R is now driven from CAL through an inverter and an output stage of the
+       slices' kind, so it sees the gate voltage of the selected M3A whatever level CAL comes at.
+       The triode of M3R is row C1, whose fix changes the architecture.
+     - plan:size:comparator, and the calibrate testbench with its COUT rows, which is the next
+       issue of the segment.
+   * - H2. The power-up testbench passed a final current of the wrong size. It required only more
+       than half of 63 units, so a code of 32 or a bias settling 40 % low printed a start-up time.
+     - medium
+     - The testbench measures IREF through a 0 V source and prints 41 us unless the final current
+       lies within 2 % of 63 times IREF.
+     - ``tests/test_segment_benches.tcl``: a dead bias, 32 units and finals 2.1 % high and low
+       give 41 us, and finals 1.9 % high and low settle. The clean segment reads 1.0002 (ss) and
+       1.0014 (ff) of 63 units in a ``signoff sim`` of the working tree before the CI run.
+   * - H3. The output-resistance testbench reads a little high. Its least lies in the first step
+       of 9 to 13 mV above vout_lo, where the resistance rises steeply, and a DC sweep of 0.5 mV on
+       a reduced deck of the same bias and cells read 0.8 to 3.4 % lower at vout_lo, and 4.0 % at
+       ss, -40 C and 1.62 V (17.36 MOhm against 18.06 MOhm).
+     - low
+     - None in this release. A grid of 5 us brought the same point to 17.51 MOhm (+0.8 %), but
+       made each run about 13 s longer, and the rout row and its fault run 40 times in CI. The
+       margin to 10 MOhm is 44 %.
+     - A run of the testbench at a tolerance of 1e-4 and the DC sweep agree within 0.2 % over the
+       same step of the grid at ss, -40 C and 1.62 V (17.92 and 17.89 MOhm), so the reading is
+       the slope of that step.
+   * - H4. The switch gates overshoot the rails at every handover. The long NMOS of the skewed
+       output stages (0.52/4 um) couples the edge of its input into the switch gate, so GP and
+       GN swing from -0.37 to 2.12 V on a slice at tt and 1.8 V, and the reviewer found up to
+       0.5 V beyond either rail at other corners, with V2 dipping 0.21 V when calibration mode
+       ends at ss.
+     - low
+     - None in this release. The latch sizing makes the output NMOS long where it would be
+       narrower than the kit allows, and a short switching NMOS in series with a long one would
+       keep the skew without the coupling.
+     - A test of the slice transient, listed as a miss, that holds the gates within 0.3 V of the
+       rails.

@@ -23,11 +23,12 @@ slice       cascode M2, data switches M4 and M5, calibration switch M3A, local  
 array       both halves of the 63 cell devices M1, of the IREF unit (MR1), of the  134      398
             calibration reference unit (MQ1) and of the copy unit (MC1), and the
             VCAS diode (MCAS, MCASB)
-bias        IREF cascode MR2, reference path MQ2 and M3R, PMOS mirror MP1, MP2,    8        32
-            comparator bias leg MP3, decoupling of VBN (MDN) and VCAS (MDC)
+bias        IREF cascode MR2, reference path MQ2 and M3R with the driver of its    12       36
+            gate, PMOS mirror MP1, MP2, comparator bias leg MP3, decoupling of VBN
+            (MDN) and VCAS (MDC)
 decoder     row and column decoders of three bits each                             200      200
 icomp       the comparator ("icomp current comparator")                            23       37
-seg6        63 slices, the array, the bias, the decoder and icomp                  0        3880
+seg6        63 slices, the array, the bias, the decoder and icomp                  0        3884
 ==========  =====================================================================  =======  =========
 
 The ports of ``seg6`` are those of the plan. IREF is the gate line VBN of every array device, into
@@ -99,8 +100,9 @@ diode of the plan. The copy unit drains the PMOS diode MP1 directly, with no cas
 while VCAS is still 0 V. MP2 feeds the VCAS diode, and MP3 feeds IBIAS of the comparator with
 4 uA, the bias_current target of the sizing, at a quarter of the width of MP1 (two units of
 5.36/0.7 um against nine of 4.76/0.7 um). The calibration reference path is MQ2 on the reference
-unit and M3R, whose gate is CAL, as high as G3 of the selected cell while both conduct. M3R drains
-CREF, node S of the comparator. MDN and MDC are four units each of the cell device, with their
+unit and M3R, which drains CREF, node S of the comparator. The gate of M3R is driven from CAL
+through an inverter and an output stage of the slices' kind, so it rises to VDD like G3 of the
+selected cell whatever level CAL comes at. MDN and MDC are four units each of the cell device, with their
 gates on VBN and VCAS and drain, source and bulk on VSS.
 
 2.4 Decoder
@@ -173,12 +175,15 @@ the steps from vout_lo to VDD, and rout_vout_v is the middle of that step. A ste
 rises by 1 fA or less is no candidate. A cell that sinks less than 8 or more than 24 uA at vout_lo,
 or a ramp with no candidate, prints no figure, so the run gives no value. Slopes taken between the
 unequal steps of the solver right after a corner of the ramp gave a few MOhm from currents of
-picoamperes, which is why the grid is used.
+picoamperes, which is why the grid is used. The output resistance rises steeply above vout_lo, so
+the first step reads 0.8 to 3.4 % above the slope at vout_lo itself that a DC sweep of 0.5 mV steps
+gives ("seg6 design review", row H3).
 
 The power-up testbench raises VDD, the input of the PMOS mirror that makes IREF, and both outputs
 from 0 in 10 us, with D held at VDD and a clock of 2 us whose high level follows VDD. The final
 current is IOUTP at 40 us. powerup_us is the time after which IOUTP stays within 1 % of it. A final
-current below half of 63 units gives 41 us, the mark of a bias that did not start. While
+current more than 2 % from 63 times the IREF of that moment, which the testbench measures through a
+0 V source, gives 41 us, the mark of a bias that did not start or started wrong. While
 the bias is still off, the V1 and V2 nodes float, and Newton needed about 30 iterations a time step,
 so the testbench places 1 TOhm from every node to ground, which carries 1.6 pA at VDD. The own row
 powerup holds powerup_us at 20 us or less.
@@ -186,7 +191,29 @@ powerup holds powerup_us at 20 us or less.
 4. Results
 ==========
 
-RESULTS
+The figures below come from ``signoff run signoff/seg6_sky130.toml`` in the CI run of a clean clone
+of commit 9e84401, pinned to two cores, on the schematic netlist of the segment at every point of
+each row.
+
+===========  ======================  ===============================  ================  ======
+Row          Limit                   Worst                            Range             Points
+===========  ======================  ===============================  ================  ======
+full_scale   0.98784 to 1.02816 mA   1.0098 mA (ff, -40 C, 1.98 V)    1.0082 to 1.0098  20
+rout         at least 10 MOhm        14.45 MOhm (ff, -40 C, 1.62 V)   14.45 to 24.37    20
+powerup      at most 20 us           10 us (ss, -40 C and ff, 125 C)  10                2
+power        stretch                 2.2279 mW (ff, 125 C, 1.98 V)    1.7263 to 2.2279  20
+===========  ======================  ===============================  ================  ======
+
+Both outputs give the same full scale within 0.14 uA at every point. The least output resistance
+lies in the first step of the grid above vout_lo (0.700 to 0.709 V at 1.62 V and 0.700 to 0.713 V
+at 1.98 V) at all 20 points, and is lowest at -40 C, where M2 comes near the edge of saturation.
+The full-scale current settles within 1 % by the end of the supply ramp at both corners, so the
+bias starts with the supply and adds no delay of its own. The power rises at 125 C by up to 5.7 %
+above the hand value of section 5.2, which is the leakage of the logic.
+
+A second simulation holds the output-resistance figure at fs, -40 C and 1.62 V, where the
+testbench reads 17.46 MOhm over 0.700 to 0.709 V. A transient on the same netlist that loads code 1
+and holds IOUTP at 0.7000 V and then at 0.7092 V for 200 us each gives 17.13 MOhm, 1.9 % lower.
 
 5. Own checks
 =============
@@ -232,6 +259,12 @@ power_mw               VDD times the currents of the cells and the bias, every  
                        point
 =====================  =============================================================  ==========
 
+In the CI run of commit 9e84401 every comparison passed. The tool's least output resistance reads
+0.789 (sf, -40 C, 1.62 V) to 0.908 (ss, 125 C, 1.98 V) of the testbench's at the 20 points, low at
+every point as on the lone unit cell ("Sizing tool, SKY130 and SG13G2", section 3.5). The full
+scale lies 0.02 % to 0.17 % above 1.008 mA, and the power 0.10 % (ss, -40 C, 1.62 V) to 5.70 % (ff,
+125 C, 1.98 V) above the hand value.
+
 The hand currents are the 63 cells, IREF, the copy unit, the VCAS leg, the comparator bias and
 its two copies inside the comparator (MC and the follower bias MT), each from the W/L ratios of its
 mirror. On the committed sizes they are 1008, 16, 16, 16, 4.004 and 4.504 uA, 1064.51 uA in all,
@@ -242,12 +275,23 @@ and cells twice as wide in the sizes, must fail their comparisons.
 6. Fault
 ========
 
-``tests/faults/cascode_short.patch`` makes the generator join V2 of slice 0, the cell that code 1
-turns on, to its V1, so that cell sinks its current through M1 alone. Its build draws the schematics
-again and rebuilds the netlists, and sign-off must find the rout row failing. The layout half of
-the fault comes with the slice layout.
+Two faults of the segment are planted as patches of the generator. Each build draws the
+schematics again and rebuilds the netlists, and sign-off must find its row failing.
 
-FAULTRESULT
+=============================  =========================================  ==========================
+Fault                          Patch                                      Caught by
+=============================  =========================================  ==========================
+``cascode_short.patch``        V2 of slice 0, the cell that code 1 turns  rout, 0.58 to 0.95 MOhm at
+                               on, joined to its V1, so the cell sinks    all 20 points
+                               through M1 alone
+``dead_bias.patch``            the copy unit drains the PMOS diode        powerup, 41 us at both
+                               through a cascode on VCAS                  corners
+=============================  =========================================  ==========================
+
+The figures are those of the same CI run. With the dead bias, VCAS rested at 0.17 V and IREF at
+VDD, and IOUTP carried 1.5 nA at 40 us at ss, -40 C (a run of the power-up testbench on a
+generated copy, read by hand). The layout half of the cascode-short fault comes with the slice
+layout.
 
 7. Not built yet
 ================

@@ -171,6 +171,31 @@ test::case "decoder: a slice netlist with GP driven from the wrong gate is caugh
     decoder_test::expect $faults "code *: XS* has both data switches *"
 }
 
+# ---------------------------------------------------------------- gate swing
+
+# The gate of the long NMOS of each skewed output stage couples the edge of
+# its input into the switch gate, which overshoots both rails.
+test::miss "decoder: the switch gates of a slice stay within 0.3 V of the rails" \
+    "at tt and 1.8 V GP swings from -0.37 to 2.12 V and GN from -0.30 to 2.12 V"
+
+test::case "decoder: the switch gates of a slice stay within 0.3 V of the rails" {
+    decoder_test::tables
+    set plots [cellsizer::raw::read [file join $decoder_test::folder slice slice.raw]]
+    set vectors [dict get [lindex $plots 0] vectors]
+    set faults {}
+    foreach gate {gp gn g3} {
+        set values [dict get $vectors xs.$gate]
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {$low < -0.3 || $high > 1.8 + 0.3} {
+            lappend faults [format "%s from %.3f to %.3f V" [string toupper $gate] $low $high]
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults {, }]
+    }
+}
+
 # ---------------------------------------------------------------- levels and input
 
 test::case "decoder: levels just past 10 % and 90 % of the supply" {

@@ -51,7 +51,7 @@ test::case "segment: the cells hold the devices the plan names" {
     }
     # slice: M2, M4, M5, M3A and 44 logic devices; array: two halves of 63
     # cells and of the three bias units and the two VCAS diode devices
-    set want [dict create slice 48 array [expr {2 * 63 + 6 + 2}] bias 8 decoder 200]
+    set want [dict create slice 48 array [expr {2 * 63 + 6 + 2}] bias 12 decoder 200]
     if {$counts ne $want} {
         error "the cells hold $counts devices, not $want"
     }

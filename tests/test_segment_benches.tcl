@@ -37,10 +37,10 @@ proc segment_scan::silent {figures keys} {
 # ---------------------------------------------------------------- rout
 
 # IOUTP sinks 16 uA at vout_lo and rises with a slope of 1/low below the
-# knee and 1/high above it
+# knee and 1/high above it, the change spread over some 20 mV
 proc segment_scan::cell {low high {knee 1.2} {unit 16u}} {
-    return [list [format "bout outp 0 i = %s + min(v(outp) - 0.7, %g) / %s + max(v(outp) - %g, 0) / %s" \
-        $unit [expr {$knee - 0.7}] $low $knee $high]]
+    return [list [format "bout outp 0 i = %s + (v(outp) - 0.7) / %s + 20m * ln(1 + exp((v(outp) - %g) / 20m)) * (1 / %s - 1 / %s)" \
+        $unit $low $knee $high $low]]
 }
 
 proc segment_scan::rout {name lines} {
@@ -54,11 +54,11 @@ test::case "segment scan: rout just past 10 MOhm either way is printed as it is"
     }
 }
 
-# The grid takes the current between the solver's time steps, so a knee of
-# the stand-in that falls between them moves the steps beside it by about
-# 2 %.
+# The grid takes the current between the solver's time steps, so a sharp
+# knee that falls between them reads low in the step beside it (4.1 MOhm
+# where 5 MOhm begins at a sharp knee), and the stand-in's knees are smooth.
 test::case "segment scan: the least rout is found below and above the knee" {
-    foreach {low high knee want} {20meg 5meg 1.2 5 5meg 20meg 0.75 5} {
+    foreach {low high knee want} {20meg 5meg 1.2 5 5meg 20meg 0.9 5} {
         set figures [segment_scan::rout "knee$low" [segment_scan::cell $low $high $knee]]
         test::near "least rout" [segment_scan::figure $figures rout_min_mohm] $want 0.15
         set where [segment_scan::figure $figures rout_vout_v]
@@ -143,12 +143,21 @@ test::case "segment scan: a step just past and just inside 1 % at 15 us" {
     }
 }
 
-test::case "segment scan: a dead bias and a bias at a third give 41 us" {
+test::case "segment scan: a dead bias, 32 units and a final just past 2 % give 41 us" {
     foreach {name lines} {
-        dead  {"bp outp 0 i = 1n"}
-        third {"bp outp 0 i = 0.336m"}
+        dead      {"bp outp 0 i = 1n"}
+        half      {"bp outp 0 i = 0.512m"}
+        high      {"bp outp 0 i = 1.0292m"}
+        low       {"bp outp 0 i = 0.9868m"}
     } {
         set figures [segment_scan::powerup $name $lines]
         test::near "powerup of a $name bias" [segment_scan::figure $figures powerup_us] 41 1e-9
+    }
+}
+
+test::case "segment scan: a final just inside 2 % of 63 units of IREF settles" {
+    foreach current {1.0272m 0.9888m} {
+        set figures [segment_scan::powerup in$current [list "bp outp 0 i = $current"]]
+        test::near "powerup at $current" [segment_scan::figure $figures powerup_us] 0 0.6
     }
 }

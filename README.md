@@ -49,7 +49,7 @@ of icomp and unit", and the time of CI against its budget in "seg6 CI time budge
 
 `make signoff` runs the sign-off of both configurations, and `make compare` then reads their
 results. A sign-off run takes minutes. The continuous integration runs `make venv`, `make test`,
-`make cace-short`, both sign-off runs and `make compare` in that order.
+`make cace-short`, both sign-off runs side by side and then `make compare`.
 
 ```
 signoff run signoff/seg6_sky130.toml
