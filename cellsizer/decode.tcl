@@ -118,6 +118,16 @@ proc cellsizer::decode::deck_head {kit title netlist} {
         "vdd  vdd  0  $supply"]
 }
 
+# One run of a deck that writes the raw file of its name, and its one plot
+proc cellsizer::decode::run {kit work name lines} {
+    cellsizer::kit::ngspice $kit $work "[join $lines \n]\n"
+    set plots [cellsizer::raw::read [file join $work $name.raw]]
+    if {[llength $plots] != 1} {
+        error "the $name run wrote [llength $plots] plots, not 1"
+    }
+    return [lindex $plots 0]
+}
+
 proc cellsizer::decode::vector {plot name} {
     set bare [cellsizer::raw::bare $name]
     if {![dict exists $plot vectors $bare]} {
@@ -159,12 +169,7 @@ proc cellsizer::decode::decoder_table {kit cells netlist work} {
     lappend lines [format "tran 1n %g 0 5n" [expr {$codes * $step}]]
     lappend lines "write decoder.raw $vectors"
     lappend lines ".endc" ".end"
-    cellsizer::kit::ngspice $kit $work "[join $lines \n]\n"
-    set plots [cellsizer::raw::read [file join $work decoder.raw]]
-    if {[llength $plots] != 1} {
-        error "the decoder run wrote [llength $plots] plots, not 1"
-    }
-    set plot [lindex $plots 0]
+    set plot [run $kit $work decoder $lines]
     set time [vector $plot time]
     set table [dict create]
     foreach port $outputs vector $vectors {
@@ -223,12 +228,7 @@ proc cellsizer::decode::slice_table {kit cells netlist work} {
     lappend lines [format "tran 1n %g 0 2n" $stop]
     lappend lines "write slice.raw v(xs.gp) v(xs.gn) v(xs.g3)"
     lappend lines ".endc" ".end"
-    cellsizer::kit::ngspice $kit $work "[join $lines \n]\n"
-    set plots [cellsizer::raw::read [file join $work slice.raw]]
-    if {[llength $plots] != 1} {
-        error "the slice run wrote [llength $plots] plots, not 1"
-    }
-    set plot [lindex $plots 0]
+    set plot [run $kit $work slice $lines]
     set time [vector $plot time]
     set table [dict create]
     for {set state 0} {$state < $states} {incr state} {

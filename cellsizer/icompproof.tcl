@@ -56,8 +56,10 @@ proc cellsizer::icompproof::row {values name} {
     return [dict get $values $name]
 }
 
-# A figure printed by every run of a bench, read from the run logs
-proc cellsizer::icompproof::logs {folder bench figure} {
+# Every value printed under a figure by every run of a bench: a list of
+# point and values, one a run. A run folder that names no corner with temp
+# and vdd gives a point of its name alone.
+proc cellsizer::icompproof::figures {folder bench figure} {
     set runs [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]]
     if {![llength $runs]} {
         error "[file join $folder spec $bench]: no runs of the $bench bench"
@@ -69,17 +71,34 @@ proc cellsizer::icompproof::logs {folder bench figure} {
             error "$path: no run log"
         }
         set found {}
+        set number 0
         foreach line [split [cellsizer::kit::read_file $path] \n] {
-            if {[regexp "^$figure = (\\S+)\\s*$" $line -> value]} {
-                set found $value
+            incr number
+            if {[regexp "^$figure = (.*)$" $line -> value]} {
+                set value [string trim $value]
+                if {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
+                    error "$path:$number: $figure is '$value', no number"
+                }
+                lappend found $value
             }
         }
-        if {![string is double -strict $found]} {
+        if {![llength $found]} {
             error "$path: no $figure printed"
         }
-        lappend result [list [point [file tail $run]] $found]
+        set name [file tail $run]
+        if {[catch {point $name} at]} {
+            set at [dict create process $name temp {} vdd {}]
+        }
+        lappend result [list $at $found]
     }
     return $result
+}
+
+# The last value of a figure printed by every run of a bench
+proc cellsizer::icompproof::logs {folder bench figure} {
+    return [lmap entry [figures $folder $bench $figure] {
+        list [lindex $entry 0] [lindex $entry 1 end]
+    }]
 }
 
 # ---------------------------------------------------------------- comparisons

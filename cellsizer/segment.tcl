@@ -321,14 +321,7 @@ proc cellsizer::segment::device_text {kit sizes device x y} {
     set bulk [expr {$type eq "nmos" ? "VSS" : "VDD"}]
     lassign [dict get $sizes $section $entry] word w l nf m
     lassign [dict get $kit xschem $type] symbol wkey lkey nfkey mkey unit
-    set units [expr {int($m)}]
-    set label $name
-    if {[dict get $kit xschem_units] eq "instances"} {
-        if {$units > 1} {
-            set label "$name\[[expr {$units - 1}]:0\]"
-        }
-        set units 1
-    }
+    lassign [cellsizer::xschem::units $kit $name $m] label units
     set lines [list "C \{$symbol\} $x $y 0 0 \{name=$label"]
     lappend lines "$lkey=[cellsizer::xschem::number $l $unit]"
     lappend lines "$wkey=[cellsizer::xschem::number $w $unit]"

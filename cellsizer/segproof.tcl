@@ -10,45 +10,6 @@ namespace eval cellsizer::segproof {
     variable cells       63
 }
 
-# ---------------------------------------------------------------- runs
-
-# Every value printed under a figure by every run of a bench: a list of
-# point and values, one a run
-proc cellsizer::segproof::figures {folder bench figure} {
-    set runs [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]]
-    if {![llength $runs]} {
-        error "[file join $folder spec $bench]: no runs of the $bench bench"
-    }
-    set result {}
-    foreach run $runs {
-        set path [file join $run run.log]
-        if {![file isfile $path]} {
-            error "$path: no run log"
-        }
-        set found {}
-        set number 0
-        foreach line [split [cellsizer::kit::read_file $path] \n] {
-            incr number
-            if {[regexp "^$figure = (.*)$" $line -> value]} {
-                set value [string trim $value]
-                if {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
-                    error "$path:$number: $figure is '$value', no number"
-                }
-                lappend found $value
-            }
-        }
-        if {![llength $found]} {
-            error "$path: no $figure printed"
-        }
-        set name [file tail $run]
-        if {[catch {cellsizer::icompproof::point $name} point]} {
-            set point [dict create process $name temp {} vdd {}]
-        }
-        lappend result [list $point $found]
-    }
-    return $result
-}
-
 # ---------------------------------------------------------------- hand values
 
 proc cellsizer::segproof::ratio {kit sizes section names reference} {
@@ -177,10 +138,10 @@ proc cellsizer::segproof::compare {kit sizes rows folder} {
     variable power_band
     set fullscale [hand_fullscale $kit $sizes]
     return [dict create \
-        rout      [judge_rout $rows [figures $folder rout rout_min_mohm]] \
-        fullscale [judge_hand "full scale" mA [figures $folder fullscale fs_ma] \
+        rout      [judge_rout $rows [cellsizer::icompproof::figures $folder rout rout_min_mohm]] \
+        fullscale [judge_hand "full scale" mA [cellsizer::icompproof::figures $folder fullscale fs_ma] \
             [list apply {{value point} {return $value}} $fullscale] $fs_band] \
-        power     [judge_hand "power" mW [figures $folder fullscale power_mw] \
+        power     [judge_hand "power" mW [cellsizer::icompproof::figures $folder fullscale power_mw] \
             [list apply {{kit sizes point} {
                 cellsizer::segproof::hand_power $kit $sizes [dict get $point vdd]
             }} $kit $sizes] $power_band]]

@@ -14,6 +14,19 @@ proc cellsizer::xschem::number {value unit} {
     return $text$unit
 }
 
+# The instance name and multiplier of a device of m units. A kit whose
+# mismatch model draws one sample an instance takes a vector of m members.
+proc cellsizer::xschem::units {kit name m} {
+    set units [expr {int($m)}]
+    if {[dict get $kit xschem_units] eq "instances"} {
+        if {$units > 1} {
+            return [list "$name\[[expr {$units - 1}]:0\]" 1]
+        }
+        return [list $name 1]
+    }
+    return [list $name $units]
+}
+
 # The kit's device type of a symbol, or nothing
 proc cellsizer::xschem::symbol_type {kit symbol} {
     dict for {type row} [dict get $kit xschem] {
@@ -81,14 +94,7 @@ proc cellsizer::xschem::schematic {kit sizes section path command} {
             error "$path: device $name is a $symbol, and its entry is a $word"
         }
         lassign [dict get $kit xschem $type] symbol_name wkey lkey nfkey mkey unit
-        set units [expr {int($m)}]
-        set label $name
-        if {[dict get $kit xschem_units] eq "instances"} {
-            if {$units > 1} {
-                set label "$name\[[expr {$units - 1}]:0\]"
-            }
-            set units 1
-        }
+        lassign [units $kit $name $m] label units
         regsub {(^|\s)name=\S+} $block "\\1name=$label" block
         foreach {key value} [list $wkey [number $w $unit] $lkey [number $l $unit] \
                 $nfkey [expr {int($nf)}] $mkey $units] {

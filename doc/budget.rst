@@ -57,9 +57,9 @@ the other five faults run beside it.
 
 One run of each testbench was timed again on one core from its own run folder of a sign-off run
 (``ngspice -b run.sp`` at ss, -40 C and the lowest supply, in the compatibility mode that sign-off's
-runs report), model loading included. The figures of the segment come from the run folders of the
-CI run of commit 9e84401, timed on an otherwise idle machine, and the others from earlier releases
-as before.
+runs report), model loading included. The runs of the segment were timed two to three times each
+from ``signoff sim`` folders of the working tree of this release, with no other simulation on the
+machine, and the range is given. The others come from earlier releases as before.
 
 ===============  ==============  ==============  ==============
 Testbench        SKY130 (s)      SG13G2 (s)      Ceiling (s)
@@ -67,9 +67,9 @@ Testbench        SKY130 (s)      SG13G2 (s)      Ceiling (s)
 decision         6.0             4.2             10
 cell change      21.7            12.8            none yet
 offset           4.5             not timed       none yet
-fullscale        FULLSCALE       not built       12
-rout             ROUT            not built       15
-powerup          POWERUP         not built       none yet
+fullscale        30 to 38        not built       12
+rout             26 to 32        not built       15
+powerup          89 to 118       not built       none yet
 ===============  ==============  ==============  ==============
 
 Each run of the segment spends about 17 s loading and expanding the kit's models for its 3884 MOS
@@ -84,9 +84,11 @@ The plan budgets CPU minutes on one core. The lines that have runs so far are co
 ==========================================  ===========  ====================================================
 Line                                        Plan (min)   Measured
 ==========================================  ===========  ====================================================
-fullscale                                   4            20 runs of FULLSCALE s, FSMIN min
-rout                                        5            20 runs of ROUT s, ROMIN min
-power-up (own row)                          none         2 runs of POWERUP s, PUMIN min
+fullscale                                   4            20 runs of 30 to 38 s, 10 to 13 min
+rout                                        5            20 runs of 26 to 32 s, 9 to 11 min, and as many
+                                                         again for the cascode-short fault
+power-up (own row)                          none         2 runs of 89 to 118 s, 3 to 4 min, and as many
+                                                         again for the dead-bias fault
 decision                                    5            SKY130, 30 runs of 6.0 s, 3.0 min, and the cell
                                                          change, 30 runs of 21.7 s, 10.9 min
 Stretch testbenches                         8            offset, 20 mismatch runs on each kit

@@ -193,7 +193,10 @@ powerup holds powerup_us at 20 us or less.
 
 The figures below come from ``signoff run signoff/seg6_sky130.toml`` in the CI run of a clean clone
 of commit 9e84401, pinned to two cores, on the schematic netlist of the segment at every point of
-each row.
+each row. The driver of M3R and the IREF check of the power-up testbench came after that run. M3R
+is off in normal mode, and the power-up figures of the clean segment are those of its final
+current against IREF, 1.0002 (ss) and 1.0014 (ff) of 63 units in a ``signoff sim`` of the working
+tree.
 
 ===========  ======================  ===============================  ================  ======
 Row          Limit                   Worst                            Range             Points

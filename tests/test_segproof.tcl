@@ -68,7 +68,7 @@ test::case "segproof: every value of a figure is read from every run" {
     set base [segproof_test::runs read fullscale [list \
         ss_temp_-40_vdd_1.62 "fs_ma = 1.001\nfs_ma = 1.002\npower_mw = 1.7\n" \
         ff_temp_125_vdd_1.98 "fs_ma = 1.003\nfs_ma = 1.004\n"]]
-    set found [cellsizer::segproof::figures $base fullscale fs_ma]
+    set found [cellsizer::icompproof::figures $base fullscale fs_ma]
     set values [lmap entry $found {lindex $entry 1}]
     if {$values ne {{1.003 1.004} {1.001 1.002}}} {
         error "read $values"
@@ -77,16 +77,16 @@ test::case "segproof: every value of a figure is read from every run" {
 
 test::case "segproof: a missing bench, log or figure and a garbled figure are refused" {
     test::raises "*no runs of the rout bench*" {
-        cellsizer::segproof::figures [file join $segproof_test::folder nothing] rout rout_min_mohm
+        cellsizer::icompproof::figures [file join $segproof_test::folder nothing] rout rout_min_mohm
     }
     set base [segproof_test::runs nolog rout {}]
     file mkdir [file join $base spec rout tt_temp_27_vdd_1.8]
-    test::raises "*no run log*" {cellsizer::segproof::figures $base rout rout_min_mohm}
+    test::raises "*no run log*" {cellsizer::icompproof::figures $base rout rout_min_mohm}
     set base [segproof_test::runs nofigure rout [list tt_temp_27_vdd_1.8 "rout_vout_v = 0.7\n"]]
-    test::raises "*no rout_min_mohm printed*" {cellsizer::segproof::figures $base rout rout_min_mohm}
+    test::raises "*no rout_min_mohm printed*" {cellsizer::icompproof::figures $base rout rout_min_mohm}
     set base [segproof_test::runs garbled rout [list tt_temp_27_vdd_1.8 "rout_min_mohm = 1.2.3\n"]]
     test::raises "*run.log:1: rout_min_mohm is '1.2.3', no number*" {
-        cellsizer::segproof::figures $base rout rout_min_mohm
+        cellsizer::icompproof::figures $base rout rout_min_mohm
     }
 }
 
