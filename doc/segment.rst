@@ -63,9 +63,9 @@ The local gate of cell (r, c) sees the row lines T (row code above r) and H (row
 its row and the column lines CT and CH of its column. An AOI21 gate forms NON, the inverse of
 ON = T + H CT, and a NAND3 forms NSC, the inverse of SC = H CH CAL. A master-slave latch of
 transmission gates with a local clock inverter loads NON on the rising edge of CLK and holds ON on
-its slave node S and NON on SB. The three output stages are NAND2 gates followed by the skewed
+its slave node S and NON on SB. GP and GN are driven by NAND2 gates followed by the skewed
 inverters of the latch section of the sizes file (PMOS 0.52/0.15, NMOS 0.52/4), so that a rising
-switch gate leads the falling one.
+switch gate leads the falling one, and G3 by a skewed inverter of NSC.
 
 The switch gates follow from these nodes as listed below. ON and SC never hold together, because
 SC needs the column code equal to c and ON with H needs it above c.
@@ -102,8 +102,8 @@ while VCAS is still 0 V. MP2 feeds the VCAS diode, and MP3 feeds IBIAS of the co
 5.36/0.7 um against nine of 4.76/0.7 um). The calibration reference path is MQ2 on the reference
 unit and M3R, which drains CREF, node S of the comparator. The gate of M3R is driven from CAL
 through an inverter and an output stage of the slices' kind, so it rises to VDD like G3 of the
-selected cell whatever level CAL comes at. MDN and MDC are four units each of the cell device, with their
-gates on VBN and VCAS and drain, source and bulk on VSS.
+selected cell whatever level CAL comes at. MDN and MDC are four units each of the cell device,
+with their gates on VBN and VCAS and drain, source and bulk on VSS.
 
 2.4 Decoder
 -----------
@@ -148,7 +148,8 @@ Testbench                       Prints                     Run
 ``benches/rout.sp``             rout_min_mohm,             code 1, IOUTP from 40 mV below vout_lo to VDD
                                 rout_vout_v
 ``benches/sky130/powerup.sp``   powerup_us,                code 63, VDD from 0 V in 10 us, IREF from a PMOS
-                                powerup_final_ma           mirror on the same supply
+                                powerup_final_ma,          mirror on the same supply
+                                powerup_units
 ==============================  =========================  ==================================================
 
 Every testbench loads the latches through the clock in a transient. A node set on the two slave
@@ -160,8 +161,8 @@ the node sets did not even hold: the operating point left the latch of cell 0 of
 point before the first clock edge leaves the latches in any state, and the first edge loads the
 code.
 
-The full-scale testbench loads code 0 at 0.1 us and code 63 at 2.1 us and reads both output
-currents 1.9 us after each edge. fs_ma is printed twice, once for IOUTP from code 0 to 63 and once
+The full-scale testbench loads code 0 at 0.1 us and code 63 at 1.1 us and reads both output
+currents 0.9 us after each edge, when they have settled to within 10 nA. fs_ma is printed twice, once for IOUTP from code 0 to 63 and once
 for IOUTN from 63 to 0, and the full_scale row holds both. power_mw is VDD times the supply current
 and both output currents at code 63, as if both outputs returned to VDD.
 
@@ -181,22 +182,21 @@ gives ("seg6 design review", row H3).
 
 The power-up testbench raises VDD, the input of the PMOS mirror that makes IREF, and both outputs
 from 0 in 10 us, with D held at VDD and a clock of 2 us whose high level follows VDD. The final
-current is IOUTP at 40 us. powerup_us is the time after which IOUTP stays within 1 % of it. A final
-current more than 2 % from 63 times the IREF of that moment, which the testbench measures through a
-0 V source, gives 41 us, the mark of a bias that did not start or started wrong. While
-the bias is still off, the V1 and V2 nodes float, and Newton needed about 30 iterations a time step,
-so the testbench places 1 TOhm from every node to ground, which carries 1.6 pA at VDD. The own row
-powerup holds powerup_us at 20 us or less.
+current is IOUTP at 40 us. powerup_us is the time after which IOUTP stays within 1 % of it.
+powerup_units is the final current over 63 times the IREF of that moment, which the testbench
+measures through a 0 V source. A final current more than 2 % from 63 units gives 41 us, the mark of
+a bias that did not start or started wrong. While the bias is still off, the V1 and V2 nodes float,
+and Newton needed about 30 iterations a time step, so the testbench places 1 TOhm from every node
+to ground, which carries 1.6 pA at VDD. The own row powerup holds powerup_us at 20 us or less.
 
 4. Results
 ==========
 
 The figures below come from ``signoff run signoff/seg6_sky130.toml`` in the CI run of a clean clone
 of commit 9e84401, pinned to two cores, on the schematic netlist of the segment at every point of
-each row. The driver of M3R and the IREF check of the power-up testbench came after that run. M3R
-is off in normal mode, and the power-up figures of the clean segment are those of its final
-current against IREF, 1.0002 (ss) and 1.0014 (ff) of 63 units in a ``signoff sim`` of the working
-tree.
+each row. The driver of M3R and the IREF check of the power-up testbench were added after that
+run. M3R is off in normal mode, and a ``signoff sim`` of the power-up testbench on the working tree
+with the check gave powerup_units of 1.0002 at ss and 1.0014 at ff, with powerup_us still 10 us.
 
 ===========  ======================  ===============================  ================  ======
 Row          Limit                   Worst                            Range             Points
@@ -243,7 +243,9 @@ The tests swap the column lines of two slices, move a slice to the wrong one-hot
 input, rename and remove a slice, clock a slice from CAL, stick one decoder line at one code, drive
 GP from the wrong gate in a netlist copy and simulate it, and place both data switches on or a data
 switch on beside the selected calibration switch. Each must fail, and the built netlist must pass.
-A missing or garbled netlist and a level just inside either threshold are refused.
+A missing or garbled netlist and a level 1 mV past either threshold into the band between them are
+refused. A further test holds the switch gates of the slice run within 0.3 V of the rails, and is
+a listed miss ("seg6 design review", row H4).
 
 5.2 Predictions and hand values
 -------------------------------
@@ -275,8 +277,8 @@ so the hand power is 1.7245 mW at 1.62 V and 2.1077 mW at 1.98 V. The leakage of
 125 C is left out, and the band of 10 % holds it. Copies of the predictions moved by 2 and by 1/2,
 and cells twice as wide in the sizes, must fail their comparisons.
 
-6. Fault
-========
+6. Faults
+=========
 
 Two faults of the segment are planted as patches of the generator. Each build draws the
 schematics again and rebuilds the netlists, and sign-off must find its row failing.
