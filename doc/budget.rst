@@ -74,20 +74,19 @@ powerup          89 to 118       not built       none yet
 
 Each run of the segment spends about 17 s loading and expanding the kit's models for its 3884 MOS
 instances: each kit MOS device is a subcircuit that carries its model bins, so every instance holds
-its own copy. One full-scale run at ff, -40 C and 1.62 V held 4.0 GB at its peak (4027904 kB of
-resident memory, ``/usr/bin/time -v ngspice -b run.sp`` on the netlist of commit 7c67201). That
-run took 390 s, of which ngspice reported 373 s of subcircuit and parameter expansion, on a machine
-where a chain of random reads over 1 GB took 359 ns a read; a comparator run took 3.7 s there, as
-before. The expansion time of the segment follows the machine's memory more than its cores, and the
-times in the tables above come from a machine where the same load took about 17 s.
+its own copy. At their peaks a full-scale run at ff, -40 C and 1.62 V held 3.13 GB (3130040 kB of
+resident memory) and a power-up run at ff, 125 C and 1.98 V held 3.24 GB (3238480 kB), each timed
+with ``/usr/bin/time -v ngspice -b run.sp`` on the netlist of commit 7c67201 beside the start-up
+file that sign-off writes. Without that file ngspice runs in no compatibility mode, and the same
+full-scale run then took 390 s and 4.0 GB.
 
 Sign-off starts as many simulations at once as it has cores. The CI run on record of this release
 lost seven full-scale and three output-resistance runs to the kernel's out-of-memory kill (ngspice
 exit code -9), so its spec and faults checks failed. Two segment runs at once, as on two cores,
-hold about 8 GB, so that machine ran more of them at once than two or had less memory than 24 GB;
+hold about 6.5 GB, so that machine ran more of them at once than two or had less memory than 24 GB;
 its log does not say which. Since then ``.ci/run`` and ``make signoff`` give the SKY130 sign-off
-run the cores that ``make sky130-cores`` prints: no more than the free memory holds at 5 GB a run,
-after 4 GB kept for the SG13G2 run beside it, which is three or four cores on a machine of 24 GB.
+run the cores that ``make sky130-cores`` prints: no more than the free memory holds at 4 GB a run,
+after 4 GB kept for the SG13G2 run beside it, which is four or five cores on a machine of 24 GB.
 On two cores it changes nothing.
 
 3. Against the plan

@@ -335,7 +335,7 @@ The findings are listed in the table below.
        and a second simulation that holds IOUTP at 0.7000 V and 0.7092 V at fs, -40 C and
        1.62 V (17.13 MOhm against 17.46 MOhm of the testbench).
    * - B2. A run of the whole segment costs more than the plan's ceilings. Loading and expanding
-       the kit's models for its 3884 MOS instances takes about 17 s and up to 4.0 GB a run, so a
+       the kit's models for its 3884 MOS instances takes about 17 s and up to 3.24 GB a run, so a
        full-scale run took 30 s and an output-resistance run 26 s on one core, against 12 s and
        15 s, and the cascode-short fault runs its 20 points one after another. Eight runs at once
        on this machine's 24 GB ended in the kernel's out-of-memory kill, and so did ten segment
@@ -345,7 +345,7 @@ The findings are listed in the table below.
      - high
      - None that meets the plan's table yet. The long fault is listed first, so that the others
        run beside it, and the two sign-off runs go side by side. ``.ci/run`` gives the SKY130
-       sign-off run no more cores than the free memory holds at 5 GB a run. The CPU lines of the
+       sign-off run no more cores than the free memory holds at 4 GB a run. The CPU lines of the
        segment testbenches must be revised with these figures before their next issue ("seg6 CI
        time budget").
      - The CI time of each release, reported in "seg6 CI time budget".
