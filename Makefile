@@ -150,11 +150,12 @@ signoff: all
 # Sign-off starts as many simulations at once as it has cores, and one run of
 # the SKY130 segment holds up to 3.24 GB ("seg6 CI time budget"). This prints
 # how many cores the SKY130 run may take: no more than the free memory holds
-# at 4 GB a run, after 4 GB kept for the SG13G2 run beside it in CI.
+# at 4 GB a run, after 6 GB kept for what runs beside it in CI (the SG13G2
+# run, the sizing, the tests and CACE).
 sky130-cores:
 	@free=$$(awk '/^MemAvailable:/ { print int($$2 / 1048576) }' /proc/meminfo); \
 	if [ -z "$$free" ]; then echo "/proc/meminfo gives no MemAvailable" >&2; exit 1; fi; \
-	cores=$$(( (free - 4) / 4 )); \
+	cores=$$(( (free - 6) / 4 )); \
 	if [ $$cores -gt $$(nproc) ]; then cores=$$(nproc); fi; \
 	if [ $$cores -lt 1 ]; then echo "$$free GB of free memory holds no run of the SKY130 segment" >&2; exit 1; fi; \
 	echo $$cores

@@ -86,8 +86,8 @@ exit code -9), so its spec and faults checks failed. Two segment runs at once, a
 hold about 6.5 GB, so that machine ran more of them at once than two or had less memory than 24 GB;
 its log does not say which. Since then ``.ci/run`` and ``make signoff`` give the SKY130 sign-off
 run the cores that ``make sky130-cores`` prints: no more than the free memory holds at 4 GB a run,
-after 4 GB kept for the SG13G2 run beside it, which is four or five cores on a machine of 24 GB.
-On two cores it changes nothing.
+after 6 GB kept for what runs beside it (the SG13G2 run, the sizing, the tests and CACE), which is
+four cores on a machine of 24 GB. On two cores it changes nothing.
 
 3. Against the plan
 ===================

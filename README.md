@@ -49,8 +49,10 @@ of icomp and unit", and the time of CI against its budget in "seg6 CI time budge
 
 `make signoff` runs the sign-off of both configurations, and `make compare` then reads their
 results. A sign-off run takes minutes. One simulation of the SKY130 segment holds up to 3.24 GB, so
-the SKY130 run takes only the cores that `make sky130-cores` gives for the free memory. The continuous integration runs `make venv`, `make test`,
-`make cace-short`, both sign-off runs side by side and then `make compare`.
+the SKY130 run takes only the cores that `make sky130-cores` gives for the free memory. The
+continuous integration runs `make venv`, builds the netlists, layouts, tables and constants, starts
+both sign-off runs side by side, runs `make test` and `make cace-short` beside them, and then runs
+`make compare`.
 
 ```
 signoff run signoff/seg6_sky130.toml
