@@ -43,7 +43,11 @@ cout   cout   0      10f
 
 xdut   ibias  cbus   cref   crst   cout   vdd    0      icomp
 
-.tran 0.5n {2.61u + 2 * tsettle}
+* Time steps of at most 1 ns. At ss, -40 C and 1.62 V on SKY130 the run took
+* 10.6 s against 23.4 s with steps of at most 0.5 ns, and gave change_pos_ns
+* 73.41 against 73.82, change_neg_ns 163.22 against 163.32 and recover_ns
+* 1648.6 against 1648.3 ("seg6 CI time budget").
+.tran 0.5n {2.61u + 2 * tsettle} 0 1n
 
 .control
 run

@@ -9,6 +9,12 @@ namespace eval cellsizer::table {
     variable header     {kit device corner temp width delta l vsb vds vgs columns units}
     variable cache      [dict create]
     variable folder     [file join build tables]
+    # Each table read gets a serial number, and the lookups of a table are
+    # kept by it: a sizing run asks for the same point about twice on
+    # average. Nothing changes a table after it is read.
+    variable serial     0
+    variable looked
+    array set looked {}
 }
 
 # ---------------------------------------------------------------- reading
@@ -136,6 +142,8 @@ proc cellsizer::table::read {path} {
         }
         dict set table data $quantity $blob
     }
+    variable serial
+    dict set table serial [incr serial]
     return $table
 }
 
@@ -273,6 +281,15 @@ proc cellsizer::table::node {table data places lower fraction l ivgs} {
 # join as the inverse lookups. Several quantities at one point share the
 # places on the axes.
 proc cellsizer::table::values {table names l vsb vds vgs} {
+    variable looked
+    set key [list [dict get $table serial] $names $l $vsb $vds $vgs]
+    if {![info exists looked($key)]} {
+        set looked($key) [lookup $table $names $l $vsb $vds $vgs]
+    }
+    return $looked($key)
+}
+
+proc cellsizer::table::lookup {table names l vsb vds vgs} {
     variable quantities
     lassign [place $table l $l] lower fraction
     set places [concat [place $table vsb $vsb] [place $table vds $vds]]
