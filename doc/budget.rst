@@ -5,49 +5,63 @@ seg6 CI time budget
 1. Runs
 =======
 
-``.ci/run`` installs what it needs, installs CACE into ``build/venv`` (``make venv``), runs ``make
-test`` and ``make cace-short``, then ``signoff run`` on both configurations side by side and then
-``make compare``. The figures below come from one run of ``.ci/run`` on a clean clone of commit
-9e84401, pinned to two cores (``taskset -c 0,1``) with an empty HOME, and from the per-check
-seconds that the sign-off runs wrote into their reports. That run ended with exit 0.
+``.ci/run`` installs what it needs and CACE into ``build/venv`` (``make venv``), builds the netlists,
+layouts, tables and constants, starts ``signoff run`` on both configurations side by side, runs
+``make test`` (the sizing, the size check and the tests) and ``make cace-short`` beside them, and
+then ``make compare``. The figures below come from one run of ``.ci/run`` on a clean clone of
+commit 49da9ab, pinned to two cores (``taskset -c 0,1``) with an empty HOME, and from the per-check
+seconds that the sign-off runs wrote into their reports. That run ended with exit 0. During its
+build phase two sizing runs of the budget below ran on two other cores of the machine.
 
 ==========================================  ===========  ==================================================
 Phase                                       Wall time    Contents
 ==========================================  ===========  ==================================================
-``make venv``                               29 s         CACE 2.13.0 and its packages from PyPI
-``make test``                               775 s        tables, constants, netlists, layouts, sizing,
-                                                         size check, tests
-``make cace-short``                         37 s         14 CACE simulations and their tests
-``signoff run signoff/seg6_sky130.toml``    2431 s       DRC, LVS, extraction, six testbenches, faults,
-                                                         side by side with the SG13G2 run
-``signoff run signoff/seg6_sg13g2.toml``    505 s        three testbenches on the schematic, side by side
-                                                         with the SKY130 run
-``make compare``                            2 s          comparator and segment figures against both runs
-Whole run                                   3275 s       limit 60 minutes, target 50 minutes
+``make venv``                               43 s         CACE 2.13.0 and its packages from PyPI
+``make netlists layouts tables constants``  370 s        what the sign-off runs read and their faults
+                                                         rebuild from
+``make test``                               1262 s       sizing, size check, tests, beside the sign-off
+``make cace-short``                         86 s         14 CACE simulations and their tests, beside the
+                                                         sign-off
+``signoff run signoff/seg6_sky130.toml``    2905 s       DRC, LVS, extraction, six testbenches, faults
+``signoff run signoff/seg6_sg13g2.toml``    569 s        three testbenches on the schematic
+``make compare``                            3 s          comparator and segment figures against both runs
+Whole run                                   3322 s       limit 60 minutes, target 50 minutes
 ==========================================  ===========  ==================================================
 
-The whole run took 54.6 minutes, within the limit of 60 minutes and over the target of 50. The
-previous release took 35.2 minutes in the same kind of run (commit 1fbdceb), when the two sign-off
-runs took 950 s one after the other. With the segment testbenches and their two faults they take
-2431 s side by side.
+The whole run took 55.4 minutes and 98.2 minutes of user CPU time, within the limit of 60 minutes
+and over the target of 50. Three runs before it, each pinned to two cores:
+
+=========  ==========  ==============================================================================
+Commit     Whole run   What changed
+=========  ==========  ==============================================================================
+9e84401    3275 s      segment schematic and benches; tests, CACE, then both sign-off runs
+dc60ac4    3640 s      M3R output stage, power-up final current, cores of the SKY130 run set by memory;
+                       103.8 minutes of user CPU time
+89368ef    3623 s      sign-off runs started after the builds, tests and CACE beside them; 109.7
+                       minutes of user CPU time
+49da9ab    3322 s      table lookups kept by point, cell-change testbench at steps of at most 1 ns
+=========  ==========  ==============================================================================
+
+Starting the sign-off runs early alone gained nothing, because the cores were already busy; the
+time came back with the CPU time that the two changes of 49da9ab saved (about 11 minutes).
 
 2. Sign-off runs
 ================
 
-The checks of the two sign-off runs took the times below, each as the report gives it, on two
-cores shared by both runs.
+The checks of the two sign-off runs of commit 49da9ab took the times below, each as the report
+gives it, on two cores shared by both runs and, until they ended, by the tests and CACE.
 
 ===========  ==========  ==========  ===============================================================
 Check        SKY130 (s)  SG13G2 (s)  Contents
 ===========  ==========  ==========  ===============================================================
-drc          101         --          Magic and KLayout DRC of icomp, while the SG13G2 run started
-lvs          2           --          netgen LVS of icomp
-pex          2           --          extraction of icomp
-spec         1692        503         decision and cell-change testbenches at 30 points each, offset
+drc          159         --          Magic and KLayout DRC of icomp, while the SG13G2 run started
+lvs          6           --          netgen LVS of icomp
+pex          5           --          extraction of icomp
+spec         2072        567         decision and cell-change testbenches at 30 points each, offset
                                      testbench at 20 samples and at 20 points without mismatch,
                                      full-scale and output-resistance testbenches of the segment at
                                      20 points each and its power-up testbench at 2
-faults       738         --          cascode_short, dead_bias, mirror_size and cascode_unit with
+faults       829         --          cascode_short, dead_bias, mirror_size and cascode_unit with
                                      their rebuilds and runs, guard_ring, vt_factor
 ===========  ==========  ==========  ===============================================================
 
@@ -59,13 +73,16 @@ One run of each testbench was timed again on one core from its own run folder of
 (``ngspice -b run.sp`` at ss, -40 C and the lowest supply, in the compatibility mode that sign-off's
 runs report), model loading included. The runs of the segment were timed two to three times each
 from ``signoff sim`` folders of the working tree of this release, with no other simulation on the
-machine, and the range is given. The others come from earlier releases as before.
+machine, and the range is given. The cell change was timed at ss, -40 C and the lowest supply from
+the run folders of commit 89368ef with steps of at most 1 ns, beside a CI run on two other cores;
+with steps of at most 0.5 ns the same runs took 23.4 s and 8.8 s there. The others come from
+earlier releases as before.
 
 ===============  ==============  ==============  ==============
 Testbench        SKY130 (s)      SG13G2 (s)      Ceiling (s)
 ===============  ==============  ==============  ==============
 decision         6.0             4.2             10
-cell change      21.7            12.8            none yet
+cell change      10.6            4.7             none yet
 offset           4.5             not timed       none yet
 fullscale        30 to 38        not built       12
 rout             26 to 32        not built       15
@@ -103,13 +120,13 @@ rout                                        5            20 runs of 26 to 32 s, 
 power-up (own row)                          none         2 runs of 89 to 118 s, 3 to 4 min, and as many
                                                          again for the dead-bias fault
 decision                                    5            SKY130, 30 runs of 6.0 s, 3.0 min, and the cell
-                                                         change, 30 runs of 21.7 s, 10.9 min
+                                                         change, 30 runs of 10.6 s, 5.3 min
 Stretch testbenches                         8            offset, 20 mismatch runs on each kit
 Systematic offset (own row)                 none         20 runs of 4.5 s on SKY130, 1.5 min, and 20 runs
                                                          on SG13G2
-DRC, LVS and extraction                     10           icomp only, 105 s on two cores
-Six faults, with their rebuilds             25           six faults, 738 s on two cores
-SG13G2 sign-off on schematics               10           503 s on two cores beside the SKY130 run
+DRC, LVS and extraction                     10           icomp only, 170 s on two cores
+Six faults, with their rebuilds             25           six faults, 829 s on two cores
+SG13G2 sign-off on schematics               10           569 s on two cores beside the SKY130 run
 Tables and kit constants                    8            not timed apart in this run
 Project tests, proofs and CACE              10           CACE short form 37 s; the tests are not timed
                                                          apart in this run

@@ -340,14 +340,17 @@ The findings are listed in the table below.
        15 s, and the cascode-short fault runs its 20 points one after another. Eight runs at once
        on this machine's 24 GB ended in the kernel's out-of-memory kill, and so did ten segment
        runs of the CI run on record of this release. The CI run of commit 9e84401 took 54.6
-       minutes on two cores, over the 50-minute target, before the mismatch, calibrate, transfer
-       and settling testbenches and the layout of the segment.
+       minutes on two cores, over the 50-minute target, and that of commit dc60ac4 60.7 minutes,
+       over the limit, before the mismatch, calibrate, transfer and settling testbenches and the
+       layout of the segment.
      - high
      - None that meets the plan's table yet. The long fault is listed first, so that the others
-       run beside it, and the two sign-off runs go side by side. ``.ci/run`` gives the SKY130
-       sign-off run no more cores than the free memory holds at 4 GB a run. The CPU lines of the
-       segment testbenches must be revised with these figures before their next issue ("seg6 CI
-       time budget").
+       run beside it, and the two sign-off runs go side by side, started once the builds are
+       done, with the tests and CACE beside them. ``.ci/run`` gives the SKY130 sign-off run no more
+       cores than the free memory holds at 4 GB a run. The sizing keeps its table lookups by point
+       and the cell-change testbench takes steps of at most 1 ns, which brought the CI run of
+       commit 49da9ab to 55.4 minutes. The CPU lines of the segment testbenches must be revised
+       with these figures before their next issue ("seg6 CI time budget").
      - The CI time of each release, reported in "seg6 CI time budget".
    * - B3. While the bias is off at power-up, the V1 and V2 nodes of the cells float, and Newton
        took about 30 iterations a time step, so 12 us of the power-up testbench took 9.4 minutes.

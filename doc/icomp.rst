@@ -116,16 +116,19 @@ recovery over every point, rounded up to 0.1 us.
 Kit        Predicted recovery      recover_ns, slowest     T
 =========  ======================  ======================  =======
 SKY130     1819 ns (sf, -40 C)     1888 ns (sf, -40 C)     2.8 us
-SG13G2     23.4 ns (ss, 125 C)     25.2 ns (ff, 125 C)     0.1 us
+SG13G2     23.4 ns (ss, 125 C)     25.6 ns (ff, 125 C)     0.1 us
 =========  ======================  ======================  =======
 
 The predicted recovery at 1.62 V lies within 4 % of the slowest recovery of the cell-change
-testbench on SKY130, which falls at 1.98 V, and within 8 % on SG13G2. The fastest recovery of the
-testbench is 1418 ns on SKY130 (fs, 125 C, 1.98 V) and 11.6 ns on SG13G2 (fs, -40 C, 1.32 V), so T
-covers every point with 0.91 us (SKY130) and 75 ns (SG13G2) to spare at the slowest. With T after each change the
-comparator decides within 163.3 ns (change_neg, ss, -40 C, 1.62 V) on the extracted SKY130
-comparator and within 28.3 ns (change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. The
-fastest corners decide at once (0 ns at fs, -40 C on SKY130 and SG13G2).
+testbench on SKY130, which falls at 1.98 V, and within 9 % on SG13G2. The fastest recovery of the
+testbench is 1418 ns on SKY130 (fs, 125 C, 1.98 V) and 11.4 ns on SG13G2 (ff, -40 C, 1.08 V), so T
+covers every point with 0.91 us (SKY130) and 74 ns (SG13G2) to spare at the slowest. With T after
+each change the comparator decides within 163.2 ns (change_neg, ss, -40 C, 1.62 V) on the extracted
+SKY130 comparator and within 28.7 ns (change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. The
+fastest corners decide at once (0 ns at fs, -40 C on SKY130 and SG13G2). These figures come from
+the CI run of a clean clone of commit 49da9ab, whose cell-change testbench takes steps of at most
+1 ns; with steps of at most 0.5 ns the CI run of commit 23bf716 gave 163.3 ns, 28.3 ns, 1418 ns and
+11.6 ns (fs, -40 C, 1.32 V).
 
 5. Offset
 =========
@@ -242,7 +245,9 @@ must fail on it with "no closed substrate ring".
 ==========
 
 The figures below are taken from ``signoff run`` on both configurations in the CI run of a clean
-clone of commit 23bf716, with the sizes of this release. SKY130 is judged on the extracted netlist
+clone of commit 23bf716, with the sizes of this release, but for change_pos and change_neg, which
+come from the CI run of commit 49da9ab with the cell-change testbench at steps of at most 1 ns
+(84.8 and 163.3 ns on SKY130 and 28.3 ns on SG13G2 before). SKY130 is judged on the extracted netlist
 and SG13G2 on the schematic netlist, at every corner of the specification, at both supply extremes
 and at -40, 27 and 125 C (30 points, and 20 at -40 and 125 C for offset_sys).
 
@@ -251,8 +256,8 @@ Figure         Limit       SKY130, worst               SG13G2, worst            
 =============  ==========  ==========================  ==========================  ======
 decide_pos     500 max     108.3 (ss, -40 C, 1.62 V)   0 at every point            ns
 decide_neg     500 max     138.8 (ss, -40 C, 1.62 V)   12.8 (ff, 125 C, 1.32 V)    ns
-change_pos     500 max     84.8 (sf, -40 C, 1.62 V)    0 at every point            ns
-change_neg     500 max     163.3 (ss, -40 C, 1.62 V)   28.3 (ff, 125 C, 1.32 V)    ns
+change_pos     500 max     84.4 (sf, -40 C, 1.62 V)    0 at every point            ns
+change_neg     500 max     163.2 (ss, -40 C, 1.62 V)   28.7 (ff, 125 C, 1.32 V)    ns
 cbus_v         vout_lo     0.873 (sf, -40 C, 1.62 V)   0.567 (ss, -40 C, 1.08 V)   V
 offset_sigma   stretch     124.1 (tt)                  162.2 (tt)                  nA
 offset_sys     -10..10     -5.79 (ss, -40 C, 1.98 V)   -10.59 (ff, 125 C, 1.32 V)  nA

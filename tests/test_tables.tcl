@@ -264,6 +264,20 @@ test::case "tables: values that change sign are joined linearly on every axis" {
     }
 }
 
+# The lookups are kept by the serial number of each read, so a table read
+# again from a file that changed gives the new values, and two reads of one
+# file give the same values.
+test::case "tables: a table read again after its file changed gives its new values" {
+    set axes {l {1 2} vsb {0} vds {1} vgs {0 1}}
+    set first [cellsizer::table::read [tables_test::synthetic again $axes {lrepeat 11 1.0}]]
+    test::near "first read" [cellsizer::table::value $first id 1.5 0 1 0.5] 1.0 1e-12
+    set second [cellsizer::table::read [tables_test::synthetic again $axes {lrepeat 11 3.0}]]
+    test::near "second read" [cellsizer::table::value $second id 1.5 0 1 0.5] 3.0 1e-12
+    test::near "first read again" [cellsizer::table::value $first id 1.5 0 1 0.5] 1.0 1e-12
+    set third [cellsizer::table::read [tables_test::synthetic again $axes {lrepeat 11 3.0}]]
+    test::near "third read" [cellsizer::table::value $third id 1.5 0 1 0.5] 3.0 1e-12
+}
+
 test::case "tables: a table with one value on an axis takes only that value" {
     set axes {l {0.5} vsb {0} vds {0.5} vgs {0.2 0.4}}
     set table [cellsizer::table::read [tables_test::synthetic single $axes {lrepeat 11 1.0}]]
