@@ -144,7 +144,8 @@ compare:
 	tclsh tests/run.tcl signoff
 
 signoff: all
-	signoff run -j $$($(MAKE) -s --no-print-directory sky130-cores) signoff/seg6_sky130.toml
+	cores=$$($(MAKE) -s --no-print-directory sky130-cores) && \
+	    signoff run -j $$cores signoff/seg6_sky130.toml
 	signoff run signoff/seg6_sg13g2.toml
 
 # Sign-off starts as many simulations at once as it has cores, and one run of

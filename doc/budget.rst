@@ -29,7 +29,7 @@ Whole run                                   3322 s       limit 60 minutes, targe
 ==========================================  ===========  ==================================================
 
 The whole run took 55.4 minutes and 98.2 minutes of user CPU time, within the limit of 60 minutes
-and over the target of 50. Three runs before it, each pinned to two cores:
+and over the target of 50. The runs of this release, each pinned to two cores:
 
 =========  ==========  ==============================================================================
 Commit     Whole run   What changed

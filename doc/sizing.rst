@@ -630,18 +630,18 @@ figures. The predictions of this design agree with ngspice within 4.4 % on every
 ------------
 
 On one core, ``cellsizer size`` took 207 s of CPU time for SKY130 and 293 s for SG13G2, with about
-40 s of each spent reading the 30 tables of the kit. ``make`` sizes both kits side by side.
+40 s of each spent reading the 30 tables of the kit. ``make`` sizes both kits side by side. The
+search alone, counted in a second run while other jobs shared the machine, took 177 s for SKY130 and
+343 s for SG13G2. It tried 64 and 383 densities of M1 for the V1 window, each at the 11 process and
+temperature points, and solved the output resistance over the window at 20 and 25 points.
 
 With the comparator sized as well, the same command took 466 s on SKY130 and 460 s on SG13G2, each
 on one core of its own beside other runs on the machine. The SKY130 run looked up 1,166,108 table
 points, of which 525,329 were distinct, so the lookups of each table are now kept by point, under a
 serial number that each read of a table gets. The commands then took 311 s and 320 s, and wrote
-sizes and predictions equal byte for byte to the committed ones. A case of the table tests reads one
-file twice with other values between and wants the new values; keyed without the serial number it
-fails. The
-search alone, counted in a second run while other jobs shared the machine, took 177 s for SKY130 and
-343 s for SG13G2. It tried 64 and 383 densities of M1 for the V1 window, each at the 11 process and
-temperature points, and solved the output resistance over the window at 20 and 25 points.
+sizes and predictions equal byte for byte to the committed ones. A case of the table tests reads a
+file, writes other values into it, reads it again and wants the new values; keyed without the
+serial number it fails.
 
 To judge the same candidates by simulation, ngspice would need the operating points of the bias and
 the cell at every point for each density of M1, and the sweeps for each complete candidate. Timed
