@@ -31,7 +31,7 @@ TOOL      := cellsizer/cellsizer $(wildcard cellsizer/*.tcl)
 CASES     := tt/27,ss/-40,ss/125
 DECIMATE  := 4
 
-.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings sizes decoder schematics test signoff sky130-cores compare clean
+.PHONY: all netlists layouts tables constants sizing resize proofs cases sigma rings sizes decoder schematics test signoff sky130-cores compare characterise clean
 
 all: netlists layouts tables constants sizing
 
@@ -142,6 +142,15 @@ test: all sizes
 # comparator predictions against the last sign-off run of both kits
 compare:
 	tclsh tests/run.tcl signoff
+
+# The testbenches of the SKY130 segment whose runs do not fit the CI time,
+# the unit-width fault, and their figures against the predictions and by hand
+characterise: all
+	cores=$$($(MAKE) -s --no-print-directory sky130-cores) && \
+	    signoff sim -j $$cores signoff/seg6_sky130_char.toml transfer mismatch calibrate settling \
+	        --out build/signoff/seg6_sky130_char.sim && \
+	    signoff run -j $$cores signoff/seg6_sky130_char.toml --only faults
+	tclsh tests/run.tcl characterise
 
 signoff: all
 	cores=$$($(MAKE) -s --no-print-directory sky130-cores) && \

@@ -113,14 +113,15 @@ proc cellsizer::segment::slice {sizes} {
     lappend devices {*}[aoi21 DEC H CT T NON]
     lappend devices {*}[nand SEL {H CH CAL} NSC]
 
-    # master-slave latch, loaded on the rising edge of CLK
+    # master-slave latch, loaded on the rising edge of CLK, with weak
+    # feedback inverters
     lappend devices {*}[tg T1 NON M CLKB CLK]
     lappend devices {*}[inv I1 M MB]
-    lappend devices {*}[inv I2 MB F1]
+    lappend devices {*}[inv I2 MB F1 logic KN KP]
     lappend devices {*}[tg T2 F1 M CLK CLKB]
     lappend devices {*}[tg T3 MB S CLK CLKB]
     lappend devices {*}[inv I3 S SB]
-    lappend devices {*}[inv I4 SB F2]
+    lappend devices {*}[inv I4 SB F2 logic KN KP]
     lappend devices {*}[tg T4 F2 S CLKB CLK]
 
     # skewed output stages of the switch gates

@@ -13,6 +13,12 @@ namespace eval cellsizer::size {
 
     # decoupling of VBN and VCAS, in cell device units each
     variable decap_units 4
+
+    # Channel length of the feedback inverters of the latches, in um. While
+    # the local clock inverter switches, the forward and the feedback
+    # transmission gates of a latch conduct together, and a feedback
+    # inverter as strong as the forward one can flip the master.
+    variable keeper_length 1.0
 }
 
 proc cellsizer::size::least {entries key} {
@@ -50,10 +56,11 @@ proc cellsizer::size::split_cell {cell reference} {
 
 # Devices of the segment beside the cell: the mirror leg that feeds the
 # comparator bias, the decoupling of VBN and VCAS in units of the cell
-# device, and the logic devices of the decoder, the local gates and the
-# latches.
+# device, the logic devices of the decoder, the local gates and the
+# latches, and the feedback inverters of the latches.
 proc cellsizer::size::segment {kit targets cell} {
     variable decap_units
+    variable keeper_length
     set mp [dict get $cell mp]
     set ratio [expr {double([dict get $targets bias_current]) / [dict get $targets reference]}]
     set unit [expr {[dict get $mp w] / [dict get $mp m]}]
@@ -69,6 +76,8 @@ proc cellsizer::size::segment {kit targets cell} {
     set pmos [cellsizer::kit::device $kit pmos]
     dict set cell ln [nmos [dict get $nmos wmin] [dict get $nmos lmin]]
     dict set cell lp [pmos [expr {2.0 * [dict get $pmos wmin]}] [dict get $pmos lmin]]
+    dict set cell kn [nmos [dict get $nmos wmin] $keeper_length]
+    dict set cell kp [pmos [dict get $pmos wmin] $keeper_length]
     return $cell
 }
 

@@ -196,7 +196,7 @@ proc cellsizer::sizes::write {kit cell path base command {icomp {}}} {
     lappend lines [title logic]
     lappend lines ""
     lappend lines "#                    name   type    w       l     nf  m"
-    foreach {label key} {LN ln LP lp} {
+    foreach {label key} {LN ln LP lp KN kn KP kp} {
         lappend lines [entry $kit logic $label [dict get $cell $key]]
     }
     if {[llength $icomp]} {

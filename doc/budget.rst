@@ -121,7 +121,12 @@ power-up (own row)                          none         2 runs of 89 to 118 s, 
                                                          again for the dead-bias fault
 decision                                    5            SKY130, 30 runs of 6.0 s, 3.0 min, and the cell
                                                          change, 30 runs of 10.6 s, 5.3 min
-Stretch testbenches                         8            offset, 20 mismatch runs on each kit
+transfer                                    2            1 run and 1 for the unit-width fault of
+                                                         558 s each, 19 min, outside CI (section 4)
+mismatch                                    10           40 runs of 43 s, 29 min, outside CI
+calibrate, with the COUT sign row           8            30 runs of up to 136 s, 68 min, outside CI
+Stretch testbenches                         8            offset, 20 mismatch runs on each kit; settling,
+                                                         3 runs of up to 148 s, 7 min, outside CI
 Systematic offset (own row)                 none         20 runs of 4.5 s on SKY130, 1.5 min, and 20 runs
                                                          on SG13G2
 DRC, LVS and extraction                     10           icomp only, 170 s on two cores
@@ -137,3 +142,48 @@ segment alone, and the power-up runs and the cell change have no line. The plan'
 segment lines (mismatch, calibrate, transfer, settling) hold 15 s a run or less, which a run of the
 segment cannot meet, so they must be revised with these figures before their testbenches are built
 ("seg6 design review", row B2).
+
+4. Characterisation testbenches
+===============================
+
+The transfer, mismatch, calibrate and settling testbenches of the segment and the unit-width fault
+("seg6 segment schematic, SKY130", sections 3.2 and 6) were run by ``signoff sim`` and ``signoff
+run --only faults`` on ``signoff/seg6_sky130_char.toml``, on eight cores of this machine with five
+runs at once. One run of each was then timed again from its run folder (``ngspice -b run.sp``,
+model loading included) while two to three other segment runs and the project's tests used other
+cores, so the figures below are upper bounds for a quiet core.
+
+===============  =====  ==============  ===========  ================================================
+Testbench        Runs   Seconds a run   CPU minutes  Point of the timed run
+===============  =====  ==============  ===========  ================================================
+transfer         2      558             19           tt, with the run of the unit-width fault
+mismatch         40     43              29           tt, sample 1
+calibrate        30     136             68           ss, -40 C, 1.62 V
+settling         3      148             7            ss
+Total            75                     123
+===============  =====  ==============  ===========  ================================================
+
+The CPU minutes are the runs times the seconds of the timed run. The sign-off runs the calibrate
+testbench 30 times: the cal_error row names each corner at its own supply, and cal_pos and cal_neg
+name both supply extremes, so 8 of the 30 runs repeat a point under another name. The
+characterisation run itself took 24 minutes and 110 minutes of user CPU time for the four
+testbenches with five runs at once. ``signoff run --only faults`` runs every row of the
+configuration again on a clean copy before it runs the fault, so ``make characterise`` takes about
+twice these times.
+
+The CI run of commit 49da9ab used 98.2 minutes of user CPU time in 55.4 minutes on two cores.
+With these runs added, two cores would need at least (98.2 + 123) / 2, or 111 minutes, even
+with both busy throughout, against the limit of 60. The four testbenches and the fault therefore
+run outside CI (``make characterise``), their rows stay in signoff/pending, and the row
+plan:budget:characterise holds the gap until the plan's CPU table is revised. Each run of the
+segment spends about 17 s loading the models of its 3884 MOS instances, and each Newton iteration
+about 25 ms of device evaluation, so the 75 runs cost at least 21 minutes of loading alone.
+
+Three options of ngspice were tried on these testbenches. A truncation tolerance of 20 (``.option
+trtol=20``) halved the time points of a calibrate run (6088 iterations and 683 points against 3113
+and 346) and moved its decisions by under 5 ns. It is used by all four testbenches, and on the
+transfer testbench it read a largest DNL of 8.8e-05 LSB at tt with periods of 0.2 us, against
+1.1e-05 LSB with the default tolerance and periods of 0.5 us. Device bypass (``.option bypass=1``)
+cut the time of an iteration by about 30 %, but read cell currents of the transfer testbench up to
+1.1 uA off, so no testbench uses it. A shunt of 1 TOhm from every node (``.option rshunt``) took 10
+% off a calibrate run.

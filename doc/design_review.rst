@@ -17,7 +17,8 @@ them. Rows C1 to C4 were found while the comparator sizing was built, on ngspice
 comparators. Row C5 was found by a random draw of 10 device faults on the extracted SKY130 icomp,
 row C6 by the offset testbench without mismatch on the SG13G2 schematic, and row C7 by a CACE run of
 the unit cell. Rows B1 to B4 were found while the SKY130 segment schematic and its testbenches were
-built, on ngspice runs of the whole segment, and rows H1 to H4 by one fresh reviewer who read the
+built, on ngspice runs of the whole segment, row B5 by the transfer testbench of the segment, and
+rows H1 to H4 by one fresh reviewer who read the
 specification, the architecture and the changes of that step, and ran reduced decks of the segment
 netlist. This release builds the comparator icomp of both kits,
 laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell schematics of both
@@ -67,7 +68,9 @@ The findings are listed in the table below.
        decision windows, at or above vout_lo at all 30 points, on the extracted SKY130 icomp and
        on the SG13G2 schematic. ``make compare`` holds the predicted CBUS of the tool against
        cbus_v at 20 points of each kit within 50 mV, and a copy moved by a factor of 2 fails. The
-       calibrate testbench and the cal_error row are not built yet.
+       SKY130 calibrate testbench gives cal_error of at most 1.65 nA at all 10 points on the
+       schematic, with CBUS at 0.88 V or more, and runs outside CI (row B2); the row stays pending
+       for that and for the layout ("seg6 segment schematic, SKY130", section 4.2).
    * - R3. The CI budget left out runs, one of the six faults and most of the SG13G2 cost, and
        decks that load the whole SKY130 library spent 8 s a run on models. The plan came to about
        142 CPU minutes, or 71 minutes on 2 cores against the 60-minute limit.
@@ -163,7 +166,9 @@ The findings are listed in the table below.
      - high
      - cal_error_na is the absolute difference. The calibrate testbench is tested with an error
        just beyond 16 nA in each direction.
-     - Not built yet. The rule is written into the pending row of the calibrate testbench.
+     - Partly. The SKY130 calibrate testbench prints the magnitude and, as cal_diff_na, the signed
+       difference, and stand-in cases of ``tests/test_segment_benches.tcl`` give 15.9 and 16.1 nA
+       of either sign back with their signs and magnitudes, as well as +2 and -3 nA.
    * - S2. The first decision scan printed the first time COUT was correct. With the mirror fault
        (M8 20 % oversized, 3.2 uA surplus into S) and -32 nA, COUT is low at reset release and
        counts as an immediate decision, although it flips wrong later.
@@ -182,8 +187,9 @@ The findings are listed in the table below.
        sets the selected cell 32 nA above, then below, the reference and reads COUT.
      - Partly. The comparator sizing counts the term at every point as the calibration path
        error, the cell with its drain at CBUS against the reference unit with its drain at node S:
-       20.1 nA on SKY130 and 15.7 nA on SG13G2, held in plan:size:comparator (row C1). The seg6
-       check is not built yet, because seg6 is not built, and is listed in signoff/pending.
+       20.1 nA on SKY130 and 15.7 nA on SG13G2, held in plan:size:comparator (row C1). On the
+       SKY130 segment schematic the calibrate testbench decides both signs within 45.4 ns at all 20
+       points (rows cal_pos and cal_neg), outside CI (row B2).
    * - S4. Code 1 turns on cell (0,0) by section 6, while the one-hot address D = 1 selects cell
        (0,1). The calibrate testbench pairs address 1 with code 1, so it compares two different
        cells.
@@ -192,7 +198,8 @@ The findings are listed in the table below.
        The testbench uses address 0 with code 1, and every address is checked.
      - Partly. The decoder check of ``make test`` holds on the built segment netlist that
        addresses 0 to 62 select the cells that codes 1 to 63 add and that address 63 selects none
-       ("seg6 segment schematic, SKY130", section 5.1). The calibrate testbench is not built yet.
+       ("seg6 segment schematic, SKY130", section 5.1). The SKY130 calibrate testbench uses
+       address 0 with code 1.
    * - R11. The cell-change case breaks the decision bench. An ideal source pulls an empty CBUS to
        -6.9 V and voids the run, and with a real cell CBUS sits near 0 V for 0.8 us, so the
        minimum over the run fails cbus_floor.
@@ -253,8 +260,8 @@ The findings are listed in the table below.
      - medium
      - The calibrate testbench prints a figure for each sign, held by a row of the project's own at
        both supplies and at -40 C and 125 C on every corner (sections 8 and 11).
-     - Not built yet. The unit-cell proof already runs cal_error at both supplies and both
-       temperatures on every corner. The calibrate testbench of the segment is pending.
+     - The SKY130 calibrate testbench with the rows cal_pos and cal_neg at 20 points, 40.0 and
+       45.4 ns at most on the schematic, run outside CI (row B2) and pending for the layout.
    * - C1. Node S cannot reach the floor of M3R. The calibration path keeps V2 of the cell and of
        the reference unit equal only while M3A and M3R are saturated, which puts CBUS and node S
        within a threshold voltage of VDD. Node S rests at the trip point of the inverter, which
@@ -349,9 +356,12 @@ The findings are listed in the table below.
        done, with the tests and CACE beside them. ``.ci/run`` gives the SKY130 sign-off run no more
        cores than the free memory holds at 4 GB a run. The sizing keeps its table lookups by point
        and the cell-change testbench takes steps of at most 1 ns, which brought the CI run of
-       commit 49da9ab to 55.4 minutes. The CPU lines of the segment testbenches must be revised
-       with these figures before their next issue ("seg6 CI time budget").
-     - The CI time of each release, reported in "seg6 CI time budget".
+       commit 49da9ab to 55.4 minutes. The transfer, mismatch, calibrate and settling testbenches
+       and the unit-width fault add about 123 CPU minutes, which two cores cannot hold within
+       60 minutes, so they run outside CI from ``signoff/seg6_sky130_char.toml`` (``make
+       characterise``), and their rows stay pending. The plan's CPU table must be revised.
+     - The CI time of each release, reported in "seg6 CI time budget", and the row
+       plan:budget:characterise of signoff/pending.
    * - B3. While the bias is off at power-up, the V1 and V2 nodes of the cells float, and Newton
        took about 30 iterations a time step, so 12 us of the power-up testbench took 9.4 minutes.
      - low
@@ -370,6 +380,20 @@ The findings are listed in the table below.
      - ``tests/test_segment_benches.tcl`` on stand-in blocks: 9.9 and 10.1 MOhm read as they
        are, a slope of 1 MOhm below vout_lo is left out, a knee found on either side, and a block
        of no unit current or no slope prints no figure. The second simulation of row B1.
+   * - B5. Three cells took their code one clock late. In the first runs of the transfer
+       testbench at tt and 1.8 V, cells 52 and 55 (with each bit changing at the falling clock edge)
+       and cells 40, 50 and 52 (with each bit changing in the low phase) turned on one edge after
+       their code, a DNL of 1 LSB. While the local clock inverter switches, the NMOS of the forward
+       and of the feedback gate of the slave conduct together, MB of the master drives S against
+       F2, and in the saved waveforms MB dipped until F1 flipped the master through T2 at the
+       rising edge. The decoder check, which clocks one slice alone, did not show it.
+     - high
+     - The feedback inverters of both latches are weak keepers of 0.42/1.00 um for both types,
+       the entries KN and KP of the logic section that ``cellsizer size`` writes.
+     - A rerun of the same transfer deck on a netlist with the keepers, in which all 63 cells
+       stepped within 0.1 uA of 16 uA, and the transfer testbench of ``make characterise``
+       (section 3.2 of "seg6 segment schematic, SKY130"). The decoder check passes with the
+       keepers.
    * - H1. M3R works in triode while the comparator is reset. On a deck of the segment's bias and
        comparator with one selected cell and CRST high, node S sat at 0.62 to 1.21 V, M3R kept 2
        to 100 mV of VDS against 66 to 168 mV of VDSAT at 17 points while M3A was saturated, and the
@@ -380,8 +404,9 @@ The findings are listed in the table below.
      - The gate of M3R is now driven from CAL through an inverter and an output stage of the
        slices' kind, so it sees the gate voltage of the selected M3A whatever level CAL comes at.
        The triode of M3R is row C1, whose fix changes the architecture.
-     - plan:size:comparator, and the calibrate testbench with its COUT rows, which is the next
-       issue of the segment.
+     - plan:size:comparator. The calibrate testbench with its COUT rows decides both signs within
+       45.4 ns at all 20 points on the SKY130 schematic, and cal_error stays within 1.65 nA, so
+       the triode of M3R does not show there.
    * - H2. The power-up testbench passed a final current of the wrong size. It required only more
        than half of 63 units, so a code of 32 or a bias settling 40 % low printed a start-up time.
      - medium

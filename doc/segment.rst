@@ -67,6 +67,14 @@ its slave node S and NON on SB. GP and GN are driven by NAND2 gates followed by 
 inverters of the latch section of the sizes file (PMOS 0.52/0.15, NMOS 0.52/4), so that a rising
 switch gate leads the falling one, and G3 by a skewed inverter of NSC.
 
+The feedback inverter of each latch (I2 of the master, I4 of the slave) is a weak keeper of the
+logic section, 0.42/1.00 um for both types (KN and KP), against 0.42/0.15 and 0.84/0.15 um for the
+forward inverters. While the local clock inverter switches, the NMOS of the forward and of the
+feedback gate of the slave conduct together, so MB of the master drives S against F2. With feedback
+inverters of the forward size, MB dipped far enough in the first runs of the transfer testbench
+that F1 flipped the master through T2, and three of the 63 cells took their code one clock late
+("seg6 design review", row B5).
+
 The switch gates follow from these nodes as listed below. ON and SC never hold together, because
 SC needs the column code equal to c and ON with H needs it above c.
 
@@ -136,7 +144,10 @@ changes no byte.
 3. Testbenches
 ==============
 
-The three testbenches of this step are listed below. Each is a ``[[bench]]`` of
+3.1 Sign-off testbenches
+------------------------
+
+The three testbenches of the sign-off are listed below. Each is a ``[[bench]]`` of
 ``signoff/seg6_sky130.toml`` on the seg6 netlist and runs at every corner of the specification at
 both supply extremes and at -40 C and 125 C, except the power-up testbench, which runs at ss, -40 C
 and ff, 125 C.
@@ -161,10 +172,11 @@ the node sets did not even hold: the operating point left the latch of cell 0 of
 point before the first clock edge leaves the latches in any state, and the first edge loads the
 code.
 
-The full-scale testbench loads code 0 at 0.1 us and code 63 at 1.1 us and reads both output
-currents 0.9 us after each edge, when they have settled to within 10 nA. fs_ma is printed twice, once for IOUTP from code 0 to 63 and once
-for IOUTN from 63 to 0, and the full_scale row holds both. power_mw is VDD times the supply current
-and both output currents at code 63, as if both outputs returned to VDD.
+The full-scale testbench loads code 0 at 0.1 us and code 63 at 1.1 us and reads both output currents
+0.9 us after each edge, when they have settled to within 10 nA. fs_ma is printed twice, once for
+IOUTP from code 0 to 63 and once for IOUTN from 63 to 0, and the full_scale row holds both. power_mw
+is VDD times the supply current and both output currents at code 63, as if both outputs returned to
+VDD.
 
 The output-resistance testbench loads code 1, which turns on cell 0, and then raises IOUTP in one
 ramp that passes vout_lo at 100 us and reaches VDD 1 ms later. At that slope the charge of the
@@ -189,8 +201,87 @@ a bias that did not start or started wrong. While the bias is still off, the V1 
 and Newton needed about 30 iterations a time step, so the testbench places 1 TOhm from every node
 to ground, which carries 1.6 pA at VDD. The own row powerup holds powerup_us at 20 us or less.
 
+3.2 Characterisation testbenches
+--------------------------------
+
+The four testbenches below hold the rows dnl, unit_sigma, unit_sigma_abs, cal_error, settling and
+the own rows cal_pos and cal_neg on the schematic. Their runs and the unit-width fault take about
+123 CPU minutes, which CI cannot hold beside the sign-off within 60 minutes on two cores ("seg6
+CI time budget", section 4). They are therefore ``[[bench]]`` entries of
+``signoff/seg6_sky130_char.toml``, which CI does not run, and ``make characterise`` runs them with
+``signoff sim``, runs the fault with ``signoff run --only faults``, and holds their figures as
+section 5.2 describes. Their rows stay in signoff/pending with the figures of that run.
+
+==============================  ==================================  ========================================
+Testbench                       Prints                              Run
+==============================  ==================================  ========================================
+``benches/transfer.sp``         lsb_ua, cell_ua and dnl_abs_lsb     all 64 codes by the clock, 0.2 us a
+                                (63 each)                           code, at tt
+``benches/mismatch.sp``         unit_rel, unit_ua, mean_ua          codes 31 and 32 in each of 40 samples
+                                                                    at tt
+``benches/sky130/calibrate.sp`` cal_error_na, cal_diff_na,          code 1, then address 0 twice, each time
+                                cal_pos_ns, cal_neg_ns,             after an empty bus, at 22 points
+                                cell_normal_ua, cell_cal_ua,
+                                cbus_v
+``benches/settling.sp``         settle_ns (twice)                   code 0 to 63, 50 Ohm to VDD from each
+                                                                    output, at tt, ss and ff
+==============================  ==================================  ========================================
+
+The transfer testbench loads code n on the clock edge at 0.1 us plus n periods of 0.2 us, each bit
+changing in the middle of the low phase of the clock, and reads both output currents 10 ns before
+the next edge. Each code gives half the difference of the IOUTP and IOUTN currents, so a cell that
+moves from one output to the other counts once and the bias current, which neither output carries,
+drops out. The LSB is the mean step from code 0 to 63, and each of the 63 steps is printed as the
+current of the cell it adds (cell_ua) and as its DNL. An LSB below 8 or above 24 uA prints no
+figure. A truncation tolerance of 20 (.option trtol) halves the time points of a run, and at tt the
+testbench read a largest DNL of 8.8e-05 LSB with it and periods of 0.2 us, against 1.1e-05 LSB with
+the default tolerance and periods of 0.5 us. The device bypass of ngspice (.option bypass) was tried
+as well, and it read cell currents up to 1.1 uA off, so no testbench of the segment uses it.
+
+The mismatch testbench loads code 31 and then code 32, 0.5 us apart, and reads both outputs before
+each next edge. Code 32 adds cell 31, the last cell of row 3, so every bit of the code changes.
+unit_rel is the step of half the output difference over the mean unit, which is the sum of both
+output currents over 63, because every cell drives one of the outputs. unit_ua is the step itself.
+The plan reads codes 0 and 63 for the mean unit, and the sum of the outputs gives the same from the
+two codes that the step needs. The unit_sigma row takes sigma over mean of unit_rel from the 40
+samples at tt, and the stretch row unit_sigma_abs the same of unit_ua, which keeps the error of the
+reference.
+
+The calibrate testbench loads code 1 in normal mode at 0.1 us. At 1.0 us it enters calibration mode
+with address 63, which selects no cell, and CRST high, and address 0 selects cell 0 at 1.1 us. CRST
+falls T after that (2.8 us, the settling time of the predictions), and a window of 600 ns follows.
+A current source beside the cell on CBUS sinks 32 nA, so the comparator sees the cell 32 nA above
+the reference unit. CRST rises at the end of the window, address 63 empties the bus again, the
+source turns to 32 nA the other way, and address 0 selects cell 0 at 1.9 us plus T for the second
+window. The other 62 cells keep the code 1 of their latches throughout, so each keeps one data
+switch on. cal_pos_ns and cal_neg_ns are the times after which COUT stays correct to the end of
+each window, or 601 ns, as on the decision testbench. A grid of 5 ns covers the first 100 ns of each
+window, and steps of at most 20 ns the rest, so a decision reads at most one step late.
+
+The current of cell 0 is read at its cascode M2 through the device's drain current, at 0.9 us in
+normal mode and at the end of each settling time in calibration mode. Both other switches of the
+cell are off with their sources at V2 and their gates at VSS, so M2 carries what the switch that is
+on delivers. Cell 1 stays on IOUTN throughout, and its current is taken off cell 0's at each
+reading, which removes a drift of the shared gate lines. With device bypass, a run at tt, -40 C and
+1.62 V moved the bare calibration reading by 7 nA against a run without it, and the difference by
+0.4 pA. cal_diff_na is the mean of both
+calibration readings less the normal one, so the source on CBUS drops out, and cal_error_na is its
+magnitude. The readings name the devices of the schematic, so the testbench must read the currents
+another way on the extracted segment. CBUS more than 0.5 V outside the supplies in a window prints
+no figure. The cal_error row takes the corner's own supply at -40 C and 125 C, and cal_pos and
+cal_neg both supply extremes, so the testbench covers 22 points. Sign-off names a point at a
+corner's own supply apart from the same point named by its supply, so it makes 30 runs, 8 of
+which repeat a point.
+
+The settling testbench loads code 0 at 0.1 us and code 63 at 0.3 us, with each output returning to
+VDD through 50 Ohm, and prints for each output the time after the edge from which it stays within
+0.1 % of its swing of its value 500 ns after the edge.
+
 4. Results
 ==========
+
+4.1 Sign-off
+------------
 
 The figures below come from ``signoff run signoff/seg6_sky130.toml`` in the CI run of a clean clone
 of commit 9e84401, pinned to two cores, on the schematic netlist of the segment at every point of
@@ -217,6 +308,35 @@ above the hand value of section 5.2, which is the leakage of the logic.
 A second simulation holds the output-resistance figure at fs, -40 C and 1.62 V, where the
 testbench reads 17.46 MOhm over 0.700 to 0.709 V. A transient on the same netlist that loads code 1
 and holds IOUTP at 0.7000 V and then at 0.7092 V for 200 us each gives 17.13 MOhm, 1.9 % lower.
+
+4.2 Characterisation
+--------------------
+
+The figures below come from ``signoff sim signoff/seg6_sky130_char.toml transfer mismatch calibrate
+settling`` on the schematic netlist of the tree of this release, with the keepers of section 2.1,
+run on eight cores of this machine with five runs at once, as ``make characterise`` runs it. All
+rows are met on the schematic.
+
+==============  ======================  ======================================  ====================  =========
+Row             Limit                   Worst                                   Range                 Points
+==============  ======================  ======================================  ====================  =========
+dnl             at most 0.05 LSB        8.8e-05 LSB (tt)                        7.5e-09 to 8.8e-05    63 codes
+unit_sigma      at most 1.0 %           0.832 % (tt, 40 samples)                                      40
+unit_sigma_abs  stretch                 0.850 % (tt, 40 samples)                                      40
+cal_error       at most 16 nA           1.65 nA (sf, -40 C, 1.62 V)             0.007 to 1.65         10
+cal_pos         at most 500 ns          40.0 ns (ss, -40 C, 1.62 V)             0 to 40.0             20
+cal_neg         at most 500 ns          45.4 ns (ss, -40 C, 1.62 V)             0 to 45.4             20
+settling        stretch                 16.0 ns (ss)                            3.2 to 16.0           3
+==============  ======================  ======================================  ====================  =========
+
+The 63 cells step by 16.014 to 16.015 uA at tt, so the schematic has no systematic DNL that the
+testbench resolves. The mean unit of the 40 samples is 16.027 uA with a spread of 0.85 %, and
+unit_rel spans 0.984 to 1.015. In calibration mode cell 0 delivers 2.04 nA less than in normal mode
+at ff, -40 C and 1.62 V, and up to 0.42 nA more at 1.98 V, where CBUS sits higher. CBUS lies at
+0.88 V (sf, -40 C, 1.62 V) to 1.53 V (fs, 125 C, 1.98 V) at the end of each settling time. A
+decision of 0 ns means that COUT was already on the correct side when CRST fell, and stayed there.
+The slowest decisions, 32 to 45 ns, come at -40 C and 1.62 V. Each output settles to 0.1 % within
+16 ns of the clock edge at all three corners.
 
 5. Own checks
 =============
@@ -277,11 +397,46 @@ so the hand power is 1.7245 mW at 1.62 V and 2.1077 mW at 1.98 V. The leakage of
 125 C is left out, and the band of 10 % holds it. Copies of the predictions moved by 2 and by 1/2,
 and cells twice as wide in the sizes, must fail their comparisons.
 
+After the characterisation runs, ``make characterise`` holds their figures as listed below through
+``tests/run.tcl characterise``, and ``cellsizer characterise sky130`` prints the same comparisons.
+
+===============  ================================================================  ================
+Figure           Compared with                                                     Band
+===============  ================================================================  ================
+unit_rel         sigma/I of the cell device by the relation with VGS - VT of the   25 %
+                 table (thesis form), over the sigma/mean of the 40 samples; the
+                 form with 2 ID/gm, which the sizing uses, is printed beside it
+cal_diff_na      the tool's cal_error at the same point, at each of 20 points      30 % or 2 nA
+cell_ua          the DNL of the code with the largest printed DNL, again by hand   0.001 LSB
+                 from the printed cell currents, whose mean is the LSB; the LSB
+                 against 63 units of IREF by the sizes                             2 %
+===============  ================================================================  ================
+
+In the characterisation run of section 4.2 every comparison passed. The thesis form gives 0.958 %
+with VGS - VT of 0.101 V, 1.151 times the 0.832 % of the samples, and the gm/ID form 0.796 % with
+2 ID/gm of 0.122 V, 0.957 times. A 40-sample sigma has a relative error of about 11 %, so the run
+does not tell the two forms apart. The predicted cal_error and the testbench agree within 0.02 nA
+at ff, -40 C and 1.62 V, where both are largest (-2.06 and -2.04 nA). At 1.98 V the testbench gives
++0.07 to +0.42 nA against -0.06 to -0.97 nA predicted, within the 2 nA floor, and the farthest point
+is fs, -40 C, 1.98 V (gap 1.38 nA). The ten runs at the corners' own supplies are counted apart,
+because the predictions hold 1.62 and 1.98 V only. The DNL by hand equals the printed one within
+1e-6 LSB, and the LSB lies 0.09 % above the hand unit of 16 uA.
+
+A copy of the predictions with cal_error doubled fails at fs, -40 C and 1.62 V, one with cal_error of
+the other sign at ff, -40 C and 1.62 V, and a thesis form without the factor 4 (0.52 of itself)
+fails the band.
+A copy with cal_error halved passes, because the 2 nA floor lies above most predictions, and that
+case is a listed miss. The DNL hand check and the sigma spread are held by cases of
+``tests/test_segproof.tcl`` on hand-written runs: values just past each band in both orders, too
+few samples, two values a sample, and a transfer run with a code missing.
+
 6. Faults
 =========
 
-Two faults of the segment are planted as patches of the generator. Each build draws the
-schematics again and rebuilds the netlists, and sign-off must find its row failing.
+Three faults of the segment are planted as patches of the generator. Each build draws the
+schematics again and rebuilds the netlists, and sign-off must find its row failing. The cascode
+short and the dead bias are entries of ``signoff/seg6_sky130.toml``, and the unit-width fault of
+``signoff/seg6_sky130_char.toml``, which ``make characterise`` runs outside CI.
 
 =============================  =========================================  ==========================
 Fault                          Patch                                      Caught by
@@ -291,17 +446,26 @@ Fault                          Patch                                      Caught
                                through M1 alone
 ``dead_bias.patch``            the copy unit drains the PMOS diode        powerup, 41 us at both
                                through a cascode on VCAS                  corners
+``unit_width.patch``           both halves of the cell that code 21 adds  dnl, 0.115 LSB at code 21
+                               (M1A_20 and M1B_20) 10 % narrower          (tt)
 =============================  =========================================  ==========================
 
-The figures are those of the same CI run. With the dead bias, VCAS rested at 0.17 V and IREF at
-VDD, and IOUTP carried 1.5 nA at 40 us at ss, -40 C (a run of the power-up testbench on a
-generated copy, read by hand). The layout half of the cascode-short fault comes with the slice
-layout.
+The figures of the first two are those of the same CI run, and that of the unit-width fault comes
+from ``signoff run signoff/seg6_sky130_char.toml --only faults`` on the tree of this release. By
+hand, a cell of 0.9 units against an LSB of (62 + 0.9) / 63 units gives a DNL of -0.0986 LSB. The
+run gives 0.115 LSB in magnitude, because the narrow cell carries 14.14 uA against 16.015 uA of the
+others, 11.7 % less, which is more than its width alone takes away. With the dead bias, VCAS rested
+at 0.17 V and IREF at VDD, and IOUTP carried 1.5 nA at 40 us at ss, -40 C (a run of the power-up
+testbench on a generated copy, read by hand). The layout half of the cascode-short fault comes with
+the slice layout.
 
 7. Not built yet
 ================
 
 The layouts of the slice, the array with its dummy ring, the bias, the decoder and the segment are
 the next step, so full_scale, rout and powerup stay open for their extracted netlists in
-signoff/pending, and the area row has no figure. The transfer, mismatch, calibrate and settling
-testbenches come with the next issue of the segment.
+signoff/pending, and the area row has no figure. The rows dnl, unit_sigma, cal_error, cal_pos and
+cal_neg are met on the schematic by the characterisation testbenches, which run outside CI, so they
+stay open as well until the plan's CPU table is revised (plan:budget:characterise). The calibrate
+testbench reads the cell currents at devices of the schematic, and needs another reading on the
+extracted segment.

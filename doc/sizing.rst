@@ -534,7 +534,9 @@ Latch rise over fall drive                      2.048       2         +0.048    
 
 The same command writes the devices of the segment beside the cell, each by a fixed rule, as listed
 below. The committed sizes were rewritten with them by ``cellsizer size`` on the code of this
-release, and every other entry and every prediction stayed the same to the byte.
+release, and every other entry and every prediction stayed the same to the byte. KN and KP came
+later, and ``make sizing`` with them left the rest of both sizes files and both predictions the
+same to the byte.
 
 ==========  =====================  =====================  ==============================================
 Device      SKY130 W/L x m (um)    SG13G2 W/L x m (um)    Rule
@@ -545,6 +547,8 @@ MDN, MDC    4.27/2.05 x 4          4.99/2.58 x 4          four units of the cell
                                                           and one on VCAS
 LN          0.42/0.15              0.15/0.13              the kit's narrowest and shortest NMOS
 LP          0.84/0.15              0.30/0.13              twice the narrowest PMOS at the shortest length
+KN, KP      0.42/1.00              0.15/1.00              the narrowest NMOS and PMOS at 1 um, the weak
+                                                          feedback inverters of the latches
 ==========  =====================  =====================  ==============================================
 
 The search of SKY130 found the V1 window shut with M2 at 0.15 um (by 0.300 V at ff, 125 C) and at

@@ -46,6 +46,8 @@ dict set sizes bias  MDC   {nmos    4.99   2.58  1   4}
 #                    name   type    w       l     nf  m
 dict set sizes logic LN    {nmos    0.15   0.13  1   1}
 dict set sizes logic LP    {pmos    0.30   0.13  1   1}
+dict set sizes logic KN    {nmos    0.15   1.00  1   1}
+dict set sizes logic KP    {pmos    0.15   1.00  1   1}
 
 # ----------------------------------------------------------- icomp
 

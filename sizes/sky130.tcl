@@ -47,6 +47,8 @@ dict set sizes bias  MDC   {nfet    4.27   2.05  1   4}
 #                    name   type    w       l     nf  m
 dict set sizes logic LN    {nfet    0.42   0.15  1   1}
 dict set sizes logic LP    {pfet    0.84   0.15  1   1}
+dict set sizes logic KN    {nfet    0.42   1.00  1   1}
+dict set sizes logic KP    {pfet    0.42   1.00  1   1}
 
 # ----------------------------------------------------------- icomp
 

@@ -161,3 +161,159 @@ test::case "segment scan: a final just inside 2 % of 63 units of IREF settles" {
         test::near "powerup at $current" [segment_scan::figure $figures powerup_us] 0 0.6
     }
 }
+
+# ---------------------------------------------------------------- transfer
+
+# Stand-in outputs that step up one code a clock period, from the first
+# code at the edge at 0.1 us up to code 63. The cell of the given index
+# carries the given current, the others 16 uA.
+proc segment_scan::steps {tcode index current {first 0}} {
+    set code "min($first + floor((time - 0.1u) / $tcode), 63) * u(time - 0.1u)"
+    set odd "($current - 16u) * u($code - $index - 0.5)"
+    return [list \
+        "bp  outp  0  i = 16u * $code + $odd" \
+        "bn  outn  0  i = 16u * (63 - $code) + ($current - 16u) - $odd"]
+}
+
+proc segment_scan::values {figures key} {
+    return [lmap {whole value} [regexp -all -inline "$key = (\\S+)" [dict get $figures output]] {set value}]
+}
+
+test::case "segment scan: a cell 10 % low gives its DNL at the code that adds it" {
+    set figures [segment_scan::run [file join benches transfer.sp] transfer_low \
+        [segment_scan::steps 0.2u 20 14.4u]]
+    set dnls [segment_scan::values $figures dnl_abs_lsb]
+    set cells [segment_scan::values $figures cell_ua]
+    if {[llength $dnls] != 63 || [llength $cells] != 63} {
+        error "[llength $dnls] DNL values and [llength $cells] cell currents, not 63 each"
+    }
+    set lsb [expr {(62 * 16.0 + 14.4) / 63}]
+    test::near lsb_ua [segment_scan::figure $figures lsb_ua] $lsb 1e-4
+    test::near "DNL at code 21" [lindex $dnls 20] [expr {1 - 14.4 / $lsb}] 1e-5
+    test::near "DNL at code 22" [lindex $dnls 21] [expr {16 / $lsb - 1}] 1e-5
+    test::near "cell 20" [lindex $cells 20] 14.4 1e-4
+}
+
+test::case "segment scan: DNL just inside and past 0.05 LSB is printed as it is" {
+    # 0.05 LSB above a mean of 16.013 uA lies at 16.80 uA
+    foreach current {16.79 16.81} {
+        set figures [segment_scan::run [file join benches transfer.sp] transfer_$current \
+            [segment_scan::steps 0.2u 40 ${current}u]]
+        set lsb [expr {(62 * 16.0 + $current) / 63}]
+        test::near "DNL of a cell of $current uA" [lindex [segment_scan::values $figures dnl_abs_lsb] 40] \
+            [expr {$current / $lsb - 1}] 1e-5
+    }
+}
+
+test::case "segment scan: a transfer run whose outputs carry no units prints no DNL" {
+    set figures [segment_scan::run [file join benches transfer.sp] transfer_dead \
+        {"bp outp 0 i = 1n" "bn outn 0 i = 1n"}]
+    segment_scan::silent $figures {dnl_abs_lsb cell_ua lsb_ua}
+    if {![string match "*no figure printed*" [dict get $figures output]]} {
+        error "the deck gave no reason for printing nothing"
+    }
+}
+
+# ---------------------------------------------------------------- mismatch
+
+test::case "segment scan: unit_rel is the cell of code 32 over the mean of all 63" {
+    foreach current {16.16 15.84} {
+        set figures [segment_scan::run [file join benches mismatch.sp] mismatch_$current \
+            [segment_scan::steps 0.5u 31 ${current}u 31]]
+        set mean [expr {(62 * 16.0 + $current) / 63}]
+        test::near "unit_rel of $current uA" [segment_scan::figure $figures unit_rel] \
+            [expr {$current / $mean}] 1e-6
+        test::near "unit_ua of $current uA" [segment_scan::figure $figures unit_ua] $current 1e-4
+    }
+}
+
+test::case "segment scan: a mismatch run whose outputs carry no units prints nothing" {
+    set figures [segment_scan::run [file join benches mismatch.sp] mismatch_dead \
+        {"bp outp 0 i = 1n" "bn outn 0 i = 1n"}]
+    segment_scan::silent $figures {unit_rel unit_ua mean_ua}
+}
+
+# ---------------------------------------------------------------- settling
+
+# Each output moves by 1 mA after the step at 0.3 us with a time constant,
+# so it settles to 0.1 % after the constant times ln(1000)
+test::case "segment scan: settling of 10 and 20 ns time constants, either output" {
+    foreach {taup taun} {10n 20n 20n 10n} {
+        set figures [segment_scan::run [file join benches settling.sp] settle_$taup [list \
+            "bp  outp  0  i = 1m * (1 - exp(-max(time - 0.3005u, 0) / $taup))" \
+            "bn  outn  0  i = 1m * exp(-max(time - 0.3005u, 0) / $taun)"]]
+        set values [segment_scan::values $figures settle_ns]
+        set want [list [expr {6.9078 * [string trimright $taup n]}] [expr {6.9078 * [string trimright $taun n]}]]
+        foreach value $values wanted $want {
+            test::near settle_ns $value $wanted 2.0
+        }
+    }
+}
+
+# ---------------------------------------------------------------- calibrate
+
+# A stand-in comparator that holds COUT on the wrong side while CRST is high
+# and turns it the given delay after CRST falls, from the sign of the trim
+# across 1 MOhm on CBUS, and cell currents in uA on c0 and c1. The stand-in
+# cells give a T of 1 us, so CRST falls at 2.1005 us and 3.9005 us.
+proc segment_scan::calibrate {name delay {sense "<"} {extra 0.002} {bus 0}} {
+    set wrong "(v(xdut.cbus) $sense $bus ? 0 : 1.8)"
+    set right "(v(xdut.cbus) $sense $bus ? 1.8 : 0)"
+    set since "(time - (time < 3u ? 2.1005u : 3.9005u))"
+    set lines [list \
+        "rbus  xdut.cbus  base  1meg" \
+        "vbase base  0  $bus" \
+        "bx    cout  0  v = v(crst) > 0.9 ? $wrong : ($since > $delay ? $right : $wrong)" \
+        "bc0   c0    0  v = 16 + $extra * (v(cal) > 0.9 ? 1 : 0)" \
+        "bc1   c1    0  v = 16"]
+    return [run [file join tests cases benchcells calibrate_standin.sp] calibrate_$name $lines]
+}
+
+# A decision reads the first time step after COUT turns, which lies within
+# the 5 ns grid for the first 100 ns of a window and within the largest
+# step of 20 ns after it.
+proc segment_scan::decided {figures delay step} {
+    foreach key {cal_pos_ns cal_neg_ns} {
+        set value [segment_scan::figure $figures $key]
+        if {$value < $delay - 0.01 || $value > $delay + $step + 0.01} {
+            error "$key is $value ns for a turn at $delay ns"
+        }
+    }
+}
+
+test::case "segment scan: both signs decided after the delay, cal_error by hand" {
+    foreach {extra want} {0.002 2.0 -0.003 -3.0} {
+        set figures [segment_scan::calibrate delay$extra 14n < $extra]
+        segment_scan::decided $figures 14 5
+        test::near cal_diff_na [segment_scan::figure $figures cal_diff_na] $want 1e-3
+        test::near cal_error_na [segment_scan::figure $figures cal_error_na] [expr {abs($want)}] 1e-3
+    }
+}
+
+test::case "segment scan: a comparator that takes the wrong sign gives 601 ns both ways" {
+    set figures [segment_scan::calibrate swapped 14n >]
+    foreach key {cal_pos_ns cal_neg_ns} {
+        test::near $key [segment_scan::figure $figures $key] 601 1e-9
+    }
+}
+
+test::case "segment scan: decisions just inside and past 500 ns read at most one step late" {
+    foreach delay {490 499 501} {
+        segment_scan::decided [segment_scan::calibrate late$delay ${delay}n] $delay 20
+    }
+}
+
+test::case "segment scan: CBUS beyond the supplies in a window prints nothing" {
+    set figures [segment_scan::calibrate high 14n < 0.002 3.0]
+    segment_scan::silent $figures {cal_error_na cal_diff_na cal_pos_ns cal_neg_ns}
+}
+
+test::case "segment scan: cal_error just inside and beyond 16 nA either way is printed as it is" {
+    foreach extra {0.0159 0.0161 -0.0159 -0.0161} {
+        set figures [segment_scan::calibrate edge$extra 14n < $extra]
+        test::near "cal_diff_na of $extra uA" [segment_scan::figure $figures cal_diff_na] \
+            [expr {1e3 * $extra}] 1e-3
+        test::near "cal_error_na of $extra uA" [segment_scan::figure $figures cal_error_na] \
+            [expr {abs(1e3 * $extra)}] 1e-3
+    }
+}

@@ -136,3 +136,168 @@ test::case "segproof: a hand comparison just inside and outside its band, either
     }
     test::raises "*power: no figure*" {cellsizer::segproof::judge_hand power mW {} $hand 0.1}
 }
+
+# ---------------------------------------------------------------- matching
+
+# Sample runs whose unit_rel values are 1 plus the given deviations
+proc segproof_test::samples {name deviations} {
+    set logs {}
+    set index 0
+    foreach deviation $deviations {
+        incr index
+        lappend logs tt_sample_$index [format "unit_rel = %.8f\n" [expr {1.0 + $deviation}]]
+    }
+    return [cellsizer::icompproof::figures [segproof_test::runs $name mismatch $logs] mismatch unit_rel]
+}
+
+# Twenty samples at +d and twenty at -d have a sigma/mean of d * sqrt(40/39)
+proc segproof_test::spread_of {d} {
+    return [expr {$d * sqrt(40.0 / 39.0)}]
+}
+
+test::case "segproof: the spread of unit_rel is the sample sigma over the mean" {
+    set deviations [concat [lrepeat 20 0.008] [lrepeat 20 -0.008]]
+    set spread [cellsizer::segproof::spread unit_rel [segproof_test::samples even $deviations]]
+    test::near "sigma/mean" [dict get $spread relative] [segproof_test::spread_of 0.008] 1e-12
+    if {[dict get $spread count] != 40} {
+        error "counted [dict get $spread count] samples"
+    }
+}
+
+test::case "segproof: sigma/I just inside and outside 25 % of the thesis form passes and fails" {
+    set measured [segproof_test::samples band [concat [lrepeat 20 0.008] [lrepeat 20 -0.008]]]
+    set simulated [segproof_test::spread_of 0.008]
+    foreach {factor pass} {1.249 1 1.251 0 0.751 1 0.749 0} {
+        set forms [dict create thesis [dict create sigma [expr {$factor * $simulated}] overdrive 0.06] \
+            gmid [dict create sigma $simulated overdrive 0.12]]
+        set result [cellsizer::segproof::judge_sigma $forms $measured]
+        if {[dict get $result pass] != $pass} {
+            error "factor $factor gave pass [dict get $result pass]: [dict get $result text]"
+        }
+    }
+}
+
+test::case "segproof: the gm/ID form is printed and judges nothing" {
+    set measured [segproof_test::samples gmid [concat [lrepeat 20 0.008] [lrepeat 20 -0.008]]]
+    set simulated [segproof_test::spread_of 0.008]
+    set forms [dict create thesis [dict create sigma $simulated overdrive 0.06] \
+        gmid [dict create sigma [expr {3 * $simulated}] overdrive 0.12]]
+    set result [cellsizer::segproof::judge_sigma $forms $measured]
+    if {![dict get $result pass] || ![string match "*gm/ID form*ratio 3.000*" [dict get $result text]]} {
+        error "[dict get $result pass]: [dict get $result text]"
+    }
+}
+
+test::case "segproof: too few samples, two values a sample and no spread are refused" {
+    test::raises "*9 samples, fewer than 10*" {
+        cellsizer::segproof::spread unit_rel [segproof_test::samples few [lrepeat 9 0.01]]
+    }
+    set base [segproof_test::runs twice mismatch [list tt_sample_1 "unit_rel = 1.0\nunit_rel = 1.1\n"]]
+    test::raises "*holds 2 values, not 1*" {
+        cellsizer::segproof::spread unit_rel [cellsizer::icompproof::figures $base mismatch unit_rel]
+    }
+    test::raises "*the same in all 12 samples*" {
+        cellsizer::segproof::spread unit_rel [segproof_test::samples flat [lrepeat 12 0.0]]
+    }
+}
+
+test::case "segproof: the thesis form takes VGS - VT and the gm/ID form 2 ID/gm from the table" {
+    set kit [cellsizer::kit::load sky130]
+    set sizes [cellsizer::sizes::read [file join sizes sky130.tcl]]
+    set rows [cellsizer::sizes::read_predictions [file join sizes sky130_predictions.txt]]
+    set constants [cellsizer::constants::load sky130 [file join tests cases constants]]
+    set forms [cellsizer::segproof::forms $kit $sizes $rows $constants [file join tests cases tables sky130]]
+    set m1 [dict get [cellsizer::sizes::cell $kit $sizes] m1]
+    foreach form {thesis gmid} {
+        set overdrive [dict get $forms $form overdrive]
+        set a_vt [dict get $constants devices nmos a_vt]
+        set a_beta [dict get $constants devices nmos a_beta]
+        set want [expr {sqrt(($a_beta ** 2 + 4 * $a_vt ** 2 / $overdrive ** 2) /
+            (2 * [dict get $m1 w] * [dict get $m1 l]))}]
+        test::near "$form sigma/I" [dict get $forms $form sigma] $want 1e-12
+    }
+    test::near "VGS - VT" [dict get $forms thesis overdrive] \
+        [expr {[dict get $forms vgs] - [dict get $forms vth]}] 1e-12
+}
+
+# ---------------------------------------------------------------- calibration
+
+proc segproof_test::cal {process temp vdd value} {
+    return [dict create quantity cal_error process $process temp $temp vdd $vdd value $value unit nA at -]
+}
+
+test::case "segproof: cal_error just inside and outside its allowance, either way" {
+    # 2 nA allowed below 6.67 nA of prediction, 30 % above it
+    set rows [list [segproof_test::cal ss -40 1.62 -1.0] [segproof_test::cal ff 125 1.98 -10.0]]
+    set good [list [segproof_test::point ff 125 1.98] -10.0]
+    foreach {process temp vdd simulated pass} {
+        ss -40 1.62 0.99 1   ss -40 1.62 1.01 0   ss -40 1.62 -2.99 1   ss -40 1.62 -3.01 0
+        ff 125 1.98 -12.99 1 ff 125 1.98 -13.01 0 ff 125 1.98 -7.01 1   ff 125 1.98 -6.99 0
+    } {
+        set other [expr {$process eq "ss" ? $good : [list [segproof_test::point ss -40 1.62] -1.0]}]
+        set bad [list [segproof_test::point $process $temp $vdd] $simulated]
+        foreach measured [list [list $bad $other] [list $other $bad]] {
+            set result [cellsizer::segproof::judge_cal $rows $measured]
+            if {[dict get $result pass] != $pass} {
+                error "$simulated nA at $process gave pass [dict get $result pass]: [dict get $result text]"
+            }
+        }
+    }
+}
+
+test::case "segproof: calibrate points without a prediction are counted apart" {
+    set rows [list [segproof_test::cal ss -40 1.62 -1.0]]
+    set measured [list [list [segproof_test::point ss -40 1.62] -1.5] \
+        [list [dict create process tt_temp_-40 temp {} vdd {}] 40.0]]
+    set result [cellsizer::segproof::judge_cal $rows $measured]
+    if {![dict get $result pass] || ![string match "*1 points without a prediction*" [dict get $result text]]} {
+        error "[dict get $result pass]: [dict get $result text]"
+    }
+    test::raises "*holds no point that the predictions hold*" {
+        cellsizer::segproof::judge_cal $rows [list [list [dict create process tt_temp_-40 temp {} vdd {}] 1.0]]
+    }
+    test::raises "*holds 2 values, not 1*" {
+        cellsizer::segproof::judge_cal $rows [list [list [segproof_test::point ss -40 1.62] {1.0 2.0}]]
+    }
+}
+
+# ---------------------------------------------------------------- transfer
+
+test::case "segproof: the DNL of the worst code is found again by hand, either way round" {
+    set currents [lrepeat 63 16.0]
+    lset currents 20 14.4
+    set lsb [expr {(62 * 16.0 + 14.4) / 63}]
+    set dnls [lmap current $currents {expr {abs($current / $lsb - 1)}}]
+    set result [cellsizer::segproof::judge_dnl $currents $dnls 16.0]
+    if {![dict get $result pass] || [dict get $result code] != 21} {
+        error "[dict get $result pass] at code [dict get $result code]: [dict get $result text]"
+    }
+    set reversed [lreverse $currents]
+    set result [cellsizer::segproof::judge_dnl $reversed [lreverse $dnls] 16.0]
+    if {![dict get $result pass] || [dict get $result code] != 43} {
+        error "reversed: [dict get $result pass] at code [dict get $result code]"
+    }
+    foreach {shift pass} {0.00099 1 0.00101 0} {
+        set moved $dnls
+        lset moved 20 [expr {[lindex $dnls 20] + $shift}]
+        if {[dict get [cellsizer::segproof::judge_dnl $currents $moved 16.0] pass] != $pass} {
+            error "a printed DNL moved by $shift LSB gave pass [expr {!$pass}]"
+        }
+    }
+}
+
+test::case "segproof: an LSB just past 2 % of the hand unit fails" {
+    set currents [lrepeat 63 16.0]
+    set dnls [lrepeat 63 0.0]
+    foreach {unit pass} {15.69 1 15.68 0 16.32 1 16.33 0} {
+        if {[dict get [cellsizer::segproof::judge_dnl $currents $dnls $unit] pass] != $pass} {
+            error "a hand unit of $unit uA gave pass [expr {!$pass}]"
+        }
+    }
+}
+
+test::case "segproof: a transfer run with a code missing is refused" {
+    test::raises "*62 cell currents and 63 DNL values, not 63 each*" {
+        cellsizer::segproof::judge_dnl [lrepeat 62 16.0] [lrepeat 63 0.0] 16.0
+    }
+}

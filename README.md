@@ -13,8 +13,10 @@ held against ngspice and the sized comparator against the sign-off testbenches. 
 sizes into the comparator and unit-cell schematics of both kits, draws the SKY130 segment (slices,
 array, bias, decoder and top) from the sizes, and a check holds every built netlist against the
 sizes file. The SKY130 segment is held on its schematic by its full-scale, output-resistance and
-power-up testbenches, and a check runs its decoder and slice logic at every code. The parts still
-to be built are listed in `signoff/pending`.
+power-up testbenches, and a check runs its decoder and slice logic at every code. Its transfer,
+mismatch, calibration and settling testbenches and the unit-width fault take more time than CI
+has, so they are run by `make characterise` and their rows stay open. The parts still to be built
+are listed in `signoff/pending`.
 
 ## 1. Use
 
@@ -31,6 +33,7 @@ The commands below are used from the repository root.
 | `make proofs` | Holds the committed predictions of the unit cell against ngspice on both kits                  |
 | `make rings` | Checks the guard rings of the built SKY130 comparator                                           |
 | `make compare` | Holds the comparator and segment figures against the last sign-off run of both kits           |
+| `make characterise` | Runs the SKY130 segment testbenches that CI leaves out and the unit-width fault, and holds their figures against the predictions and by hand |
 | `make schematics` | Writes the sizes of `sizes/` into the schematics and symbols under `xschem/`, and draws the segment cells |
 | `make decoder` | Runs the decoder and slice logic of the SKY130 segment netlist at every code in both modes     |
 | `make sizes` | Holds every MOS of the built netlists against the sizes file within 0.5 %                      |
