@@ -42,6 +42,12 @@ dc60ac4    3640 s      M3R output stage, power-up final current, cores of the SK
 49da9ab    3322 s      table lookups kept by point, cell-change testbench at steps of at most 1 ns
 =========  ==========  ==============================================================================
 
+A run of ``.ci/run`` on a clean clone of commit 1b4d8ed, pinned to two cores, started while the
+characterisation of section 4 still ran on six other cores, and later two more runs of the
+segment ran there. Its DRC took 451 s against 159 s and its spec check 3422 s against 2072 s, and
+it was stopped after 86 minutes during its last faults. Its figures of the segment are used
+elsewhere ("seg6 segment schematic, SKY130", section 4.1), and its times are not in the table.
+
 Starting the sign-off runs early alone gained nothing, because the cores were already busy; the
 time came back with the CPU time that the two changes of 49da9ab saved (about 11 minutes).
 
@@ -168,8 +174,9 @@ testbench 30 times: the cal_error row names each corner at its own supply, and c
 name both supply extremes, so 8 of the 30 runs repeat a point under another name. The
 characterisation run itself took 24 minutes and 110 minutes of user CPU time for the four
 testbenches with five runs at once. ``signoff run --only faults`` runs every row of the
-configuration again on a clean copy before it runs the fault, so ``make characterise`` takes about
-twice these times.
+configuration again on a clean copy before it runs the fault, and that run took 39 minutes and
+122 minutes of user CPU time with four runs at once on six cores, so ``make characterise`` takes
+about twice the time of its testbenches.
 
 The CI run of commit 49da9ab used 98.2 minutes of user CPU time in 55.4 minutes on two cores.
 With these runs added, two cores would need at least (98.2 + 123) / 2, or 111 minutes, even

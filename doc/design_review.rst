@@ -392,8 +392,9 @@ The findings are listed in the table below.
        the entries KN and KP of the logic section that ``cellsizer size`` writes.
      - A rerun of the same transfer deck on a netlist with the keepers, in which all 63 cells
        stepped within 0.1 uA of 16 uA, and the transfer testbench of ``make characterise``
-       (section 3.2 of "seg6 segment schematic, SKY130"). The decoder check passes with the
-       keepers.
+       (section 3.2 of "seg6 segment schematic, SKY130") at tt, and by ``signoff sim`` at ss,
+       -40 C, 1.62 V and ff, 125 C, 1.98 V, where every cell stepped by 16.003 to 16.004 and
+       16.022 to 16.023 uA. The decoder check passes with the keepers.
    * - H1. M3R works in triode while the comparator is reset. On a deck of the segment's bias and
        comparator with one selected cell and CRST high, node S sat at 0.62 to 1.21 V, M3R kept 2
        to 100 mV of VDS against 66 to 168 mV of VDSAT at 17 points while M3A was saturated, and the

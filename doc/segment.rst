@@ -283,27 +283,28 @@ VDD through 50 Ohm, and prints for each output the time after the edge from whic
 4.1 Sign-off
 ------------
 
-The figures below come from ``signoff run signoff/seg6_sky130.toml`` in the CI run of a clean clone
-of commit 9e84401, pinned to two cores, on the schematic netlist of the segment at every point of
-each row. The driver of M3R and the IREF check of the power-up testbench were added after that
-run. M3R is off in normal mode, and a ``signoff sim`` of the power-up testbench on the working tree
-with the check gave powerup_units of 1.0002 at ss and 1.0014 at ff, with powerup_us still 10 us.
+The figures below come from ``signoff run signoff/seg6_sky130.toml`` in a run of ``.ci/run`` on a
+clean clone of commit 1b4d8ed, pinned to two cores, on the schematic netlist of the segment at every
+point of each row. That run was stopped during its last faults, after the spec check and the
+cascode-short, dead-bias and mirror-size faults had finished ("seg6 CI time budget", section 1).
 
 ===========  ======================  ===============================  ================  ======
 Row          Limit                   Worst                            Range             Points
 ===========  ======================  ===============================  ================  ======
-full_scale   0.98784 to 1.02816 mA   1.0098 mA (ff, -40 C, 1.98 V)    1.0082 to 1.0098  20
+full_scale   0.98784 to 1.02816 mA   1.0097 mA (ff, -40 C, 1.98 V)    1.0082 to 1.0097  20
 rout         at least 10 MOhm        14.45 MOhm (ff, -40 C, 1.62 V)   14.45 to 24.37    20
 powerup      at most 20 us           10 us (ss, -40 C and ff, 125 C)  10                2
-power        stretch                 2.2279 mW (ff, 125 C, 1.98 V)    1.7263 to 2.2279  20
+power        stretch                 2.2099 mW (ff, 125 C, 1.98 V)    1.7263 to 2.2099  20
 ===========  ======================  ===============================  ================  ======
 
-Both outputs give the same full scale within 0.14 uA at every point. The least output resistance
-lies in the first step of the grid above vout_lo (0.700 to 0.709 V at 1.62 V and 0.700 to 0.713 V
-at 1.98 V) at all 20 points, and is lowest at -40 C, where M2 comes near the edge of saturation.
-The full-scale current settles within 1 % by the end of the supply ramp at both corners, so the
-bias starts with the supply and adds no delay of its own. The power rises at 125 C by up to 5.7 %
-above the hand value of section 5.2, which is the leakage of the logic.
+Both outputs give the same full scale within 0.09 uA at every point. The least output resistance
+lies in the first step of the grid above vout_lo (0.705 V to 0.706 V in the middle of that step)
+at all 20 points, and is lowest at -40 C, where M2 comes near the edge of saturation. The
+full-scale current settles within 1 % by the end of the supply ramp at both corners, so the bias
+starts with the supply and adds no delay of its own. The power rises at 125 C by up to 4.9 % above
+the hand value of section 5.2, which is the leakage of the logic. The CI run of commit 9e84401,
+before the driver of M3R and the keepers, gave the same output resistance and power-up figures, a
+full scale of up to 1.0098 mA and 2.2279 mW of power at ff, 125 C and 1.98 V.
 
 A second simulation holds the output-resistance figure at fs, -40 C and 1.62 V, where the
 testbench reads 17.46 MOhm over 0.700 to 0.709 V. A transient on the same netlist that loads code 1
@@ -330,7 +331,9 @@ settling        stretch                 16.0 ns (ss)                            
 ==============  ======================  ======================================  ====================  =========
 
 The 63 cells step by 16.014 to 16.015 uA at tt, so the schematic has no systematic DNL that the
-testbench resolves. The mean unit of the 40 samples is 16.027 uA with a spread of 0.85 %, and
+testbench resolves. Two further runs of the transfer testbench by ``signoff sim`` at ss, -40 C and
+1.62 V and at ff, 125 C and 1.98 V, the extremes of the latch timing, gave steps of 16.003 to 16.004
+uA and 16.022 to 16.023 uA, with every cell on at its own code. The mean unit of the 40 samples is 16.027 uA with a spread of 0.85 %, and
 unit_rel spans 0.984 to 1.015. In calibration mode cell 0 delivers 2.04 nA less than in normal mode
 at ff, -40 C and 1.62 V, and up to 0.42 nA more at 1.98 V, where CBUS sits higher. CBUS lies at
 0.88 V (sf, -40 C, 1.62 V) to 1.53 V (fs, 125 C, 1.98 V) at the end of each settling time. A
