@@ -71,6 +71,22 @@ proc cellsizer::segproof::label {point} {
     return [cellsizer::icompproof::label $point]
 }
 
+# The predicted value of a quantity at a sign-off point, or nothing where
+# the predictions hold none there
+proc cellsizer::segproof::predicted {rows quantity point} {
+    if {[dict get $point temp] eq {}} {
+        return {}
+    }
+    set found {}
+    foreach row [cellsizer::sizes::pick $rows $quantity] {
+        set at [dict create process [dict get $row process] temp [dict get $row temp] vdd [dict get $row vdd]]
+        if {[cellsizer::icompproof::same $at $point]} {
+            set found [dict get $row value]
+        }
+    }
+    return $found
+}
+
 # The predicted least rout of each point against the bench's at the same
 # point. Every point must lie within the band. The point shown is the
 # farthest of those that fail, or of all when none fails.
@@ -79,13 +95,7 @@ proc cellsizer::segproof::judge_rout {rows measured} {
     set verdicts {}
     foreach entry $measured {
         lassign $entry point values
-        set found {}
-        foreach row [cellsizer::sizes::pick $rows rout] {
-            set at [dict create process [dict get $row process] temp [dict get $row temp] vdd [dict get $row vdd]]
-            if {[cellsizer::icompproof::same $at $point]} {
-                set found [dict get $row value]
-            }
-        }
+        set found [predicted $rows rout $point]
         if {$found eq {}} {
             error "the predictions hold no rout at [label $point]"
         }
@@ -224,17 +234,7 @@ proc cellsizer::segproof::judge_cal {rows measured} {
     set skipped 0
     foreach entry $measured {
         lassign $entry point values
-        if {[dict get $point temp] eq {}} {
-            incr skipped
-            continue
-        }
-        set found {}
-        foreach row [cellsizer::sizes::pick $rows cal_error] {
-            set at [dict create process [dict get $row process] temp [dict get $row temp] vdd [dict get $row vdd]]
-            if {[cellsizer::icompproof::same $at $point]} {
-                set found [dict get $row value]
-            }
-        }
+        set found [predicted $rows cal_error $point]
         if {$found eq {}} {
             incr skipped
             continue
