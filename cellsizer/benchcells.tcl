@@ -56,11 +56,14 @@ proc cellsizer::benchcells::text {kit sizes path tsettle header} {
     set lines $header
     lappend lines "" [format ".param tsettle = %.6g" $tsettle]
 
-    # bias, with IREF joined to the mirror gate through 0 V so that both stay ports
+    # bias, with IREF joined to the mirror gate through 0 V so that both stay
+    # ports. The cell keeps M2 on VCAS without the booster of a regulated
+    # cell, as a compliance-limited cell of the same devices, so the bias
+    # leaves out the booster lines.
     lappend lines "" [title bias] ""
     lappend lines ".subckt bench_bias iref vbn vcas vdd vss"
     lappend lines "vjoin  iref  vbn  0"
-    if {[catch {cellsizer::unitproof::bias $kit $sizes iref vss} found]} {
+    if {[catch {cellsizer::unitproof::bias $kit $sizes iref vss 0} found]} {
         error "$path: $found"
     }
     lappend lines {*}$found

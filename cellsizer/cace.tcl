@@ -12,25 +12,80 @@ namespace eval cellsizer::cace {
     variable generator  cellsizer/cace.tcl
     variable modes      {sky130 {set ngbehavior=hsa}}
 
-    #               cell   port   direction  type
+    # The rows of a cell follow the pin order of its subcircuit on each kit.
+    #               cell   kits    port   direction  type
     variable pins {
-        icomp  IBIAS  inout   signal  "Bias current input, 4 uA sunk"
-        icomp  CBUS   inout   signal  "Comparator input bus from the selected cell"
-        icomp  CREF   inout   signal  "Node S, pulled by the reference unit"
-        icomp  CRST   input   digital "Reset, high during reset"
-        icomp  COUT   output  digital "Decision, high when the cell current exceeds the reference"
-        icomp  VDD    inout   power   "Supply"
-        icomp  VSS    inout   ground  "Ground"
-        unit   VBN    inout   signal  "Gate of the current source M1"
-        unit   VCAS   inout   signal  "Gate of the cascode M2"
-        unit   GP     input   digital "Gate of the switch M4 to OUTP"
-        unit   GN     input   digital "Gate of the switch M5 to OUTN"
-        unit   G3     input   digital "Gate of the calibration switch M3A"
-        unit   OUTP   inout   signal  "Positive current output"
-        unit   OUTN   inout   signal  "Negative current output"
-        unit   CBUS   inout   signal  "Comparator input bus"
-        unit   VSS    inout   ground  "Ground"
+        icomp  *       IBIAS  inout   signal  "Bias current input, 4 uA sunk"
+        icomp  *       CBUS   inout   signal  "Comparator input bus from the selected cell"
+        icomp  *       CREF   inout   signal  "Node S, pulled by the reference unit"
+        icomp  *       CRST   input   digital "Reset, high during reset"
+        icomp  *       COUT   output  digital "Decision, high when the cell current exceeds the reference"
+        icomp  *       VDD    inout   power   "Supply"
+        icomp  *       VSS    inout   ground  "Ground"
+        unit   *       VBN    inout   signal  "Gate of the current source M1"
+        unit   sky130  VCAS   inout   signal  "Gate of the cascode M2"
+        unit   sg13g2  VSA    inout   signal  "Source and n-well of the booster MA"
+        unit   sg13g2  VBA    inout   signal  "Gate of the booster sink MN"
+        unit   *       GP     input   digital "Gate of the switch M4 to OUTP"
+        unit   *       GN     input   digital "Gate of the switch M5 to OUTN"
+        unit   *       G3     input   digital "Gate of the calibration switch M3A"
+        unit   *       OUTP   inout   signal  "Positive current output"
+        unit   *       OUTN   inout   signal  "Negative current output"
+        unit   *       CBUS   inout   signal  "Comparator input bus"
+        unit   *       VSS    inout   ground  "Ground"
     }
+
+    # Testbench nodes of the unit pins, in normal mode with OUTN and CBUS at
+    # the window centre
+    #               port   node
+    variable nodes {
+        VBN    vbn
+        VCAS   vcas
+        VSA    vsa
+        VBA    vba
+        GP     vdd
+        GN     0
+        G3     0
+        OUTP   outp
+        OUTN   cen
+        CBUS   cen
+        VSS    0
+    }
+}
+
+# ---------------------------------------------------------------- ports
+
+# The pin rows of one cell on a kit, each a list of port, direction, type
+# and description
+proc cellsizer::cace::ports {kit cell} {
+    variable pins
+    set name [dict get $kit name]
+    set rows {}
+    foreach {owner kits port direction type description} $pins {
+        if {$owner eq $cell && ($kits eq "*" || $name in $kits)} {
+            lappend rows [list $port $direction $type $description]
+        }
+    }
+    if {![llength $rows]} {
+        error "no pins of $cell on $name"
+    }
+    return $rows
+}
+
+# One instance line of the unit in normal mode, its nodes in the kit's pin
+# order and its output on the given node
+proc cellsizer::cace::unit_line {kit instance output} {
+    variable nodes
+    set words [list $instance]
+    foreach row [ports $kit unit] {
+        set port [lindex $row 0]
+        if {![dict exists $nodes $port]} {
+            error "the unit pin $port of [dict get $kit name] has no node in the testbenches"
+        }
+        lappend words [expr {$port eq "OUTP" ? $output : [dict get $nodes $port]}]
+    }
+    lappend words unit
+    return [join $words "  "]
 }
 
 # ---------------------------------------------------------------- limits file
@@ -260,8 +315,24 @@ proc cellsizer::cace::unit_head {kit sizes title mismatch vout_lo} {
     lappend lines "vdd   vdd  0    {vdd}"
     lappend lines "iref  vdd  vbn  16u"
     lappend lines "vcen  cen  0    {centre}"
-    lappend lines "" "* reference unit, a low-voltage cascode diode, and the VCAS diode"
+    set ports [lmap row [ports $kit unit] {lindex $row 0}]
+    if {"VCAS" in $ports} {
+        lappend lines "" "* reference unit, a low-voltage cascode diode, and the VCAS diode"
+    } else {
+        lappend lines "" "* reference unit and the booster bias of VSA and VBA"
+    }
     lappend lines {*}[cellsizer::unitproof::bias $kit $sizes]
+
+    # Call the VSA load only where unitproof.tcl defines it, because it lands
+    # there with the booster bias. The name is given whole, since a relative
+    # one would be looked up inside this namespace and never found.
+    if {[llength [info commands ::cellsizer::unitproof::load]]} {
+        set load [::cellsizer::unitproof::load $kit $sizes]
+        if {[llength $load]} {
+            lappend lines "" "* the other cells of the segment on VSA, lumped"
+            lappend lines {*}$load
+        }
+    }
     return $lines
 }
 
@@ -273,7 +344,7 @@ proc cellsizer::cace::output_deck {kit sizes vout_lo target} {
     set lines [unit_head $kit $sizes "output resistance and compliance edge" off $vout_lo]
     lappend lines "" "* cell in normal mode, output swept"
     lappend lines "vout  outp  0  {centre}"
-    lappend lines "xnormal  vbn  vcas  vdd  0  0  outp  cen  cen  0  unit"
+    lappend lines [unit_line $kit xnormal outp]
     lappend lines "" ".control"
     lappend lines "dc vout $floor CACE{vdd} $step"
     lappend lines {
@@ -371,7 +442,7 @@ proc cellsizer::cace::sigma_deck {kit sizes vout_lo} {
     lappend lines "" "* $instances cells in normal mode, each output on a source of its own"
     for {set index 1} {$index <= $instances} {incr index} {
         lappend lines "vo$index  o$index  0  {centre}"
-        lappend lines "xcell$index  vbn  vcas  vdd  0  0  o$index  cen  cen  0  unit"
+        lappend lines [unit_line $kit xcell$index o$index]
     }
     lappend lines "" ".control" "op"
     lappend lines "let amps = vector($instances)"
@@ -466,7 +537,6 @@ proc cellsizer::cace::parameter {name about template results conditions kit_name
 
 proc cellsizer::cace::datasheet {kit cell about header parameters} {
     variable format
-    variable pins
     set name [dict get $kit name]
     lassign [dict get $kit corners tt] process vdd temp
     set lines $header
@@ -479,11 +549,10 @@ proc cellsizer::cace::datasheet {kit cell about header parameters} {
     lappend lines "  templates: cace/$name/templates"
     lappend lines "  runs: build/cace/$name/runs"
     lappend lines "" "pins:"
-    foreach {owner port direction type description} $pins {
-        if {$owner eq $cell} {
-            lappend lines "  $port:" "    description: $description" \
-                "    direction: $direction" "    type: $type"
-        }
+    foreach row [ports $kit $cell] {
+        lassign $row port direction type description
+        lappend lines "  $port:" "    description: $description" \
+            "    direction: $direction" "    type: $type"
     }
     lappend lines "" "default_conditions:"
     lappend lines "  corner:" "    typical: $process"
@@ -563,12 +632,16 @@ proc cellsizer::cace::files {kit root sizes_path limits_path command} {
 
     # datasheets
     set kit_title [dict get {sky130 SKY130 sg13g2 SG13G2} $name]
+    set unit_about "Unit current cell of seg6 with M1 as two halves"
+    if {"VSA" in [lmap row [ports $kit unit] {lindex $row 0}]} {
+        append unit_about " and a regulated cascode"
+    }
     set files [dict create]
     foreach {file cell title about parameters} [list \
         icomp.yaml       icomp "comparator"               "Current comparator of the seg6 calibration loop, $kit_title" $icomp_full \
         icomp_short.yaml icomp "comparator, short form"   "Current comparator of the seg6 calibration loop, $kit_title, tt and two extreme corners" $icomp_short \
-        unit.yaml        unit  "unit cell"                "Unit current cell of seg6 with M1 as two halves, $kit_title" $unit_full \
-        unit_short.yaml  unit  "unit cell, short form"    "Unit current cell of seg6 with M1 as two halves, $kit_title, tt and two extreme corners" $unit_short] {
+        unit.yaml        unit  "unit cell"                "$unit_about, $kit_title" $unit_full \
+        unit_short.yaml  unit  "unit cell, short form"    "$unit_about, $kit_title, tt and two extreme corners" $unit_short] {
         set header [list \
             "# [string repeat - 76]" \
             [format "# %-16s CACE datasheet of the %s %s" $file $kit_title $title] \

@@ -19,6 +19,21 @@ namespace eval cellsizer::size {
     # transmission gates of a latch conduct together, and a feedback
     # inverter as strong as the forward one can flip the master.
     variable keeper_length 1.0
+
+    # booster of a regulated cell: MA and MN lengths, the width of MN at that
+    # of the tables, the units of the VSA follower MAK, and the
+    # boosters on the VSA line (63 cells and the calibration reference unit)
+    variable booster_length  2.0
+    variable sink_length     4.0
+    variable sink_width      5.0
+    variable follower_units  16
+    variable boosters        64
+
+    # capacitors of X and of VSA, in pF, drawn as NMOS gates at the longest
+    # length of the tables, which hold the loop of VBA stable and VSA still
+    # while the cells switch
+    variable x_capacitance     10.0
+    variable line_capacitance  20.0
 }
 
 proc cellsizer::size::least {entries key} {
@@ -46,8 +61,18 @@ proc cellsizer::size::units {device reference {parts 1}} {
 
 proc cellsizer::size::split_cell {cell reference} {
     dict set cell m1 [units [dict get $cell m1] $reference 2]
-    foreach key {m2 m4 m3a mcas mp} {
-        dict set cell $key [units [dict get $cell $key] $reference]
+    foreach key {m2 m4 m3a mcas mp msf} {
+        if {[dict exists $cell $key]} {
+            dict set cell $key [units [dict get $cell $key] $reference]
+        }
+    }
+
+    # the VSA source in whole units of the bias mirror
+    if {[dict exists $cell mps]} {
+        set mp [dict get $cell mp]
+        set count [expr {int(ceil([dict get $mp m] * [dict get $cell mps_ratio] - 1e-9))}]
+        dict set cell mps [dict merge $mp [dict create \
+            w [expr {[dict get $mp w] / [dict get $mp m] * $count}] m $count]]
     }
     return $cell
 }
@@ -570,6 +595,151 @@ proc cellsizer::size::latch {kit points switch targets lengths} {
     fail "the latch NMOS stays below the narrowest device at every length"
 }
 
+# ---------------------------------------------------------------- booster
+
+proc cellsizer::size::regulated {targets} {
+    return [dict exists $targets booster_current]
+}
+
+# The booster MA sits at its length with the width that centres VSA, which
+# is V1 plus VSG of MA, between its two bounds at every point: MA saturated
+# above G2, which is V1 plus VGS of M2 at vout_lo, and the source MPS
+# saturated below VDD, each with the margin. V1 drops out of the first. MN,
+# the replica MAR and its sink MNR, the follower pair MAK and MGK and the
+# diode MNB are units of MA and MN. The follower MSF lifts X above VBA, and
+# its width and length are those that keep X nearest G2 over the process and
+# temperature points. MPS is a leg of the bias mirror for the booster
+# currents of the line and the follower.
+proc cellsizer::size::booster {kit targets points biases cell} {
+    variable booster_length
+    variable sink_length
+    variable sink_width
+    variable follower_units
+    variable boosters
+    set ib      [dict get $targets booster_current]
+    set margin  [dict get $targets margin]
+    set current [dict get $targets unit_current]
+    set v2      [expr {[dict get $targets vout_lo] - [dict get $targets switch_drop]}]
+    set m2      [dict get $cell m2]
+    set mp      [dict get $cell mp]
+    set wmin    [dict get [cellsizer::kit::device $kit pmos] wmin]
+
+    # G2, V1 and the saturation voltage of the source at each point
+    set places {}
+    foreach point $points {
+        set v1 [dict get $biases [point_key $point] v1]
+        set vgs2 [density $point nmos [dict get $m2 l] $v1 [expr {$v2 - $v1}] \
+            [expr {double($current) / [dict get $m2 w]}]]
+        set table [cellsizer::unitcell::table $point pmos]
+        set vsg [cellsizer::table::vgs_for_density $table [expr {double([dict get $targets reference]) /
+            [dict get $mp w]}] [dict get $mp l] 0 0.3]
+        set vdsat [cellsizer::table::value $table vdsat [dict get $mp l] 0 0.3 $vsg]
+        lappend places [dict create point $point v1 $v1 g2 [expr {$v1 + $vgs2}] source $vdsat]
+    }
+
+    # least room of MA and of the source over the points, for a width
+    set rooms [list apply {{places ib margin l w} {
+        set booster Inf
+        set source Inf
+        foreach place $places {
+            set point [dict get $place point]
+            set table [cellsizer::unitcell::table $point pmos]
+            set vsd 0.2
+            for {set pass 0} {$pass < 3} {incr pass} {
+                set vsg [cellsizer::table::vgs_for_density $table [expr {$ib / $w}] $l 0 $vsd]
+                set vsa [expr {[dict get $place v1] + $vsg}]
+                set vsd [expr {max(0.05, $vsa - [dict get $place g2])}]
+            }
+            set vdsat [cellsizer::table::value $table vdsat $l 0 $vsd $vsg]
+            set booster [expr {min($booster, $vsa - [dict get $place g2] - $vdsat - $margin)}]
+            set source [expr {min($source, [dict get $point vdd] - $vsa - [dict get $place source] - $margin)}]
+        }
+        list $booster $source
+    }} $places $ib $margin $booster_length]
+
+    # the narrowest width whose density the tables reach with room to spare
+    foreach place $places {
+        set table [cellsizer::unitcell::table [dict get $place point] pmos]
+        set top [cellsizer::table::value $table id $booster_length 0 0.3 [lindex [dict get $table vgs] end]]
+        set wmin [expr {max($wmin, 2.0 * $ib / $top)}]
+    }
+    set low  [expr {log($wmin)}]
+    set high [expr {log(max(50.0, 2.0 * $wmin))}]
+    for {set step 0} {$step < 20} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [{*}$rooms [expr {exp($middle)}]] booster source
+        if {$booster > $source} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set w [expr {max($wmin, 0.01 * round(exp(($low + $high) / 2.0) / 0.01))}]
+    set ma [pmos $w $booster_length]
+    set mn [nmos $sink_width $sink_length]
+
+    # follower MSF: X of the replica against G2 over the process and
+    # temperature points on the lowest supply, for each length and a ladder
+    # of widths
+    set thermal {}
+    foreach place $places {
+        if {[dict get [dict get $place point] vdd] == [lindex [dict get $targets supply] 0]} {
+            lappend thermal $place
+        }
+    }
+    set lengths [dict get [cellsizer::unitcell::table [typical] nmos] l]
+    set nmin [dict get [cellsizer::kit::device $kit nmos] wmin]
+    set best {}
+    foreach l [lrange $lengths 1 end] {
+        foreach w_shift [ladder $nmin 100.0 25] {
+            set shift [nmos $w_shift $l]
+            set worst 0.0
+            foreach place $thermal {
+                set point [dict get $place point]
+                set g2 [dict get $place g2]
+                set vba [cellsizer::unitcell::gate_for $point $mn $ib $g2 0]
+                set load [expr {2.0 * [cellsizer::unitcell::value $point $mn id $vba $vba 0]}]
+                set x [expr {$vba + [cellsizer::unitcell::gate_for $point $shift $load \
+                    [expr {[dict get $point vdd] - $vba}] $vba]}]
+                set worst [expr {max($worst, abs($x - $g2))}]
+            }
+            if {$best eq {} || $worst < [dict get $best worst]} {
+                set best [dict create device $shift worst $worst]
+            }
+        }
+    }
+    set msf [dict get $best device]
+    dict set msf w [up [dict get $msf w]]
+
+    # capacitors as units of the width and the longest length of the tables,
+    # counted at the least gate capacitance over the points
+    variable x_capacitance
+    variable line_capacitance
+    set unit_w [dict get [cellsizer::unitcell::table [typical] nmos] width]
+    set unit_l [lindex $lengths end]
+    set unit [nmos $unit_w $unit_l]
+    set capacitors {}
+    foreach {key capacitance voltage} [list mcx $x_capacitance 0.45 mcv $line_capacitance 0.75] {
+        set least Inf
+        foreach place $thermal {
+            set least [expr {min($least, [cellsizer::unitcell::value [dict get $place point] $unit cgg \
+                $voltage 0.0 0])}]
+        }
+        set count [expr {int(ceil(1e3 * $capacitance / $least - 1e-9))}]
+        dict set capacitors $key [dict merge $unit [dict create w [expr {$unit_w * $count}] m $count]]
+    }
+
+    set ratio [expr {($boosters + 1 + $follower_units) * $ib / [dict get $targets reference]}]
+    set mp [dict get $cell mp]
+    set times [list apply {{device count} {
+        dict merge $device [dict create w [expr {[dict get $device w] * $count}] m $count]
+    }}]
+    return [dict create ma $ma mn $mn mar $ma mnr $mn msf $msf {*}$capacitors \
+        mnb [{*}$times $mn 2] mak [{*}$times $ma $follower_units] mgk [{*}$times $mn $follower_units] \
+        mps [dict merge $mp [dict create w [expr {[dict get $mp w] * $ratio}]]] mps_ratio $ratio \
+        boosters $boosters booster_current $ib]
+}
+
 # ---------------------------------------------------------------- sizing
 
 proc cellsizer::size::fail {text} {
@@ -591,10 +761,10 @@ proc cellsizer::size::try_length {setup l2 stretch lenient} {
     variable lead
     dict with setup {}
 
-    # cascode at its gm/ID
+    # cascode at its gm/ID, higher in a regulated cell
+    set gmid [dict get $targets [expr {[regulated $targets] ? "regulated_gmid" : "cascode_gmid"}]]
     set table [cellsizer::unitcell::table [typical] nmos]
-    set density [cellsizer::table::density_for_gmid $table [dict get $targets cascode_gmid] \
-        $l2 0 [expr {$v2 / 2.0}]]
+    set density [cellsizer::table::density_for_gmid $table $gmid $l2 0 [expr {$v2 / 2.0}]]
     set m2 [nmos [up [expr {$current / $density}]] $l2]
 
     # VCAS diode lengths, from the cascode's length up, then two of the
@@ -665,8 +835,12 @@ proc cellsizer::size::try_length {setup l2 stretch lenient} {
     }
     set mp [dict get $mirror device]
 
-    # the bias again, with the copy unit and the mirror that feeds VCAS
+    # the bias again, with the copy unit and the mirror that feeds VCAS, and
+    # the booster of a regulated cell
     dict set cell mp $mp
+    if {[regulated $targets]} {
+        set cell [dict merge $cell [booster $kit $targets $points $biases $cell]]
+    }
     set biases [biases [concat $thermal $points] $cell $current]
 
     set scans {}
@@ -715,6 +889,33 @@ proc cellsizer::size::try_length {setup l2 stretch lenient} {
             [dict get $targets cal_error] [cellsizer::unitcell::label [dict get $cal_worst point]]]
         if {!$lenient} {
             return [dict merge $candidate [dict create status cal]]
+        }
+    }
+
+    # booster and its bias of a regulated cell: both loops, and MA and the
+    # VSA source saturated. The search asks the two devices for saturation
+    # alone, because their margins of 50 mV meet at no length on SG13G2 (sf,
+    # -40 C against ss, 125 C), and V1 against the reference unit misses its
+    # 5 mV at ss, -40 C at every length, so the budget lists both.
+    if {[regulated $targets]} {
+        set judged [judge [lindex [booster_lines $kit $targets $constants $points $biases $cell] 0] \
+            [dict replace $targets margin 0.0]]
+        set missed {}
+        foreach line $judged {
+            if {[dict get $line key] in {margin phase_margin} && [dict get $line margin] < 0} {
+                lappend missed [describe $line]
+            }
+        }
+        if {[llength $missed]} {
+            cellsizer::unitcell::note [format "M1 %.2f/%.2f, M2 %.2f/%g: %s" [dict get $m1 w] $l1 \
+                [dict get $m2 w] $l2 [lindex $missed 0]]
+            dict set candidate booster [lindex $missed 0]
+            foreach text $missed {
+                dict lappend candidate unmet $text
+            }
+            if {!$lenient} {
+                return [dict merge $candidate [dict create status booster]]
+            }
         }
     }
 
@@ -857,6 +1058,9 @@ proc cellsizer::size::tried_text {result} {
             if {[dict exists $result cal_worst]} {
                 append text [format ", cal_error %.2f nA" [dict get $result cal_worst error]]
             }
+            if {[dict exists $result booster]} {
+                append text ", [string trim [regsub -all {\s+} [dict get $result booster] { }]]"
+            }
         }
     }
     return $text
@@ -876,7 +1080,7 @@ proc cellsizer::size::shortfall {targets tried} {
                 of %g V" [expr {$reserve - [dict get $shut margin]}] \
                 [cellsizer::unitcell::label [dict get $shut point]] [dict get $last l2] $reserve]
         }
-        rout - cal {
+        rout - cal - booster {
             fail "[lindex [dict get $last unmet] 0], with L of M2 at [dict get $last l2] um"
         }
         room {
@@ -1011,20 +1215,36 @@ proc cellsizer::size::budget {kit targets constants design where} {
     lappend lines [measure "rout over vout_lo to VDD" [dict get $worst rout] MOhm rout min \
         [dict get $worst point] [dict get $worst vout]]
 
-    # compliance edge at the typical and two extreme corners
-    foreach name {tt ss ff} {
-        if {![dict exists $kit corners $name]} {
-            continue
+    # The plain cascode of the same devices, with M2 on VCAS, was the first
+    # attempt of a regulated kit and stays as a figure.
+    if {[regulated $targets]} {
+        set plain [dict remove $cell ma mn]
+        set scans {}
+        foreach point $points {
+            lappend scans [rout_scan $point $plain [dict get $biases [point_key $point]] $targets]
         }
-        lassign [dict get $kit corners $name] process vdd temp
-        set point [dict create process $process temp $temp vdd $vdd]
+        set worst [least $scans rout]
+        lappend lines [measure "rout of the plain cascode of the same devices" [dict get $worst rout] \
+            MOhm {} {} [dict get $worst point] [dict get $worst vout]]
+    }
+
+    # compliance edge at the typical and two extreme corners
+    foreach point [edge_points $kit $targets] {
+        dict with point {}
         if {[catch {cellsizer::unitcell::table $point nmos}]} {
             continue
         }
         set bias [cellsizer::unitcell::bias $point $cell $current]
-        set edge [compliance $point $cell $bias $targets]
+        # The edge of a regulated cell lies 0.2 to 0.35 V below vout_lo.
+        set edge [compliance $point $cell $bias $targets [expr {[regulated $targets] ? 0.15 : 0.3}]]
         lappend rows [list compliance $process $temp $vdd [dict get $edge edge] V \
             [expr {[dict get $edge below] ? "below" : "-"}]]
+    }
+
+    if {[regulated $targets]} {
+        lassign [booster_lines $kit $targets $constants $points $biases $cell] more booster_rows
+        lappend lines {*}$more
+        lappend rows {*}$booster_rows
     }
 
     # calibration path
@@ -1061,7 +1281,7 @@ proc cellsizer::size::budget {kit targets constants design where} {
         set bias [dict get $biases [point_key $point]]
         set vsd [expr {[dict get $point vdd] - [dict get $bias vcas]}]
         set table [cellsizer::unitcell::table $point pmos]
-        set vsg [cellsizer::table::vgs_for_density $table [expr {$current / [dict get $mp w]}] \
+        set vsg [cellsizer::table::vgs_for_density $table [expr {double($current) / [dict get $mp w]}] \
             [dict get $mp l] 0 $vsd]
         set vdsat [cellsizer::table::value $table vdsat [dict get $mp l] 0 $vsd $vsg]
         lappend entries [dict create point $point room [expr {$vsd - $vdsat}]]
@@ -1088,6 +1308,123 @@ proc cellsizer::size::budget {kit targets constants design where} {
         [dict get $worst point]]
 
     return [dict create lines [judge $lines $targets] rows $rows]
+}
+
+# Points of the compliance edge: the typical and the two extreme corners of
+# the kit, and for a regulated cell the hot corner of slow NMOS at the lowest
+# supply in place of ff, where M2 leaves saturation first
+proc cellsizer::size::edge_points {kit targets} {
+    set points {}
+    foreach name {tt ss ff} {
+        if {[dict exists $kit corners $name]} {
+            lassign [dict get $kit corners $name] process vdd temp
+            lappend points [dict create process $process temp $temp vdd $vdd]
+        }
+    }
+    if {[regulated $targets]} {
+        set points [lreplace $points end end [dict create process sf \
+            temp [lindex [dict get $targets temps] end] vdd [lindex [dict get $targets supply] 0]]]
+    }
+    return $points
+}
+
+# Budget lines of the booster of a regulated cell, each at its own worst
+# point: MA saturated above G2 and the source MPS above VSA with the output at
+# vout_lo, V1 of a cell against the reference unit with the output at the
+# window centre, the phase margin of the loop at vout_lo, and the spread of
+# V1 from the mismatch of MA and MN with its share of sigma/I and full scale
+proc cellsizer::size::booster_lines {kit targets constants points biases cell} {
+    set vout_lo [dict get $targets vout_lo]
+    set current [dict get $targets unit_current]
+    set ma [dict get $cell ma]
+    set mn [dict get $cell mn]
+    set rooms {}
+    set sources {}
+    set spread {}
+    set matches {}
+    set margins {}
+    set lines_held {}
+    set shifts {}
+    set rows {}
+    foreach point $points {
+        set bias [dict get $biases [point_key $point]]
+        set vsa [dict get $bias vsa]
+        set low [cellsizer::unitcell::cell $point $cell $bias normal $vout_lo]
+        set v1 [dict get $low v1]
+        set g2 [dict get $low g2]
+        set vdsat [cellsizer::unitcell::value $point $ma vdsat [expr {$vsa - $v1}] [expr {$vsa - $g2}] 0]
+        lappend rooms [dict create point $point room [expr {$vsa - $g2 - $vdsat}]]
+        set vsd [expr {[dict get $point vdd] - $vsa}]
+        set vdsat [cellsizer::unitcell::value $point [dict get $cell mps] vdsat [dict get $bias vsg] $vsd 0]
+        lappend sources [dict create point $point room [expr {$vsd - $vdsat}]]
+        set loop [cellsizer::unitcell::phase_margin $point $cell $bias $low]
+        lappend margins [dict create point $point margin [dict get $loop margin]]
+        set held [cellsizer::unitcell::line_margin $point $cell $bias [dict get $bias v1]]
+        lappend lines_held [dict create point $point margin [dict get $held margin]]
+        lappend shifts [dict create point $point shift [expr {[dict get $bias x] - $g2}] \
+            size [expr {abs([dict get $bias x] - $g2)}]]
+
+        set centre [normal_at_centre $point $cell $bias $targets]
+        set match [expr {1e3 * ([dict get $centre v1] - [dict get $bias v1])}]
+        lappend spread [dict create point $point match $match size [expr {abs($match)}]]
+
+        set where [list [dict get $point process] [dict get $point temp] [dict get $point vdd]]
+        lappend rows [list vsa {*}$where $vsa V -]
+        lappend rows [list vba {*}$where [dict get $bias vba] V -]
+        lappend rows [list g2 {*}$where $g2 V $vout_lo]
+        lappend rows [list phase {*}$where [dict get $loop margin] deg $vout_lo]
+    }
+    set lines {}
+    set worst [least $rooms room]
+    lappend lines [measure "MA VSD above its saturation voltage, output at vout_lo" [dict get $worst room] V \
+        margin min [dict get $worst point] $vout_lo]
+    set worst [least $sources room]
+    lappend lines [measure "VSA source VSD above its saturation voltage" [dict get $worst room] V \
+        margin min [dict get $worst point]]
+    # V1 is held at the points of its row, and shown at every point
+    foreach point [edge_points $kit $targets] {
+        set current_bias [cellsizer::unitcell::bias $point $cell $current]
+        set centre [normal_at_centre $point $cell $current_bias $targets]
+        set match [expr {1e3 * ([dict get $centre v1] - [dict get $current_bias v1])}]
+        lappend matches [dict create point $point match $match size [expr {abs($match)}]]
+        lappend rows [list v1match [dict get $point process] [dict get $point temp] [dict get $point vdd] \
+            $match mV [expr {($vout_lo + [dict get $point vdd]) / 2.0}]]
+    }
+    set worst [greatest $matches size]
+    lappend lines [measure "V1 of a cell against the reference unit, row points" \
+        [dict get $worst match] mV v1_match size [dict get $worst point]]
+    set worst [greatest $spread size]
+    lappend lines [measure "V1 of a cell against the reference unit, every point" \
+        [dict get $worst match] mV {} {} [dict get $worst point]]
+    set worst [least $margins margin]
+    lappend lines [measure "booster loop phase margin, output at vout_lo" [dict get $worst margin] deg \
+        phase_margin min [dict get $worst point] $vout_lo]
+    set worst [least $lines_held margin]
+    lappend lines [measure "VBA loop phase margin" [dict get $worst margin] deg phase_margin min \
+        [dict get $worst point]]
+    set worst [greatest $shifts size]
+    lappend lines [measure "X of the replica against G2, output at vout_lo" [dict get $worst shift] V \
+        {} {} [dict get $worst point] $vout_lo]
+
+    # V1 spread at the typical point: the VT spread of MA, and the current
+    # spread of MN through gm of MA
+    set point [dict replace [typical] vdd [lindex [dict get $targets supply] 0]]
+    set bias [cellsizer::unitcell::bias $point $cell $current]
+    set centre [normal_at_centre $point $cell $bias $targets]
+    set v1 [dict get $centre v1]
+    set vsa [dict get $bias vsa]
+    lassign [cellsizer::unitcell::values $point $ma {id gm} [expr {$vsa - $v1}] 0.2 0] id_a gm_a
+    lassign [cellsizer::unitcell::values $point $mn {id gm} [dict get $bias vba] [dict get $centre g2] 0] id_n gm_n
+    set a_vt [dict get $constants devices pmos a_vt]
+    set vt_a [expr {$a_vt / sqrt(2.0 * [dict get $ma w] * [dict get $ma l])}]
+    set spread_n [cellsizer::mismatch::sigma $constants nmos [dict get $mn w] [dict get $mn l] \
+        [expr {2.0 * $id_n / $gm_n}]]
+    set spread [expr {sqrt($vt_a ** 2 + ($spread_n * $id_n / $gm_a) ** 2)}]
+    set gds_1 [cellsizer::unitcell::value $point [dict get $cell m1] gds [dict get $bias vbn] $v1 0]
+    set share [expr {100.0 * $gds_1 * $spread / $current}]
+    lappend lines [measure "V1 spread from MA and MN, as sigma/I of the cell" $share % {} {} $point]
+    lappend rows [list v1spread tt 27 - [expr {1e3 * $spread}] mV -]
+    return [list $lines $rows]
 }
 
 # One line of the budget as text

@@ -92,7 +92,25 @@ proc cellsizer::sizes::cell {kit sizes} {
         dict set cell $key [device $kit $sizes $section $name]
     }
     dict set cell mcas stack [expr {[dict exists $sizes bias MCASB] ? 2 : 1}]
+
+    # booster of a regulated cell and its bias
+    if {[dict exists $sizes unit MA]} {
+        foreach {key section name} {
+            ma  unit MA    mn  unit MN    mar bias MAR   mnr bias MNR   msf bias MSF
+            mnb bias MNB   mak bias MAK   mgk bias MGK   mps bias MPS   mcx bias MCX
+            mcv bias MCV
+        } {
+            dict set cell $key [device $kit $sizes $section $name]
+        }
+        dict set cell boosters [boosters]
+        dict set cell booster_current 1.0
+    }
     return $cell
+}
+
+# Boosters on the VSA line: the 63 cells and the calibration reference unit
+proc cellsizer::sizes::boosters {} {
+    return 64
 }
 
 # The sections of a sizes file, each with its ruled title and lines
@@ -169,6 +187,11 @@ proc cellsizer::sizes::write {kit cell path base command {icomp {}}} {
             M4 [dict get $cell m4] M5 [dict get $cell m4] M3A [dict get $cell m3a]] {
         lappend lines [entry $kit unit $label $device]
     }
+    if {[dict exists $cell ma]} {
+        foreach {label key} {MA ma MN mn} {
+            lappend lines [entry $kit unit $label [dict get $cell $key]]
+        }
+    }
     lappend lines ""
     lappend lines [title latch]
     lappend lines ""
@@ -191,6 +214,11 @@ proc cellsizer::sizes::write {kit cell path base command {icomp {}}} {
     }
     foreach {label key} {MP3 mp3 MDN decap MDC decap} {
         lappend lines [entry $kit bias $label [dict get $cell $key]]
+    }
+    if {[dict exists $cell ma]} {
+        foreach {label key} {MAR mar MNR mnr MSF msf MNB mnb MAK mak MGK mgk MPS mps MCX mcx MCV mcv} {
+            lappend lines [entry $kit bias $label [dict get $cell $key]]
+        }
     }
     lappend lines ""
     lappend lines [title logic]

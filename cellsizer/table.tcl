@@ -216,17 +216,22 @@ proc cellsizer::table::at {table quantity index} {
 # Two neighbouring values joined at a fraction of the way. Along VGS and VSB
 # the log of the value is interpolated, because currents and conductances
 # change exponentially there below threshold, and along VDS the value itself,
-# because the current rises linearly from zero. Values that are not both
-# positive are always joined linearly.
-proc cellsizer::table::join_two {low high fraction logarithmic} {
+# because the current rises linearly from zero. In saturation the output
+# resistance rises about linearly with VDS and its conductance falls fastest
+# just above the knee, so gds and gdt are joined there as reciprocals. Values
+# that are not both positive are always joined linearly.
+proc cellsizer::table::join_two {low high fraction how} {
     if {$fraction <= 0.0} {
         return $low
     }
     if {$fraction >= 1.0} {
         return $high
     }
-    if {$logarithmic && $low > 0 && $high > 0} {
+    if {$how eq "log" && $low > 0 && $high > 0} {
         return [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+    }
+    if {$how eq "reciprocal" && $low > 0 && $high > 0} {
+        return [expr {1.0 / (1.0 / $low + $fraction * (1.0 / $high - 1.0 / $low))}]
     }
     return [expr {$low + $fraction * ($high - $low)}]
 }
@@ -235,19 +240,19 @@ proc cellsizer::table::join_two {low high fraction logarithmic} {
 # laws of current, conductance and gate capacitance in L.
 proc cellsizer::table::along_l {table l lower fraction low high} {
     if {$fraction <= 0.0 || $fraction >= 1.0} {
-        return [join_two $low $high $fraction 0]
+        return [join_two $low $high $fraction line]
     }
     set l0 [lindex [dict get $table l] $lower]
     set l1 [lindex [dict get $table l] $lower+1]
     if {$low > 0 && $high > 0} {
         set share [expr {log(double($l) / $l0) / log(double($l1) / $l0)}]
-        return [join_two $low $high $share 1]
+        return [join_two $low $high $share log]
     }
-    return [join_two $low $high $fraction 0]
+    return [join_two $low $high $fraction line]
 }
 
 # Value at a VGS index, interpolated in VSB and VDS at one L index
-proc cellsizer::table::plane {table data index places ivgs} {
+proc cellsizer::table::plane {table data index places ivgs {along_vds line}} {
     lassign $places ivsb fvsb ivds fvds
     set nvsb [llength [dict get $table vsb]]
     set nvds [llength [dict get $table vds]]
@@ -260,19 +265,19 @@ proc cellsizer::table::plane {table data index places ivgs} {
             binary scan $data @[expr {$base * 8}]d value
             lappend lines $value
         }
-        lappend rows [join_two {*}$lines $fvds 0]
+        lappend rows [join_two {*}$lines $fvds $along_vds]
     }
-    return [join_two {*}$rows $fvsb 1]
+    return [join_two {*}$rows $fvsb log]
 }
 
 # Value at a VGS index, interpolated in VSB, VDS and L
-proc cellsizer::table::node {table data places lower fraction l ivgs} {
+proc cellsizer::table::node {table data places lower fraction l ivgs {along_vds line}} {
     if {$fraction <= 0.0} {
-        return [plane $table $data $lower $places $ivgs]
+        return [plane $table $data $lower $places $ivgs $along_vds]
     }
     set ends {}
     foreach index [list $lower [expr {$lower + 1}]] {
-        lappend ends [plane $table $data $index $places $ivgs]
+        lappend ends [plane $table $data $index $places $ivgs $along_vds]
     }
     return [along_l $table $l $lower $fraction {*}$ends]
 }
@@ -294,20 +299,34 @@ proc cellsizer::table::lookup {table names l vsb vds vgs} {
     lassign [place $table l $l] lower fraction
     set places [concat [place $table vsb $vsb] [place $table vds $vds]]
     lassign [place $table vgs $vgs] ivgs fvgs
+
+    # saturation at the lower VDS neighbour
+    set saturated 0
+    if {[lindex $places 3] > 0.0 && ("gds" in $names || "gdt" in $names)} {
+        set vdsat [joined $table vdsat $places $lower $fraction $l $ivgs $fvgs line]
+        set saturated [expr {[lindex [dict get $table vds] [lindex $places 2]] >= $vdsat}]
+    }
+
     set result {}
     foreach quantity $names {
         if {$quantity ni $quantities} {
             error "no quantity '$quantity': the quantities are [join $quantities {, }]"
         }
-        set data [dict get $table data $quantity]
-        set value [node $table $data $places $lower $fraction $l $ivgs]
-        if {$fvgs > 0.0} {
-            set high [node $table $data $places $lower $fraction $l [expr {$ivgs + 1}]]
-            set value [join_two $value $high $fvgs 1]
-        }
-        lappend result $value
+        set along_vds [expr {$saturated && $quantity in {gds gdt} ? "reciprocal" : "line"}]
+        lappend result [joined $table $quantity $places $lower $fraction $l $ivgs $fvgs $along_vds]
     }
     return $result
+}
+
+# One quantity at a point, from the places on the axes
+proc cellsizer::table::joined {table quantity places lower fraction l ivgs fvgs along_vds} {
+    set data [dict get $table data $quantity]
+    set value [node $table $data $places $lower $fraction $l $ivgs $along_vds]
+    if {$fvgs > 0.0} {
+        set high [node $table $data $places $lower $fraction $l [expr {$ivgs + 1}] $along_vds]
+        set value [join_two $value $high $fvgs log]
+    }
+    return $value
 }
 
 proc cellsizer::table::value {table quantity l vsb vds vgs} {

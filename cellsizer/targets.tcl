@@ -24,7 +24,14 @@ namespace eval cellsizer::targets {
                    offset_sigma    nA     1      0       1e5
                    decide          ns     1      0       1e5
                    cout_load       fF     1      0       1e6
+                   booster_current uA     1      0       1e3
+                   v1_match        mV     1      0       1e3
+                   phase_margin    deg    1      0       90
+                   regulated_gmid  1/V    1      0       40
     }
+
+    # A regulated cell takes the booster keys together, and a plain one none
+    variable booster {booster_current v1_match phase_margin regulated_gmid}
     variable keys [dict create]
     foreach {key unit count low high} $table {
         dict set keys $key [list $unit $count $low $high]
@@ -36,6 +43,7 @@ namespace eval cellsizer::targets {
 # read line by line so that every fault names its line.
 proc cellsizer::targets::read {path} {
     variable keys
+    variable booster
     if {![file isfile $path]} {
         error "$path: no such targets file"
     }
@@ -89,9 +97,13 @@ proc cellsizer::targets::read {path} {
     }
 
     foreach key [dict keys $keys] {
-        if {![dict exists $targets $key]} {
+        if {![dict exists $targets $key] && $key ni $booster} {
             error "$path: no '$key' given"
         }
+    }
+    set given [lmap key $booster {expr {[dict exists $targets $key] ? $key : [continue]}}]
+    if {[llength $given] && [llength $given] != [llength $booster]} {
+        error "$path: a regulated cell needs [join $booster {, }], not [join $given {, }] alone"
     }
     if {[dict get $targets vout_lo] >= [lindex [dict get $targets supply] 0]} {
         error "$path: vout_lo [dict get $targets vout_lo] V is not below the lowest supply"

@@ -10,6 +10,19 @@ namespace eval cellsizer::unitproof {
     variable sigma_band 0.25
     variable step       0.005      ;# V, output sweep
     variable floor      0.3        ;# V, bottom of the compliance sweep
+    variable low_floor  0.15       ;# V, the same for a regulated cell
+    variable v1_band    5.0        ;# mV, V1 of a cell against the reference unit
+    variable step_size  0.1        ;# V, output step of the booster loop
+    variable step_time  2u         ;# s, its transient
+
+    # A current pulse into X of the replica kicks the loop of VBA, whose
+    # ringing after the pulse is judged as the step's.
+    variable kick_size  20e-9      ;# A
+    variable kick_start 600e-9     ;# s
+    variable kick_end   800e-9     ;# s
+
+    # overshoot of a loop of two poles with 45 degrees of phase margin
+    variable ring_limit 0.23
 }
 
 # ---------------------------------------------------------------- deck
@@ -21,6 +34,13 @@ proc cellsizer::unitproof::units {kit sizes section name drain gate source bulk}
     }
     lassign [dict get $sizes $section $name] word w l nf m
     set type [dict get [cellsizer::sizes::device $kit $sizes $section $name] type]
+
+    # A kit whose models scale with m takes the units as one instance, as its
+    # schematics do.
+    if {[dict get $kit xschem_units] eq "m"} {
+        set line [cellsizer::kit::instance $kit $type [string tolower $name] $drain $gate $source $bulk $w $l]
+        return [list [expr {$m > 1 ? "$line m=$m" : $line}]]
+    }
     set lines {}
     for {set index 1} {$index <= $m} {incr index} {
         lappend lines [cellsizer::kit::instance $kit $type [string tolower $name]_$index \
@@ -32,7 +52,7 @@ proc cellsizer::unitproof::units {kit sizes section name drain gate source bulk}
 # The bias from the sizes: the reference unit as a low-voltage cascode diode
 # that drains the given node, the copy unit and the VCAS diode, on the given
 # ground
-proc cellsizer::unitproof::bias {kit sizes {diode vbn} {ground 0}} {
+proc cellsizer::unitproof::bias {kit sizes {diode vbn} {ground 0} {booster 1}} {
     set lines {}
     set entries [list \
         MR1A  r1      vbn   $ground  $ground \
@@ -50,6 +70,47 @@ proc cellsizer::unitproof::bias {kit sizes {diode vbn} {ground 0}} {
     foreach {name drain gate source bulk} $entries {
         lappend lines {*}[units $kit $sizes bias $name $drain $gate $source $bulk]
     }
+
+    # booster lines of a regulated cell: VSA from the source MPS, with the
+    # follower MAK into MGK, and VBA held by the replica MAR against MNR
+    if {$booster && [dict exists $sizes bias MAR]} {
+        foreach {name drain gate source bulk} [list \
+            MPS  vsa  pd    vdd      vdd \
+            MAK  vk   r1    vsa      vsa \
+            MGK  vk   vk    $ground  $ground \
+            MAR  x    r1    vsa      vsa \
+            MNR  x    vba   $ground  $ground \
+            MSF  vdd  x     vba      $ground \
+            MNB  vba  vba   $ground  $ground \
+            MCX  $ground  x    $ground  $ground \
+            MCV  $ground  vsa  $ground  $ground] {
+            lappend lines {*}[units $kit $sizes bias $name $drain $gate $source $bulk]
+        }
+    }
+    return $lines
+}
+
+# The other boosters of the segment on VSA, as cells of the unit in normal
+# mode with their outputs at the node cen, lumped into one of m times the
+# units. A plain cell has none.
+proc cellsizer::unitproof::load {kit sizes {count 62}} {
+    if {![dict exists $sizes unit MA]} {
+        return {}
+    }
+    set lines [list "* $count more cells on VSA, lumped"]
+    foreach {name drain gate source bulk} {
+        M1A  v1l   vbn   0    0
+        M1B  v1l   vbn   0    0
+        M2   v2l   g2l   v1l  0
+        M4   cen   vdd   v2l  0
+        MA   g2l   v1l   vsa  vsa
+        MN   g2l   vba   0    0
+    } {
+        lassign [dict get $sizes unit $name] word w l nf m
+        set type [dict get [cellsizer::sizes::device $kit $sizes unit $name] type]
+        lappend lines "[cellsizer::kit::instance $kit $type [string tolower $name]_lumped \
+            $drain $gate $source $bulk $w $l] m=[expr {$count * $m}]"
+    }
     return $lines
 }
 
@@ -60,23 +121,45 @@ proc cellsizer::unitproof::deck {kit sizes process combos vout_lo} {
     # each combo is a supply, a temperature and the CBUS voltage of calibration
     variable step
     variable floor
+    variable low_floor
+    variable step_size
+    variable step_time
+    variable kick_size
+    variable kick_start
+    variable kick_end
     set kit_name [dict get $kit name]
 
     set lines [list "cellsizer unit cell $kit_name $process"]
     lappend lines [cellsizer::kit::models $kit $process]
     lappend lines ".option reltol=1e-7 abstol=1e-15 vntol=1e-12 itl1=400 itl2=200"
     lappend lines ""
+    set regulated [dict exists $sizes unit MA]
     lappend lines "* unit cell, M1 as two halves"
-    lappend lines ".subckt unit outp outn cbus gp gn g3 vbn vcas"
-    foreach {name drain gate source} {
-        M1A  v1    vbn   0
-        M1B  v1    vbn   0
-        M2   v2    vcas  v1
-        M4   outp  gp    v2
-        M5   outn  gn    v2
-        M3A  cbus  g3    v2
-    } {
-        lappend lines {*}[units $kit $sizes unit $name $drain $gate $source 0]
+    if {$regulated} {
+        lappend lines ".subckt unit outp outn cbus gp gn g3 vbn vcas vsa vba"
+        set devices {
+            M1A  v1    vbn   0    0
+            M1B  v1    vbn   0    0
+            M2   v2    g2    v1   0
+            M4   outp  gp    v2   0
+            M5   outn  gn    v2   0
+            M3A  cbus  g3    v2   0
+            MA   g2    v1    vsa  vsa
+            MN   g2    vba   0    0
+        }
+    } else {
+        lappend lines ".subckt unit outp outn cbus gp gn g3 vbn vcas"
+        set devices {
+            M1A  v1    vbn   0    0
+            M1B  v1    vbn   0    0
+            M2   v2    vcas  v1   0
+            M4   outp  gp    v2   0
+            M5   outn  gn    v2   0
+            M3A  cbus  g3    v2   0
+        }
+    }
+    foreach {name drain gate source bulk} $devices {
+        lappend lines {*}[units $kit $sizes unit $name $drain $gate $source $bulk]
     }
     lappend lines ".ends"
     lappend lines ""
@@ -89,15 +172,29 @@ proc cellsizer::unitproof::deck {kit sizes process combos vout_lo} {
     lappend lines {*}[bias $kit $sizes]
     lappend lines ""
     lappend lines "* cells in normal and calibration mode"
-    lappend lines "vout  outp  0  1.2"
+    if {$regulated} {
+        # The step of the output rides on vout, and is 0 V for op and dc.
+        lappend lines "vout  outp  ostep  1.2"
+        lappend lines "vstep ostep 0  pulse(0 $step_size 100n 1n 1n 10u 20u)"
+        lappend lines [format "ikick 0 x pulse(0 %g %g 1n 1n %g 10u)" $kick_size $kick_start \
+            [expr {$kick_end - $kick_start - 1e-9}]]
+    } else {
+        lappend lines "vout  outp  0  1.2"
+    }
     lappend lines "vcal  cbc   0  1.2"
-    lappend lines "xnormal  outp  cen  cen  vdd  0    0    vbn  vcas  unit"
-    lappend lines "xcal     cen   cen  cbc  0    0    vdd  vbn  vcas  unit"
+    set lines_extra [expr {$regulated ? "  vsa  vba" : ""}]
+    lappend lines "xnormal  outp  cen  cen  vdd  0    0    vbn  vcas$lines_extra  unit"
+    lappend lines "xcal     cen   cen  cbc  0    0    vdd  vbn  vcas$lines_extra  unit"
+    lappend lines {*}[load $kit $sizes]
     lappend lines ""
     lappend lines ".control"
     lappend lines "set filetype=binary"
     lappend lines "set appendwrite"
-    lappend lines "save i(vout) i(vcal) v(vbn) v(vcas) v(xnormal.v1) v(xnormal.v2) v(xcal.v2)"
+    set saves "i(vout) i(vcal) v(vbn) v(vcas) v(xnormal.v1) v(xnormal.v2) v(xcal.v2)"
+    if {$regulated} {
+        append saves " v(r1) v(vsa) v(vba) v(xnormal.g2)"
+    }
+    lappend lines "save $saves"
     foreach combo $combos {
         lassign $combo vdd temp cbus
         set centre [expr {($vout_lo + $vdd) / 2.0}]
@@ -108,8 +205,12 @@ proc cellsizer::unitproof::deck {kit sizes process combos vout_lo} {
         lappend lines "option temp = $temp"
         lappend lines "op"
         lappend lines "write cell.raw"
-        lappend lines "dc vout $floor $vdd $step"
+        lappend lines "dc vout [expr {$regulated ? $low_floor : $floor}] $vdd $step"
         lappend lines "write cell.raw"
+        if {$regulated} {
+            lappend lines "tran 1n $step_time 0 1n"
+            lappend lines "write cell.raw"
+        }
     }
     lappend lines ".endc"
     lappend lines ".end"
@@ -228,15 +329,21 @@ proc cellsizer::unitproof::simulate {kit sizes targets rows work} {
         cellsizer::kit::ngspice $kit $folder [deck $kit $sizes $process $combos $vout_lo]
         set raw [file join $folder cell.raw]
         set plots [cellsizer::raw::read $raw]
-        if {[llength $plots] != 2 * [llength $combos]} {
-            error "the $process run wrote [llength $plots] plots, not [expr {2 * [llength $combos]}]"
+        set regulated [dict exists $sizes unit MA]
+        set per [expr {$regulated ? 3 : 2}]
+        if {[llength $plots] != $per * [llength $combos]} {
+            error "the $process run wrote [llength $plots] plots, not [expr {$per * [llength $combos]}]"
         }
         set index 0
         foreach combo $combos {
             lassign $combo vdd temp cbus
             set op [dict get [lindex $plots $index] vectors]
             set sweep [dict get [lindex $plots [expr {$index + 1}]] vectors]
-            incr index 2
+            set booster {}
+            if {$regulated} {
+                set booster [booster_figures $process $op [dict get [lindex $plots [expr {$index + 2}]] vectors]]
+            }
+            incr index $per
             foreach name {i(vout) i(vcal) v(vbn) v(vcas) v(xnormal.v1) v(xnormal.v2) v(xcal.v2)} {
                 set bare [cellsizer::raw::bare $name]
                 if {![dict exists $op $bare]} {
@@ -260,11 +367,71 @@ proc cellsizer::unitproof::simulate {kit sizes targets rows work} {
                 cal_error [expr {1e9 * ($cal - $normal)}] normal $normal \
                 vbn [{*}$get $op v(vbn)] vcas [{*}$get $op v(vcas)] \
                 v1 [{*}$get $op v(xnormal.v1)] v2 [{*}$get $op v(xnormal.v2)] v2cal [{*}$get $op v(xcal.v2)] \
-                volts $volts routs $routs]
+                volts $volts routs $routs {*}$booster]
         }
         file delete $raw
     }
     return $results
+}
+
+# V1 of the cell against the reference unit from the operating point, and
+# the ringing of G2 after the output step: its overshoot past the final value
+# over the whole change
+proc cellsizer::unitproof::booster_figures {process op step} {
+    foreach name {v(r1) v(xnormal.v1) v(vsa) v(vba) v(xnormal.g2)} {
+        if {![dict exists $op [cellsizer::raw::bare $name]]} {
+            error "the $process run holds no vector $name"
+        }
+    }
+    foreach name {time v(xnormal.g2) v(vba)} {
+        if {![dict exists $step [cellsizer::raw::bare $name]]} {
+            error "the $process step holds no vector $name"
+        }
+    }
+    set get [list apply {{vectors name} {
+        lindex [dict get $vectors [cellsizer::raw::bare $name]] 0
+    }}]
+    set match [expr {1e3 * ([{*}$get $op v(xnormal.v1)] - [{*}$get $op v(r1)])}]
+    variable kick_start
+    variable kick_end
+    set times [dict get $step time]
+    set ring [overshoot $times [dict get $step [cellsizer::raw::bare v(xnormal.g2)]] 100e-9 $kick_start]
+    set held [overshoot $times [dict get $step [cellsizer::raw::bare v(vba)]] $kick_end]
+    return [dict create v1_match $match vsa [{*}$get $op v(vsa)] vba [{*}$get $op v(vba)] \
+        g2 [{*}$get $op v(xnormal.g2)] ring $ring held $held]
+}
+
+# Overshoot of a waveform that steps at a time: its largest excursion past the
+# final value, in the direction of the change, over the change
+proc cellsizer::unitproof::overshoot {times values at {until Inf}} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "the step holds [llength $times] times and [llength $values] values"
+    }
+    set before {}
+    set final {}
+    foreach time $times value $values {
+        if {$time < $at} {
+            set before $value
+        }
+        if {$time <= $until} {
+            set final $value
+        }
+    }
+    if {$before eq {}} {
+        error "the step holds no point before [format %g $at] s"
+    }
+    set change [expr {$final - $before}]
+    if {abs($change) < 1e-7} {
+        error "the step moves the waveform by [format %.3g $change] V, too little to judge"
+    }
+    set sense [expr {$change > 0 ? 1.0 : -1.0}]
+    set peak 0.0
+    foreach time $times value $values {
+        if {$time > $at && $time <= $until} {
+            set peak [expr {max($peak, $sense * ($value - $final))}]
+        }
+    }
+    return [expr {$peak / abs($change)}]
 }
 
 proc cellsizer::unitproof::find {results process vdd temp} {
@@ -289,6 +456,20 @@ proc cellsizer::unitproof::judge_edge {predicted simulated band} {
     return [dict create gap $gap pass [expr {abs($gap) <= $band}]]
 }
 
+proc cellsizer::unitproof::judge_v1 {simulated band} {
+    if {![string is double -strict $simulated]} {
+        error "V1 difference '$simulated' is not a number"
+    }
+    return [dict create pass [expr {abs($simulated) <= $band}]]
+}
+
+proc cellsizer::unitproof::judge_ring {simulated limit} {
+    if {![string is double -strict $simulated]} {
+        error "overshoot '$simulated' is not a number"
+    }
+    return [dict create pass [expr {$simulated <= $limit}]]
+}
+
 proc cellsizer::unitproof::judge_cal {predicted simulated band floor} {
     foreach value [list $predicted $simulated] {
         if {![string is double -strict $value]} {
@@ -306,7 +487,9 @@ proc cellsizer::unitproof::judge_cal {predicted simulated band floor} {
 # of each sweep, compliance edge, cal_error at its predicted worst point and
 # sigma/I of M1 from a mismatch run. Simulations are passed in, so that a
 # test can judge moved predictions against the same runs.
-proc cellsizer::unitproof::compare {kit targets sizes rows sims samples tables {kinds {rout compliance cal_error sigma}}} {
+proc cellsizer::unitproof::compare {kit targets sizes rows sims samples tables {kinds {rout compliance cal_error sigma v1}}} {
+    variable v1_band
+    variable ring_limit
     variable rout_band
     variable edge_band
     variable cal_band
@@ -369,6 +552,22 @@ proc cellsizer::unitproof::compare {kit targets sizes rows sims samples tables {
             predicted $value simulated [dict get $sim cal_error]] $verdict]
     }
 
+    # V1 of a regulated cell against the reference unit, and the ringing of
+    # its booster loop after an output step, at the points of the edge
+    foreach row [expr {"v1" in $kinds ? [cellsizer::sizes::pick $rows compliance] : {}}] {
+        dict with row {}
+        set sim [find $sims $process $vdd $temp]
+        if {![dict exists $sim v1_match]} {
+            continue
+        }
+        lappend results [dict merge [dict create kind v1 process $process temp $temp vdd $vdd \
+            simulated [dict get $sim v1_match]] [judge_v1 [dict get $sim v1_match] $v1_band]]
+        lappend results [dict merge [dict create kind ring process $process temp $temp vdd $vdd \
+            simulated [dict get $sim ring]] [judge_ring [dict get $sim ring] $ring_limit]]
+        lappend results [dict merge [dict create kind held process $process temp $temp vdd $vdd \
+            simulated [dict get $sim held]] [judge_ring [dict get $sim held] $ring_limit]]
+    }
+
     # sigma/I of M1
     if {"sigma" ni $kinds} {
         return $results
@@ -420,6 +619,18 @@ proc cellsizer::unitproof::report {name results} {
                 set text [format "cal_error %s %s: predicted %+.2f nA, simulated %+.2f nA, gap %+.2f nA\
                     of %.2f nA allowed" $name $where [dict get $result predicted] \
                     [dict get $result simulated] [dict get $result gap] [dict get $result allowed]]
+            }
+            v1 {
+                set text [format "v1 %s %s: cell against the reference unit %+.2f mV" $name $where \
+                    [dict get $result simulated]]
+            }
+            ring {
+                set text [format "ring %s %s: G2 overshoot after the output step %.3f" $name $where \
+                    [dict get $result simulated]]
+            }
+            held {
+                set text [format "held %s %s: VBA overshoot after the kick into X %.3f" $name $where \
+                    [dict get $result simulated]]
             }
             sigma {
                 set text [format "sigma %s M1 at %s: predicted %.3f %%, simulated %.3f %% (%d instances),\

@@ -67,6 +67,25 @@ The device under test is the netlist of ``make netlists`` (``build/netlist/KIT/i
 ``build/cace/KIT/netlist`` before every run, because it always does, but that copy is not
 simulated. It would differ on SKY130, where the project writes the netlist with ``lvs_netlist``.
 
+The unit-cell templates place the cell in normal mode on the bias of the proof deck, which on
+SG13G2 also holds the booster bias of VSA and VBA and the other 62 cells of the segment lumped on
+VSA. The pins are connected in the pin order of the kit's subcircuit, which the datasheets list as
+well, to the nodes below.
+
+==========  ==========  =================  ==============================================
+Pin         Kit         Node               Driven by
+==========  ==========  =================  ==============================================
+VBN         both        vbn                reference unit, fed by IREF of 16 uA
+VCAS        SKY130      vcas               VCAS diode
+VSA         SG13G2      vsa                booster bias
+VBA         SG13G2      vba                booster bias
+GP          both        vdd                supply (M4 on)
+GN, G3      both        0                  ground (M5 and M3A off)
+OUTP        both        outp, o1 to o200   output source, swept or at the window centre
+OUTN, CBUS  both        cen                window centre
+VSS         both        0                  ground
+==========  ==========  =================  ==============================================
+
 The start-up file sets one thread a run and the ngspice mode of the sign-off runs, which is the
 HSPICE mode (``ngbehavior=hsa``) on SKY130. Without it the decision time at ss, -40 C and 1.62 V
 read 40.75 and 41.25 ns and CBUS 0.980 V, against 40.25 and 39.75 ns and 0.994 V with it and in
@@ -140,9 +159,9 @@ Result          Worst        At                        Limit       Status
 decide_pos_ns   0 ns         every point               500 ns      pass
 decide_neg_ns   12.75 ns     ff, 125 C, 1.32 V         500 ns      pass
 cbus_v          0.567 V      ss, -40 C, 1.08 V         0.50 V      pass
-rout_min        1.86 MOhm    ss and sf, 125 C, 1.32 V  10 MOhm     fail
-edge_v          0.985 V      ff, 125 C, 1.32 V         0.50 V      fail
-sigma_rel       0.778 %      tt, 27 C, 1.20 V          1.0 %       pass
+rout_min        16.73 MOhm   ff, 125 C, 1.32 V         10 MOhm     pass
+edge_v          0.334 V      ff, 125 C, 1.32 V         0.50 V      pass
+sigma_rel       0.840 %      tt, 27 C, 1.20 V          1.0 %       pass
 ==============  ===========  ========================  ==========  ======
 
 A decision time of 0 ns means that COUT was already on the correct side when the reset was
@@ -150,10 +169,13 @@ released, as in the sign-off testbench. The decision times are those of the sche
 and the extracted SKY130 comparator is slower (138.8 ns for decide_neg at ss, -40 C, 1.62 V in the
 sign-off run of "icomp current comparator", section 8).
 
-The SG13G2 output resistance fails as the sizing tool predicts, because the SG13G2 unit cell meets
-no length of M2 (the open item ``plan:size:unit``). The cell lies below 10 MOhm at vout_lo at every
-point, so its edge lies above vout_lo, from 0.565 to 0.985 V. Both are listed misses of the CACE
-tests.
+The SG13G2 rows of the unit cell are those of the regulated cell ("Sizing tool, SKY130 and
+SG13G2", section 3.6) from the short run alone, at tt, 27 C, 1.20 V, ss, -40 C, 1.08 V and ff,
+125 C, 1.32 V, with the work tree of this release. The least output resistance there is 27.41,
+40.06 and 16.73 MOhm, and the edge 0.318, 0.300 and 0.334 V. At ss the sweep of the datasheet
+starts at 0.30 V and the edge lies below it, so 0.300 V is the bottom of the sweep. The unit sheet
+of all corners was not run again for this cell. The sigma/I of 0.840 % holds the spread of V1
+from MA and MN as well as that of M1, which the tool counts as 0.213 % and 0.797 %.
 
 The SKY130 sigma/I of 0.803 % is that of a netlist with each device of m units written as m
 instances. An earlier run in the work tree of eafaf16, with each half of M1 written as one
@@ -181,8 +203,8 @@ edge_v                 0.513 V      0.513 V           proof deck      1.000
 =====================  ===========  ================  ==============  =======
 
 ``signoff sim`` at sf, -40 C and 1.98 V gave 12.75 and 3.75 ns and 1.2757 V, which the full CACE
-run also gives at that point. On SG13G2 the proof deck gives 3.040 MOhm at ss, -40 C and 1.08 V,
-as does CACE.
+run also gives at that point. On SG13G2 the proof deck of the plain cell gave 3.040 MOhm at ss,
+-40 C and 1.08 V, as did CACE. The regulated cell was not compared this way.
 
 The output of both reference runs is committed under ``tests/cases/cace/sky130``. The tests under
 ``tests/cace`` hold the decision times and the least output resistance of every short run within

@@ -20,11 +20,16 @@ the unit cell. Rows B1 to B4 were found while the SKY130 segment schematic and i
 built, on ngspice runs of the whole segment, row B5 by the transfer testbench of the segment, and
 rows H1 to H4 by one fresh reviewer who read the
 specification, the architecture and the changes of that step, and ran reduced decks of the segment
-netlist. This release builds the comparator icomp of both kits,
+netlist. Rows R16 to R18 were found by one fresh reviewer of the regulated cascode that the plan
+gave the SG13G2 cell, who read the requirements and the changed plan. Rows R19 to R26 were found by
+one fresh reviewer of the bias that closes the loop on VBA in place of a mirror, who read the
+requirements and the plan with that change and ran ngspice decks of one cell with 63 lumped cells
+on the same bias. Rows G1 to G3 were found while the regulated SG13G2 cell was built, on the tool's
+budget and on the unit-cell deck of ``cellsizer prove sg13g2``. This release builds the comparator icomp of both kits,
 laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell schematics of both
 kits, the SKY130 segment at schematic level, and the device tables, the kit constants, the mismatch
-relation, the unit-cell sizing, the comparator sizing and the schematic, segment and CACE writers
-of the tool for both kits. The runs that exist are those of ``signoff run`` on both configurations
+relation, the unit-cell sizing with the regulated SG13G2 cell and its booster bias, the comparator
+sizing and the schematic, segment and CACE writers of the tool for both kits. The runs that exist are those of ``signoff run`` on both configurations
 (DRC, LVS and extraction of the SKY130 icomp, the decision and cell-change testbenches at 30 points
 each, the offset testbench at 20 mismatch samples and at 20 points without mismatch, the
 full-scale and output-resistance testbenches of the segment at 20 points each and its power-up
@@ -114,8 +119,9 @@ The findings are listed in the table below.
        resistance falls to 10 MOhm (section 8).
      - ``cellsizer prove`` sweeps the output of the sized unit cell from 0.3 V to VDD at tt and the
        two extreme corners on both kits and holds the edge against the prediction within 50 mV.
-       A test moves the prediction by 60 mV either way, and each copy must fail. The SKY130 edge at
-       ss and -40 C misses ("Sizing tool, SKY130 and SG13G2", section 3.5) and is a listed miss.
+       A test moves the prediction by 60 mV either way, and each copy must fail. The SKY130 edges
+       lie 15 to 32 mV above the swept ones ("Sizing tool, SKY130 and SG13G2", section 3.5), so
+       the copy 60 mV lower passes and is a listed miss.
    * - R7. Three inversions made COUT low when the cell exceeds the reference. An oversized M8
        always reads the cell as larger, so a mirror fault named on decide_pos is never caught. A
        fallback taken from a failed measure also voids the run.
@@ -187,7 +193,8 @@ The findings are listed in the table below.
        sets the selected cell 32 nA above, then below, the reference and reads COUT.
      - Partly. The comparator sizing counts the term at every point as the calibration path
        error, the cell with its drain at CBUS against the reference unit with its drain at node S:
-       20.1 nA on SKY130 and 15.7 nA on SG13G2, held in plan:size:comparator (row C1). On the
+       20.1 nA on SKY130 and 2.5 nA on the regulated SG13G2 cell, held in plan:size:comparator
+       (row C1). On the
        SKY130 segment schematic the calibrate testbench decides both signs within 45.4 ns at all 20
        points (rows cal_pos and cal_neg), outside CI (row B2).
    * - S4. Code 1 turns on cell (0,0) by section 6, while the one-hot address D = 1 selects cell
@@ -238,7 +245,8 @@ The findings are listed in the table below.
        conduct. The tool predicts cal_error at every point with CBUS at the floor that keeps M3A
        saturated, and the comparator sizing holds CBUS at that floor on SKY130. Node S rests at
        the inverter trip point and misses the floor of M3R on both kits (row C1), so the
-       calibration path adds 20.1 nA (SKY130) and 15.7 nA (SG13G2) to the offset budget. The COUT
+       calibration path adds 20.1 nA (SKY130) and 2.5 nA (the regulated SG13G2 cell) to the
+       offset budget. The COUT
        sign row and the cal_error row of the segment are pending.
    * - R14. A shorter settling time T cannot be bought with more follower bias, which lifts CBUS and
        squeezes M5 at fs, 125 C and 1.98 V, and fs at -40 C settles slower than ss.
@@ -262,12 +270,123 @@ The findings are listed in the table below.
        both supplies and at -40 C and 125 C on every corner (sections 8 and 11).
      - The SKY130 calibrate testbench with the rows cal_pos and cal_neg at 20 points, 40.0 and
        45.4 ns at most on the schematic, run outside CI (row B2) and pending for the layout.
+   * - R16. The cells and the IREF unit took V1 from different circuits. With VSA from a replica
+       at a fixed 0.30 V, each cell M1 saw 50 mV more drain voltage than the IREF unit at tt,
+       125 C and 1.08 V and carried about 0.45 uA more, so full scale read 1.036 mA.
+     - high
+     - The replica's gate sits on the drain of the IREF unit's M1, so every cell's booster returns
+       its V1 to the IREF unit's V1 (section 3). This release closes that loop on VBA (row R19).
+     - Partly. The budget line of ``cellsizer size sg13g2`` for V1 of a cell against the
+       reference unit at the three points of the row, and the V1 comparison of ``cellsizer prove
+       sg13g2`` at the same points within 5 mV ("Sizing tool, SKY130 and SG13G2", section 3.6).
+       The own row v1_match of the fullscale testbench comes with the SG13G2 segment.
+   * - R17. The regulated cell's compliance edge is not the edge of saturation of M2. At sf,
+       125 C and 1.08 V the output resistance falls to 10 MOhm 60 to 100 mV of V2 below that edge,
+       outside the 50 mV band of the plain-cascode rule.
+     - medium
+     - The tool predicts the output resistance of the regulated cell into the triode region of M2
+       and reports the 10 MOhm crossing (section 2.1).
+     - The tool solves V1, G2 and V2 together at every output voltage, so G2 rises until MA leaves
+       saturation, and ``cellsizer prove sg13g2`` holds the edge against the swept one at tt,
+       27 C, sf, 125 C, 1.08 V and ss, -40 C, 1.08 V within 50 mV, with copies moved 60 mV either
+       way that must fail.
+   * - R18. The SG13G2 cascode-short fault could not run, and its runs had no budget line.
+     - medium
+     - An SG13G2 entry that patches the schematic alone and fails the rout row on the schematic,
+       with a CI budget line (section 11).
+     - Not built yet. The entry comes with the SG13G2 segment, held in signoff/pending
+       (plan:fault:cascode_short).
+   * - R19. The loop that holds VBA oscillated. X, the drain of the replica MAR and its sink MNR,
+       is a node of high resistance, and without a capacitor the loop kept -21 to -25 degrees of
+       phase margin at all 60 points tried. At tt, 27 C and 1.20 V a kick of 1 nA into X started a
+       limit cycle with full scale between 0.02 and 1.57 mA.
+     - high
+     - X carries a MOS capacitor (MCX) of 10 pF, which gave 60 to 70 degrees with VSA decoupled.
+       The tool sizes it and predicts the phase margin of the loop as a budget line.
+     - The budget line "VBA loop phase margin" of ``cellsizer size sg13g2``, and a kick of 20 nA
+       into X in the unit-cell deck of ``cellsizer prove sg13g2``, whose ringing on VBA must stay
+       below the overshoot of a loop of 45 degrees (0.23) at the three points of the edge. The
+       tool's model of this loop leaves out VSA and reads higher than the reviewer's runs.
+   * - R20. The first sizes of the regulated cell missed two rows: V1 of a cell lay -5.5 mV (tt,
+       27 C, 1.20 V) and -14.8 mV (sf, 125 C, 1.08 V) from the reference unit, and at sf, -40 C
+       and 1.08 V MA had 0.126 V across it against 0.191 V needed, so the output resistance fell
+       to 7.0 MOhm.
+     - high
+     - The sizes are written by the tool from the regulated model, with MR2 and MQ2 copies of M2
+       and M2 in weak inversion (gm/ID of 24 /V), and the search asks MA and the VSA source to
+       stay saturated at every point.
+     - The committed sizes and the proofs of ``cellsizer prove sg13g2``.
+   * - R21. X does not track G2 over temperature, and V1 follows about 0.065 mV for each mV of
+       X against G2. A follower MSF left at its first width put X 83 mV above G2 at ss, -40 C and
+       1.08 V, and V1 5.5 mV off.
+     - medium
+     - The tool takes the width and length of MSF that keep X nearest G2 over the process and
+       temperature points, and lists the worst difference as a budget line.
+     - The budget line "X of the replica against G2". The V1 comparison of ``cellsizer prove``
+       holds the result.
+   * - R22. The V1 row cannot hold for every cell under mismatch. Over 15 samples of 64 cells the
+       spread of V1 was 2.4 to 3.3 mV a cell and the common shift from MAR and MNR -6.9 to
+       +1.0 mV, with 5 to 48 cells a sample outside 5 mV.
+     - medium
+     - The row holds the difference without mismatch. The spread of V1 from MA and MN is a budget
+       line as its share of sigma/I.
+     - The budget line "V1 spread from MA and MN, as sigma/I of the cell". The mismatch testbench
+       of the SG13G2 segment comes with the segment.
+   * - R23. VSA dips while the cells switch. A full-scale step dipped VSA by 14 to 18 mV and
+       stretched the settling of the output from 42 to 126 ns at tt, and a cell that did not
+       switch took 474 ns to come back within 16 nA.
+     - medium
+     - VSA carries a MOS capacitor (MCV) of 20 pF, which the reviewer found to cut the dip to
+       under 1 mV and the settling to 55 to 58 ns.
+     - Not covered yet. The settling testbench of the SG13G2 segment comes with the segment.
+   * - R24. The headroom of the VSA source MPS and of MA falls below the 50 mV design margin at
+       sf, -40 C and ss, -40 C.
+     - low
+     - Both are budget lines at every point.
+     - The budget lines of ``cellsizer size sg13g2``, which miss the margin and are held in
+       plan:size:unit.
+   * - R25. The loop of VBA needs no start path. With VBA at 0 V the source MPS feeds the
+       follower MAK, VSA rises one VSG above the reference V1, and MAR lifts X and VBA.
+     - low
+     - None needed. The loop depends only on the start of the bias mirror (row R10).
+     - The power-up testbench of the SG13G2 segment, which comes with the segment.
+   * - R26. The VSA source of the first sizes had fewer units than the tool's own rule, and the
+       bias of the line draws about 82 uA, 8 % of full scale.
+     - low
+     - The tool writes MPS as whole units of the bias mirror for 81 booster currents, and the
+       stretch power row counts the current.
+     - The committed sizes, and the power row of the SG13G2 segment, which comes with the segment.
+   * - G1. The tables read a wide follower far off in weak inversion. MSF of the first sizes was
+       one device of 58.17/4 um, and at its bias ngspice gave it 2.27 uA where the 5 um tables
+       gave 0.35 uA (tt, 27 C), so X lay 47 mV below the tool's figure.
+     - medium
+     - MSF is drawn in units near the 5 um of the tables, as M1 and M2 are, and MN takes that
+       width.
+     - The compliance edges of ``cellsizer prove sg13g2`` within 8 mV and V1 against the reference
+       unit within 1.2 mV of the tool at tt and sf, 125 C.
+   * - G2. MA and the VSA source cannot both keep 50 mV above saturation. VSA is V1 plus VSG of
+       MA, and the fast PMOS corner at -40 C lowers it below G2 plus the saturation voltage of MA
+       while the slow PMOS corner at 125 C lifts it toward VDD less that of MPS. At every length
+       of M2 one of the two keeps less than 50 mV.
+     - medium
+     - None in this release. The search asks both for saturation, and the budget lists the
+       margins (32 mV for MA at sf, -40 C, 1.08 V, 3 mV for MPS at ss, 125 C, 1.08 V).
+     - The budget lines of ``cellsizer size sg13g2`` and plan:size:unit.
+   * - G3. V1 of a cell spans 9.5 mV over the points of its row. X of the replica follows G2 with
+       another temperature coefficient, 71 mV above G2 at ss, -40 C and 55 mV below it at sf,
+       125 C, so V1 lies +3.9 and -5.6 mV from the reference unit there in ngspice.
+     - medium
+     - None in this release. A follower whose VGS tracks VGS of M2, or a booster of higher gain,
+       would narrow the span, and needs its own review.
+     - The V1 comparison of ``cellsizer prove sg13g2``, a listed miss at sf, 125 C, and
+       plan:size:unit.
    * - C1. Node S cannot reach the floor of M3R. The calibration path keeps V2 of the cell and of
        the reference unit equal only while M3A and M3R are saturated, which puts CBUS and node S
        within a threshold voltage of VDD. Node S rests at the trip point of the inverter, which
        moves with the corners unlike the floor: at sf, -40 C and 1.98 V it lies 0.35 V below the
        floor on SKY130, and the path error reaches 20.1 nA against the 10 nA offset budget
-       (15.7 nA on SG13G2, which also misses the floor of M3A by 0.19 V).
+       (15.7 nA on the plain SG13G2 cell and 2.5 nA on the regulated one, which also misses the
+       floor of M3A by 0.19 V).
      - high
      - None in this release. A gate voltage of M3A and M3R below VDD, or a node S held by a bias
        in place of the trip point, would change the architecture and needs its own review. The
@@ -314,8 +433,9 @@ The findings are listed in the table below.
        testbench without mismatch gives -10.59 nA at ff, 125 C and 1.32 V, and -6.99 to 0.61 nA
        at the other 19 points (sign-off run in CI on commit 23bf716).
      - medium
-     - None in this release. The comparator sizing already counts 23.1 nA of systematic offset on
-       SG13G2 against 10 nA (row C1), and a sizing that meets it is not found yet.
+     - None in this release. The comparator sizing counted 23.1 nA of systematic offset on SG13G2
+       with the plain cell and counts 9.85 nA with the regulated cell, against 10 nA (row C1), but
+       the testbench figure of the comparator alone is not moved by the cell.
      - The SG13G2 row offset_sys, binding, held in signoff/pending with its figure for the
        schematic until the sizing meets it, and plan:size:comparator.
    * - C7. A SKY130 device of m units in one instance has the mismatch of one unit. The SKY130

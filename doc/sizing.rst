@@ -120,6 +120,13 @@ the current rises linearly from zero in the triode region. Two neighbours that a
 are always joined linearly. The inverse lookups follow the same joins, so a VGS found for a gm/ID
 gives that gm/ID back exactly.
 
+The output conductances gds and gdt are joined along VDS as reciprocals where the lower VDS
+neighbour lies at or above the saturation voltage of the point, and linearly below it. The output
+resistance rises about linearly with VDS in saturation, while the conductance falls fastest just
+above the knee, so a linear join reads it high there. M1 of the SKY130 unit cell at ss and -40 C
+(L = 2.05 um, VDS = 0.168 V between grid values of 0.15 V and 0.2 V) reads gds 11.1 % high with a
+linear join and 0.1 % low with the reciprocal one, against ngspice at the reference width.
+
 gm/ID falls again at the bottom of the VGS axis, where leakage sets the current, so
 ``vgs_for_gmid`` takes the crossing nearest the top of the axis. ``cellsizer op KIT DEVICE CORNER
 TEMP -w W -l L -id ID -vds VDS [-vsb VSB]`` prints the operating point of one device at a given
@@ -188,15 +195,17 @@ over which the conductance falls.
 Points between grid values of every axis are held against the same second simulation. Each lies at
 L = 1.25 um or 3 um, half the second VSB of the grid, VDS = 0.65 V and 12.3 mV above the VGS of
 gm/ID = 12. The limits are 5 % for id, gm and gdt and 3 % for the capacitances. The largest errors
-over both lengths are given below.
+over both lengths are given below. The gdt column was printed again with the reciprocal join of
+section 1.4, which reads gdt up to 0.8 % lower than a linear join at these points, far above the
+knee.
 
 =========  =======  ======  ======  ======  ======  ======
 Kit        Device   id      gm      gdt     cgg     cdd
 =========  =======  ======  ======  ======  ======  ======
-SKY130     nmos     -3.4 %  -2.9 %  -1.2 %  +0.1 %  +1.0 %
-SKY130     pmos     -1.6 %  -2.4 %  -0.7 %  -0.1 %  +0.9 %
-SG13G2     nmos     -1.0 %  -0.8 %  -0.7 %  -0.1 %  +0.1 %
-SG13G2     pmos     -1.0 %  -0.8 %  -0.7 %  -0.2 %  +0.1 %
+SKY130     nmos     -3.4 %  -2.9 %  -1.3 %  +0.1 %  +1.0 %
+SKY130     pmos     -1.6 %  -2.4 %  -1.4 %  -0.1 %  +0.9 %
+SG13G2     nmos     -1.0 %  -0.8 %  -0.8 %  -0.1 %  +0.1 %
+SG13G2     pmos     -1.0 %  -0.8 %  -1.4 %  -0.2 %  +0.1 %
 =========  =======  ======  ======  ======  ======  ======
 
 The substrate current is held against a second simulation on the NMOS tables at ss and -40 C,
@@ -417,26 +426,33 @@ a key given twice, a wrong unit, a value that is no number or lies outside its r
 a supply range that does not rise, a vout_lo at or above the lowest supply, and targets of another
 kit or at a temperature that the kit's tables do not hold.
 
-==============  ==============  ==============  ==============================================
-Key             SKY130          SG13G2          Meaning
-==============  ==============  ==============  ==============================================
-unit_current    16 uA           16 uA           Unit current
-reference       16 uA           16 uA           Reference current, copied at a ratio of 1
-sigma           0.8 %           0.8 %           Design target of sigma/I of M1
-rout            10 MOhm         10 MOhm         Output resistance over vout_lo to VDD
-vout_lo         0.70 V          0.50 V          Bottom of the output window
-supply          1.62, 1.98 V    1.08, 1.32 V    Supply extremes
-temps           -40, 125 C      -40, 125 C      Temperature extremes
-margin          50 mV           50 mV           Saturation margin of every device
-switch_drop     20 mV           20 mV           Drop of the data switch with the output at vout_lo
-cascode_gmid    15 /V           20 /V           gm/ID of M2 at tt and 27 C
-cal_error       8 nA            8 nA            Design budget of the cell, half of the 16 nA row
-edge            0.5 ns          0.5 ns          Rising edge of a switch gate
-skew            2               2               Rise over fall drive of the latch output stage
-==============  ==============  ==============  ==============================================
+================  ==============  ==============  ==============================================
+Key               SKY130          SG13G2          Meaning
+================  ==============  ==============  ==============================================
+unit_current      16 uA           16 uA           Unit current
+reference         16 uA           16 uA           Reference current, copied at a ratio of 1
+sigma             0.8 %           0.8 %           Design target of sigma/I of M1
+rout              10 MOhm         10 MOhm         Output resistance over vout_lo to VDD
+vout_lo           0.70 V          0.50 V          Bottom of the output window
+supply            1.62, 1.98 V    1.08, 1.32 V    Supply extremes
+temps             -40, 125 C      -40, 125 C      Temperature extremes
+margin            50 mV           50 mV           Saturation margin of every device
+switch_drop       20 mV           20 mV           Drop of the data switch with the output at vout_lo
+cascode_gmid      15 /V           20 /V           gm/ID of M2 at tt and 27 C
+cal_error         8 nA            8 nA            Design budget of the cell, half of the 16 nA row
+edge              0.5 ns          0.5 ns          Rising edge of a switch gate
+skew              2               2               Rise over fall drive of the latch output stage
+booster_current   --              1 uA            Current of the booster MA of a regulated cell
+v1_match          --              5 mV            V1 of a cell against the reference unit
+phase_margin      --              45 deg          Phase margin of the booster loop and of VBA
+regulated_gmid    --              24 /V           gm/ID of M2 of a regulated cell at tt and 27 C
+================  ==============  ==============  ==============================================
 
 SG13G2 takes a higher gm/ID of M2, because its cascode at 15 /V leaves too little of the 0.48 V
-of V2 at 125 C for the window of V1.
+of V2 at 125 C for the window of V1. The regulated cell of SG13G2 (section 3.6) runs M2 at 24 /V,
+in weak inversion, because a low VGS of M2 leaves the booster room to stay saturated above G2,
+while the comparator cascodes and the bias mirror keep cascode_gmid. The four booster keys are
+given together or not at all, and their presence makes the cell a regulated one.
 
 3.3 Method
 ----------
@@ -515,6 +531,7 @@ MLN         0.52/4.00              0.15/0.13              rise over fall drive o
 ==========  =====================  =====================  ==============================================
 
 The budget lines of SKY130 are given below, each at its own worst point. A positive margin is met.
+The rout line was made again with the reciprocal join of gds (section 1.4), which moved no size.
 
 ==============================================  ==========  ========  =========  =========================
 Line                                            Value       Limit     Margin     Worst point
@@ -524,7 +541,7 @@ VDS of the reference cascode above vdsat        145 mV      50 mV     +95 mV    
 Switch drop, output at vout_lo                  19.8 mV     20 mV     +0.2 mV    ss, -40 C, 1.62 V
 VDS of M2 above vdsat, output at vout_lo        261 mV      50 mV     +211 mV    ss, 125 C, 1.98 V
 sigma/I of M1 (overdrive 0.122 V)               0.796 %     0.8 %     +0.004 %   tt, 27 C
-Least rout over vout_lo to VDD                  11.65 MOhm  10 MOhm   +1.65      ff, -40 C, 1.62 V, 0.70 V
+Least rout over vout_lo to VDD                  12.93 MOhm  10 MOhm   +2.93      ff, -40 C, 1.62 V, 0.70 V
 cal_error, CBUS at its floor                    -2.06 nA    8 nA      +5.94 nA   ff, -40 C, 1.62 V
 VDS of M2 above vdsat in calibration            401 mV      50 mV     +351 mV    ss, 125 C, 1.62 V
 VSD of the bias mirror above vdsat              427 mV      50 mV     +377 mV    fs, 125 C, 1.62 V
@@ -571,28 +588,42 @@ extreme corners with the prediction (50 mV), cal_error at its predicted worst po
 whichever is larger), and sigma/I of M1 with a run of 200 instances of its two halves at tt and
 27 C (``.option seed=3``, 25 %). The command ends in PROOF PASS or PROOF FAIL.
 
-The figures below were printed by ``cellsizer prove`` on the committed sizes, with the code of
-commit 33180b5.
+The deck of a regulated cell (section 3.6) adds MA and MN to the cell, the booster bias of the
+sizes file to the bias, and 62 more cells lumped into one of 62 times the units, in normal mode
+with the output at the window centre, so that VSA carries the load of the segment. The sweep then
+starts at 0.15 V, because the edge lies below 0.3 V. Each supply and temperature also runs a
+transient: the output steps up by 0.1 V at 100 ns, and a current of 20 nA flows into X from 600 to
+800 ns. V1 of the normal cell is held against V1 of the reference unit within v1_match, and the
+overshoot of G2 after the step and of VBA after the kick against 0.23, the overshoot of a loop of
+two poles with 45 degrees of phase margin, each at the three points of the compliance edge. A kit
+whose models scale with m gets its units as one instance with m in these decks, as in its
+schematics.
+
+The figures below were printed by ``cellsizer prove`` on the committed sizes and predictions, with
+the reciprocal join of gds (section 1.4).
 
 ============================  ================================  ================================
 Comparison                    SKY130                            SG13G2
 ============================  ================================  ================================
-rout, 20 points               ratio 0.796 to 0.924, all pass    ratio 0.981 to 1.044, all pass
+rout, 20 points               ratio 0.887 to 0.933, all pass    ratio 0.982 to 1.046, all pass
 Least simulated rout          14.24 MOhm (ff, -40 C, 1.62 V)    1.86 MOhm (ss, 125 C, 1.32 V)
-Compliance edge, tt           0.500 / 0.466 V, +34 mV           0.500 / 0.500 V (vout_lo)
-Compliance edge, ss, -40 C    0.590 / 0.513 V, +77 mV, miss     0.500 / 0.500 V (vout_lo)
-Compliance edge, ff, 125 C    0.535 / 0.514 V, +20 mV           0.500 / 0.500 V (vout_lo)
+Compliance edge, tt           0.487 / 0.466 V, +21 mV           0.500 / 0.500 V (vout_lo)
+Compliance edge, ss, -40 C    0.545 / 0.513 V, +32 mV           0.500 / 0.500 V (vout_lo)
+Compliance edge, ff, 125 C    0.530 / 0.514 V, +15 mV           0.500 / 0.500 V (vout_lo)
 cal_error at its worst point  -2.06 / -1.85 nA (ff, -40 C)      +19.68 / +18.39 nA (ff, 125 C)
 sigma/I of M1                 0.796 / 0.788 %, ratio 1.010      0.797 / 0.767 %, ratio 1.039
 ============================  ================================  ================================
 
-The SKY130 prediction reads low at every point, by 8 to 20 %, and most at -40 C, where M1 runs
-32 mV above its saturation margin and its output conductance changes fast with V1. The tables
-place V1 a few millivolts low there. The same error moves the compliance edge at ss and -40 C,
-where the output resistance crosses 10 MOhm at a shallow slope, 77 mV above the swept edge. That
-case is kept in the tests as a listed miss. Because all three SKY130 edges read 20 to 77 mV high, a
-copy of the predictions moved 60 mV lower lands within 50 mV at all three points, and that case is
-a listed miss as well. The SG13G2 cell never reaches 10 MOhm, so both edges sit at vout_lo by
+The SKY130 prediction reads low at every point, by 7 to 11 %. Most of the gap comes from the width
+of M2. Every table value is stored per um at 5 um, and at the bias of M2 (3.33/0.30 um) ngspice
+gives a 5 um device 23 to 27 % more gds and 8 to 9 % more gm per um than the drawn one, at ss, tt
+and ff. At the simulated bias the tables give M2 8 % more current than the drawn device (ss,
+-40 C), so the tool solves V1 6 to 8 mV above the simulated one. That lowers gds of M1 and M2 and
+takes back part of the gap. The compliance edge carries the same error, and most at ss and -40 C,
+where the log of the swept output resistance rises by only 2.3 to 2.7 per volt between 0.50 and
+0.60 V. A 7 % error in rout there moves the edge by about 30 mV. Because all three SKY130 edges
+read 15 to 32 mV high, a copy of the predictions moved 60 mV lower lands within 50 mV at all three
+points, and that case is a listed miss. The SG13G2 cell never reaches 10 MOhm, so both edges sit at vout_lo by
 definition and that comparison holds nothing.
 
 Tests apply copies of the committed predictions moved by a factor of 2 (rout, sigma/I and cal_error,
@@ -600,19 +631,195 @@ also by a half for rout and sigma/I) and by 60 mV either way (compliance). Each 
 its comparison against the same runs.
 
 A hand calculation at SKY130, ss, -40 C and 1.62 V with the output at 0.70 V uses the table values
-that the tool solves there (uS): M1 has gds 6.518, M2 gm 271.79, gmb 56.70 and gds 4.683, and the
+that the tool solves there (uS): M1 has gds 5.839, M2 gm 271.79, gmb 56.70 and gds 4.680, and the
 switch in triode gm 245.70, gmb 29.62 and gds 899.62. The cascode gives
-4.683 x 6.518 / (6.518 + 4.683 + 271.79 + 56.70) = 0.08986 uS, and the switch on top
-899.62 x 0.08986 / (0.08986 + 899.62 + 245.70 + 29.62) = 0.06880 uS, or 14.53 MOhm. The tool gives
-14.536 MOhm, and the sweep 17.41 MOhm. The substrate currents there are below 1e-12 uA and add
+4.680 x 5.839 / (5.839 + 4.680 + 271.79 + 56.70) = 0.08061 uS, and the switch on top
+899.62 x 0.08061 / (0.08061 + 899.62 + 245.70 + 29.62) = 0.06172 uS, or 16.20 MOhm. The tool gives
+16.203 MOhm, and the sweep 17.36 MOhm. The substrate currents there are below 1e-12 uA and add
 nothing.
 
-3.6 SG13G2 shortfall
---------------------
+The terms of that point are compared below, each at its own operating point. The 5 um column is
+ngspice at the reference width and the simulated bias, scaled to the drawn width.
 
-The SG13G2 cell meets no length of M2. Its window for V1 at 1.08 V is at most a few tens of
+===============  ========  ===============  ===============
+Term             Tool      ngspice, 5 um    ngspice, drawn
+===============  ========  ===============  ===============
+V1 (V)           0.1692    0.1631           0.1631
+gds of M1 (uS)   5.839     6.590            6.259
+gm of M2 (uS)    271.79    300.39           275.14
+gmb of M2 (uS)   56.70     62.60            57.99
+gds of M2 (uS)   4.680     5.084            4.105
+rout (MOhm)      16.20     -                17.36
+===============  ========  ===============  ===============
+
+3.6 Regulated cell on SG13G2
+----------------------------
+
+3.6.1 Design
+~~~~~~~~~~~~
+
+A plain cascode meets no length of M2 on SG13G2 (section 3.6.5), so the SG13G2 cell regulates the
+gate of M2. The PMOS booster MA senses V1 at its gate and drives G2, the gate of M2, and the NMOS
+sink MN loads it. The source and the n-well of MA sit on the line VSA, and the gate of MN on VBA,
+both shared by the 63 cells and the calibration reference unit. The output resistance is about
+(1 + A) gm2 ro2 ro1, where A is gm of MA over the sum of gds of MA and MN.
+
+The bias holds the two lines as listed below. VBA is closed on a replica, so that V1 of every cell
+returns to V1 of the reference unit whatever VSA is, and VSA only has to keep MA and its source
+saturated.
+
+=========  ==============================  ====================================================
+Device     Connection                      Function
+=========  ==============================  ====================================================
+MPS        VSA, gate on the bias mirror    Source of the line, a leg of MP1 for 81 booster
+                                           currents
+MAK, MGK   follower into a diode           Take the current of the line that the boosters
+                                           leave (16 units of MA and MN)
+MAR        gate on V1 of the reference     Replica of MA, drain X
+           unit, source and well on VSA
+MNR        gate on VBA, drain X            Replica of MN
+MSF        gate on X, source on VBA        Lifts X one VGS above VBA, near G2 of a cell
+MNB        diode on VBA                    Load of MSF (two units of MN)
+MCX        gate on X                       10 pF, holds the loop of VBA stable
+MCV        gate on VSA                     20 pF, holds VSA while the cells switch
+=========  ==============================  ====================================================
+
+VBA settles where MNR sinks what MAR delivers at the VSG of the reference unit. Every cell's MN
+then sinks the same current, and its MA can carry it only at the same VSG, within the difference of
+X against the cell's G2, which moves the drain voltages of MA and MN. The capacitors are MOS gates
+of 5/4 um units at the least gate capacitance over the points.
+
+3.6.2 Method
+~~~~~~~~~~~~
+
+``cellsizer size`` takes the cell as regulated when the targets give booster_current, v1_match,
+phase_margin and regulated_gmid. M2 is sized at regulated_gmid and the search runs as in section
+3.3. For each candidate the booster follows from fixed rules and two searches:
+
+1. MN is 5/4 um, the width and the longest length of the tables.
+2. MA is 2 um long, and its width centres VSA, V1 plus VSG of MA at the booster current, between
+   its two bounds at every point: MA saturated above G2, which is V1 plus VGS of M2, and the source
+   MPS saturated below VDD, each with the margin.
+3. MSF takes the width and length, from a ladder of widths at every length of the tables, that
+   keep X nearest G2 over the process and temperature points at the lowest supply, and is drawn
+   in units near the width of the tables.
+
+The cell is solved in V1, G2 and V2 together by Newton steps on the three node currents, each step
+limited to 50 mV and halved until the residual falls, and in nested solves where the steps do not
+converge. The output conductance is the cascode sum of section 3.3 with gm of M2 raised by 1 + A,
+under the switch. G2 rises as the output falls until MA leaves saturation, so the tool predicts the
+output resistance into the triode region of M2 and reports the 10 MOhm crossing as the compliance
+edge, at tt, 27 C, 1.20 V, ss, -40 C, 1.08 V and sf, 125 C, 1.08 V, scanning down to 0.15 V. The
+bias is solved in VSA and VBA as built.
+
+The booster loop runs from V1 through MA into G2 and back through M2 as a follower into V1. Its
+phase margin is taken from two poles, G2 with gds of MA and MN against the gate of M2 and the drains
+of MA and MN, and V1 with gm of M2 against the drain of M1 and the gates of MA and M2. The loop of
+VBA is taken the same way, from X with MCX and the follower into VBA, which every sink's gate loads.
+That model leaves out VSA, and reads higher than runs that break the loop in ngspice (row R19 of
+the design review).
+
+A candidate passes when, beyond section 3.3, both loops keep phase_margin and MA and MPS stay
+saturated at every point. The margins of 50 mV of MA and MPS meet at no length, because the slow
+NMOS and fast PMOS corner at -40 C and the fast NMOS and slow PMOS corner at 125 C pull VSA apart,
+and V1 misses its 5 mV at ss, -40 C at every length, so the search does not ask for them and the
+budget lists them.
+
+The budget adds these lines to section 3.3, each at its own worst point: MA and MPS above their
+saturation voltages, V1 of a cell against the reference unit with the output at the window centre
+at the three points of its row and at every point, both phase margins, X against G2, the spread of
+V1 from the mismatch of MA and MN as its share of sigma/I, and the output resistance of the plain
+cascode of the same devices. The predictions add VSA, VBA, G2, the phase margin of the booster
+loop and V1 against the reference unit.
+
+3.6.3 Sizes and budget
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes below were written by ``cellsizer size sg13g2 targets/sg13g2.tcl -best 1 -out sizes``
+with the code of this release, and the same run made the figures of this section. Widths are per
+unit, and m units are drawn.
+
+==========  =====================  ==========================================================
+Device      W/L x m (um)           Set by
+==========  =====================  ==========================================================
+M1 half     6.05/2.49 x 2          overdrive from the V1 window, area from sigma/I
+M2          5.02/0.50 x 6          the shortest length that keeps every line of the search
+MA          0.63/2.00              VSA centred between MA and MPS saturated
+MN          5.00/4.00              fixed rule, the width of the tables
+MSF         5.73/4.00 x 2          X nearest G2 over the points, in units near 5 um
+MPS         5.01/0.70 x 60         81 booster currents from the bias mirror
+MCX, MCV    5.00/4.00 x 49, x 87   10 pF and 20 pF
+==========  =====================  ==========================================================
+
+The budget lines of the regulated cell are given below. A negative margin is missed and held in
+signoff/pending (plan:size:unit).
+
+==============================================  ==========  ========  =========  =========================
+Line                                            Value       Limit     Margin     Worst point
+==============================================  ==========  ========  =========  =========================
+Least rout over vout_lo to VDD                  14.61 MOhm  10 MOhm   +4.61      ff, 125 C, 1.08 V, 0.50 V
+Rout of the plain cascode, same devices         2.19 MOhm   --        --         sf, 125 C, 1.32 V, 0.50 V
+MA VSD above its saturation voltage             32 mV       50 mV     -18 mV     sf, -40 C, 1.08 V
+VSA source VSD above its saturation voltage     3 mV        50 mV     -47 mV     ss, 125 C, 1.08 V
+V1 against the reference unit, row points       8.01 mV     5 mV      -3.01 mV   ss, -40 C, 1.08 V
+V1 against the reference unit, every point      9.53 mV     --        --         sf, -40 C, 1.32 V
+Booster loop phase margin                       94.3 deg    45 deg    +49.3      fs, -40 C, 1.08 V
+VBA loop phase margin                           88.8 deg    45 deg    +43.8      fs, -40 C, 1.32 V
+X against G2                                    -73 mV      --        --         ss, 125 C, 1.08 V
+V1 spread from MA and MN, as sigma/I            0.213 %     --        --         tt, 27 C
+cal_error, CBUS at its floor                    3.10 nA     8 nA      +4.90 nA   ff, 125 C, 1.32 V
+VDS of M1 above vdsat, output at vout_lo        2 mV        50 mV     -48 mV     ff, 125 C, 1.08 V
+==============================================  ==========  ========  =========  =========================
+
+The predicted compliance edge is 0.313 V at tt, 27 C and 1.20 V, 0.281 V at ss, -40 C and 1.08 V,
+and 0.359 V at sf, 125 C and 1.08 V, each below vout_lo. The reference cascode stays 0.17 V below
+its saturation voltage (ff, 125 C, 1.08 V), as in the plain cell. The systematic offset of the
+comparator falls from 23.1 to 9.85 nA, because the cell's calibration path error falls with its
+output conductance. The bias of the VSA line draws 81 booster currents and the 2 uA of MNB, about
+8 % of full scale.
+
+The first sizes of the regulated cell drew MN 2 um wide and MSF as one device of 58.17 um. At
+those widths the tables, which hold a 5 um device, read the current of MSF 6.4 times low in weak
+inversion (0.35 against 2.27 uA at tt, 27 C), so X lay 47 mV below the tool's figure and V1 of the
+cells moved by several millivolts. MN now takes the width of the tables and MSF units near it.
+
+3.6.4 Prediction against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below were printed by ``cellsizer prove sg13g2`` on the committed sizes and
+predictions, with the code of this release.
+
+===============================================  ===========================================
+Comparison                                       SG13G2, regulated cell
+===============================================  ===========================================
+rout, 20 points                                  ratio 0.826 to 1.064, all pass
+Least simulated rout                             16.72 MOhm (ff, 125 C, 1.32 V, 0.50 V)
+Compliance edge, tt, 27 C, 1.20 V                0.313 / 0.318 V, -4.2 mV
+Compliance edge, ss, -40 C, 1.08 V               0.281 / 0.286 V, -5.3 mV
+Compliance edge, sf, 125 C, 1.08 V               0.359 / 0.352 V, +7.4 mV
+cal_error at its worst point                     +3.10 / +2.05 nA (ff, 125 C, 1.32 V)
+V1 against the reference unit, tt, ss, sf        -1.24, +3.93, -5.56 mV, the last a miss
+Overshoot of G2 after the output step            0.000 at the three points
+Overshoot of VBA after the kick into X           0.064, 0.076, 0.000
+sigma/I of M1                                    0.797 / 0.752 %, ratio 1.059
+===============================================  ===========================================
+
+The tool reads V1 against the reference unit as -0.08, +8.01 and -5.15 mV at the same points. X
+of the replica follows G2 of the cells with another temperature coefficient, 73 mV below G2 at
+ss, 125 C and 71 mV above it at ss, -40 C, and each millivolt of the difference moves V1 by
+about 0.06 mV. The span over the row's points is therefore 9.5 mV in ngspice, and the 5 mV band
+leaves no room for the offset that remains. The case is a listed miss, and plan:size:unit holds it.
+Both loops settle without a visible overshoot after the output step. The tool's phase margins of
+89 to 94 degrees come from two poles each and are not compared with ngspice beyond the step and
+the kick. The compliance copies moved 60 mV either way fail at all three points.
+
+3.6.5 Plain cascode
+~~~~~~~~~~~~~~~~~~~
+
+The plain SG13G2 cell met no length of M2. Its window for V1 at 1.08 V is at most a few tens of
 millivolts wide at 125 C, and the sg13_lv_nmos devices have a low output resistance near their
-saturation voltage. Three attempts were made and recorded, all with the targets of section 3.2.
+saturation voltage. Three attempts were made and recorded, all with the targets of section 3.2 of
+that release.
 
 1. M2 at gm/ID of 15 /V, with the overdrive taken as VGS - VT: the least output resistance was 1.95
    to 2.62 MOhm for L of M2 from 0.13 to 0.3 um, and at 0.5 um sigma/I of 0.8 % needed 219 um2 of M1
@@ -620,15 +827,15 @@ saturation voltage. Three attempts were made and recorded, all with the targets 
 2. M2 at gm/ID of 20 /V, M1 and the diode at any width: the least output resistance grew from 1.95
    to 4.57 MOhm as L of M2 went from 0.13 to 4 um, at tt, -40 C and 1.08 V with the output at
    0.50 V, and M1 at 4 um gave 4.75 MOhm.
-3. The committed run, with the floors of section 3.3 and M1 made longer: the floors of 5 um and
-   2.5 um shut the window on every length, and the kit's own floor gave 1.69 to 2.69 MOhm, every
-   length from 0.7 um up shutting the window again.
+3. The floors of section 3.3 with M1 made longer: the floors of 5 um and 2.5 um shut the window on
+   every length, and the kit's own floor gave 1.69 to 2.69 MOhm, every length from 0.7 um up
+   shutting the window again.
 
-The committed design is the best of the third attempt (1.94 MOhm at tt, 125 C and 1.32 V). It also
-misses the cal_error budget (19.7 nA at ff, 125 C and 1.32 V), M2 saturation at vout_lo by 9 mV,
-and the saturation of the reference cascode by 0.22 V, because M1 runs near weak inversion with a
-VGS of 0.31 V, too little for a low-voltage cascode diode. signoff/pending holds the row with these
-figures. The predictions of this design agree with ngspice within 4.4 % on every point.
+The best of the third attempt, M1 2 x 9.98/2.58 um and M2 9.36/0.30 um, kept 1.94 MOhm (tt, 125 C,
+1.32 V) and missed the cal_error budget with 19.7 nA, and its predictions agreed with ngspice within
+4.4 % on every point. A scan of plain-cascode sizes from M1 5/2.58 to 160/20 and M2 10/0.3 to 80/4,
+with VCAS set for each corner, reached at most 7 MOhm at 125 C. The budget of the regulated cell
+keeps the plain cascode of its own devices as a line, 2.19 MOhm.
 
 3.7 Run time
 ------------
@@ -646,6 +853,13 @@ serial number that each read of a table gets. The commands then took 311 s and 3
 sizes and predictions equal byte for byte to the committed ones. A case of the table tests reads a
 file, writes other values into it, reads it again and wants the new values; keyed without the
 serial number it fails.
+
+With the regulated SG13G2 cell of section 3.6, ``cellsizer size sg13g2 targets/sg13g2.tcl -best 1
+-out sizes`` took 338 s of wall time on one core of its own, with other runs on the machine. A
+solve of the regulated cell takes 4 to 7 ms with the Newton steps in three nodes, against 100 to
+220 ms for the nested solve, which is kept for steps that do not converge, and the bias with its two
+lines about 0.1 s a point.
+The unit-cell proof of SG13G2 took 98 s, its decks holding the booster bias as instances with m.
 
 To judge the same candidates by simulation, ngspice would need the operating points of the bias and
 the cell at every point for each density of M1, and the sweeps for each complete candidate. Timed
@@ -764,21 +978,21 @@ The sizes and figures below were written by ``cellsizer size KIT targets/KIT.tcl
 code of this release, and the committed sizes files hold them. The budget lines are listed at their
 own worst points.
 
-=================================================  ===========================  ===========================
-Line                                               SKY130                       SG13G2
-=================================================  ===========================  ===========================
-Input                                              follower at 0.5 uA           low-voltage cascode diode
-Mirror side                                        8 x 8/2 um                   8 x 4.14/1 um
-CBUS above vout_lo                                 0.273 V (sf, -40 C, 1.62 V)  0.063 V (ss, -40 C, 1.08 V)
-CBUS above the edge of saturation of M3A           -0.049 V (sf, 125 C, 1.62 V) -0.190 V (fs, 125 C, 1.08 V)
-M7 and M5 above their saturation voltages          0.194 V (fs, 125 C, 1.98 V)  0.017 V (ff, 125 C, 1.32 V)
-Node S above the edge of saturation of M3R         -0.353 V (sf, -40 C, 1.98 V) -0.203 V (fs, 125 C, 1.32 V)
-Systematic offset, three terms                     26.1 nA                      23.1 nA
-Offset sigma of the mirror                         151.8 nA                     127.9 nA
-Decision time estimate                             29.2 ns (ss, -40 C, 1.62 V)  5.4 ns (ff, 125 C, 1.32 V)
-Recovery after a cell change                       1819 ns (sf, -40 C, 1.62 V)  23.4 ns (ss, 125 C, 1.32 V)
-Settling time T                                    2.8 us                       0.1 us
-=================================================  ===========================  ===========================
+=================================================  =============================  =============================
+Line                                               SKY130                         SG13G2
+=================================================  =============================  =============================
+Input                                              follower at 0.5 uA             low-voltage cascode diode
+Mirror side                                        8 x 8/2 um                     8 x 4.14/1 um
+CBUS above vout_lo                                 0.273 V (sf, -40 C, 1.62 V)    0.063 V (ss, -40 C, 1.08 V)
+CBUS above the edge of saturation of M3A           -0.049 V (sf, 125 C, 1.62 V)   -0.191 V (fs, 125 C, 1.08 V)
+M7 and M5 above their saturation voltages          0.194 V (fs, 125 C, 1.98 V)    0.017 V (ff, 125 C, 1.32 V)
+Node S above the edge of saturation of M3R         -0.353 V (sf, -40 C, 1.98 V)   -0.204 V (fs, 125 C, 1.32 V)
+Systematic offset, three terms                     26.1 nA                        9.85 nA
+Offset sigma of the mirror                         151.8 nA                       127.9 nA
+Decision time estimate                             29.2 ns (ss, -40 C, 1.62 V)    5.4 ns (ff, 125 C, 1.32 V)
+Recovery after a cell change                       1819 ns (sf, -40 C, 1.62 V)    23.4 ns (ss, 125 C, 1.32 V)
+Settling time T                                    2.8 us                         0.1 us
+=================================================  =============================  =============================
 
 Every line that misses its target is written as UNMET in the predictions and held in
 signoff/pending (plan:size:comparator). The designs tried on SKY130, with the least bound margin,
@@ -877,18 +1091,36 @@ The writer refuses the following, and writes nothing on a refusal:
 two halves M1A and M1B, the cascode M2, the data switches M4 and M5 and the calibration switch M3A.
 The latch and the decode gate are placed with the segment.
 
-=======  =========  ================================================
-Port     Direction  Function
-=======  =========  ================================================
-VBN      inout      Gate of M1A and M1B, from the bias
-VCAS     inout      Gate of the cascode M2, from the bias
-GP, GN   input      Gates of the data switches M4 and M5
-G3       input      Gate of the calibration switch M3A
-OUTP     inout      Drain of M4, to IOUTP
-OUTN     inout      Drain of M5, to IOUTN
-CBUS     inout      Drain of M3A, the comparator input bus
-VSS      inout      Sources of M1A and M1B, and every bulk
-=======  =========  ================================================
+On SG13G2 the cascode is regulated. The PMOS booster MA senses V1 at its gate and drives the gate
+of M2 (node G2), and the NMOS sink MN loads it. MA sits in an n-well of its own on the source line
+VSA. The devices of the loop are connected as listed below.
+
+======  ============  ======  ======  ======  ======
+Device  Type          Drain   Gate    Source  Bulk
+======  ============  ======  ======  ======  ======
+MA      sg13_lv_pmos  G2      V1      VSA     VSA
+MN      sg13_lv_nmos  G2      VBA     VSS     VSS
+M2      sg13_lv_nmos  V2      G2      V1      VSS
+======  ============  ======  ======  ======  ======
+
+MA and MN are entries of the unit section of ``sizes/sg13g2.tcl``, so the writer and the size check
+treat them like every other device of the cell. The ports of both kits are listed below in the pin
+order of the subcircuit, which the CACE datasheets and testbenches follow.
+
+=======  ==========  =========  ====================================================
+Port     Kit         Direction  Function
+=======  ==========  =========  ====================================================
+VBN      both        inout      Gate of M1A and M1B, from the bias
+VCAS     SKY130      inout      Gate of the cascode M2, from the bias
+VSA      SG13G2      inout      Source and n-well of the booster MA, from the bias
+VBA      SG13G2      inout      Gate of the sink MN, from the bias
+GP, GN   both        input      Gates of the data switches M4 and M5
+G3       both        input      Gate of the calibration switch M3A
+OUTP     both        inout      Drain of M4, to IOUTP
+OUTN     both        inout      Drain of M5, to IOUTN
+CBUS     both        inout      Drain of M3A, the comparator input bus
+VSS      both        inout      Sources of M1A and M1B (and of MN on SG13G2), and every NMOS bulk
+=======  ==========  =========  ====================================================
 
 5.3 Size check
 --------------

@@ -85,5 +85,5 @@ foreach {type model} {nmos sg13_lv_nmos pmos sg13_lv_pmos} {
     dict set kit xschem_body $type "model=$model\nspiceprefix=X"
 }
 
-# The segment is drawn with the regulated cells, which are not sized yet.
+# The segment of regulated cells is not drawn yet.
 dict set kit segment {}

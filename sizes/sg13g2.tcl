@@ -9,12 +9,14 @@
 # ------------------------------------------------------------ unit
 
 #                    name   type    w       l     nf  m
-dict set sizes unit  M1A   {nmos    4.99   2.58  1   2}
-dict set sizes unit  M1B   {nmos    4.99   2.58  1   2}
-dict set sizes unit  M2    {nmos    4.68   0.30  1   2}
+dict set sizes unit  M1A   {nmos    6.05   2.49  1   2}
+dict set sizes unit  M1B   {nmos    6.05   2.49  1   2}
+dict set sizes unit  M2    {nmos    5.02   0.50  1   6}
 dict set sizes unit  M4    {nmos    4.96   0.13  1   5}
 dict set sizes unit  M5    {nmos    4.96   0.13  1   5}
 dict set sizes unit  M3A   {nmos    4.96   0.13  1   5}
+dict set sizes unit  MA    {pmos    0.63   2.00  1   1}
+dict set sizes unit  MN    {nmos    5.00   4.00  1   1}
 
 # ----------------------------------------------------------- latch
 
@@ -25,21 +27,30 @@ dict set sizes latch MLN   {nmos    0.15   0.13  1   1}
 # ------------------------------------------------------------ bias
 
 #                    name   type    w       l     nf  m
-dict set sizes bias  MR1A  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MR1B  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MR2   {nmos    4.68   0.30  1   2}
-dict set sizes bias  MC1A  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MC1B  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MQ1A  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MQ1B  {nmos    4.99   2.58  1   2}
-dict set sizes bias  MQ2   {nmos    4.68   0.30  1   2}
+dict set sizes bias  MR1A  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MR1B  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MR2   {nmos    5.02   0.50  1   6}
+dict set sizes bias  MC1A  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MC1B  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MQ1A  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MQ1B  {nmos    6.05   2.49  1   2}
+dict set sizes bias  MQ2   {nmos    5.02   0.50  1   6}
 dict set sizes bias  M3R   {nmos    4.96   0.13  1   5}
-dict set sizes bias  MCAS  {nmos    0.48   0.30  1   1}
+dict set sizes bias  MCAS  {nmos    0.94   0.50  1   1}
 dict set sizes bias  MP1   {pmos    5.01   0.70  1   12}
 dict set sizes bias  MP2   {pmos    5.01   0.70  1   12}
 dict set sizes bias  MP3   {pmos    5.01   0.70  1   3}
-dict set sizes bias  MDN   {nmos    4.99   2.58  1   4}
-dict set sizes bias  MDC   {nmos    4.99   2.58  1   4}
+dict set sizes bias  MDN   {nmos    6.05   2.49  1   4}
+dict set sizes bias  MDC   {nmos    6.05   2.49  1   4}
+dict set sizes bias  MAR   {pmos    0.63   2.00  1   1}
+dict set sizes bias  MNR   {nmos    5.00   4.00  1   1}
+dict set sizes bias  MSF   {nmos    5.73   4.00  1   2}
+dict set sizes bias  MNB   {nmos    5.00   4.00  1   2}
+dict set sizes bias  MAK   {pmos    0.63   2.00  1   16}
+dict set sizes bias  MGK   {nmos    5.00   4.00  1   16}
+dict set sizes bias  MPS   {pmos    5.01   0.70  1   60}
+dict set sizes bias  MCX   {nmos    5.00   4.00  1   49}
+dict set sizes bias  MCV   {nmos    5.00   4.00  1   87}
 
 # ----------------------------------------------------------- logic
 

@@ -23,6 +23,16 @@ target  cal_error        8              nA
 target  edge             0.5            ns
 target  skew             2
 
+# ---------------------------------------------------------------- booster
+
+# Each cell regulates the gate of its cascode with a PMOS booster, whose
+# loop returns V1 of the cell to V1 of the reference unit. M2 runs in weak
+# inversion, because a low VGS of M2 leaves the booster room above G2.
+target  booster_current  1              uA
+target  v1_match         5              mV
+target  phase_margin     45             deg
+target  regulated_gmid   24             1/V
+
 # ---------------------------------------------------------------- comparator
 
 # The comparator offset is common to every cell that it calibrates, so its

@@ -51,13 +51,18 @@ proc benchcells_test::counts {path} {
             dict set counts $inside [dict create]
         } elseif {[string match .ends* $line]} {
             set inside {}
-        } elseif {$inside ne {} && [regexp {^x(\w+)_\d+\s} $line -> entry]} {
+        } elseif {$inside ne {} && [regexp {^x(\w+?)(_\d+)?\s} $line -> entry index]} {
+            # one instance a unit, or one instance of m units
+            set units 1
+            if {$index eq {} && [regexp {\sm=(\d+)$} $line -> m]} {
+                set units $m
+            }
             set entry [string toupper $entry]
             set count 0
             if {[dict exists $counts $inside $entry]} {
                 set count [dict get $counts $inside $entry]
             }
-            dict set counts $inside $entry [incr count]
+            dict set counts $inside $entry [expr {$count + $units}]
         }
     }
     return $counts

@@ -204,6 +204,87 @@ test::case "cace: a datasheet with a temperature dropped fails the check" {
     }
 }
 
+# ---------------------------------------------------------------- unit pins
+
+test::case "cace: the pins of each datasheet follow the subcircuit of the built netlist" {
+    foreach {kit limits} $cace_test::kits {
+        set loaded [cellsizer::kit::load $kit]
+        foreach cell {icomp unit} {
+            set text [test::contents [file join build netlist $kit $cell.spice]]
+            if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> want]} {
+                error "$kit: no .subckt line of $cell"
+            }
+            set found [lmap row [cellsizer::cace::ports $loaded $cell] {lindex $row 0}]
+            if {$found ne $want} {
+                error "$kit $cell: datasheet pins $found, netlist pins $want"
+            }
+        }
+    }
+}
+
+test::case "cace: the unit templates place the cell on the nodes of its own kit" {
+    foreach {kit file line} {
+        sky130  output.sch  {xnormal  vbn  vcas  vdd  0  0  outp  cen  cen  0  unit}
+        sky130  sigma.sch   {xcell200  vbn  vcas  vdd  0  0  o200  cen  cen  0  unit}
+        sg13g2  output.sch  {xnormal  vbn  vsa  vba  vdd  0  0  outp  cen  cen  0  unit}
+        sg13g2  sigma.sch   {xcell200  vbn  vsa  vba  vdd  0  0  o200  cen  cen  0  unit}
+    } {
+        set lines [split [test::contents [file join cace $kit templates $file]] \n]
+        if {[lsearch -exact $lines $line] < 0} {
+            error "cace/$kit/templates/$file holds no '$line'"
+        }
+    }
+}
+
+test::case "cace: a unit pin without a node in the testbenches is refused" {
+    set kit [dict replace [cellsizer::kit::load sky130] name nokit]
+    set saved $cellsizer::cace::pins
+    lappend cellsizer::cace::pins unit nokit VXX inout signal "Stand-in"
+    try {
+        test::raises "*unit pin VXX of nokit has no node*" {cellsizer::cace::unit_line $kit xnormal outp}
+    } finally {
+        set cellsizer::cace::pins $saved
+    }
+}
+
+# The lumped load of VSA comes from unitproof.tcl once it defines it. A
+# stand-in takes its place here, and the proc of unitproof.tcl, where there
+# is one, is put back afterwards.
+test::case "cace: the lumped VSA load follows the bias, and an empty load adds no line" {
+    set kit [cellsizer::kit::load sg13g2]
+    set sizes [cellsizer::sizes::read sizes/sg13g2.tcl]
+    set bias [cellsizer::unitproof::bias $kit $sizes]
+    set own [llength [info commands cellsizer::unitproof::load]]
+    if {$own} {
+        rename cellsizer::unitproof::load cace_test::own_load
+    }
+    try {
+        proc cellsizer::unitproof::load {kit sizes} {
+            return {{xload1 vsa 0 standin} {xload2 vsa 0 standin}}
+        }
+        set lines [cellsizer::cace::unit_head $kit $sizes "output resistance" off 0.50]
+        set at [lsearch -exact $lines {xload1 vsa 0 standin}]
+        if {$at < 0 || [lrange $lines $at end] ne {{xload1 vsa 0 standin} {xload2 vsa 0 standin}}} {
+            error "the load does not close the head: [lrange $lines end-3 end]"
+        }
+        if {[lrange $lines [expr {$at - 2 - [llength $bias]}] [expr {$at - 3}]] ne $bias} {
+            error "the load does not follow the bias"
+        }
+        proc cellsizer::unitproof::load {kit sizes} {
+            return {}
+        }
+        set lines [cellsizer::cace::unit_head $kit $sizes "output resistance" off 0.50]
+        if {[lrange $lines end-[expr {[llength $bias] - 1}] end] ne $bias} {
+            error "an empty load changed the head: [lrange $lines end-2 end]"
+        }
+    } finally {
+        rename cellsizer::unitproof::load {}
+        if {$own} {
+            rename cace_test::own_load cellsizer::unitproof::load
+        }
+    }
+}
+
 # ---------------------------------------------------------------- comparisons
 
 # CACE short-form results at ss, -40 C, 1.62 V against 'signoff sim' and

@@ -264,6 +264,27 @@ test::case "tables: values that change sign are joined linearly on every axis" {
     }
 }
 
+# In saturation gds and gdt are joined along VDS as reciprocals, so an output
+# resistance linear in VDS comes back exactly. Below the saturation voltage
+# (0.08 V here) they are joined as values, as every other quantity is.
+test::case "tables: output conductance is joined as a resistance in saturation alone" {
+    set axes {l {1} vsb {0} vds {0 0.1 0.3} vgs {0.5 1}}
+    set table [cellsizer::table::read [tables_test::synthetic resistance $axes {
+        set g [expr {1.0 / (1.0 + 10.0 * $vds)}]
+        list 1.0 1.0 $g $g 1.0 0.4 0.08 $g 1.0 0.0 0.0
+    }]]
+    foreach vds {0.15 0.2 0.27} {
+        set want [expr {1.0 / (1.0 + 10.0 * $vds)}]
+        foreach quantity {gds gdt} {
+            test::near "$quantity at VDS $vds" [cellsizer::table::value $table $quantity 1 0 $vds 0.7] \
+                $want 1e-12
+        }
+        set want [expr {0.5 + ($vds - 0.1) / 0.2 * (0.25 - 0.5)}]
+        test::near "cgg at VDS $vds" [cellsizer::table::value $table cgg 1 0 $vds 0.7] $want 1e-12
+    }
+    test::near "gds at VDS 0.05" [cellsizer::table::value $table gds 1 0 0.05 0.7] 0.75 1e-12
+}
+
 # The lookups are kept by the serial number of each read, so a table read
 # again from a file that changed gives the new values, and two reads of one
 # file give the same values.

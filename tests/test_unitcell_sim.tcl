@@ -68,13 +68,10 @@ proc unit_test::failed {results kind} {
     return $count
 }
 
-# The SKY130 edges lie 20 to 77 mV above the swept ones, so the edge at ss
-# and -40 C misses its band, and a copy 60 mV lower lands inside it at all
-# three points.
-test::miss "unit cell: sky130 compliance prediction against ngspice" \
-    "the predicted edge at ss, -40 C, 1.62 V lies 77 mV above the swept one"
+# The SKY130 edges lie 15 to 32 mV above the swept ones, so a copy 60 mV
+# lower lands inside the band at all three points.
 test::miss "unit cell: sky130 compliance prediction moved to 60 mV lower fails" \
-    "the clean edges lie 20 to 77 mV above the swept ones, so 60 mV lower lands within 50 mV at all three"
+    "the clean edges lie 15 to 32 mV above the swept ones, so 60 mV lower lands within 50 mV at all three"
 
 # ---------------------------------------------------------------- built files
 
@@ -105,6 +102,34 @@ foreach name {sky130 sg13g2} {
             }
         }]
     }
+}
+
+# V1 of a regulated cell against the reference unit, and the ringing of its
+# booster loop after an output step and of VBA after a kick into X, at the
+# points of the compliance edge. V1 of the SG13G2 cell spans -5.6 mV (sf,
+# 125 C, 1.08 V) to +3.9 mV (ss, -40 C, 1.08 V) in ngspice, because X of the
+# replica follows G2 of the cells with another temperature coefficient.
+test::miss "unit cell: sg13g2 v1 of the booster in ngspice" \
+    "V1 of a cell lies 5.56 mV below the reference unit at sf, 125 C, 1.08 V, against 5 mV, open item plan:size:unit"
+foreach kind {v1 ring held} {
+    test::case "unit cell: sg13g2 $kind of the booster in ngspice" [string map [list @Q $kind] {
+        set run [unit_test::runs sg13g2]
+        set results [unit_test::compare sg13g2 [dict get $run rows]]
+        lassign [cellsizer::unitproof::report sg13g2 $results] passed text
+        set count 0
+        foreach line [split $text \n] {
+            if {[string match "@Q *" $line]} {
+                puts "      $line"
+                incr count
+            }
+        }
+        if {$count != 3} {
+            error "$count @Q comparisons, not 3"
+        }
+        if {[unit_test::failed $results @Q]} {
+            error "[unit_test::failed $results @Q] @Q comparisons failed"
+        }
+    }]
 }
 
 # A copy of each prediction moved by a factor of 2, or by 60 mV for the

@@ -102,6 +102,61 @@ test::case "xschem: the symbol shows the sizes, and both files name their comman
     }
 }
 
+# ---------------------------------------------------------------- unit pins
+
+foreach {kit pins} {
+    sky130  {VBN VCAS GP GN G3 OUTP OUTN CBUS VSS}
+    sg13g2  {VBN VSA VBA GP GN G3 OUTP OUTN CBUS VSS}
+} {
+    test::case "xschem: the built $kit unit netlist has the pins $pins" {
+        set text [test::contents [file join build netlist $kit unit.spice]]
+        if {![regexp -line {^\.subckt unit (.*)$} $text -> found]} {
+            error "no .subckt line of unit"
+        }
+        if {$found ne $pins} {
+            error "pins $found"
+        }
+    }
+}
+
+test::case "xschem: the SG13G2 booster MA and its sink MN drive the gate of M2" {
+    set lines [split [test::contents [file join build netlist sg13g2 unit.spice]] \n]
+    foreach want {
+        {XM2 V2 G2 V1 VSS sg13_lv_nmos}
+        {XMA G2 V1 VSA VSA sg13_lv_pmos}
+        {XMN G2 VBA VSS VSS sg13_lv_nmos}
+    } {
+        if {[lsearch -glob $lines "$want *"] < 0} {
+            error "the netlist holds no '$want'"
+        }
+    }
+}
+
+test::case "xschem: a new size of the SG13G2 booster reaches the schematic and the symbol once" {
+    set kit [cellsizer::kit::load sg13g2]
+    set copy [xschem_test::schematics sg13g2 booster]
+    if {![regexp -line {^dict set sizes unit\s+MA\s+\{pmos\s+\S+} [test::contents sizes/sg13g2.tcl] line]} {
+        error "sizes/sg13g2.tcl holds no unit MA"
+    }
+    set sizes [test::edited sizes/sg13g2.tcl [file join $copy .. sizes.tcl] $line [regsub {\S+$} $line 1.37]]
+    set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sg13g2"]
+    if {[lsort [lmap path $changed {file tail $path}]] ne {unit.sch unit.sym}} {
+        error "the first run changed [join $changed {, }]"
+    }
+    set first [xschem_test::snapshot $copy]
+    set changed [cellsizer::xschem::write $kit $sizes $copy "cellsizer xschem sg13g2"]
+    if {[llength $changed] || [xschem_test::snapshot $copy] ne $first} {
+        error "the second run changed [join $changed {, }]"
+    }
+    if {![regexp {\{name=MA\nl=\S+\nw=1.37u\nng=1\nm=\d+\nmodel=sg13_lv_pmos\n} \
+            [test::contents [file join $copy unit.sch]]]} {
+        error "unit.sch holds no MA 1.37u wide"
+    }
+    if {![regexp {size_MA="pmos W=1.37 L=\S+ nf=1 m=\d+"} [test::contents [file join $copy unit.sym]]]} {
+        error "unit.sym holds no size_MA 1.37 wide"
+    }
+}
+
 # ---------------------------------------------------------------- refusals
 
 proc xschem_test::refused {name pattern sizes copy before} {
@@ -228,7 +283,7 @@ test::case "size check: a device missing from the sizes fails" {
 
 foreach {label kit old new pattern} {
     "a garbled value"         sky130 {L=0.3 W=3.33 } {L=0.3 W=3.3x3 }  {*unit.spice:*: '3.3x3' is no size}
-    "a size without its unit" sg13g2 {w=4.68u}       {w=4.68}          {*unit.spice:*: '4.68' lacks the unit u}
+    "a size without its unit" sg13g2 {w=4.96u}       {w=4.96}          {*unit.spice:*: '4.96' lacks the unit u}
     "a cut instance line"     sky130 {XM2 V2 VCAS V1 VSS} {XM2 V2 VCAS VSS} {*unit.spice:*: a MOS needs four nodes*}
     "an unknown model"        sky130 {V1 VSS sky130_fd_pr__nfet_01v8 L=0.3} {V1 VSS nfet_typo L=0.3} {*unknown model 'nfet_typo'}
 } {

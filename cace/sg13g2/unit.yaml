@@ -6,7 +6,7 @@
 # Limits from signoff/seg6_sg13g2.limits.toml, bias from sizes/sg13g2.tcl
 
 name: unit
-description: Unit current cell of seg6 with M1 as two halves, SG13G2
+description: Unit current cell of seg6 with M1 as two halves and a regulated cascode, SG13G2
 PDK: ihp-sg13g2
 cace_format: 5.2
 
@@ -22,8 +22,12 @@ pins:
     description: Gate of the current source M1
     direction: inout
     type: signal
-  VCAS:
-    description: Gate of the cascode M2
+  VSA:
+    description: Source and n-well of the booster MA
+    direction: inout
+    type: signal
+  VBA:
+    description: Gate of the booster sink MN
     direction: inout
     type: signal
   GP:

@@ -14,19 +14,6 @@ namespace eval cace_run {
 
 # ---------------------------------------------------------------- limits
 
-test::miss "cace run: SG13G2 unit_short output_tt rout_min" \
-    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
-test::miss "cace run: SG13G2 unit_short output_ss rout_min" \
-    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
-test::miss "cace run: SG13G2 unit_short output_ff rout_min" \
-    "the SG13G2 unit cell meets no length of M2, open item plan:size:unit"
-test::miss "cace run: SG13G2 unit_short output_tt edge_v" \
-    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
-test::miss "cace run: SG13G2 unit_short output_ss edge_v" \
-    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
-test::miss "cace run: SG13G2 unit_short output_ff edge_v" \
-    "the SG13G2 cell lies below 10 MOhm at vout_lo, open items plan:size:unit and plan:proof:compliance:sg13g2"
-
 foreach kit {sky130 sg13g2} {
     foreach sheet $cace_run::sheets {
         set datasheet [file join cace $kit $sheet.yaml]

@@ -21,46 +21,37 @@ vdd   vdd  0    \{vdd\}
 iref  vdd  vbn  16u
 vcen  cen  0    \{centre\}
 
-* reference unit, a low-voltage cascode diode, and the VCAS diode
-xmr1a_1 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1a_2 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1b_1 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1b_2 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr2_1 vbn vcas r1 0 sg13_lv_nmos w=4.68u l=0.3u ng=1
-xmr2_2 vbn vcas r1 0 sg13_lv_nmos w=4.68u l=0.3u ng=1
-xmc1a_1 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1a_2 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1b_1 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1b_2 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmp1_1 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_2 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_3 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_4 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_5 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_6 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_7 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_8 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_9 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_10 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_11 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_12 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_1 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_2 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_3 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_4 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_5 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_6 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_7 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_8 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_9 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_10 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_11 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_12 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmcas_1 vcas vcas 0 0 sg13_lv_nmos w=0.48u l=0.3u ng=1
+* reference unit and the booster bias of VSA and VBA
+xmr1a r1 vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmr1b r1 vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmr2 vbn vcas r1 0 sg13_lv_nmos w=5.02u l=0.5u ng=1 m=6
+xmc1a pd vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmc1b pd vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmp1 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
+xmp2 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
+xmcas vcas vcas 0 0 sg13_lv_nmos w=0.94u l=0.5u ng=1
+xmps vsa pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=60
+xmak vk r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1 m=16
+xmgk vk vk 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=16
+xmar x r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1
+xmnr x vba 0 0 sg13_lv_nmos w=5u l=4u ng=1
+xmsf vdd x vba 0 sg13_lv_nmos w=5.73u l=4u ng=1 m=2
+xmnb vba vba 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=2
+xmcx 0 x 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=49
+xmcv 0 vsa 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=87
+
+* the other cells of the segment on VSA, lumped
+* 62 more cells on VSA, lumped
+xm1a_lumped v1l vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=124
+xm1b_lumped v1l vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=124
+xm2_lumped v2l g2l v1l 0 sg13_lv_nmos w=5.02u l=0.5u ng=1 m=372
+xm4_lumped cen vdd v2l 0 sg13_lv_nmos w=4.96u l=0.13u ng=1 m=310
+xma_lumped g2l v1l vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1 m=62
+xmn_lumped g2l vba 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=62
 
 * cell in normal mode, output swept
 vout  outp  0  \{centre\}
-xnormal  vbn  vcas  vdd  0  0  outp  cen  cen  0  unit
+xnormal  vbn  vsa  vba  vdd  0  0  outp  cen  cen  0  unit
 
 .control
 dc vout 0.3 CACE\{vdd\} 0.005

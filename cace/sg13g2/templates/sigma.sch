@@ -21,445 +21,436 @@ vdd   vdd  0    \{vdd\}
 iref  vdd  vbn  16u
 vcen  cen  0    \{centre\}
 
-* reference unit, a low-voltage cascode diode, and the VCAS diode
-xmr1a_1 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1a_2 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1b_1 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr1b_2 r1 vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmr2_1 vbn vcas r1 0 sg13_lv_nmos w=4.68u l=0.3u ng=1
-xmr2_2 vbn vcas r1 0 sg13_lv_nmos w=4.68u l=0.3u ng=1
-xmc1a_1 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1a_2 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1b_1 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmc1b_2 pd vbn 0 0 sg13_lv_nmos w=4.99u l=2.58u ng=1
-xmp1_1 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_2 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_3 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_4 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_5 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_6 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_7 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_8 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_9 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_10 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_11 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp1_12 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_1 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_2 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_3 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_4 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_5 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_6 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_7 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_8 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_9 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_10 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_11 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmp2_12 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1
-xmcas_1 vcas vcas 0 0 sg13_lv_nmos w=0.48u l=0.3u ng=1
+* reference unit and the booster bias of VSA and VBA
+xmr1a r1 vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmr1b r1 vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmr2 vbn vcas r1 0 sg13_lv_nmos w=5.02u l=0.5u ng=1 m=6
+xmc1a pd vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmc1b pd vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
+xmp1 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
+xmp2 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
+xmcas vcas vcas 0 0 sg13_lv_nmos w=0.94u l=0.5u ng=1
+xmps vsa pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=60
+xmak vk r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1 m=16
+xmgk vk vk 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=16
+xmar x r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1
+xmnr x vba 0 0 sg13_lv_nmos w=5u l=4u ng=1
+xmsf vdd x vba 0 sg13_lv_nmos w=5.73u l=4u ng=1 m=2
+xmnb vba vba 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=2
+xmcx 0 x 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=49
+xmcv 0 vsa 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=87
+
+* the other cells of the segment on VSA, lumped
+* 62 more cells on VSA, lumped
+xm1a_lumped v1l vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=124
+xm1b_lumped v1l vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=124
+xm2_lumped v2l g2l v1l 0 sg13_lv_nmos w=5.02u l=0.5u ng=1 m=372
+xm4_lumped cen vdd v2l 0 sg13_lv_nmos w=4.96u l=0.13u ng=1 m=310
+xma_lumped g2l v1l vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1 m=62
+xmn_lumped g2l vba 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=62
 .option seed=4
 
 * 200 cells in normal mode, each output on a source of its own
 vo1  o1  0  \{centre\}
-xcell1  vbn  vcas  vdd  0  0  o1  cen  cen  0  unit
+xcell1  vbn  vsa  vba  vdd  0  0  o1  cen  cen  0  unit
 vo2  o2  0  \{centre\}
-xcell2  vbn  vcas  vdd  0  0  o2  cen  cen  0  unit
+xcell2  vbn  vsa  vba  vdd  0  0  o2  cen  cen  0  unit
 vo3  o3  0  \{centre\}
-xcell3  vbn  vcas  vdd  0  0  o3  cen  cen  0  unit
+xcell3  vbn  vsa  vba  vdd  0  0  o3  cen  cen  0  unit
 vo4  o4  0  \{centre\}
-xcell4  vbn  vcas  vdd  0  0  o4  cen  cen  0  unit
+xcell4  vbn  vsa  vba  vdd  0  0  o4  cen  cen  0  unit
 vo5  o5  0  \{centre\}
-xcell5  vbn  vcas  vdd  0  0  o5  cen  cen  0  unit
+xcell5  vbn  vsa  vba  vdd  0  0  o5  cen  cen  0  unit
 vo6  o6  0  \{centre\}
-xcell6  vbn  vcas  vdd  0  0  o6  cen  cen  0  unit
+xcell6  vbn  vsa  vba  vdd  0  0  o6  cen  cen  0  unit
 vo7  o7  0  \{centre\}
-xcell7  vbn  vcas  vdd  0  0  o7  cen  cen  0  unit
+xcell7  vbn  vsa  vba  vdd  0  0  o7  cen  cen  0  unit
 vo8  o8  0  \{centre\}
-xcell8  vbn  vcas  vdd  0  0  o8  cen  cen  0  unit
+xcell8  vbn  vsa  vba  vdd  0  0  o8  cen  cen  0  unit
 vo9  o9  0  \{centre\}
-xcell9  vbn  vcas  vdd  0  0  o9  cen  cen  0  unit
+xcell9  vbn  vsa  vba  vdd  0  0  o9  cen  cen  0  unit
 vo10  o10  0  \{centre\}
-xcell10  vbn  vcas  vdd  0  0  o10  cen  cen  0  unit
+xcell10  vbn  vsa  vba  vdd  0  0  o10  cen  cen  0  unit
 vo11  o11  0  \{centre\}
-xcell11  vbn  vcas  vdd  0  0  o11  cen  cen  0  unit
+xcell11  vbn  vsa  vba  vdd  0  0  o11  cen  cen  0  unit
 vo12  o12  0  \{centre\}
-xcell12  vbn  vcas  vdd  0  0  o12  cen  cen  0  unit
+xcell12  vbn  vsa  vba  vdd  0  0  o12  cen  cen  0  unit
 vo13  o13  0  \{centre\}
-xcell13  vbn  vcas  vdd  0  0  o13  cen  cen  0  unit
+xcell13  vbn  vsa  vba  vdd  0  0  o13  cen  cen  0  unit
 vo14  o14  0  \{centre\}
-xcell14  vbn  vcas  vdd  0  0  o14  cen  cen  0  unit
+xcell14  vbn  vsa  vba  vdd  0  0  o14  cen  cen  0  unit
 vo15  o15  0  \{centre\}
-xcell15  vbn  vcas  vdd  0  0  o15  cen  cen  0  unit
+xcell15  vbn  vsa  vba  vdd  0  0  o15  cen  cen  0  unit
 vo16  o16  0  \{centre\}
-xcell16  vbn  vcas  vdd  0  0  o16  cen  cen  0  unit
+xcell16  vbn  vsa  vba  vdd  0  0  o16  cen  cen  0  unit
 vo17  o17  0  \{centre\}
-xcell17  vbn  vcas  vdd  0  0  o17  cen  cen  0  unit
+xcell17  vbn  vsa  vba  vdd  0  0  o17  cen  cen  0  unit
 vo18  o18  0  \{centre\}
-xcell18  vbn  vcas  vdd  0  0  o18  cen  cen  0  unit
+xcell18  vbn  vsa  vba  vdd  0  0  o18  cen  cen  0  unit
 vo19  o19  0  \{centre\}
-xcell19  vbn  vcas  vdd  0  0  o19  cen  cen  0  unit
+xcell19  vbn  vsa  vba  vdd  0  0  o19  cen  cen  0  unit
 vo20  o20  0  \{centre\}
-xcell20  vbn  vcas  vdd  0  0  o20  cen  cen  0  unit
+xcell20  vbn  vsa  vba  vdd  0  0  o20  cen  cen  0  unit
 vo21  o21  0  \{centre\}
-xcell21  vbn  vcas  vdd  0  0  o21  cen  cen  0  unit
+xcell21  vbn  vsa  vba  vdd  0  0  o21  cen  cen  0  unit
 vo22  o22  0  \{centre\}
-xcell22  vbn  vcas  vdd  0  0  o22  cen  cen  0  unit
+xcell22  vbn  vsa  vba  vdd  0  0  o22  cen  cen  0  unit
 vo23  o23  0  \{centre\}
-xcell23  vbn  vcas  vdd  0  0  o23  cen  cen  0  unit
+xcell23  vbn  vsa  vba  vdd  0  0  o23  cen  cen  0  unit
 vo24  o24  0  \{centre\}
-xcell24  vbn  vcas  vdd  0  0  o24  cen  cen  0  unit
+xcell24  vbn  vsa  vba  vdd  0  0  o24  cen  cen  0  unit
 vo25  o25  0  \{centre\}
-xcell25  vbn  vcas  vdd  0  0  o25  cen  cen  0  unit
+xcell25  vbn  vsa  vba  vdd  0  0  o25  cen  cen  0  unit
 vo26  o26  0  \{centre\}
-xcell26  vbn  vcas  vdd  0  0  o26  cen  cen  0  unit
+xcell26  vbn  vsa  vba  vdd  0  0  o26  cen  cen  0  unit
 vo27  o27  0  \{centre\}
-xcell27  vbn  vcas  vdd  0  0  o27  cen  cen  0  unit
+xcell27  vbn  vsa  vba  vdd  0  0  o27  cen  cen  0  unit
 vo28  o28  0  \{centre\}
-xcell28  vbn  vcas  vdd  0  0  o28  cen  cen  0  unit
+xcell28  vbn  vsa  vba  vdd  0  0  o28  cen  cen  0  unit
 vo29  o29  0  \{centre\}
-xcell29  vbn  vcas  vdd  0  0  o29  cen  cen  0  unit
+xcell29  vbn  vsa  vba  vdd  0  0  o29  cen  cen  0  unit
 vo30  o30  0  \{centre\}
-xcell30  vbn  vcas  vdd  0  0  o30  cen  cen  0  unit
+xcell30  vbn  vsa  vba  vdd  0  0  o30  cen  cen  0  unit
 vo31  o31  0  \{centre\}
-xcell31  vbn  vcas  vdd  0  0  o31  cen  cen  0  unit
+xcell31  vbn  vsa  vba  vdd  0  0  o31  cen  cen  0  unit
 vo32  o32  0  \{centre\}
-xcell32  vbn  vcas  vdd  0  0  o32  cen  cen  0  unit
+xcell32  vbn  vsa  vba  vdd  0  0  o32  cen  cen  0  unit
 vo33  o33  0  \{centre\}
-xcell33  vbn  vcas  vdd  0  0  o33  cen  cen  0  unit
+xcell33  vbn  vsa  vba  vdd  0  0  o33  cen  cen  0  unit
 vo34  o34  0  \{centre\}
-xcell34  vbn  vcas  vdd  0  0  o34  cen  cen  0  unit
+xcell34  vbn  vsa  vba  vdd  0  0  o34  cen  cen  0  unit
 vo35  o35  0  \{centre\}
-xcell35  vbn  vcas  vdd  0  0  o35  cen  cen  0  unit
+xcell35  vbn  vsa  vba  vdd  0  0  o35  cen  cen  0  unit
 vo36  o36  0  \{centre\}
-xcell36  vbn  vcas  vdd  0  0  o36  cen  cen  0  unit
+xcell36  vbn  vsa  vba  vdd  0  0  o36  cen  cen  0  unit
 vo37  o37  0  \{centre\}
-xcell37  vbn  vcas  vdd  0  0  o37  cen  cen  0  unit
+xcell37  vbn  vsa  vba  vdd  0  0  o37  cen  cen  0  unit
 vo38  o38  0  \{centre\}
-xcell38  vbn  vcas  vdd  0  0  o38  cen  cen  0  unit
+xcell38  vbn  vsa  vba  vdd  0  0  o38  cen  cen  0  unit
 vo39  o39  0  \{centre\}
-xcell39  vbn  vcas  vdd  0  0  o39  cen  cen  0  unit
+xcell39  vbn  vsa  vba  vdd  0  0  o39  cen  cen  0  unit
 vo40  o40  0  \{centre\}
-xcell40  vbn  vcas  vdd  0  0  o40  cen  cen  0  unit
+xcell40  vbn  vsa  vba  vdd  0  0  o40  cen  cen  0  unit
 vo41  o41  0  \{centre\}
-xcell41  vbn  vcas  vdd  0  0  o41  cen  cen  0  unit
+xcell41  vbn  vsa  vba  vdd  0  0  o41  cen  cen  0  unit
 vo42  o42  0  \{centre\}
-xcell42  vbn  vcas  vdd  0  0  o42  cen  cen  0  unit
+xcell42  vbn  vsa  vba  vdd  0  0  o42  cen  cen  0  unit
 vo43  o43  0  \{centre\}
-xcell43  vbn  vcas  vdd  0  0  o43  cen  cen  0  unit
+xcell43  vbn  vsa  vba  vdd  0  0  o43  cen  cen  0  unit
 vo44  o44  0  \{centre\}
-xcell44  vbn  vcas  vdd  0  0  o44  cen  cen  0  unit
+xcell44  vbn  vsa  vba  vdd  0  0  o44  cen  cen  0  unit
 vo45  o45  0  \{centre\}
-xcell45  vbn  vcas  vdd  0  0  o45  cen  cen  0  unit
+xcell45  vbn  vsa  vba  vdd  0  0  o45  cen  cen  0  unit
 vo46  o46  0  \{centre\}
-xcell46  vbn  vcas  vdd  0  0  o46  cen  cen  0  unit
+xcell46  vbn  vsa  vba  vdd  0  0  o46  cen  cen  0  unit
 vo47  o47  0  \{centre\}
-xcell47  vbn  vcas  vdd  0  0  o47  cen  cen  0  unit
+xcell47  vbn  vsa  vba  vdd  0  0  o47  cen  cen  0  unit
 vo48  o48  0  \{centre\}
-xcell48  vbn  vcas  vdd  0  0  o48  cen  cen  0  unit
+xcell48  vbn  vsa  vba  vdd  0  0  o48  cen  cen  0  unit
 vo49  o49  0  \{centre\}
-xcell49  vbn  vcas  vdd  0  0  o49  cen  cen  0  unit
+xcell49  vbn  vsa  vba  vdd  0  0  o49  cen  cen  0  unit
 vo50  o50  0  \{centre\}
-xcell50  vbn  vcas  vdd  0  0  o50  cen  cen  0  unit
+xcell50  vbn  vsa  vba  vdd  0  0  o50  cen  cen  0  unit
 vo51  o51  0  \{centre\}
-xcell51  vbn  vcas  vdd  0  0  o51  cen  cen  0  unit
+xcell51  vbn  vsa  vba  vdd  0  0  o51  cen  cen  0  unit
 vo52  o52  0  \{centre\}
-xcell52  vbn  vcas  vdd  0  0  o52  cen  cen  0  unit
+xcell52  vbn  vsa  vba  vdd  0  0  o52  cen  cen  0  unit
 vo53  o53  0  \{centre\}
-xcell53  vbn  vcas  vdd  0  0  o53  cen  cen  0  unit
+xcell53  vbn  vsa  vba  vdd  0  0  o53  cen  cen  0  unit
 vo54  o54  0  \{centre\}
-xcell54  vbn  vcas  vdd  0  0  o54  cen  cen  0  unit
+xcell54  vbn  vsa  vba  vdd  0  0  o54  cen  cen  0  unit
 vo55  o55  0  \{centre\}
-xcell55  vbn  vcas  vdd  0  0  o55  cen  cen  0  unit
+xcell55  vbn  vsa  vba  vdd  0  0  o55  cen  cen  0  unit
 vo56  o56  0  \{centre\}
-xcell56  vbn  vcas  vdd  0  0  o56  cen  cen  0  unit
+xcell56  vbn  vsa  vba  vdd  0  0  o56  cen  cen  0  unit
 vo57  o57  0  \{centre\}
-xcell57  vbn  vcas  vdd  0  0  o57  cen  cen  0  unit
+xcell57  vbn  vsa  vba  vdd  0  0  o57  cen  cen  0  unit
 vo58  o58  0  \{centre\}
-xcell58  vbn  vcas  vdd  0  0  o58  cen  cen  0  unit
+xcell58  vbn  vsa  vba  vdd  0  0  o58  cen  cen  0  unit
 vo59  o59  0  \{centre\}
-xcell59  vbn  vcas  vdd  0  0  o59  cen  cen  0  unit
+xcell59  vbn  vsa  vba  vdd  0  0  o59  cen  cen  0  unit
 vo60  o60  0  \{centre\}
-xcell60  vbn  vcas  vdd  0  0  o60  cen  cen  0  unit
+xcell60  vbn  vsa  vba  vdd  0  0  o60  cen  cen  0  unit
 vo61  o61  0  \{centre\}
-xcell61  vbn  vcas  vdd  0  0  o61  cen  cen  0  unit
+xcell61  vbn  vsa  vba  vdd  0  0  o61  cen  cen  0  unit
 vo62  o62  0  \{centre\}
-xcell62  vbn  vcas  vdd  0  0  o62  cen  cen  0  unit
+xcell62  vbn  vsa  vba  vdd  0  0  o62  cen  cen  0  unit
 vo63  o63  0  \{centre\}
-xcell63  vbn  vcas  vdd  0  0  o63  cen  cen  0  unit
+xcell63  vbn  vsa  vba  vdd  0  0  o63  cen  cen  0  unit
 vo64  o64  0  \{centre\}
-xcell64  vbn  vcas  vdd  0  0  o64  cen  cen  0  unit
+xcell64  vbn  vsa  vba  vdd  0  0  o64  cen  cen  0  unit
 vo65  o65  0  \{centre\}
-xcell65  vbn  vcas  vdd  0  0  o65  cen  cen  0  unit
+xcell65  vbn  vsa  vba  vdd  0  0  o65  cen  cen  0  unit
 vo66  o66  0  \{centre\}
-xcell66  vbn  vcas  vdd  0  0  o66  cen  cen  0  unit
+xcell66  vbn  vsa  vba  vdd  0  0  o66  cen  cen  0  unit
 vo67  o67  0  \{centre\}
-xcell67  vbn  vcas  vdd  0  0  o67  cen  cen  0  unit
+xcell67  vbn  vsa  vba  vdd  0  0  o67  cen  cen  0  unit
 vo68  o68  0  \{centre\}
-xcell68  vbn  vcas  vdd  0  0  o68  cen  cen  0  unit
+xcell68  vbn  vsa  vba  vdd  0  0  o68  cen  cen  0  unit
 vo69  o69  0  \{centre\}
-xcell69  vbn  vcas  vdd  0  0  o69  cen  cen  0  unit
+xcell69  vbn  vsa  vba  vdd  0  0  o69  cen  cen  0  unit
 vo70  o70  0  \{centre\}
-xcell70  vbn  vcas  vdd  0  0  o70  cen  cen  0  unit
+xcell70  vbn  vsa  vba  vdd  0  0  o70  cen  cen  0  unit
 vo71  o71  0  \{centre\}
-xcell71  vbn  vcas  vdd  0  0  o71  cen  cen  0  unit
+xcell71  vbn  vsa  vba  vdd  0  0  o71  cen  cen  0  unit
 vo72  o72  0  \{centre\}
-xcell72  vbn  vcas  vdd  0  0  o72  cen  cen  0  unit
+xcell72  vbn  vsa  vba  vdd  0  0  o72  cen  cen  0  unit
 vo73  o73  0  \{centre\}
-xcell73  vbn  vcas  vdd  0  0  o73  cen  cen  0  unit
+xcell73  vbn  vsa  vba  vdd  0  0  o73  cen  cen  0  unit
 vo74  o74  0  \{centre\}
-xcell74  vbn  vcas  vdd  0  0  o74  cen  cen  0  unit
+xcell74  vbn  vsa  vba  vdd  0  0  o74  cen  cen  0  unit
 vo75  o75  0  \{centre\}
-xcell75  vbn  vcas  vdd  0  0  o75  cen  cen  0  unit
+xcell75  vbn  vsa  vba  vdd  0  0  o75  cen  cen  0  unit
 vo76  o76  0  \{centre\}
-xcell76  vbn  vcas  vdd  0  0  o76  cen  cen  0  unit
+xcell76  vbn  vsa  vba  vdd  0  0  o76  cen  cen  0  unit
 vo77  o77  0  \{centre\}
-xcell77  vbn  vcas  vdd  0  0  o77  cen  cen  0  unit
+xcell77  vbn  vsa  vba  vdd  0  0  o77  cen  cen  0  unit
 vo78  o78  0  \{centre\}
-xcell78  vbn  vcas  vdd  0  0  o78  cen  cen  0  unit
+xcell78  vbn  vsa  vba  vdd  0  0  o78  cen  cen  0  unit
 vo79  o79  0  \{centre\}
-xcell79  vbn  vcas  vdd  0  0  o79  cen  cen  0  unit
+xcell79  vbn  vsa  vba  vdd  0  0  o79  cen  cen  0  unit
 vo80  o80  0  \{centre\}
-xcell80  vbn  vcas  vdd  0  0  o80  cen  cen  0  unit
+xcell80  vbn  vsa  vba  vdd  0  0  o80  cen  cen  0  unit
 vo81  o81  0  \{centre\}
-xcell81  vbn  vcas  vdd  0  0  o81  cen  cen  0  unit
+xcell81  vbn  vsa  vba  vdd  0  0  o81  cen  cen  0  unit
 vo82  o82  0  \{centre\}
-xcell82  vbn  vcas  vdd  0  0  o82  cen  cen  0  unit
+xcell82  vbn  vsa  vba  vdd  0  0  o82  cen  cen  0  unit
 vo83  o83  0  \{centre\}
-xcell83  vbn  vcas  vdd  0  0  o83  cen  cen  0  unit
+xcell83  vbn  vsa  vba  vdd  0  0  o83  cen  cen  0  unit
 vo84  o84  0  \{centre\}
-xcell84  vbn  vcas  vdd  0  0  o84  cen  cen  0  unit
+xcell84  vbn  vsa  vba  vdd  0  0  o84  cen  cen  0  unit
 vo85  o85  0  \{centre\}
-xcell85  vbn  vcas  vdd  0  0  o85  cen  cen  0  unit
+xcell85  vbn  vsa  vba  vdd  0  0  o85  cen  cen  0  unit
 vo86  o86  0  \{centre\}
-xcell86  vbn  vcas  vdd  0  0  o86  cen  cen  0  unit
+xcell86  vbn  vsa  vba  vdd  0  0  o86  cen  cen  0  unit
 vo87  o87  0  \{centre\}
-xcell87  vbn  vcas  vdd  0  0  o87  cen  cen  0  unit
+xcell87  vbn  vsa  vba  vdd  0  0  o87  cen  cen  0  unit
 vo88  o88  0  \{centre\}
-xcell88  vbn  vcas  vdd  0  0  o88  cen  cen  0  unit
+xcell88  vbn  vsa  vba  vdd  0  0  o88  cen  cen  0  unit
 vo89  o89  0  \{centre\}
-xcell89  vbn  vcas  vdd  0  0  o89  cen  cen  0  unit
+xcell89  vbn  vsa  vba  vdd  0  0  o89  cen  cen  0  unit
 vo90  o90  0  \{centre\}
-xcell90  vbn  vcas  vdd  0  0  o90  cen  cen  0  unit
+xcell90  vbn  vsa  vba  vdd  0  0  o90  cen  cen  0  unit
 vo91  o91  0  \{centre\}
-xcell91  vbn  vcas  vdd  0  0  o91  cen  cen  0  unit
+xcell91  vbn  vsa  vba  vdd  0  0  o91  cen  cen  0  unit
 vo92  o92  0  \{centre\}
-xcell92  vbn  vcas  vdd  0  0  o92  cen  cen  0  unit
+xcell92  vbn  vsa  vba  vdd  0  0  o92  cen  cen  0  unit
 vo93  o93  0  \{centre\}
-xcell93  vbn  vcas  vdd  0  0  o93  cen  cen  0  unit
+xcell93  vbn  vsa  vba  vdd  0  0  o93  cen  cen  0  unit
 vo94  o94  0  \{centre\}
-xcell94  vbn  vcas  vdd  0  0  o94  cen  cen  0  unit
+xcell94  vbn  vsa  vba  vdd  0  0  o94  cen  cen  0  unit
 vo95  o95  0  \{centre\}
-xcell95  vbn  vcas  vdd  0  0  o95  cen  cen  0  unit
+xcell95  vbn  vsa  vba  vdd  0  0  o95  cen  cen  0  unit
 vo96  o96  0  \{centre\}
-xcell96  vbn  vcas  vdd  0  0  o96  cen  cen  0  unit
+xcell96  vbn  vsa  vba  vdd  0  0  o96  cen  cen  0  unit
 vo97  o97  0  \{centre\}
-xcell97  vbn  vcas  vdd  0  0  o97  cen  cen  0  unit
+xcell97  vbn  vsa  vba  vdd  0  0  o97  cen  cen  0  unit
 vo98  o98  0  \{centre\}
-xcell98  vbn  vcas  vdd  0  0  o98  cen  cen  0  unit
+xcell98  vbn  vsa  vba  vdd  0  0  o98  cen  cen  0  unit
 vo99  o99  0  \{centre\}
-xcell99  vbn  vcas  vdd  0  0  o99  cen  cen  0  unit
+xcell99  vbn  vsa  vba  vdd  0  0  o99  cen  cen  0  unit
 vo100  o100  0  \{centre\}
-xcell100  vbn  vcas  vdd  0  0  o100  cen  cen  0  unit
+xcell100  vbn  vsa  vba  vdd  0  0  o100  cen  cen  0  unit
 vo101  o101  0  \{centre\}
-xcell101  vbn  vcas  vdd  0  0  o101  cen  cen  0  unit
+xcell101  vbn  vsa  vba  vdd  0  0  o101  cen  cen  0  unit
 vo102  o102  0  \{centre\}
-xcell102  vbn  vcas  vdd  0  0  o102  cen  cen  0  unit
+xcell102  vbn  vsa  vba  vdd  0  0  o102  cen  cen  0  unit
 vo103  o103  0  \{centre\}
-xcell103  vbn  vcas  vdd  0  0  o103  cen  cen  0  unit
+xcell103  vbn  vsa  vba  vdd  0  0  o103  cen  cen  0  unit
 vo104  o104  0  \{centre\}
-xcell104  vbn  vcas  vdd  0  0  o104  cen  cen  0  unit
+xcell104  vbn  vsa  vba  vdd  0  0  o104  cen  cen  0  unit
 vo105  o105  0  \{centre\}
-xcell105  vbn  vcas  vdd  0  0  o105  cen  cen  0  unit
+xcell105  vbn  vsa  vba  vdd  0  0  o105  cen  cen  0  unit
 vo106  o106  0  \{centre\}
-xcell106  vbn  vcas  vdd  0  0  o106  cen  cen  0  unit
+xcell106  vbn  vsa  vba  vdd  0  0  o106  cen  cen  0  unit
 vo107  o107  0  \{centre\}
-xcell107  vbn  vcas  vdd  0  0  o107  cen  cen  0  unit
+xcell107  vbn  vsa  vba  vdd  0  0  o107  cen  cen  0  unit
 vo108  o108  0  \{centre\}
-xcell108  vbn  vcas  vdd  0  0  o108  cen  cen  0  unit
+xcell108  vbn  vsa  vba  vdd  0  0  o108  cen  cen  0  unit
 vo109  o109  0  \{centre\}
-xcell109  vbn  vcas  vdd  0  0  o109  cen  cen  0  unit
+xcell109  vbn  vsa  vba  vdd  0  0  o109  cen  cen  0  unit
 vo110  o110  0  \{centre\}
-xcell110  vbn  vcas  vdd  0  0  o110  cen  cen  0  unit
+xcell110  vbn  vsa  vba  vdd  0  0  o110  cen  cen  0  unit
 vo111  o111  0  \{centre\}
-xcell111  vbn  vcas  vdd  0  0  o111  cen  cen  0  unit
+xcell111  vbn  vsa  vba  vdd  0  0  o111  cen  cen  0  unit
 vo112  o112  0  \{centre\}
-xcell112  vbn  vcas  vdd  0  0  o112  cen  cen  0  unit
+xcell112  vbn  vsa  vba  vdd  0  0  o112  cen  cen  0  unit
 vo113  o113  0  \{centre\}
-xcell113  vbn  vcas  vdd  0  0  o113  cen  cen  0  unit
+xcell113  vbn  vsa  vba  vdd  0  0  o113  cen  cen  0  unit
 vo114  o114  0  \{centre\}
-xcell114  vbn  vcas  vdd  0  0  o114  cen  cen  0  unit
+xcell114  vbn  vsa  vba  vdd  0  0  o114  cen  cen  0  unit
 vo115  o115  0  \{centre\}
-xcell115  vbn  vcas  vdd  0  0  o115  cen  cen  0  unit
+xcell115  vbn  vsa  vba  vdd  0  0  o115  cen  cen  0  unit
 vo116  o116  0  \{centre\}
-xcell116  vbn  vcas  vdd  0  0  o116  cen  cen  0  unit
+xcell116  vbn  vsa  vba  vdd  0  0  o116  cen  cen  0  unit
 vo117  o117  0  \{centre\}
-xcell117  vbn  vcas  vdd  0  0  o117  cen  cen  0  unit
+xcell117  vbn  vsa  vba  vdd  0  0  o117  cen  cen  0  unit
 vo118  o118  0  \{centre\}
-xcell118  vbn  vcas  vdd  0  0  o118  cen  cen  0  unit
+xcell118  vbn  vsa  vba  vdd  0  0  o118  cen  cen  0  unit
 vo119  o119  0  \{centre\}
-xcell119  vbn  vcas  vdd  0  0  o119  cen  cen  0  unit
+xcell119  vbn  vsa  vba  vdd  0  0  o119  cen  cen  0  unit
 vo120  o120  0  \{centre\}
-xcell120  vbn  vcas  vdd  0  0  o120  cen  cen  0  unit
+xcell120  vbn  vsa  vba  vdd  0  0  o120  cen  cen  0  unit
 vo121  o121  0  \{centre\}
-xcell121  vbn  vcas  vdd  0  0  o121  cen  cen  0  unit
+xcell121  vbn  vsa  vba  vdd  0  0  o121  cen  cen  0  unit
 vo122  o122  0  \{centre\}
-xcell122  vbn  vcas  vdd  0  0  o122  cen  cen  0  unit
+xcell122  vbn  vsa  vba  vdd  0  0  o122  cen  cen  0  unit
 vo123  o123  0  \{centre\}
-xcell123  vbn  vcas  vdd  0  0  o123  cen  cen  0  unit
+xcell123  vbn  vsa  vba  vdd  0  0  o123  cen  cen  0  unit
 vo124  o124  0  \{centre\}
-xcell124  vbn  vcas  vdd  0  0  o124  cen  cen  0  unit
+xcell124  vbn  vsa  vba  vdd  0  0  o124  cen  cen  0  unit
 vo125  o125  0  \{centre\}
-xcell125  vbn  vcas  vdd  0  0  o125  cen  cen  0  unit
+xcell125  vbn  vsa  vba  vdd  0  0  o125  cen  cen  0  unit
 vo126  o126  0  \{centre\}
-xcell126  vbn  vcas  vdd  0  0  o126  cen  cen  0  unit
+xcell126  vbn  vsa  vba  vdd  0  0  o126  cen  cen  0  unit
 vo127  o127  0  \{centre\}
-xcell127  vbn  vcas  vdd  0  0  o127  cen  cen  0  unit
+xcell127  vbn  vsa  vba  vdd  0  0  o127  cen  cen  0  unit
 vo128  o128  0  \{centre\}
-xcell128  vbn  vcas  vdd  0  0  o128  cen  cen  0  unit
+xcell128  vbn  vsa  vba  vdd  0  0  o128  cen  cen  0  unit
 vo129  o129  0  \{centre\}
-xcell129  vbn  vcas  vdd  0  0  o129  cen  cen  0  unit
+xcell129  vbn  vsa  vba  vdd  0  0  o129  cen  cen  0  unit
 vo130  o130  0  \{centre\}
-xcell130  vbn  vcas  vdd  0  0  o130  cen  cen  0  unit
+xcell130  vbn  vsa  vba  vdd  0  0  o130  cen  cen  0  unit
 vo131  o131  0  \{centre\}
-xcell131  vbn  vcas  vdd  0  0  o131  cen  cen  0  unit
+xcell131  vbn  vsa  vba  vdd  0  0  o131  cen  cen  0  unit
 vo132  o132  0  \{centre\}
-xcell132  vbn  vcas  vdd  0  0  o132  cen  cen  0  unit
+xcell132  vbn  vsa  vba  vdd  0  0  o132  cen  cen  0  unit
 vo133  o133  0  \{centre\}
-xcell133  vbn  vcas  vdd  0  0  o133  cen  cen  0  unit
+xcell133  vbn  vsa  vba  vdd  0  0  o133  cen  cen  0  unit
 vo134  o134  0  \{centre\}
-xcell134  vbn  vcas  vdd  0  0  o134  cen  cen  0  unit
+xcell134  vbn  vsa  vba  vdd  0  0  o134  cen  cen  0  unit
 vo135  o135  0  \{centre\}
-xcell135  vbn  vcas  vdd  0  0  o135  cen  cen  0  unit
+xcell135  vbn  vsa  vba  vdd  0  0  o135  cen  cen  0  unit
 vo136  o136  0  \{centre\}
-xcell136  vbn  vcas  vdd  0  0  o136  cen  cen  0  unit
+xcell136  vbn  vsa  vba  vdd  0  0  o136  cen  cen  0  unit
 vo137  o137  0  \{centre\}
-xcell137  vbn  vcas  vdd  0  0  o137  cen  cen  0  unit
+xcell137  vbn  vsa  vba  vdd  0  0  o137  cen  cen  0  unit
 vo138  o138  0  \{centre\}
-xcell138  vbn  vcas  vdd  0  0  o138  cen  cen  0  unit
+xcell138  vbn  vsa  vba  vdd  0  0  o138  cen  cen  0  unit
 vo139  o139  0  \{centre\}
-xcell139  vbn  vcas  vdd  0  0  o139  cen  cen  0  unit
+xcell139  vbn  vsa  vba  vdd  0  0  o139  cen  cen  0  unit
 vo140  o140  0  \{centre\}
-xcell140  vbn  vcas  vdd  0  0  o140  cen  cen  0  unit
+xcell140  vbn  vsa  vba  vdd  0  0  o140  cen  cen  0  unit
 vo141  o141  0  \{centre\}
-xcell141  vbn  vcas  vdd  0  0  o141  cen  cen  0  unit
+xcell141  vbn  vsa  vba  vdd  0  0  o141  cen  cen  0  unit
 vo142  o142  0  \{centre\}
-xcell142  vbn  vcas  vdd  0  0  o142  cen  cen  0  unit
+xcell142  vbn  vsa  vba  vdd  0  0  o142  cen  cen  0  unit
 vo143  o143  0  \{centre\}
-xcell143  vbn  vcas  vdd  0  0  o143  cen  cen  0  unit
+xcell143  vbn  vsa  vba  vdd  0  0  o143  cen  cen  0  unit
 vo144  o144  0  \{centre\}
-xcell144  vbn  vcas  vdd  0  0  o144  cen  cen  0  unit
+xcell144  vbn  vsa  vba  vdd  0  0  o144  cen  cen  0  unit
 vo145  o145  0  \{centre\}
-xcell145  vbn  vcas  vdd  0  0  o145  cen  cen  0  unit
+xcell145  vbn  vsa  vba  vdd  0  0  o145  cen  cen  0  unit
 vo146  o146  0  \{centre\}
-xcell146  vbn  vcas  vdd  0  0  o146  cen  cen  0  unit
+xcell146  vbn  vsa  vba  vdd  0  0  o146  cen  cen  0  unit
 vo147  o147  0  \{centre\}
-xcell147  vbn  vcas  vdd  0  0  o147  cen  cen  0  unit
+xcell147  vbn  vsa  vba  vdd  0  0  o147  cen  cen  0  unit
 vo148  o148  0  \{centre\}
-xcell148  vbn  vcas  vdd  0  0  o148  cen  cen  0  unit
+xcell148  vbn  vsa  vba  vdd  0  0  o148  cen  cen  0  unit
 vo149  o149  0  \{centre\}
-xcell149  vbn  vcas  vdd  0  0  o149  cen  cen  0  unit
+xcell149  vbn  vsa  vba  vdd  0  0  o149  cen  cen  0  unit
 vo150  o150  0  \{centre\}
-xcell150  vbn  vcas  vdd  0  0  o150  cen  cen  0  unit
+xcell150  vbn  vsa  vba  vdd  0  0  o150  cen  cen  0  unit
 vo151  o151  0  \{centre\}
-xcell151  vbn  vcas  vdd  0  0  o151  cen  cen  0  unit
+xcell151  vbn  vsa  vba  vdd  0  0  o151  cen  cen  0  unit
 vo152  o152  0  \{centre\}
-xcell152  vbn  vcas  vdd  0  0  o152  cen  cen  0  unit
+xcell152  vbn  vsa  vba  vdd  0  0  o152  cen  cen  0  unit
 vo153  o153  0  \{centre\}
-xcell153  vbn  vcas  vdd  0  0  o153  cen  cen  0  unit
+xcell153  vbn  vsa  vba  vdd  0  0  o153  cen  cen  0  unit
 vo154  o154  0  \{centre\}
-xcell154  vbn  vcas  vdd  0  0  o154  cen  cen  0  unit
+xcell154  vbn  vsa  vba  vdd  0  0  o154  cen  cen  0  unit
 vo155  o155  0  \{centre\}
-xcell155  vbn  vcas  vdd  0  0  o155  cen  cen  0  unit
+xcell155  vbn  vsa  vba  vdd  0  0  o155  cen  cen  0  unit
 vo156  o156  0  \{centre\}
-xcell156  vbn  vcas  vdd  0  0  o156  cen  cen  0  unit
+xcell156  vbn  vsa  vba  vdd  0  0  o156  cen  cen  0  unit
 vo157  o157  0  \{centre\}
-xcell157  vbn  vcas  vdd  0  0  o157  cen  cen  0  unit
+xcell157  vbn  vsa  vba  vdd  0  0  o157  cen  cen  0  unit
 vo158  o158  0  \{centre\}
-xcell158  vbn  vcas  vdd  0  0  o158  cen  cen  0  unit
+xcell158  vbn  vsa  vba  vdd  0  0  o158  cen  cen  0  unit
 vo159  o159  0  \{centre\}
-xcell159  vbn  vcas  vdd  0  0  o159  cen  cen  0  unit
+xcell159  vbn  vsa  vba  vdd  0  0  o159  cen  cen  0  unit
 vo160  o160  0  \{centre\}
-xcell160  vbn  vcas  vdd  0  0  o160  cen  cen  0  unit
+xcell160  vbn  vsa  vba  vdd  0  0  o160  cen  cen  0  unit
 vo161  o161  0  \{centre\}
-xcell161  vbn  vcas  vdd  0  0  o161  cen  cen  0  unit
+xcell161  vbn  vsa  vba  vdd  0  0  o161  cen  cen  0  unit
 vo162  o162  0  \{centre\}
-xcell162  vbn  vcas  vdd  0  0  o162  cen  cen  0  unit
+xcell162  vbn  vsa  vba  vdd  0  0  o162  cen  cen  0  unit
 vo163  o163  0  \{centre\}
-xcell163  vbn  vcas  vdd  0  0  o163  cen  cen  0  unit
+xcell163  vbn  vsa  vba  vdd  0  0  o163  cen  cen  0  unit
 vo164  o164  0  \{centre\}
-xcell164  vbn  vcas  vdd  0  0  o164  cen  cen  0  unit
+xcell164  vbn  vsa  vba  vdd  0  0  o164  cen  cen  0  unit
 vo165  o165  0  \{centre\}
-xcell165  vbn  vcas  vdd  0  0  o165  cen  cen  0  unit
+xcell165  vbn  vsa  vba  vdd  0  0  o165  cen  cen  0  unit
 vo166  o166  0  \{centre\}
-xcell166  vbn  vcas  vdd  0  0  o166  cen  cen  0  unit
+xcell166  vbn  vsa  vba  vdd  0  0  o166  cen  cen  0  unit
 vo167  o167  0  \{centre\}
-xcell167  vbn  vcas  vdd  0  0  o167  cen  cen  0  unit
+xcell167  vbn  vsa  vba  vdd  0  0  o167  cen  cen  0  unit
 vo168  o168  0  \{centre\}
-xcell168  vbn  vcas  vdd  0  0  o168  cen  cen  0  unit
+xcell168  vbn  vsa  vba  vdd  0  0  o168  cen  cen  0  unit
 vo169  o169  0  \{centre\}
-xcell169  vbn  vcas  vdd  0  0  o169  cen  cen  0  unit
+xcell169  vbn  vsa  vba  vdd  0  0  o169  cen  cen  0  unit
 vo170  o170  0  \{centre\}
-xcell170  vbn  vcas  vdd  0  0  o170  cen  cen  0  unit
+xcell170  vbn  vsa  vba  vdd  0  0  o170  cen  cen  0  unit
 vo171  o171  0  \{centre\}
-xcell171  vbn  vcas  vdd  0  0  o171  cen  cen  0  unit
+xcell171  vbn  vsa  vba  vdd  0  0  o171  cen  cen  0  unit
 vo172  o172  0  \{centre\}
-xcell172  vbn  vcas  vdd  0  0  o172  cen  cen  0  unit
+xcell172  vbn  vsa  vba  vdd  0  0  o172  cen  cen  0  unit
 vo173  o173  0  \{centre\}
-xcell173  vbn  vcas  vdd  0  0  o173  cen  cen  0  unit
+xcell173  vbn  vsa  vba  vdd  0  0  o173  cen  cen  0  unit
 vo174  o174  0  \{centre\}
-xcell174  vbn  vcas  vdd  0  0  o174  cen  cen  0  unit
+xcell174  vbn  vsa  vba  vdd  0  0  o174  cen  cen  0  unit
 vo175  o175  0  \{centre\}
-xcell175  vbn  vcas  vdd  0  0  o175  cen  cen  0  unit
+xcell175  vbn  vsa  vba  vdd  0  0  o175  cen  cen  0  unit
 vo176  o176  0  \{centre\}
-xcell176  vbn  vcas  vdd  0  0  o176  cen  cen  0  unit
+xcell176  vbn  vsa  vba  vdd  0  0  o176  cen  cen  0  unit
 vo177  o177  0  \{centre\}
-xcell177  vbn  vcas  vdd  0  0  o177  cen  cen  0  unit
+xcell177  vbn  vsa  vba  vdd  0  0  o177  cen  cen  0  unit
 vo178  o178  0  \{centre\}
-xcell178  vbn  vcas  vdd  0  0  o178  cen  cen  0  unit
+xcell178  vbn  vsa  vba  vdd  0  0  o178  cen  cen  0  unit
 vo179  o179  0  \{centre\}
-xcell179  vbn  vcas  vdd  0  0  o179  cen  cen  0  unit
+xcell179  vbn  vsa  vba  vdd  0  0  o179  cen  cen  0  unit
 vo180  o180  0  \{centre\}
-xcell180  vbn  vcas  vdd  0  0  o180  cen  cen  0  unit
+xcell180  vbn  vsa  vba  vdd  0  0  o180  cen  cen  0  unit
 vo181  o181  0  \{centre\}
-xcell181  vbn  vcas  vdd  0  0  o181  cen  cen  0  unit
+xcell181  vbn  vsa  vba  vdd  0  0  o181  cen  cen  0  unit
 vo182  o182  0  \{centre\}
-xcell182  vbn  vcas  vdd  0  0  o182  cen  cen  0  unit
+xcell182  vbn  vsa  vba  vdd  0  0  o182  cen  cen  0  unit
 vo183  o183  0  \{centre\}
-xcell183  vbn  vcas  vdd  0  0  o183  cen  cen  0  unit
+xcell183  vbn  vsa  vba  vdd  0  0  o183  cen  cen  0  unit
 vo184  o184  0  \{centre\}
-xcell184  vbn  vcas  vdd  0  0  o184  cen  cen  0  unit
+xcell184  vbn  vsa  vba  vdd  0  0  o184  cen  cen  0  unit
 vo185  o185  0  \{centre\}
-xcell185  vbn  vcas  vdd  0  0  o185  cen  cen  0  unit
+xcell185  vbn  vsa  vba  vdd  0  0  o185  cen  cen  0  unit
 vo186  o186  0  \{centre\}
-xcell186  vbn  vcas  vdd  0  0  o186  cen  cen  0  unit
+xcell186  vbn  vsa  vba  vdd  0  0  o186  cen  cen  0  unit
 vo187  o187  0  \{centre\}
-xcell187  vbn  vcas  vdd  0  0  o187  cen  cen  0  unit
+xcell187  vbn  vsa  vba  vdd  0  0  o187  cen  cen  0  unit
 vo188  o188  0  \{centre\}
-xcell188  vbn  vcas  vdd  0  0  o188  cen  cen  0  unit
+xcell188  vbn  vsa  vba  vdd  0  0  o188  cen  cen  0  unit
 vo189  o189  0  \{centre\}
-xcell189  vbn  vcas  vdd  0  0  o189  cen  cen  0  unit
+xcell189  vbn  vsa  vba  vdd  0  0  o189  cen  cen  0  unit
 vo190  o190  0  \{centre\}
-xcell190  vbn  vcas  vdd  0  0  o190  cen  cen  0  unit
+xcell190  vbn  vsa  vba  vdd  0  0  o190  cen  cen  0  unit
 vo191  o191  0  \{centre\}
-xcell191  vbn  vcas  vdd  0  0  o191  cen  cen  0  unit
+xcell191  vbn  vsa  vba  vdd  0  0  o191  cen  cen  0  unit
 vo192  o192  0  \{centre\}
-xcell192  vbn  vcas  vdd  0  0  o192  cen  cen  0  unit
+xcell192  vbn  vsa  vba  vdd  0  0  o192  cen  cen  0  unit
 vo193  o193  0  \{centre\}
-xcell193  vbn  vcas  vdd  0  0  o193  cen  cen  0  unit
+xcell193  vbn  vsa  vba  vdd  0  0  o193  cen  cen  0  unit
 vo194  o194  0  \{centre\}
-xcell194  vbn  vcas  vdd  0  0  o194  cen  cen  0  unit
+xcell194  vbn  vsa  vba  vdd  0  0  o194  cen  cen  0  unit
 vo195  o195  0  \{centre\}
-xcell195  vbn  vcas  vdd  0  0  o195  cen  cen  0  unit
+xcell195  vbn  vsa  vba  vdd  0  0  o195  cen  cen  0  unit
 vo196  o196  0  \{centre\}
-xcell196  vbn  vcas  vdd  0  0  o196  cen  cen  0  unit
+xcell196  vbn  vsa  vba  vdd  0  0  o196  cen  cen  0  unit
 vo197  o197  0  \{centre\}
-xcell197  vbn  vcas  vdd  0  0  o197  cen  cen  0  unit
+xcell197  vbn  vsa  vba  vdd  0  0  o197  cen  cen  0  unit
 vo198  o198  0  \{centre\}
-xcell198  vbn  vcas  vdd  0  0  o198  cen  cen  0  unit
+xcell198  vbn  vsa  vba  vdd  0  0  o198  cen  cen  0  unit
 vo199  o199  0  \{centre\}
-xcell199  vbn  vcas  vdd  0  0  o199  cen  cen  0  unit
+xcell199  vbn  vsa  vba  vdd  0  0  o199  cen  cen  0  unit
 vo200  o200  0  \{centre\}
-xcell200  vbn  vcas  vdd  0  0  o200  cen  cen  0  unit
+xcell200  vbn  vsa  vba  vdd  0  0  o200  cen  cen  0  unit
 
 .control
 op
