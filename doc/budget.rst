@@ -40,7 +40,19 @@ dc60ac4    3640 s      M3R output stage, power-up final current, cores of the SK
 89368ef    3623 s      sign-off runs started after the builds, tests and CACE beside them; 109.7
                        minutes of user CPU time
 49da9ab    3322 s      table lookups kept by point, cell-change testbench at steps of at most 1 ns
+8aa5c23    2532 s      regulated SG13G2 cell, its proofs and CACE sheet, SG13G2 units as one
+                       instance with m in the tool's decks; 73.6 minutes of user CPU time
 =========  ==========  ==============================================================================
+
+The run of commit 8aa5c23, pinned to two cores on a clean clone with an empty HOME and nothing else
+running on the machine, ended with exit 0 in 42.2 minutes. Its phases took 27 s (``make venv``),
+265 s (builds), 1206 s (``make test``, 444 cases passed and 5 listed misses), 68 s (``make
+cace-short``, 38 passed), 2237 s (SKY130 sign-off: DRC 149 s, spec 1599 s, faults 592 s, six of six
+caught) and 308 s (SG13G2 sign-off), and ``make compare`` 2 s. The SG13G2 sizing took about 7
+minutes of CPU time of the tests, against about 5 before the regulated cell, and the SG13G2 unit
+proof 98 s. The sign-off runs took less than in the pinned run of commit bdcec6a (2990 s and
+575 s, 3397 s in all). This commit leaves the testbench decks of the SKY130 segment as they were,
+and the cause of the difference was not looked into.
 
 A run of ``.ci/run`` on a clean clone of commit 1b4d8ed, pinned to two cores, started while the
 characterisation of section 4 still ran on six other cores, and later two more runs of the

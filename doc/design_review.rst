@@ -373,11 +373,15 @@ The findings are listed in the table below.
        margins (32 mV for MA at sf, -40 C, 1.08 V, 3 mV for MPS at ss, 125 C, 1.08 V).
      - The budget lines of ``cellsizer size sg13g2`` and plan:size:unit.
    * - G3. V1 of a cell spans 9.5 mV over the points of its row. X of the replica follows G2 with
-       another temperature coefficient, 71 mV above G2 at ss, -40 C and 55 mV below it at sf,
-       125 C, so V1 lies +3.9 and -5.6 mV from the reference unit there in ngspice.
+       another temperature coefficient, 42 mV above G2 at ss, -40 C and 65 mV below it at sf,
+       125 C in ngspice, and V1 moves about 0.09 mV for each mV, so V1 lies +3.9 and -5.6 mV from
+       the reference unit there. The tool places X within 6 mV of ngspice, but reads V1 of the
+       reference unit, and with it G2, 5 to 26 mV low, because the VCAS diode is 0.94 um wide,
+       below the width of the tables.
      - medium
-     - None in this release. A follower whose VGS tracks VGS of M2, or a booster of higher gain,
-       would narrow the span, and needs its own review.
+     - None in this release. A VCAS diode near the width of the tables would place G2 right, and a
+       follower whose VGS tracks VGS of M2 would narrow the span; both change the search of the
+       bias and need their own runs.
      - The V1 comparison of ``cellsizer prove sg13g2``, a listed miss at sf, 125 C, and
        plan:size:unit.
    * - C1. Node S cannot reach the floor of M3R. The calibration path keeps V2 of the cell and of

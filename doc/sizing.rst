@@ -805,10 +805,13 @@ sigma/I of M1                                    0.797 / 0.752 %, ratio 1.059
 ===============================================  ===========================================
 
 The tool reads V1 against the reference unit as -0.08, +8.01 and -5.15 mV at the same points. X
-of the replica follows G2 of the cells with another temperature coefficient, 73 mV below G2 at
-ss, 125 C and 71 mV above it at ss, -40 C, and each millivolt of the difference moves V1 by
-about 0.06 mV. The span over the row's points is therefore 9.5 mV in ngspice, and the 5 mV band
-leaves no room for the offset that remains. The case is a listed miss, and plan:size:unit holds it.
+of the replica follows G2 of the cells with another temperature coefficient, in ngspice 42 mV
+above G2 at ss, -40 C and 65 mV below it at sf, 125 C, and each millivolt of the difference moves V1
+by about 0.09 mV, so the span over the row's points is 9.5 mV. The tool places X within 6 mV of
+ngspice at the three points, but reads V1 of the reference unit 16, 26 and 5 mV low there (tt, ss,
+sf), because the VCAS diode of 0.94/0.50 um lies below the width of the tables, and G2 with it.
+MSF is therefore sized against a G2 that is too low at -40 C, and the 5 mV band leaves no room for
+the offset that remains. The case is a listed miss, and plan:size:unit holds it.
 Both loops settle without a visible overshoot after the output step. The tool's phase margins of
 89 to 94 degrees come from two poles each and are not compared with ngspice beyond the step and
 the kick. The compliance copies moved 60 mV either way fail at all three points.

@@ -8,7 +8,9 @@ package require cellsizer
 # Each device quantity of the hand tables follows one law,
 #     c * L^-lambda * exp(alpha VGS - beta VSB) * (p + q VDS),
 # which the table joins reproduce exactly: VGS and VSB are joined in log,
-# VDS in a line and L in log against log L. The ss 125 C tables carry a
+# VDS in a line and L in log against log L. Above the saturation voltage gds
+# and gdt are joined as reciprocals along VDS, and the laws hold both
+# constant along VDS, so that join gives them exactly too. The ss 125 C tables carry a
 # current in proportion to VDS, so that every stack solve has a root in its
 # bracket. The tt 27 C tables carry a current that does not depend on VDS,
 # so that the bias with its mirror has a closed form; their gds and gm are
