@@ -174,51 +174,11 @@ proc cellsizer::unitcell::channel {point device vgs vds vsb} {
 # Root of a function that rises (direction 1) or falls (-1) between two
 # bounds. The function returns its value and slope. A Newton step that
 # leaves the bracket is replaced by bisection, and a root found at a bound
-# is checked there, because the bounds are not evaluated first.
-proc cellsizer::unitcell::root {function direction low high {tolerance 1e-7} {start {}}} {
-    set bounds [list $low $high]
-    if {$start eq {} || $start <= $low || $start >= $high} {
-        set start [expr {($low + $high) / 2.0}]
-    }
-    set x $start
-    for {set step 0} {$step < 100} {incr step} {
-        lassign [{*}$function $x] f slope
-        if {$f == 0.0} {
-            return $x
-        }
-        if {($f > 0) == ($direction > 0)} {
-            set high $x
-        } else {
-            set low $x
-        }
-        set next {}
-        if {$slope ne {} && $slope * $direction > 0} {
-            set next [expr {$x - $f / $slope}]
-        }
-        if {$next eq {} || $next <= $low || $next >= $high} {
-            set next [expr {($low + $high) / 2.0}]
-        }
-        if {abs($next - $x) < $tolerance || $high - $low < $tolerance} {
-            foreach bound $bounds {
-                if {abs($next - $bound) < 2 * $tolerance} {
-                    lassign [{*}$function $bound] f
-                    if {$f != 0.0 && (($f > 0) == ($direction > 0)) == ($bound == [lindex $bounds 0])} {
-                        error "no root between [format %.4g [lindex $bounds 0]] and\
-                            [format %.4g [lindex $bounds 1]]"
-                    }
-                }
-            }
-            return $next
-        }
-        set x $next
-    }
-    error "no convergence between [format %.4g [lindex $bounds 0]] and [format %.4g [lindex $bounds 1]]"
-}
-
-# The root above with a safeguard: where two Newton steps in a row leave more
-# than half of the bracket, the next step bisects. The loops of a regulated
-# cell bend the functions enough that plain Newton steps can creep.
-proc cellsizer::unitcell::safe_root {function direction low high {tolerance 1e-7} {start {}}} {
+# is checked there, because the bounds are not evaluated first. With the
+# guard, a step bisects where two Newton steps in a row left more than half
+# of the bracket, because the loops of a regulated cell bend the functions
+# enough that plain Newton steps can creep.
+proc cellsizer::unitcell::root {function direction low high {tolerance 1e-7} {start {}} {guard 0}} {
     set bounds [list $low $high]
     if {$start eq {} || $start <= $low || $start >= $high} {
         set start [expr {($low + $high) / 2.0}]
@@ -236,7 +196,7 @@ proc cellsizer::unitcell::safe_root {function direction low high {tolerance 1e-7
         } else {
             set low $x
         }
-        if {$high - $low > 0.5 * $width} {
+        if {$guard && $high - $low > 0.5 * $width} {
             incr slow
         } else {
             set slow 0
@@ -286,12 +246,12 @@ proc cellsizer::unitcell::booster {point cell booster v1 {start {}}} {
     set vsa [dict get $booster vsa]
     set vba [dict get $booster vba]
     set vsg [expr {$vsa - $v1}]
-    set g2 [safe_root [list apply {{point ma mn vsa vba vsg g2} {
+    set g2 [root [list apply {{point ma mn vsa vba vsg g2} {
         set a [cellsizer::unitcell::channel $point $ma $vsg [expr {$vsa - $g2}] 0]
         set n [cellsizer::unitcell::channel $point $mn $vba $g2 0]
         list [expr {[dict get $n current] - [dict get $a current]}] \
              [expr {[dict get $n gds] + [dict get $a gds]}]
-    }} $point $ma $mn $vsa $vba $vsg] 1 0.0 $vsa 1e-7 $start]
+    }} $point $ma $mn $vsa $vba $vsg] 1 0.0 $vsa 1e-7 $start 1]
     set a [channel $point $ma $vsg [expr {$vsa - $g2}] 0]
     set n [channel $point $mn $vba $g2 0]
     set gain [expr {[dict get $a gm] / ([dict get $a gds] + [dict get $n gds])}]
@@ -322,7 +282,7 @@ proc cellsizer::unitcell::lower {point cell vbn vcas v2 {start {}} {boost {}}} {
 
     variable g2_guess
     set g2_guess {}
-    set v1 [safe_root [list apply {{point cell boost vbn v2 v1} {
+    set v1 [root [list apply {{point cell boost vbn v2 v1} {
         set loop [cellsizer::unitcell::booster $point $cell $boost $v1 $cellsizer::unitcell::g2_guess]
         set g2 [dict get $loop g2]
         set cellsizer::unitcell::g2_guess $g2
@@ -332,7 +292,7 @@ proc cellsizer::unitcell::lower {point cell vbn vcas v2 {start {}} {boost {}}} {
         list [expr {[dict get $a current] - [dict get $b current]}] \
              [expr {[dict get $a gds] + [dict get $b gm] * (1.0 + [dict get $loop gain]) +
                     [dict get $b gmb] + [dict get $b gds]}]
-    }} $point $cell $boost $vbn $v2] 1 0.0 $v2 1e-7 $start]
+    }} $point $cell $boost $vbn $v2] 1 0.0 $v2 1e-7 $start 1]
     set loop [booster $point $cell $boost $v1 $g2_guess]
     set g2 [dict get $loop g2]
     set a [channel $point $m1 $vbn $v1 0]
@@ -370,14 +330,14 @@ proc cellsizer::unitcell::cell {point cell bias mode vout {start {}}} {
     variable guess
     set guess {}
     set boost [boost_of $cell $bias]
-    set solver [expr {$boost eq {} ? "root" : "safe_root"}]
-    set v2 [$solver [list apply {{point cell top gate vbn vcas vout boost v2} {
+    set v2 [root [list apply {{point cell top gate vbn vcas vout boost v2} {
         set below [cellsizer::unitcell::lower $point $cell $vbn $vcas $v2 $cellsizer::unitcell::guess $boost]
         set cellsizer::unitcell::guess [dict get $below v1]
         set upper [cellsizer::unitcell::channel $point $top [expr {$gate - $v2}] [expr {$vout - $v2}] $v2]
         list [expr {[dict get $upper current] - [dict get $below current] - [dict get $below sub]}] \
              [expr {-[dict get $upper gm] - [dict get $upper gmb] - [dict get $upper gds] - [dict get $below g]}]
-    }} $point $cell $top $gate $vbn $vcas $vout $boost] -1 1e-4 $high 1e-7 $start]
+    }} $point $cell $top $gate $vbn $vcas $vout $boost] -1 1e-4 $high 1e-7 $start \
+        [expr {$boost ne {}}]]
 
     set below [lower $point $cell $vbn $vcas $v2 $guess $boost]
     set upper [channel $point $top [expr {$gate - $v2}] [expr {$vout - $v2}] $v2]
