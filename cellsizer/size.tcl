@@ -601,6 +601,15 @@ proc cellsizer::size::regulated {targets} {
     return [dict exists $targets booster_current]
 }
 
+# The VSA source MPS against the bias mirror MP1: the booster currents of
+# the line, the replica and the follower units over the reference current
+proc cellsizer::size::source_ratio {targets} {
+    variable boosters
+    variable follower_units
+    return [expr {double($boosters + 1 + $follower_units) * [dict get $targets booster_current] /
+        [dict get $targets reference]}]
+}
+
 # The booster MA sits at its length with the width that centres VSA, which
 # is V1 plus VSG of MA, between its two bounds at every point: MA saturated
 # above G2, which is V1 plus VGS of M2 at vout_lo, and the source MPS
@@ -729,7 +738,7 @@ proc cellsizer::size::booster {kit targets points biases cell} {
         dict set capacitors $key [dict merge $unit [dict create w [expr {$unit_w * $count}] m $count]]
     }
 
-    set ratio [expr {($boosters + 1 + $follower_units) * $ib / [dict get $targets reference]}]
+    set ratio [source_ratio $targets]
     set mp [dict get $cell mp]
     set times [list apply {{device count} {
         dict merge $device [dict create w [expr {[dict get $device w] * $count}] m $count]

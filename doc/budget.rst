@@ -48,9 +48,9 @@ The run of commit 8aa5c23, pinned to two cores on a clean clone with an empty HO
 running on the machine, ended with exit 0 in 42.2 minutes. Its phases took 27 s (``make venv``),
 265 s (builds), 1206 s (``make test``, 444 cases passed and 5 listed misses), 68 s (``make
 cace-short``, 38 passed), 2237 s (SKY130 sign-off: DRC 149 s, spec 1599 s, faults 592 s, six of six
-caught) and 308 s (SG13G2 sign-off), and ``make compare`` 2 s. The SG13G2 sizing took about 7
-minutes of CPU time of the tests, against about 5 before the regulated cell, and the SG13G2 unit
-proof 98 s. The sign-off runs took less than in the pinned run of commit bdcec6a (2990 s and
+caught) and 308 s (SG13G2 sign-off), and ``make compare`` 2 s. Timed apart on one core, the
+SG13G2 sizing took 5 to 7 minutes with the regulated cell, against about 5 before, and its unit
+proof 77 to 98 s ("Sizing tool, SKY130 and SG13G2", section 3.7). The sign-off runs took less than in the pinned run of commit bdcec6a (2990 s and
 575 s, 3397 s in all). This commit leaves the testbench decks of the SKY130 segment as they were,
 and the cause of the difference was not looked into.
 

@@ -159,7 +159,7 @@ Result          Worst        At                        Limit       Status
 decide_pos_ns   0 ns         every point               500 ns      pass
 decide_neg_ns   12.75 ns     ff, 125 C, 1.32 V         500 ns      pass
 cbus_v          0.567 V      ss, -40 C, 1.08 V         0.50 V      pass
-rout_min        16.73 MOhm   ff, 125 C, 1.32 V         10 MOhm     pass
+rout_min        16.74 MOhm   ff, 125 C, 1.32 V         10 MOhm     pass
 edge_v          0.334 V      ff, 125 C, 1.32 V         0.50 V      pass
 sigma_rel       0.840 %      tt, 27 C, 1.20 V          1.0 %       pass
 ==============  ===========  ========================  ==========  ======
@@ -171,11 +171,11 @@ sign-off run of "icomp current comparator", section 8).
 
 The SG13G2 rows of the unit cell are those of the regulated cell ("Sizing tool, SKY130 and
 SG13G2", section 3.6) from the short run alone, at tt, 27 C, 1.20 V, ss, -40 C, 1.08 V and ff,
-125 C, 1.32 V, with the work tree of this release. The least output resistance there is 27.41,
-40.06 and 16.73 MOhm, and the edge 0.318, 0.300 and 0.334 V. At ss the sweep of the datasheet
+125 C, 1.32 V, with the work tree of this release. The least output resistance there is 27.37,
+39.99 and 16.74 MOhm, and the edge 0.318, 0.300 and 0.334 V. At ss the sweep of the datasheet
 starts at 0.30 V and the edge lies below it, so 0.300 V is the bottom of the sweep. The unit sheet
 of all corners was not run again for this cell. The sigma/I of 0.840 % holds the spread of V1
-from MA and MN as well as that of M1, which the tool counts as 0.213 % and 0.797 %.
+from MA and MN as well as that of M1, which the tool counts as 0.215 % and 0.797 %.
 
 The SKY130 sigma/I of 0.803 % is that of a netlist with each device of m units written as m
 instances. An earlier run in the work tree of eafaf16, with each half of M1 written as one

@@ -193,7 +193,7 @@ The findings are listed in the table below.
        sets the selected cell 32 nA above, then below, the reference and reads COUT.
      - Partly. The comparator sizing counts the term at every point as the calibration path
        error, the cell with its drain at CBUS against the reference unit with its drain at node S:
-       20.1 nA on SKY130 and 2.5 nA on the regulated SG13G2 cell, held in plan:size:comparator
+       20.1 nA on SKY130 and 2.6 nA on the regulated SG13G2 cell, held in plan:size:comparator
        (row C1). On the
        SKY130 segment schematic the calibrate testbench decides both signs within 45.4 ns at all 20
        points (rows cal_pos and cal_neg), outside CI (row B2).
@@ -245,7 +245,7 @@ The findings are listed in the table below.
        conduct. The tool predicts cal_error at every point with CBUS at the floor that keeps M3A
        saturated, and the comparator sizing holds CBUS at that floor on SKY130. Node S rests at
        the inverter trip point and misses the floor of M3R on both kits (row C1), so the
-       calibration path adds 20.1 nA (SKY130) and 2.5 nA (the regulated SG13G2 cell) to the
+       calibration path adds 20.1 nA (SKY130) and 2.6 nA (the regulated SG13G2 cell) to the
        offset budget. The COUT
        sign row and the cal_error row of the segment are pending.
    * - R14. A shorter settling time T cannot be bought with more follower bias, which lifts CBUS and
@@ -353,8 +353,9 @@ The findings are listed in the table below.
    * - R26. The VSA source of the first sizes had fewer units than the tool's own rule, and the
        bias of the line draws about 82 uA, 8 % of full scale.
      - low
-     - The tool writes MPS as whole units of the bias mirror for 81 booster currents, and the
-       stretch power row counts the current.
+     - The tool writes MPS as whole units of the bias mirror for 81 booster currents (61 units of a
+       12-unit mirror; a division of whole numbers had given 60 until a case of test_booster held
+       it), and the stretch power row counts the current.
      - The committed sizes, and the power row of the SG13G2 segment, which comes with the segment.
    * - G1. The tables read a wide follower far off in weak inversion. MSF of the first sizes was
        one device of 58.17/4 um, and at its bias ngspice gave it 2.27 uA where the 5 um tables
@@ -362,19 +363,19 @@ The findings are listed in the table below.
      - medium
      - MSF is drawn in units near the 5 um of the tables, as M1 and M2 are, and MN takes that
        width.
-     - The compliance edges of ``cellsizer prove sg13g2`` within 8 mV and V1 against the reference
-       unit within 1.2 mV of the tool at tt and sf, 125 C.
+     - The compliance edges of ``cellsizer prove sg13g2`` within 8 mV, and V1 against the reference
+       unit within 1.2 mV of the tool at tt and 0.5 mV at sf, 125 C.
    * - G2. MA and the VSA source cannot both keep 50 mV above saturation. VSA is V1 plus VSG of
        MA, and the fast PMOS corner at -40 C lowers it below G2 plus the saturation voltage of MA
        while the slow PMOS corner at 125 C lifts it toward VDD less that of MPS. At every length
        of M2 one of the two keeps less than 50 mV.
      - medium
      - None in this release. The search asks both for saturation, and the budget lists the
-       margins (32 mV for MA at sf, -40 C, 1.08 V, 3 mV for MPS at ss, 125 C, 1.08 V).
+       margins (33 mV for MA at sf, -40 C, 1.08 V, 0.6 mV for MPS at ss, 125 C, 1.08 V).
      - The budget lines of ``cellsizer size sg13g2`` and plan:size:unit.
-   * - G3. V1 of a cell spans 9.5 mV over the points of its row. X of the replica follows G2 with
-       another temperature coefficient, 42 mV above G2 at ss, -40 C and 65 mV below it at sf,
-       125 C in ngspice, and V1 moves about 0.09 mV for each mV, so V1 lies +3.9 and -5.6 mV from
+   * - G3. V1 of a cell spans 9.4 mV over the points of its row. X of the replica follows G2 with
+       another temperature coefficient, 43 mV above G2 at ss, -40 C and 63 mV below it at sf,
+       125 C in ngspice, and V1 moves about 0.09 mV for each mV, so V1 lies +4.1 and -5.4 mV from
        the reference unit there. The tool places X within 6 mV of ngspice, but reads V1 of the
        reference unit, and with it G2, 5 to 26 mV low, because the VCAS diode is 0.94 um wide,
        below the width of the tables.
@@ -389,7 +390,7 @@ The findings are listed in the table below.
        within a threshold voltage of VDD. Node S rests at the trip point of the inverter, which
        moves with the corners unlike the floor: at sf, -40 C and 1.98 V it lies 0.35 V below the
        floor on SKY130, and the path error reaches 20.1 nA against the 10 nA offset budget
-       (15.7 nA on the plain SG13G2 cell and 2.5 nA on the regulated one, which also misses the
+       (15.7 nA on the plain SG13G2 cell and 2.6 nA on the regulated one, which also misses the
        floor of M3A by 0.19 V).
      - high
      - None in this release. A gate voltage of M3A and M3R below VDD, or a node S held by a bias
@@ -438,7 +439,7 @@ The findings are listed in the table below.
        at the other 19 points (sign-off run in CI on commit 23bf716).
      - medium
      - None in this release. The comparator sizing counted 23.1 nA of systematic offset on SG13G2
-       with the plain cell and counts 9.85 nA with the regulated cell, against 10 nA (row C1), but
+       with the plain cell and counts 9.998 nA with the regulated cell, against 10 nA (row C1), but
        the testbench figure of the comparator alone is not moved by the cell.
      - The SG13G2 row offset_sys, binding, held in signoff/pending with its figure for the
        schematic until the sizing meets it, and plan:size:comparator.

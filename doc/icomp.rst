@@ -159,16 +159,16 @@ Term                       SKY130                             SG13G2
 =========================  =================================  =================================
 Mirror error               5.9 nA (sf, -40 C, 1.98 V)         6.9 nA (ff, 125 C, 1.32 V)
 Follower leakage           0.0001 nA (sf, 125 C, 1.62 V)      0.51 nA (ff, 125 C, 1.08 V)
-Calibration path           20.1 nA (sf, -40 C, 1.98 V)        2.5 nA (ff, 125 C, 1.32 V)
-Sum, against 10 nA         26.1 nA                            9.85 nA
+Calibration path           20.1 nA (sf, -40 C, 1.98 V)        2.6 nA (ff, 125 C, 1.32 V)
+Sum, against 10 nA         26.1 nA                            10.0 nA (9.998 nA)
 =========================  =================================  =================================
 
 The calibration path dominates on SKY130. Node S rests at the trip point of the inverter, which
 lies below the edge of saturation of M3R at most points, while CBUS meets that of M3A at most
 points on SKY130. The SKY130 budget is not met, and signoff/pending holds it in
-plan:size:comparator. On SG13G2 the calibration path counts 2.5 nA since the cell is regulated
+plan:size:comparator. On SG13G2 the calibration path counts 2.6 nA since the cell is regulated
 ("Sizing tool, SKY130 and SG13G2", section 3.6), where the plain cell gave 15.7 nA, and the sum
-of 9.85 nA meets the budget in the tool.
+of 9.998 nA meets the budget in the tool by 2 pA.
 
 The row offset_sys of the project holds offset_na of the offset testbench without mismatch within
 the 10 nA budget at every corner, at both supply extremes and at -40 C and 125 C (20 points). The

@@ -747,7 +747,7 @@ M2          5.02/0.50 x 6          the shortest length that keeps every line of 
 MA          0.63/2.00              VSA centred between MA and MPS saturated
 MN          5.00/4.00              fixed rule, the width of the tables
 MSF         5.73/4.00 x 2          X nearest G2 over the points, in units near 5 um
-MPS         5.01/0.70 x 60         81 booster currents from the bias mirror
+MPS         5.01/0.70 x 61         81 booster currents from the bias mirror
 MCX, MCV    5.00/4.00 x 49, x 87   10 pF and 20 pF
 ==========  =====================  ==========================================================
 
@@ -757,24 +757,24 @@ signoff/pending (plan:size:unit).
 ==============================================  ==========  ========  =========  =========================
 Line                                            Value       Limit     Margin     Worst point
 ==============================================  ==========  ========  =========  =========================
-Least rout over vout_lo to VDD                  14.61 MOhm  10 MOhm   +4.61      ff, 125 C, 1.08 V, 0.50 V
+Least rout over vout_lo to VDD                  14.64 MOhm  10 MOhm   +4.64      ff, 125 C, 1.08 V, 0.50 V
 Rout of the plain cascode, same devices         2.19 MOhm   --        --         sf, 125 C, 1.32 V, 0.50 V
-MA VSD above its saturation voltage             32 mV       50 mV     -18 mV     sf, -40 C, 1.08 V
-VSA source VSD above its saturation voltage     3 mV        50 mV     -47 mV     ss, 125 C, 1.08 V
-V1 against the reference unit, row points       8.01 mV     5 mV      -3.01 mV   ss, -40 C, 1.08 V
-V1 against the reference unit, every point      9.53 mV     --        --         sf, -40 C, 1.32 V
+MA VSD above its saturation voltage             33 mV       50 mV     -17 mV     sf, -40 C, 1.08 V
+VSA source VSD above its saturation voltage     0.6 mV      50 mV     -49 mV     ss, 125 C, 1.08 V
+V1 against the reference unit, row points       8.11 mV     5 mV      -3.11 mV   ss, -40 C, 1.08 V
+V1 against the reference unit, every point      9.70 mV     --        --         sf, -40 C, 1.32 V
 Booster loop phase margin                       94.3 deg    45 deg    +49.3      fs, -40 C, 1.08 V
 VBA loop phase margin                           88.8 deg    45 deg    +43.8      fs, -40 C, 1.32 V
-X against G2                                    -73 mV      --        --         ss, 125 C, 1.08 V
-V1 spread from MA and MN, as sigma/I            0.213 %     --        --         tt, 27 C
-cal_error, CBUS at its floor                    3.10 nA     8 nA      +4.90 nA   ff, 125 C, 1.32 V
-VDS of M1 above vdsat, output at vout_lo        2 mV        50 mV     -48 mV     ff, 125 C, 1.08 V
+X against G2                                    -71 mV      --        --         ss, 125 C, 1.08 V
+V1 spread from MA and MN, as sigma/I            0.215 %     --        --         tt, 27 C
+cal_error, CBUS at its floor                    3.28 nA     8 nA      +4.72 nA   ff, 125 C, 1.32 V
+VDS of M1 above vdsat, output at vout_lo        3 mV        50 mV     -47 mV     ff, 125 C, 1.08 V
 ==============================================  ==========  ========  =========  =========================
 
-The predicted compliance edge is 0.313 V at tt, 27 C and 1.20 V, 0.281 V at ss, -40 C and 1.08 V,
+The predicted compliance edge is 0.314 V at tt, 27 C and 1.20 V, 0.281 V at ss, -40 C and 1.08 V,
 and 0.359 V at sf, 125 C and 1.08 V, each below vout_lo. The reference cascode stays 0.17 V below
 its saturation voltage (ff, 125 C, 1.08 V), as in the plain cell. The systematic offset of the
-comparator falls from 23.1 to 9.85 nA, because the cell's calibration path error falls with its
+comparator falls from 23.1 to 10.0 nA (9.998 nA, within the budget by 2 pA), because the cell's calibration path error falls with its
 output conductance. The bias of the VSA line draws 81 booster currents and the 2 uA of MNB, about
 8 % of full scale.
 
@@ -792,22 +792,22 @@ predictions, with the code of this release.
 ===============================================  ===========================================
 Comparison                                       SG13G2, regulated cell
 ===============================================  ===========================================
-rout, 20 points                                  ratio 0.826 to 1.064, all pass
-Least simulated rout                             16.72 MOhm (ff, 125 C, 1.32 V, 0.50 V)
-Compliance edge, tt, 27 C, 1.20 V                0.313 / 0.318 V, -4.2 mV
+rout, 20 points                                  ratio 0.827 to 1.063, all pass
+Least simulated rout                             16.73 MOhm (ff, 125 C, 1.32 V, 0.50 V)
+Compliance edge, tt, 27 C, 1.20 V                0.314 / 0.318 V, -4.2 mV
 Compliance edge, ss, -40 C, 1.08 V               0.281 / 0.286 V, -5.3 mV
 Compliance edge, sf, 125 C, 1.08 V               0.359 / 0.352 V, +7.4 mV
-cal_error at its worst point                     +3.10 / +2.05 nA (ff, 125 C, 1.32 V)
-V1 against the reference unit, tt, ss, sf        -1.24, +3.93, -5.56 mV, the last a miss
+cal_error at its worst point                     +3.28 / +2.05 nA (ff, 125 C, 1.32 V)
+V1 against the reference unit, tt, ss, sf        -1.11, +4.06, -5.37 mV, the last a miss
 Overshoot of G2 after the output step            0.000 at the three points
-Overshoot of VBA after the kick into X           0.064, 0.076, 0.000
+Overshoot of VBA after the kick into X           0.067, 0.077, 0.000
 sigma/I of M1                                    0.797 / 0.752 %, ratio 1.059
 ===============================================  ===========================================
 
-The tool reads V1 against the reference unit as -0.08, +8.01 and -5.15 mV at the same points. X
-of the replica follows G2 of the cells with another temperature coefficient, in ngspice 42 mV
-above G2 at ss, -40 C and 65 mV below it at sf, 125 C, and each millivolt of the difference moves V1
-by about 0.09 mV, so the span over the row's points is 9.5 mV. The tool places X within 6 mV of
+The tool reads V1 against the reference unit as +0.06, +8.11 and -4.93 mV at the same points. X
+of the replica follows G2 of the cells with another temperature coefficient, in ngspice 43 mV
+above G2 at ss, -40 C and 63 mV below it at sf, 125 C, and each millivolt of the difference moves V1
+by about 0.09 mV, so the span over the row's points is 9.4 mV. The tool places X within 6 mV of
 ngspice at the three points, but reads V1 of the reference unit 16, 26 and 5 mV low there (tt, ss,
 sf), because the VCAS diode of 0.94/0.50 um lies below the width of the tables, and G2 with it.
 MSF is therefore sized against a G2 that is too low at -40 C, and the 5 mV band leaves no room for
@@ -858,11 +858,13 @@ file, writes other values into it, reads it again and wants the new values; keye
 serial number it fails.
 
 With the regulated SG13G2 cell of section 3.6, ``cellsizer size sg13g2 targets/sg13g2.tcl -best 1
--out sizes`` took 338 s of wall time on one core of its own, with other runs on the machine. A
+-out sizes`` took 316 s of wall time on one core of its own, in the run that wrote the committed
+sizes. A
 solve of the regulated cell takes 4 to 7 ms with the Newton steps in three nodes, against 100 to
 220 ms for the nested solve, which is kept for steps that do not converge, and the bias with its two
 lines about 0.1 s a point.
-The unit-cell proof of SG13G2 took 98 s, its decks holding the booster bias as instances with m.
+``cellsizer prove sg13g2`` took 77 s on the committed sizes, its decks holding the booster bias as
+instances with m.
 
 To judge the same candidates by simulation, ngspice would need the operating points of the bias and
 the cell at every point for each density of M1, and the sweeps for each complete candidate. Timed
@@ -990,7 +992,7 @@ CBUS above vout_lo                                 0.273 V (sf, -40 C, 1.62 V)  
 CBUS above the edge of saturation of M3A           -0.049 V (sf, 125 C, 1.62 V)   -0.191 V (fs, 125 C, 1.08 V)
 M7 and M5 above their saturation voltages          0.194 V (fs, 125 C, 1.98 V)    0.017 V (ff, 125 C, 1.32 V)
 Node S above the edge of saturation of M3R         -0.353 V (sf, -40 C, 1.98 V)   -0.204 V (fs, 125 C, 1.32 V)
-Systematic offset, three terms                     26.1 nA                        9.85 nA
+Systematic offset, three terms                     26.1 nA                        10.0 nA
 Offset sigma of the mirror                         151.8 nA                       127.9 nA
 Decision time estimate                             29.2 ns (ss, -40 C, 1.62 V)    5.4 ns (ff, 125 C, 1.32 V)
 Recovery after a cell change                       1819 ns (sf, -40 C, 1.62 V)    23.4 ns (ss, 125 C, 1.32 V)

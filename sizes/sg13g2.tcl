@@ -48,7 +48,7 @@ dict set sizes bias  MSF   {nmos    5.73   4.00  1   2}
 dict set sizes bias  MNB   {nmos    5.00   4.00  1   2}
 dict set sizes bias  MAK   {pmos    0.63   2.00  1   16}
 dict set sizes bias  MGK   {nmos    5.00   4.00  1   16}
-dict set sizes bias  MPS   {pmos    5.01   0.70  1   60}
+dict set sizes bias  MPS   {pmos    5.01   0.70  1   61}
 dict set sizes bias  MCX   {nmos    5.00   4.00  1   49}
 dict set sizes bias  MCV   {nmos    5.00   4.00  1   87}
 

@@ -231,3 +231,25 @@ test::case "regulated cell: node currents and the output resistance by hand" {
         error "regulated over plain is [format %.2f $ratio], not near 1 + gain [format %.2f [expr {1 + $gain}]]"
     }
 }
+
+# ---------------------------------------------------------------- VSA source
+
+# (64 boosters + the replica + 16 follower units) x 1 uA over 16 uA is
+# 81/16 = 5.0625, given in whole numbers as a targets file gives them, and
+# twelve mirror units then need 60.75, so 61 units.
+test::case "VSA source: 81 booster currents over the reference, 61 units of a 12-unit mirror" {
+    set ratio [cellsizer::size::source_ratio [dict create booster_current 1 reference 16]]
+    test::near ratio $ratio 5.0625 1e-12
+    set cell [dict create \
+        m1   [dict create type nmos w 24.2 l 2.49] \
+        m2   [dict create type nmos w 30.1 l 0.5] \
+        m4   [dict create type nmos w 24.8 l 0.13] \
+        m3a  [dict create type nmos w 24.8 l 0.13] \
+        mcas [dict create type nmos w 0.94 l 0.5] \
+        mp   [dict create type pmos w 60.12 l 0.7] \
+        mps  [dict create type pmos w [expr {60.12 * $ratio}] l 0.7] mps_ratio $ratio]
+    set split [cellsizer::size::split_cell $cell 5.0]
+    test::near "mirror units" [dict get $split mp m] 12 0
+    test::near "source units" [dict get $split mps m] 61 0
+    test::near "source unit width" [expr {[dict get $split mps w] / 61}] [expr {[dict get $split mp w] / 12}] 1e-9
+}

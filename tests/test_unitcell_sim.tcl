@@ -106,11 +106,11 @@ foreach name {sky130 sg13g2} {
 
 # V1 of a regulated cell against the reference unit, and the ringing of its
 # booster loop after an output step and of VBA after a kick into X, at the
-# points of the compliance edge. V1 of the SG13G2 cell spans -5.6 mV (sf,
-# 125 C, 1.08 V) to +3.9 mV (ss, -40 C, 1.08 V) in ngspice, because X of the
+# points of the compliance edge. V1 of the SG13G2 cell spans -5.4 mV (sf,
+# 125 C, 1.08 V) to +4.1 mV (ss, -40 C, 1.08 V) in ngspice, because X of the
 # replica follows G2 of the cells with another temperature coefficient.
 test::miss "unit cell: sg13g2 v1 of the booster in ngspice" \
-    "V1 of a cell lies 5.56 mV below the reference unit at sf, 125 C, 1.08 V, against 5 mV, open item plan:size:unit"
+    "V1 of a cell lies 5.37 mV below the reference unit at sf, 125 C, 1.08 V, against 5 mV, open item plan:size:unit"
 foreach kind {v1 ring held} {
     test::case "unit cell: sg13g2 $kind of the booster in ngspice" [string map [list @Q $kind] {
         set run [unit_test::runs sg13g2]

@@ -30,7 +30,7 @@ xmc1b pd vbn 0 0 sg13_lv_nmos w=6.05u l=2.49u ng=1 m=2
 xmp1 pd pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
 xmp2 vcas pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=12
 xmcas vcas vcas 0 0 sg13_lv_nmos w=0.94u l=0.5u ng=1
-xmps vsa pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=60
+xmps vsa pd vdd vdd sg13_lv_pmos w=5.01u l=0.7u ng=1 m=61
 xmak vk r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1 m=16
 xmgk vk vk 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=16
 xmar x r1 vsa vsa sg13_lv_pmos w=0.63u l=2u ng=1
