@@ -40,30 +40,13 @@ vcrst  crst   0      pwl(0 {vdd} {1.1u+tsettle} {vdd} {1.101u+tsettle} 0 {1.7u+t
 itrim  xdut.cbus 0   pwl(0 0 1.05u 0 1.051u {itrim} {1.85u+tsettle} {itrim}
 +                        {1.851u+tsettle} {-itrim})
 
-* time grid of the first 100 ns of each window, which loads nothing
-vgrid  grid   0      pwl(0 0
-+ {1.1005u+tsettle} 0 {1.1005u+tsettle+5n} 1m {1.1005u+tsettle+10n} 0m {1.1005u+tsettle+15n} 1m
-+ {1.1005u+tsettle+20n} 0m {1.1005u+tsettle+25n} 1m {1.1005u+tsettle+30n} 0m
-+ {1.1005u+tsettle+35n} 1m {1.1005u+tsettle+40n} 0m {1.1005u+tsettle+45n} 1m
-+ {1.1005u+tsettle+50n} 0m {1.1005u+tsettle+55n} 1m {1.1005u+tsettle+60n} 0m
-+ {1.1005u+tsettle+65n} 1m {1.1005u+tsettle+70n} 0m {1.1005u+tsettle+75n} 1m
-+ {1.1005u+tsettle+80n} 0m {1.1005u+tsettle+85n} 1m {1.1005u+tsettle+90n} 0m
-+ {1.1005u+tsettle+95n} 1m {1.1005u+tsettle+100n} 0m
-+ {1.9005u+2*tsettle} 0 {1.9005u+2*tsettle+5n} 1m {1.9005u+2*tsettle+10n} 0m
-+ {1.9005u+2*tsettle+15n} 1m {1.9005u+2*tsettle+20n} 0m {1.9005u+2*tsettle+25n} 1m
-+ {1.9005u+2*tsettle+30n} 0m {1.9005u+2*tsettle+35n} 1m {1.9005u+2*tsettle+40n} 0m
-+ {1.9005u+2*tsettle+45n} 1m {1.9005u+2*tsettle+50n} 0m {1.9005u+2*tsettle+55n} 1m
-+ {1.9005u+2*tsettle+60n} 0m {1.9005u+2*tsettle+65n} 1m {1.9005u+2*tsettle+70n} 0m
-+ {1.9005u+2*tsettle+75n} 1m {1.9005u+2*tsettle+80n} 0m {1.9005u+2*tsettle+85n} 1m
-+ {1.9005u+2*tsettle+90n} 0m {1.9005u+2*tsettle+95n} 1m {1.9005u+2*tsettle+100n} 0m)
-
 * read back by the control block
 vtset  tset   0      {tsettle}
 
 xdut   vdd    0      iref   d5     d4     d3     d2     d1     d0     clk    cal    crst
 +      cout   outp   outn   seg6
 
-.tran 10n {2.5u + 2 * tsettle} 0 20n
+.tran 1n {2.5u + 2 * tsettle} 0 1n
 
 .control
 

@@ -8,7 +8,6 @@
 vdd    vdd    0      {vdd}
 ibias  vdd    ibias  4u
 vcen   cen    0      {(vout_lo + vdd) / 2}
-cbus   cbus   0      0.5p
 
 * settling time, read back by the control block
 vtset  tset   0      {tsettle}

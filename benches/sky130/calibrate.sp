@@ -6,9 +6,9 @@ seg6 calibration path, SKY130
 * tsettle, the settling time T that the tool states
 .include $ROOT/build/benches/sky130/cells.spice
 
-* A truncation tolerance of 20 lets the solver take steps of tens of ns
-* while CBUS recovers, and the bench places a grid of 5 ns in each window.
-.option klu method=gear rshunt=1e12 trtol=20
+* Steps of at most 1 ns and the default truncation tolerance resolve a
+* ringing of CBUS up to tens of MHz, which larger steps damp away.
+.option klu method=gear rshunt=1e12
 
 * ---------------------------------------------------------------- currents
 * The current of cell 0 is read at its cascode M2. Both other switches of
