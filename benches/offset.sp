@@ -17,7 +17,6 @@ ibias  vdd    ibias  4u
 * cell current into CBUS, reference current out of S
 icbus  cbus   0      pwl(0 {16u-dspan/2} {tramp} {16u+dspan/2} {2*tramp} {16u-dspan/2})
 iref   cref   0      pwl(0 {16u+dspan/2} {tramp} {16u-dspan/2} {2*tramp} {16u+dspan/2})
-cbus   cbus   0      0.5p
 
 * reset released
 vcrst  crst   0      0

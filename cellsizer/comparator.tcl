@@ -18,11 +18,12 @@ namespace eval cellsizer::comparator {
     variable difference  0.032      ;# uA, input step of the decide rows
     variable accuracy    0.01       ;# V, ranks closer than this are equal
     variable inverter_w  8.0        ;# um, widest PMOS of the inverter
+    variable plate_sides {4 30}     ;# um, least and largest side of CF
+    variable scan_steps  100        ;# frequency steps a decade of the loop scan
 
-    # Gate area of a mirror side, in um2. The follower loop through the
-    # mirror gate is not modelled. A side of 122/2 um rang after the second
-    # reset at ss, -40 C, 1.62 V on SKY130 (S from 0.2 to 1.5 V), as did
-    # 88/2 um, while the 64/2 um of the first comparator settled.
+    # Gate area of a mirror side, in um2, that of the first comparator. The
+    # follower loop and its capacitor were held against ngspice on the
+    # segment at this area only.
     variable mirror_area 128.0
     variable cache       [dict create]
 }
@@ -549,11 +550,13 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
             lappend kept $entry
         }
     }
+    set chosen {}
     if {[llength $kept]} {
         set least [dict get [cellsizer::unitcell::least $kept offset] offset]
         foreach entry $kept {
             if {[dict get $entry offset] <= $least + 1.0} {
-                return [dict create design [dict get $entry design] tried $tried]
+                set chosen $entry
+                break
             }
         }
     }
@@ -561,12 +564,22 @@ proc cellsizer::comparator::size {kit targets constants floors where cell} {
     # Ranks closer than the tables' own accuracy (CBUS reads within about
     # 10 mV of ngspice) are taken as equal. Among those the order of the
     # search decides: the smallest mirror, then the largest follower bias.
-    set top [dict get [cellsizer::unitcell::greatest $finished rank] rank]
-    foreach entry $finished {
-        if {[dict get $entry rank] >= $top - $accuracy} {
-            return [dict create design [dict get $entry design] tried $tried]
+    if {$chosen eq {}} {
+        set top [dict get [cellsizer::unitcell::greatest $finished rank] rank]
+        foreach entry $finished {
+            if {[dict get $entry rank] >= $top - $accuracy} {
+                set chosen $entry
+                break
+            }
         }
     }
+
+    # CF leaves every bound and offset term alone, so it is sized last.
+    set design [dict get $chosen design]
+    if {[dict get $design structure] eq "follower"} {
+        dict set design cf [compensate $kit $targets $design $points [expr {64 * [bus_load $cell]}]]
+    }
+    return [dict create design $design tried $tried]
 }
 
 # The VCASP diode, the inverter of node S and the diode again with node S
@@ -661,15 +674,16 @@ proc cellsizer::comparator::finish {kit points bounds design current margin cell
 
 # Devices of the sizes file in the order of the schematic
 proc cellsizer::comparator::entries {design} {
-    set names {MB mb MT mt MC mc MD md MF mf M7 m7 M8 m7 M5 m5 M6 m5 M1 m1 M2 m2 M3 m3 M4 m4
-               MRN mrn MRP mrp MIN min MIP mip MO1N mo1n MO1P mo1p MO2N mo2n MO2P mo2p
+    set names {MB mb MT mt MC mc MD md MF mf CF cf M7 m7 M8 m7 M5 m5 M6 m5 M1 m1 M2 m2 M3 m3
+               M4 m4 MRN mrn MRP mrp MIN min MIP mip MO1N mo1n MO1P mo1p MO2N mo2n MO2P mo2p
                MO3N mo3n MO3P mo3p}
     variable finger_w
     set result {}
     foreach {name key} $names {
         if {[dict exists $design $key]} {
             set device [dict get $design $key]
-            if {[dict get $device nf] == 1 && [dict get $device w] > $finger_w} {
+            if {[dict get $device type] in {nmos pmos} && [dict get $device nf] == 1 &&
+                    [dict get $device w] > $finger_w} {
                 dict set device nf [expr {int(ceil([dict get $device w] / $finger_w))}]
             }
             lappend result $name $device
@@ -851,18 +865,20 @@ proc cellsizer::comparator::outputs {point design want load} {
 }
 
 # Recovery of CBUS after a cell change in ns. During the empty 100 ns CBUS
-# rises towards VDD and the mirror gate follows it, and the new cell then
-# pulls CBUS down while the gate comes back. The follower input lowers the
-# gate with the follower bias alone, from VDD less the VGS of MF to its
-# place at the unit current. The diode input lowers CBUS with the cell
-# current, from the VSG that its own current holds at the end of the gap,
-# about n UT C / gap in subthreshold.
+# rises towards VDD and the mirror gate follows it. With the follower input
+# the new cell pulls CBUS down at once, and CF pulls the gate down with it,
+# but the charge of the gate must still leave through the follower bias:
+# CF carries none of it, because CBUS ends one VGS of MF above the gate, as
+# it started. The recovery is that charge, the gate capacitance of both
+# mirror sides integrated from the gate's place at the unit current up to
+# VDD less the VGS of MF, over the current that MT copies. The diode input
+# lowers CBUS with the cell current, from the VSG that its own current
+# holds at the end of the gap, about n UT C / gap in subthreshold.
 proc cellsizer::comparator::recovery {point design op bus} {
     variable gap
     set vdd [dict get $point vdd]
     set m7 [dict get $design m7]
     set vsg [dict get $op vsg]
-    set gates [expr {2.0 * [capacitance $point $m7 cgg $vsg [dict get $op vsd7] 0]}]
     if {[dict get $design structure] eq "follower"} {
         set mf [dict get $design mf]
         set bias [dict get $design follower]
@@ -870,14 +886,204 @@ proc cellsizer::comparator::recovery {point design op bus} {
         for {set pass 0} {$pass < 4} {incr pass} {
             set ng [expr {$vdd - [gate $point $mf $bias [expr {$vdd - $ng}] $ng]}]
         }
-        set load [expr {$gates + [capacitance $point $mf cgg 0 [expr {$vdd - $ng}] $ng]}]
-        return [expr {$load * ($ng - [dict get $op ng]) / $bias}]
+        return [expr {[gate_charge $point $design $op $ng] \
+            / [follower_bias $point $design [dict get $op ng]]}]
     }
+    set gates [expr {2.0 * [capacitance $point $m7 cgg $vsg [dict get $op vsd7] 0]}]
     set load [expr {$gates + $bus + [capacitance $point [dict get $design m5] cdd \
         [expr {[dict get $op d] - [dict get $op vcasp]}] [dict get $op vsd5] [dict get $op vsd7]]}]
     set empty [expr {0.04 * $load / $gap}]
     set low [gate $point $m7 [expr {max($empty, 1e-4)}] [dict get $op vsd7]]
     return [expr {$load * ($vsg - $low) / [dict get $op current]}]
+}
+
+# Current in uA that MT copies from the diode MB with its drain at vd. MT
+# may be longer than the tables, and is then read at their longest length
+# and scaled by the ratio of the lengths, as a long channel would be. At tt,
+# 27 C and 1.8 V this reads 0.57 uA for the 2/16 um copy of 4 uA, against
+# 0.62 uA in ngspice and 0.5 uA by the ratio of W/L.
+proc cellsizer::comparator::follower_bias {point design vd} {
+    set mb [dict get $design mb]
+    set mt [dict get $design mt]
+    set bias [dict get $design bias]
+    set vgs [gate $point $mb $bias 1.0]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set vgs [gate $point $mb $bias $vgs]
+    }
+    set longest [lindex [dict get [cellsizer::unitcell::table $point nmos] l] end]
+    if {[dict get $mt l] <= $longest} {
+        return [value $point $mt id $vgs $vd 0]
+    }
+    set probe [dict merge $mt [dict create l $longest]]
+    return [expr {[value $point $probe id $vgs $vd 0] * $longest / [dict get $mt l]}]
+}
+
+# Charge in fC that the mirror gate gives up from a high gate voltage down
+# to its place at the unit current: the gates of both sides at the VSD of
+# the operating point, by the trapezoid rule in steps of at most 10 mV
+proc cellsizer::comparator::gate_charge {point design op high} {
+    set vdd [dict get $point vdd]
+    set m7 [dict get $design m7]
+    set low [dict get $op ng]
+    if {$high <= $low} {
+        return 0.0
+    }
+    set steps [expr {max(1, int(ceil(($high - $low) / 0.01)))}]
+    set width [expr {($high - $low) / $steps}]
+    set charge 0.0
+    for {set index 0} {$index <= $steps} {incr index} {
+        set gate [expr {$low + $index * $width}]
+        set weight [expr {$index == 0 || $index == $steps ? 0.5 : 1.0}]
+        set cgg [capacitance $point $m7 cgg [expr {$vdd - $gate}] [dict get $op vsd7] 0]
+        set charge [expr {$charge + $weight * 2.0 * $cgg * $width}]
+    }
+    return $charge
+}
+
+# ---------------------------------------------------------------- follower loop
+
+# Small-signal values of the follower loop at one point, in uS and fF. The
+# mirror gate VG carries the gates of both sides and is driven by MF at the
+# current that MT copies. MT itself is left out, because its long channel
+# adds a few fF and a conductance far below that of MF. CBUS carries the
+# drain of M5, the gate of MF and the bus of every cell's M3A drain. D7, the
+# source of M5, is a pole of its own.
+proc cellsizer::comparator::loop_values {point design op bus} {
+    set vdd  [dict get $point vdd]
+    set vsg  [dict get $op vsg]
+    set vsd7 [dict get $op vsd7]
+    set ng   [dict get $op ng]
+    set cbus [dict get $op cbus]
+    set d    [dict get $op d]
+    lassign [values $point [dict get $design m7] {gm gds cgg cdd} $vsg $vsd7 0] gm7 gds7 cgg7 cdd7
+    set mf [dict get $design mf]
+    set vgsf [gate $point $mf [follower_bias $point $design $ng] [expr {$vdd - $ng}] $ng]
+    lassign [values $point $mf {gm gmb gds cgg} $vgsf [expr {$vdd - $ng}] $ng] gmf gmbf gdsf cggf
+    lassign [values $point [dict get $design m5] {gm gmb gds cgg cdd} \
+        [expr {$d - [dict get $op vcasp]}] [expr {$d - $cbus}] [expr {$vdd - $d}]] gm5 gmb5 gds5 cgg5 cdd5
+    set g_d [expr {$gm5 + $gmb5 + $gds5}]
+    return [dict create gm7 $gm7 gmf $gmf \
+        g_gate [expr {$gmf + $gmbf + $gdsf}] c_gate [expr {2.0 * $cgg7}] \
+        g_bus [expr {$gds7 * $gds5 / $g_d}] c_bus [expr {$cdd5 + $cggf + $bus}] \
+        tau_d [expr {($cdd7 + $cgg5) / $g_d}]]
+}
+
+# Loop gain at the angular frequency omega (1e9 rad/s), broken at the gate
+# of MF, with CF in fF between CBUS and VG:
+#
+#     T = gmf (gm7 - s CF (1 + s tau_d)) /
+#         ((1 + s tau_d) ((g_gate + s Cg) (g_bus + s Cb) - s^2 CF^2) + s CF gm7)
+#
+# with Cg and Cb the node capacitances with CF added. Returns {re im}.
+proc cellsizer::comparator::loop_gain {loop cf omega} {
+    dict with loop {}
+    set s [list 0.0 $omega]
+    set d [complex add {1.0 0.0} [complex scale $s $tau_d]]
+    set cg [expr {$c_gate + $cf}]
+    set cb [expr {$c_bus + $cf}]
+    set num [complex scale [complex add [list $gm7 0.0] \
+        [complex scale [complex mul $s $d] [expr {-$cf}]]] $gmf]
+    set nodes [complex mul [complex add [list $g_gate 0.0] [complex scale $s $cg]] \
+        [complex add [list $g_bus 0.0] [complex scale $s $cb]]]
+    set nodes [complex add $nodes [complex scale [complex mul $s $s] [expr {-$cf * $cf}]]]
+    set den [complex add [complex mul $d $nodes] [complex scale $s [expr {$cf * $gm7}]]]
+    return [complex div $num $den]
+}
+
+# Phase margin in degrees and crossing in MHz of the follower loop with CF
+# in fF. The phase is followed up from 100 rad/s in small steps, so that it
+# unwraps past 180 degrees. A loop whose gain never reaches 1 has 180.
+proc cellsizer::comparator::loop_margin {loop cf} {
+    variable scan_steps
+    set pi [expr {acos(-1)}]
+    set omega 1e-7
+    set gain [loop_gain $loop $cf $omega]
+    set phase [complex arg $gain]
+    if {[complex abs $gain] <= 1.0} {
+        return [dict create margin 180.0 crossing 0.0 gain [complex abs $gain]]
+    }
+    set dc [complex abs $gain]
+    set factor [expr {10.0 ** (1.0 / $scan_steps)}]
+    while {$omega < 1e3} {
+        set next [expr {$omega * $factor}]
+        set value [loop_gain $loop $cf $next]
+        set turn [expr {[complex arg $value] - [complex arg $gain]}]
+        set turn [expr {$turn - 2.0 * $pi * round($turn / (2.0 * $pi))}]
+        if {[complex abs $value] <= 1.0} {
+            set above [expr {log([complex abs $gain])}]
+            set below [expr {log([complex abs $value])}]
+            set share [expr {$above / ($above - $below)}]
+            set phase [expr {$phase + $share * $turn}]
+            set crossing [expr {exp(log($omega) + $share * log($factor))}]
+            return [dict create margin [expr {180.0 + $phase * 180.0 / $pi}] \
+                crossing [expr {$crossing * 1e3 / (2.0 * $pi)}] gain $dc]
+        }
+        set phase [expr {$phase + $turn}]
+        set gain $value
+        set omega $next
+    }
+    error "the follower loop keeps a gain above 1 up to 160 GHz"
+}
+
+# Complex numbers as {re im}
+proc cellsizer::comparator::complex {operation a {b {}}} {
+    lassign $a ar ai
+    switch -- $operation {
+        add   { lassign $b br bi; return [list [expr {$ar + $br}] [expr {$ai + $bi}]] }
+        mul   { lassign $b br bi; return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]] }
+        scale { return [list [expr {$ar * $b}] [expr {$ai * $b}]] }
+        div   {
+            lassign $b br bi
+            set size [expr {$br * $br + $bi * $bi}]
+            return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+        }
+        abs   { return [expr {hypot($ar, $ai)}] }
+        arg   { return [expr {atan2($ai, $ar)}] }
+    }
+    error "no complex operation '$operation'"
+}
+
+# Capacitance in fF of a capacitor device of the kit
+proc cellsizer::comparator::plate {kit device} {
+    set part [cellsizer::kit::capacitor $kit]
+    if {[dict get $device type] ne [dict get $part type]} {
+        error "kit [dict get $kit name] has no capacitor '[dict get $device type]'"
+    }
+    set grow [dict get $part grow]
+    return [expr {[dict get $part density] * ([dict get $device w] + $grow) \
+        * ([dict get $device l] + $grow) * [dict get $device m]}]
+}
+
+# CF of a follower input: the smallest square plate of the ladder that gives
+# the follower loop its phase margin at every point, or the largest plate
+# where none does. The loop values are taken once a point.
+proc cellsizer::comparator::compensate {kit targets design points bus} {
+    set current [dict get $targets unit_current]
+    set loops {}
+    foreach point $points {
+        lappend loops [loop_values $point $design [operate $point $design $current] $bus]
+    }
+    return [plate_for $kit $loops [dict get $targets follower_margin]]
+}
+
+proc cellsizer::comparator::plate_for {kit loops want} {
+    variable plate_sides
+    if {![llength $loops]} {
+        error "no loop to size CF for"
+    }
+    set type [dict get [cellsizer::kit::capacitor $kit] type]
+    lassign $plate_sides smallest largest
+    for {set side $smallest} {$side <= $largest} {incr side} {
+        set cf [device $type $side $side]
+        set least 180.0
+        foreach loop $loops {
+            set least [expr {min($least, [dict get [loop_margin $loop [plate $kit $cf]] margin])}]
+        }
+        if {$least >= $want} {
+            break
+        }
+    }
+    return $cf
 }
 
 # ---------------------------------------------------------------- budget
@@ -910,7 +1116,11 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
         set positive [decision $point $design $op $difference $load]
         set negative [decision $point $design $op [expr {-$difference}] $load]
         set back [recovery $point $design $op $bus]
-        lappend entries [dict create point $point \
+        set loop [dict create margin 180.0 crossing 0.0]
+        if {[dict exists $design cf]} {
+            set loop [loop_margin [loop_values $point $design $op $bus] [plate $kit [dict get $design cf]]]
+        }
+        lappend entries [dict create point $point loop [dict get $loop margin] \
             cbus_low [expr {$cbus - $vout_lo}] cbus_floor [expr {$cbus - $floor}] \
             room7 [dict get $op room7] room5 [dict get $op room5] \
             stack [expr {[dict get $op room7] + [dict get $op room5]}] \
@@ -931,6 +1141,10 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
         lappend rows [list decide_pos {*}$where $positive ns -]
         lappend rows [list decide_neg {*}$where $negative ns -]
         lappend rows [list recover {*}$where $back ns -]
+        if {[dict exists $design cf]} {
+            lappend rows [list loop_margin {*}$where [dict get $loop margin] deg -]
+            lappend rows [list loop_crossing {*}$where [dict get $loop crossing] MHz -]
+        }
     }
 
     set lines {}
@@ -980,6 +1194,12 @@ proc cellsizer::comparator::budget {kit targets constants design cell floors whe
     set worst [cellsizer::unitcell::greatest $entries decide]
     lappend lines [cellsizer::size::measure "decision time estimate" [dict get $worst decide] ns \
         decide max [dict get $worst point]]
+
+    if {[dict exists $design cf]} {
+        set worst [cellsizer::unitcell::least $entries loop]
+        lappend lines [cellsizer::size::measure "phase margin of the follower loop" \
+            [dict get $worst loop] deg follower_margin min [dict get $worst point]]
+    }
 
     # T from the slowest recovery over every point
     set worst [cellsizer::unitcell::greatest $entries recover]

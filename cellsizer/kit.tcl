@@ -7,6 +7,7 @@ namespace eval cellsizer::kit {
     variable keys   {name folder limits supply temps corners models spiceinit mismatch devices grid xschem
                      xschem_units xschem_body segment}
     variable device_keys {model word polarity lmin wmin instance op columns}
+    variable capacitor_keys {type word model density grow}
     variable columns {gm gds gmb vth vdsat cgg cdd isub}
 }
 
@@ -23,6 +24,7 @@ proc cellsizer::kit::load {name} {
     variable folder
     variable keys
     variable device_keys
+    variable capacitor_keys
     variable columns
     if {$name ni [names]} {
         error "unknown kit '$name': the kits are [join [names] {, }]"
@@ -35,6 +37,13 @@ proc cellsizer::kit::load {name} {
     foreach key $keys {
         if {![dict exists $kit $key]} {
             error "$path: no '$key' given"
+        }
+    }
+    if {[dict exists $kit capacitor]} {
+        foreach key $capacitor_keys {
+            if {![dict exists $kit capacitor $key]} {
+                error "$path: the capacitor has no '$key'"
+            }
         }
     }
     dict for {type device} [dict get $kit devices] {
@@ -80,6 +89,25 @@ proc cellsizer::kit::device {kit type} {
             [join [dict keys [dict get $kit devices]] {, }]"
     }
     return [dict get $kit devices $type]
+}
+
+# The capacitor of the kit, a plate of W x L um grown by 'grow' on each side
+# at 'density' fF/um2
+proc cellsizer::kit::capacitor {kit} {
+    if {![dict exists $kit capacitor]} {
+        error "kit [dict get $kit name] has no capacitor"
+    }
+    return [dict get $kit capacitor]
+}
+
+# Every device type of the kit with its word and model, the capacitor too
+proc cellsizer::kit::parts {kit} {
+    set parts [dict get $kit devices]
+    if {[dict exists $kit capacitor]} {
+        set part [dict get $kit capacitor]
+        dict set parts [dict get $part type] $part
+    }
+    return $parts
 }
 
 proc cellsizer::kit::temp {kit temp} {
@@ -146,12 +174,17 @@ proc cellsizer::kit::write_file {path text} {
     close $handle
 }
 
-# One batch run of a deck on one thread, in a run folder emptied first
-proc cellsizer::kit::ngspice {kit folder deck} {
+# One batch run of a deck on one thread, in a run folder emptied first. The
+# start-up file takes the kit's lines and any given here.
+proc cellsizer::kit::ngspice {kit folder deck {init {}}} {
     file delete -force $folder
     file mkdir $folder
     write_file [file join $folder deck.sp] $deck
-    write_file [file join $folder .spiceinit] "set num_threads=1\n[spiceinit $kit]\n"
+    set start "set num_threads=1\n[spiceinit $kit]\n"
+    if {$init ne {}} {
+        append start $init \n
+    }
+    write_file [file join $folder .spiceinit] $start
 
     set home [pwd]
     cd $folder

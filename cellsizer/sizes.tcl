@@ -71,8 +71,8 @@ proc cellsizer::sizes::device {kit sizes section name} {
         error "the sizes hold no $section $name"
     }
     lassign [dict get $sizes $section $name] word w l nf m
-    foreach type [dict keys [dict get $kit devices]] {
-        if {[dict get $kit devices $type word] eq $word} {
+    dict for {type part} [cellsizer::kit::parts $kit] {
+        if {[dict get $part word] eq $word} {
             return [dict create type $type w [expr {$w * $m}] l $l]
         }
     }
@@ -137,7 +137,7 @@ proc cellsizer::sizes::split_sections {text} {
 
 # One entry, with the width of one of the device's m units
 proc cellsizer::sizes::entry {kit section name device} {
-    set word [dict get $kit devices [dict get $device type] word]
+    set word [dict get [cellsizer::kit::parts $kit] [dict get $device type] word]
     set m [expr {[dict exists $device m] ? [dict get $device m] : 1}]
     set nf [expr {[dict exists $device nf] ? [dict get $device nf] : 1}]
     return [format "dict set sizes %-5s %-5s {%-5s %6.2f  %5.2f  %-2d  %d}" $section $name $word \

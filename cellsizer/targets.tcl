@@ -24,6 +24,7 @@ namespace eval cellsizer::targets {
                    offset_sigma    nA     1      0       1e5
                    decide          ns     1      0       1e5
                    cout_load       fF     1      0       1e6
+                   follower_margin deg    1      0       90
                    booster_current uA     1      0       1e3
                    v1_match        mV     1      0       1e3
                    phase_margin    deg    1      0       90

@@ -98,6 +98,9 @@ proc cellsizer::xschem::schematic {kit sizes section path command} {
         regsub {(^|\s)name=\S+} $block "\\1name=$label" block
         foreach {key value} [list $wkey [number $w $unit] $lkey [number $l $unit] \
                 $nfkey [expr {int($nf)}] $mkey $units] {
+            if {$key eq {}} {
+                continue
+            }
             set pattern "(^|\\s)$key=\[^\\s\}\]*"
             if {![regexp -- $pattern $block]} {
                 error "$path: device $name has no $key"
@@ -231,10 +234,12 @@ proc cellsizer::xschem::size_value {path number value unit} {
     return $value
 }
 
-# The MOS devices of a netlist, cell by cell, with their sizes in um
+# The MOS devices and capacitors of a netlist, cell by cell, with their
+# sizes in um. A part without fingers counts one.
 proc cellsizer::xschem::netlist_devices {kit path} {
     set models {}
-    dict for {type device} [dict get $kit devices] {
+    set parts [cellsizer::kit::parts $kit]
+    dict for {type device} $parts {
         dict set models [dict get $device model] $type
     }
     set text [cellsizer::kit::read_file $path]
@@ -276,7 +281,7 @@ proc cellsizer::xschem::netlist_devices {kit path} {
             continue
         }
         if {![string match {[xm]*} $first]} {
-            error "$path:$number: no MOS or cell instance: $line"
+            error "$path:$number: no MOS, capacitor or cell instance: $line"
         }
 
         # the model is the last word before the parameters
@@ -288,31 +293,34 @@ proc cellsizer::xschem::netlist_devices {kit path} {
         if {![dict exists $models $model]} {
             error "$path:$number: unknown model '$model'"
         }
-        if {[llength $positional] != 6 || $cell eq {}} {
-            error "$path:$number: a MOS needs four nodes inside a .subckt: $line"
-        }
         set type [dict get $models $model]
+        set mos [dict exists $kit devices $type]
+        set nodes [expr {$mos ? 4 : 2}]
+        if {[llength $positional] != $nodes + 2 || $cell eq {}} {
+            error "$path:$number: [expr {$mos ? "a MOS needs four" : "a capacitor needs two"}] nodes\
+                inside a .subckt: $line"
+        }
         # every netlist names the instance multiplier m, whatever the symbol calls it
         lassign [dict get $kit xschem $type] symbol wkey lkey nfkey - unit
         set mkey m
         set values {}
-        foreach word [lrange $words 6 end] {
+        foreach word [lrange $words [llength $positional] end] {
             if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
                 error "$path:$number: '$word' is no parameter"
             }
             dict set values $key $value
         }
         foreach key [list $wkey $lkey $nfkey $mkey] {
-            if {![dict exists $values $key]} {
+            if {$key ne {} && ![dict exists $values $key]} {
                 error "$path:$number: [lindex $words 0] has no $key"
             }
         }
         set name [regsub {^[xX]} [lindex $words 0] {}]
         set member [regexp {^(.+)\[\d+\]$} $name -> name]
-        set word [dict get $kit devices $type word]
+        set word [dict get $parts $type word]
         set w  [size_value $path $number [dict get $values $wkey] $unit]
         set l  [size_value $path $number [dict get $values $lkey] $unit]
-        set nf [dict get $values $nfkey]
+        set nf [expr {$nfkey eq {} ? 1 : [dict get $values $nfkey]}]
         set m  [dict get $values $mkey]
         foreach value [list $nf $m] {
             if {![string is integer -strict $value] || $value < 1} {

@@ -169,29 +169,31 @@ The transfer, mismatch, calibrate and settling testbenches of the segment and th
 run --only faults`` on ``signoff/seg6_sky130_char.toml``, on eight cores of this machine with five
 runs at once. One run of each was then timed again from its run folder (``ngspice -b run.sp``,
 model loading included) while two to three other segment runs and the project's tests used other
-cores, so the figures below are upper bounds for a quiet core.
+cores, so the figures below are upper bounds for a quiet core. The calibrate run was timed on the
+tree of this release, with steps of at most 1 ns and a T of 1.3 us, while CACE ran on other cores,
+and the others on the comparator without CF.
 
 ===============  =====  ==============  ===========  ================================================
 Testbench        Runs   Seconds a run   CPU minutes  Point of the timed run
 ===============  =====  ==============  ===========  ================================================
 transfer         2      558             19           tt, with the run of the unit-width fault
 mismatch         40     43              29           tt, sample 1
-calibrate        30     136             68           ss, -40 C, 1.62 V
+calibrate        30     163             82           ss, -40 C, 1.62 V, steps of at most 1 ns
 settling         3      148             7            ss
-Total            75                     123
+Total            75                     137
 ===============  =====  ==============  ===========  ================================================
 
 The CPU minutes are the runs times the seconds of the timed run. The sign-off runs the calibrate
 testbench 30 times: the cal_error row names each corner at its own supply, and cal_pos and cal_neg
 name both supply extremes, so 8 of the 30 runs repeat a point under another name. The
-characterisation run itself took 24 minutes and 110 minutes of user CPU time for the four
-testbenches with five runs at once. ``signoff run --only faults`` runs every row of the
+characterisation run of the four testbenches on the comparator without CF took 24 minutes and
+110 minutes of user CPU time with five runs at once. ``signoff run --only faults`` runs every row of the
 configuration again on a clean copy before it runs the fault, and that run took 39 minutes and
 122 minutes of user CPU time with four runs at once on six cores, so ``make characterise`` takes
 about twice the time of its testbenches.
 
 The CI run of commit 49da9ab used 98.2 minutes of user CPU time in 55.4 minutes on two cores.
-With these runs added, two cores would need at least (98.2 + 123) / 2, or 111 minutes, even
+With these runs added, two cores would need at least (98.2 + 137) / 2, or 118 minutes, even
 with both busy throughout, against the limit of 60. The four testbenches and the fault therefore
 run outside CI (``make characterise``), their rows stay in signoff/pending, and the row
 plan:budget:characterise holds the gap until the plan's CPU table is revised. Each run of the
@@ -199,10 +201,12 @@ segment spends about 17 s loading the models of its 3884 MOS instances, and each
 about 25 ms of device evaluation, so the 75 runs cost at least 21 minutes of loading alone.
 
 Three options of ngspice were tried on these testbenches. A truncation tolerance of 20 (``.option
-trtol=20``) halved the time points of a calibrate run (6088 iterations and 683 points against 3113
-and 346) and moved its decisions by under 5 ns. It is used by all four testbenches, and on the
-transfer testbench it read a largest DNL of 8.8e-05 LSB at tt with periods of 0.2 us, against
-1.1e-05 LSB with the default tolerance and periods of 0.5 us. Device bypass (``.option bypass=1``)
+trtol=20``) halved the time points of a calibrate run of the comparator without CF (6088
+iterations and 683 points against 3113 and 346). It is used by the transfer, mismatch and settling
+testbenches, and on the transfer testbench it read a largest DNL of 8.8e-05 LSB at tt with periods
+of 0.2 us, against 1.1e-05 LSB with the default tolerance and periods of 0.5 us. The calibrate
+testbench takes the default tolerance and steps of at most 1 ns, which resolve a ringing of CBUS
+that the tolerance of 20 with steps of 20 ns damped away. Device bypass (``.option bypass=1``)
 cut the time of an iteration by about 30 %, but read cell currents of the transfer testbench up to
 1.1 uA off, so no testbench uses it. A shunt of 1 TOhm from every node (``.option rshunt``) took 10
 % off a calibrate run.

@@ -134,17 +134,18 @@ proofs and CACE together. The whole run takes 4.7 CPU minutes and is not run in 
 4. Results
 ==========
 
-The tables below come from the ``make cace`` run of section 3 on commit 23bf716. Each figure is
-the worst over the datasheet's conditions, with the point where it occurs. Sigma/I is taken at tt
-only.
+The tables below come from the ``make cace`` run of section 3 on commit 23bf716, but for the
+decision rows of both kits, which come from a ``make cace`` run on the tree of this release, with CF
+in the SKY130 comparator and no capacitor on CBUS in the testbench. Each figure is the worst over
+the datasheet's conditions, with the point where it occurs. Sigma/I is taken at tt only.
 
 SKY130:
 
 ==============  ===========  ========================  ==========  ======
 Result          Worst        At                        Limit       Status
 ==============  ===========  ========================  ==========  ======
-decide_pos_ns   40.25 ns     ss, -40 C, 1.62 V         500 ns      pass
-decide_neg_ns   39.75 ns     ss, -40 C, 1.62 V         500 ns      pass
+decide_pos_ns   39.75 ns     ss, -40 C, 1.62 V         500 ns      pass
+decide_neg_ns   39.25 ns     ss, -40 C, 1.62 V         500 ns      pass
 cbus_v          0.878 V      sf, -40 C, 1.62 V         0.70 V      pass
 rout_min        14.25 MOhm   ff, -40 C, 1.62 V         10 MOhm     pass
 edge_v          0.535 V      fs, -40 C, 1.62 V         0.70 V      pass
@@ -166,7 +167,7 @@ sigma_rel       0.840 %      tt, 27 C, 1.20 V          1.0 %       pass
 
 A decision time of 0 ns means that COUT was already on the correct side when the reset was
 released, as in the sign-off testbench. The decision times are those of the schematic netlist,
-and the extracted SKY130 comparator is slower (138.8 ns for decide_neg at ss, -40 C, 1.62 V in the
+and the extracted SKY130 comparator is slower (137.3 ns for decide_neg at ss, -40 C, 1.62 V in the
 sign-off run of "icomp current comparator", section 8).
 
 The SG13G2 rows of the unit cell are those of the regulated cell ("Sizing tool, SKY130 and
@@ -189,15 +190,16 @@ SKY130 and SG13G2", section 5.1).
 The CACE figures at ss, -40 C and 1.62 V on SKY130 were compared with the project's own runs at
 the same point, as listed below. The decision time was read from
 ``signoff sim signoff/seg6_sky130.toml decision --corner ss --schematic --at vdd=1.62
---at temp=-40``, and the output resistance from the proof deck of ``cellsizer prove sky130``, both
-run in the work tree of eafaf16 with the files of this release uncommitted.
+--at temp=-40`` on the tree of this release, with CF in the comparator, and the output resistance
+from the proof deck of ``cellsizer prove sky130`` in the work tree of eafaf16. The CACE decision
+figures come from the ``make cace`` run of this release (section 4).
 
 =====================  ===========  ================  ==============  =======
 Figure                 CACE         Reference         Reference run   Ratio
 =====================  ===========  ================  ==============  =======
-decide_pos_ns          40.25 ns     40.25 ns          signoff sim     1.000
-decide_neg_ns          39.75 ns     39.75 ns          signoff sim     1.000
-cbus_v                 0.994 V      0.99442 V         signoff sim     1.000
+decide_pos_ns          39.75 ns     39.75 ns          signoff sim     1.000
+decide_neg_ns          39.25 ns     39.25 ns          signoff sim     1.000
+cbus_v                 0.994 V      0.99445 V         signoff sim     1.000
 rout_min               17.36 MOhm   17.360 MOhm       proof deck      1.000
 edge_v                 0.513 V      0.513 V           proof deck      1.000
 =====================  ===========  ================  ==============  =======

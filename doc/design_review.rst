@@ -25,7 +25,8 @@ gave the SG13G2 cell, who read the requirements and the changed plan. Rows R19 t
 one fresh reviewer of the bias that closes the loop on VBA in place of a mirror, who read the
 requirements and the plan with that change and ran ngspice decks of one cell with 63 lumped cells
 on the same bias. Rows G1 to G3 were found while the regulated SG13G2 cell was built, on the tool's
-budget and on the unit-cell deck of ``cellsizer prove sg13g2``. This release builds the comparator icomp of both kits,
+budget and on the unit-cell deck of ``cellsizer prove sg13g2``. Row F1 was found on the segment
+by a calibration step at steps of 0.5 ns. This release builds the comparator icomp of both kits,
 laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell schematics of both
 kits, the SKY130 segment at schematic level, and the device tables, the kit constants, the mismatch
 relation, the unit-cell sizing with the regulated SG13G2 cell and its booster bias, the comparator
@@ -258,10 +259,10 @@ The findings are listed in the table below.
        the designs that keep every bound, the one of the least predicted systematic offset, the
        largest bias winning among offsets within 1 nA. On SKY130 this is 0.5 uA, where the mirror
        error is 5.9 nA against 29.6 nA at 4 uA. T is 1.5 times the slowest predicted recovery over
-       every point, 2.8 us on SKY130 and 0.1 us on SG13G2 ("Sizing tool, SKY130 and SG13G2",
+       every point, 1.3 us on SKY130 and 0.1 us on SG13G2 ("Sizing tool, SKY130 and SG13G2",
        section 4). The own rows change_pos and change_neg hold the decisions after T at every point
        on both kits, and ``make compare`` holds the predicted recovery against recover_ns of the
-       cell-change testbench within a factor of 1.5 (0.963 and 0.928). The pull-down during reset
+       cell-change testbench within a factor of 1.5 (1.18 and 1.28). The pull-down during reset
        is not used.
    * - R15. No row read COUT on the real block, so a 36.6 nA offset would pass, and the cal_error
        points never put tt or ss at 1.98 V.
@@ -404,11 +405,15 @@ The findings are listed in the table below.
        gate oscillated after the second reset at ss, -40 C and 1.62 V on the SKY130 schematic
        (node S from 0.2 to 1.5 V, decide_neg 601 ns), and so did 88/2 um.
      - medium
-     - The tool holds the gate area of a mirror side to the 128 um2 of the first comparator,
-       whose loop settled, so the offset sigma target is not met on SKY130 (151.8 nA predicted,
-       124.1 nA from the 20 samples of offset_sigma).
-       A model of the loop is not written.
+     - The tool holds the gate area of a mirror side to the 128 um2 of the first comparator, on
+       which the follower loop and CF of row F1 were held against ngspice, so the offset sigma
+       target is not met on SKY130 (151.8 nA predicted).
      - The decide and change rows at every point, and plan:size:comparator.
+   * - F1. The follower loop lacked phase margin on the segment's CBUS; a testbench capacitor
+       and 20 ns steps hid it.
+     - high
+     - CF, a MIM capacitor from CBUS to VG, sized for 65 degrees.
+     - ``cellsizer loop``; the change and calibrate rows.
    * - C3. An inverter of 53.76/0.15 um, which placed node S nearest to CBUS, made the loop of
        the followers oscillate after the release on the SKY130 schematic (S from 0.7 to 1.5 V).
      - medium
@@ -482,7 +487,7 @@ The findings are listed in the table below.
        cores than the free memory holds at 4 GB a run. The sizing keeps its table lookups by point
        and the cell-change testbench takes steps of at most 1 ns, which brought the CI run of
        commit 49da9ab to 55.4 minutes. The transfer, mismatch, calibrate and settling testbenches
-       and the unit-width fault add about 123 CPU minutes, which two cores cannot hold within
+       and the unit-width fault add about 137 CPU minutes, which two cores cannot hold within
        60 minutes, so they run outside CI from ``signoff/seg6_sky130_char.toml`` (``make
        characterise``), and their rows stay pending. The plan's CPU table must be revised.
      - The CI time of each release, reported in "seg6 CI time budget", and the row

@@ -19,6 +19,10 @@ mirror gate:
 
     V(CBUS) = VDD - VSG(M7) + VGS(MF)
 
+The follower closes a loop from CBUS through MF, the mirror gate VG, M7 and the cascode M5 back to
+CBUS, in which the gates of both mirror sides load VG. The MIM capacitor CF between CBUS and VG
+gives that loop its phase margin (section 4).
+
 On SG13G2 the follower would leave too little of the 1.08 V supply for M7 and M5, so the input is a
 low-voltage cascode diode: the gates of M7 and M8 are tied to CBUS, and CBUS sits one VSG of M7
 below VDD. On both kits the cascode gate VCASP is set by the diode MD, fed by a copy of IBIAS
@@ -60,6 +64,7 @@ MB, MC     2/2                     2/2
 MT         2/16                    not used
 MD         5/4                     5/1.5
 MF         53.76/0.15 nf 9         not used
+CF         14 x 14 MIM             not used
 M7, M8     8/2 nf 2 x 8            4.14/1 nf 2 x 8
 M5, M6     55.7/1 nf 10            349.8/1 nf 60
 M1         0.42/1                  0.15/1
@@ -72,14 +77,15 @@ MO2N/P     0.42/0.15, 0.84/0.15    0.15/0.13, 0.3/0.13
 MO3N/P     0.84/0.15, 1.68/0.15    0.3/0.13, 0.6/0.13
 =========  ======================  ======================
 
-On SKY130 the follower input is biased at 0.5 uA (MT 2/16 against MB 2/2). Of the follower biases
-of 4 uA to 0.25 uA and the mirror lengths of 1 to 4 um, this design keeps every bound of CBUS with
-the least predicted systematic offset, 26.1 nA. Larger biases lift CBUS, squeeze M5 at the hot,
+On SKY130 the follower input is biased at 0.5 uA (MT 2/16 against MB 2/2). Of the follower biases of
+4 uA to 0.25 uA and the mirror lengths of 1 to 4 um, this design keeps every bound of CBUS with the
+least predicted systematic offset, 26.1 nA. Larger biases lift CBUS, squeeze M5 at the hot,
 high-supply corners and raise the mirror error from 5.9 nA at 0.5 uA to 29.6 nA at 4 uA. The mirror
-keeps the gate area of the first comparator, 8/2 um units, because larger mirrors made the follower
-loop ring. On SG13G2 the diode input is kept, although its stack keeps only 17 mV of the 50 mV
-margin at ff, 125 C and 1.32 V, because the follower input leaves less. The wide cascodes M5 and M6
-of SG13G2 lower their saturation voltage for that stack.
+keeps the gate area of the first comparator, 8/2 um units, on which the follower loop and CF were
+held against ngspice. CF is a MIM capacitor of 14 x 14 um, 400 fF at the nominal corner, drawn over
+the left half of the mirror. On SG13G2 the diode input is kept, although its stack keeps only 17 mV
+of the 50 mV margin at ff, 125 C and 1.32 V, because the follower input leaves less. The wide
+cascodes M5 and M6 of SG13G2 lower their saturation voltage for that stack.
 
 3. Decision time
 ================
@@ -93,7 +99,7 @@ the wiring and the charge that the reset switch injects at the release.
 =========  ======================  ======================  ========================================
 Kit        Estimate, slowest       decide_neg, slowest     Testbench
 =========  ======================  ======================  ========================================
-SKY130     29.2 ns (ss, -40 C)     138.8 ns (ss, -40 C)    extracted, both at 1.62 V
+SKY130     29.2 ns (ss, -40 C)     137.3 ns (ss, -40 C)    extracted, both at 1.62 V
 SG13G2     5.4 ns (ff, 125 C)      12.8 ns (ff, 125 C)     schematic, both at 1.32 V
 =========  ======================  ======================  ========================================
 
@@ -102,33 +108,70 @@ kits. Both cases stay in ``make compare`` as listed misses. The schematic of the
 comparator gave 41.25 ns at ss, -40 C and 1.62 V against 30.7 ns estimated, so most of the
 difference on SKY130 is the wiring of the extracted netlist.
 
-4. Settling after a cell change
-===============================
+4. Follower loop and settling after a cell change
+=================================================
+
+4.1 Follower loop
+-----------------
+
+On SKY130 the loop from CBUS through MF, the mirror gate VG, M7 and M5 back to CBUS has two slow
+nodes. CBUS integrates the difference of the M5 and cell currents, and VG, which MF drives with its
+bias of 0.5 uA, forms a pole near 1 MHz with the gates of both mirror sides. Without CF the tool
+gives the loop a crossing of 11 to 17 MHz and less than 4 degrees of margin at every point, and the
+segment rings at CBUS after a change of the selected cell. CF couples CBUS into VG above the
+follower's own bandwidth, so that VG follows CBUS as a capacitive divider and the loop keeps the
+phase of the CBUS integrator at its crossing. CF carries no DC current and moves no bound or offset
+term.
+
+The tool sizes CF as the smallest square plate that gives the loop 65 degrees of phase margin at
+every point ("Sizing tool, SKY130 and SG13G2", section 4.4), on the segment's CBUS with the drains
+of 64 calibration switches. The table below gives its figures and those of ``cellsizer loop
+sky130``, which breaks the loop at the gate of MF in an AC run of the segment in calibration mode,
+with cell 31 selected, CRST high and both outputs at vout_lo.
+
+==========================================  ==============================  ==============================
+Figure                                      Least                           Greatest
+==========================================  ==============================  ==============================
+Phase margin, tool                          65.6 deg (ss, -40 C, 1.98 V)    71.6 deg (ff, 125 C, 1.62 V)
+Crossing, tool                              3.59 MHz (sf, 125 C, 1.62 V)    6.35 MHz (fs, -40 C, 1.98 V)
+Phase margin, segment schematic             62.5 deg (ff, -40 C, 1.98 V)    71.8 deg (sf, 125 C, 1.62 V)
+Phase margin, segment with extracted icomp  61.1 deg (ff, -40 C, 1.98 V)    70.7 deg (ss, 125 C, 1.62 V)
+==========================================  ==============================  ==============================
+
+The segment runs were made by ``cellsizer loop sky130 -points all``, once on the schematic netlist
+and once with ``-icomp`` naming the icomp that the sign-off run of section 8 extracted, which holds
+CF as drawn. The tool reads the margin 0.5 to 5.4 degrees above the extracted runs, most at
+-40 C, where it reads gm of MF low ("Sizing tool, SKY130 and SG13G2", section 4.4), and the
+crossing 4 to 16 % below them. ``make test`` runs the weakest predicted point on the schematic and
+``make compare`` the same point with the extracted icomp, and each must lie within 10 degrees of
+the predicted margin and within 40 % of the predicted crossing.
+
+4.2 Settling after a cell change
+--------------------------------
 
 When the selected cell changes, CBUS is empty for 100 ns and rises towards VDD, and the mirror
-gate follows it. On SKY130 the follower then lowers the mirror gate with its bias alone, from VDD
-less the VGS of MF to its place at the unit current, and the recovery is the gate capacitance of
-both mirror sides and MF times that swing over the bias. On SG13G2 the cell lowers CBUS, the
-mirror gate itself, with its full current. The settling time T is 1.5 times the slowest predicted
-recovery over every point, rounded up to 0.1 us.
+gate follows it. On SKY130 the new cell then pulls CBUS down at once, and CF pulls the gate down
+with it, but the charge that the gate gives up must leave through the follower bias, because CBUS
+ends one VGS of MF above the gate, as it started, so CF keeps none of it. The tool predicts the
+recovery as the charge of the gates of both mirror sides, integrated from the gate's place at the
+unit current up to VDD less the VGS of MF, over the current that MT copies. On SG13G2 the cell
+lowers CBUS, the mirror gate itself, with its full current. The settling time T is 1.5 times the
+slowest predicted recovery over every point, rounded up to 0.1 us.
 
 =========  ======================  ======================  =======
 Kit        Predicted recovery      recover_ns, slowest     T
 =========  ======================  ======================  =======
-SKY130     1819 ns (sf, -40 C)     1888 ns (sf, -40 C)     2.8 us
-SG13G2     23.4 ns (ss, 125 C)     25.6 ns (ff, 125 C)     0.1 us
+SKY130     809 ns (sf, 125 C)      683 ns (sf, 125 C)      1.3 us
+SG13G2     23.4 ns (ss, 125 C)     18.3 ns (ff, 125 C)     0.1 us
 =========  ======================  ======================  =======
 
-The predicted recovery at 1.62 V lies within 4 % of the slowest recovery of the cell-change
-testbench on SKY130, which falls at 1.98 V, and within 9 % on SG13G2. The fastest recovery of the
-testbench is 1418 ns on SKY130 (fs, 125 C, 1.98 V) and 11.4 ns on SG13G2 (ff, -40 C, 1.08 V), so T
-covers every point with 0.91 us (SKY130) and 74 ns (SG13G2) to spare at the slowest. With T after
-each change the comparator decides within 163.2 ns (change_neg, ss, -40 C, 1.62 V) on the extracted
-SKY130 comparator and within 28.7 ns (change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. The
-fastest corners decide at once (0 ns at fs, -40 C on SKY130 and SG13G2). These figures come from
-the CI run of a clean clone of commit 49da9ab, whose cell-change testbench takes steps of at most
-1 ns; with steps of at most 0.5 ns the CI run of commit 23bf716 gave 163.3 ns, 28.3 ns, 1418 ns and
-11.6 ns (fs, -40 C, 1.32 V).
+The predicted recovery is 1.18 times the slowest recovery of the cell-change testbench on SKY130
+and 1.28 times on SG13G2. The fastest recovery of the testbench is 526 ns on SKY130 (fs, -40 C,
+1.98 V) and 8.8 ns on SG13G2 (ff, 27 C, 1.32 V), so T covers every point with 617 ns (SKY130) and
+82 ns (SG13G2) to spare at the slowest. With T after each change the comparator decides within
+165.4 ns (change_neg, ss, -40 C, 1.62 V) on the extracted SKY130 comparator and within 21.7 ns
+(change_neg, ff, 125 C, 1.32 V) on the SG13G2 schematic. These figures come from the sign-off
+runs of section 8.
 
 5. Offset
 =========
@@ -191,9 +234,13 @@ is printed and gates nothing, and plan:size:comparator in signoff/pending holds 
 
 The SKY130 layout is drawn by ``layout/sky130/icomp.tcl`` from the sizes file. The M7 and M8 units
 are placed in two rows, ABABABAB over BABABABA, with the cascodes M5 and M6 above them and the logic
-row below. A closed n-well ring of n-tap tied to VDD surrounds every device, and a closed substrate
-ring of p-tap tied to VSS surrounds the n-well ring. Both rings carry tap diffusion, contacts,
-local interconnect and metal1 on every side. The SG13G2 comparator is not laid out in this release.
+row below. CF is drawn by the kit's MIM generator over the left half of the mirror and M5. Its
+metal3 bottom plate reaches CBUS through a via2 onto the drain strap of M5, and its top plate
+reaches VG through a metal4 strap and a via3 onto the VG line, so the cell keeps the outline that it
+has without CF. A closed n-well ring of n-tap tied to VDD surrounds every device, and a closed
+substrate ring of p-tap tied to VSS surrounds the n-well ring. Both rings carry tap diffusion,
+contacts, local interconnect and metal1 on every side. The SG13G2 comparator is not laid out in this
+release.
 
 A ring carries no device, so neither LVS nor the testbenches can see a missing or broken ring. The
 ring check ``layout/check_rings.py`` reads the built GDS and fails unless each ring is one closed
@@ -221,7 +268,9 @@ return, and the window gives change_pos_ns. The same step in the other direction
 change_neg_ns. The testbench also prints recover_ns, the longer of the two times from the return of
 the cell until CBUS stays within 10 mV of its value at the release. cbus_v and the supply-range
 test of both testbenches are taken inside the decision windows only, because CBUS falls towards
-0 V while CRST is high after a cell change.
+0 V while CRST is high after a cell change. Neither testbench, nor the offset testbench below,
+places a capacitor on CBUS, and the cell-change testbench takes steps of at most 1 ns, so the
+follower loop works on the comparator's own capacitance and its ringing is resolved.
 
 Both testbenches run at every corner of the specification and at both supply extremes, at -40, 27
 and 125 C: on the extracted netlist on SKY130, and on the schematic netlist on SG13G2. The own rows
@@ -247,30 +296,30 @@ must fail on it with "no closed substrate ring".
 8. Results
 ==========
 
-The figures below are taken from ``signoff run`` on both configurations in the CI run of a clean
-clone of commit 23bf716, with the sizes of this release, but for change_pos and change_neg, which
-come from the CI run of commit 49da9ab with the cell-change testbench at steps of at most 1 ns
-(84.8 and 163.3 ns on SKY130 and 28.3 ns on SG13G2 before). SKY130 is judged on the extracted netlist
-and SG13G2 on the schematic netlist, at every corner of the specification, at both supply extremes
-and at -40, 27 and 125 C (30 points, and 20 at -40 and 125 C for offset_sys).
+The figures below are taken from ``signoff run`` on both configurations, run on the tree of this
+release with the sizes of this release. SKY130 is judged on the extracted netlist and SG13G2 on the
+schematic netlist, at every corner of the specification, at both supply extremes and at -40, 27 and
+125 C (30 points, and 20 at -40 and 125 C for offset_sys).
 
 =============  ==========  ==========================  ==========================  ======
 Figure         Limit       SKY130, worst               SG13G2, worst               Unit
 =============  ==========  ==========================  ==========================  ======
 decide_pos     500 max     108.3 (ss, -40 C, 1.62 V)   0 at every point            ns
-decide_neg     500 max     138.8 (ss, -40 C, 1.62 V)   12.8 (ff, 125 C, 1.32 V)    ns
-change_pos     500 max     84.4 (sf, -40 C, 1.62 V)    0 at every point            ns
-change_neg     500 max     163.2 (ss, -40 C, 1.62 V)   28.7 (ff, 125 C, 1.32 V)    ns
+decide_neg     500 max     137.3 (ss, -40 C, 1.62 V)   12.8 (ff, 125 C, 1.32 V)    ns
+change_pos     500 max     84.1 (tt, -40 C, 1.62 V)    0 at every point            ns
+change_neg     500 max     165.4 (ss, -40 C, 1.62 V)   21.7 (ff, 125 C, 1.32 V)    ns
 cbus_v         vout_lo     0.873 (sf, -40 C, 1.62 V)   0.567 (ss, -40 C, 1.08 V)   V
-offset_sigma   stretch     124.1 (tt)                  162.2 (tt)                  nA
+offset_sigma   stretch     160.9 (tt)                  162.2 (tt)                  nA
 offset_sys     -10..10     -5.79 (ss, -40 C, 1.98 V)   -10.59 (ff, 125 C, 1.32 V)  nA
 Area                       2570                                                    um2
 =============  ==========  ==========================  ==========================  ======
 
-The SKY130 comparator is clean in DRC and LVS, the mirror-size fault gives 601 ns on decide_neg,
-and the cascode-unit fault moves offset_sys to -29.39 nA. The SG13G2 row offset_sys is a stretch
+The SKY130 comparator with CF is clean in DRC and LVS, with the same outline as without it, and
+the ring check passes. The mirror-size fault gives 601 ns on decide_neg at all 30 points, and the
+cascode-unit fault moves offset_sys to -29.39 to -20.99 nA. The SG13G2 row offset_sys is a stretch
 row (section 5).
 SG13G2 has no layout in this release, so its rows are held on the schematic, and signoff/pending
 keeps them open for the layout. The predicted CBUS agrees with cbus_v within 25.3 mV on SKY130
 (ff, 125 C, 1.62 V) and 6.8 mV on SG13G2 (ff, 125 C, 1.32 V), the largest difference of 20 points
-each.
+each. On SKY130 offset_sigma reads 160.9 nA, against 124.1 nA before CF was added. CF carries no
+DC current, and a sigma of 20 samples has a sampling error of about 16 %.

@@ -206,7 +206,7 @@ to ground, which carries 1.6 pA at VDD. The own row powerup holds powerup_us at 
 
 The four testbenches below hold the rows dnl, unit_sigma, unit_sigma_abs, cal_error, settling and
 the own rows cal_pos and cal_neg on the schematic. Their runs and the unit-width fault take about
-123 CPU minutes, which CI cannot hold beside the sign-off within 60 minutes on two cores ("seg6
+137 CPU minutes, which CI cannot hold beside the sign-off within 60 minutes on two cores ("seg6
 CI time budget", section 4). They are therefore ``[[bench]]`` entries of
 ``signoff/seg6_sky130_char.toml``, which CI does not run, and ``make characterise`` runs them with
 ``signoff sim``, runs the fault with ``signoff run --only faults``, and holds their figures as
@@ -249,14 +249,15 @@ reference.
 
 The calibrate testbench loads code 1 in normal mode at 0.1 us. At 1.0 us it enters calibration mode
 with address 63, which selects no cell, and CRST high, and address 0 selects cell 0 at 1.1 us. CRST
-falls T after that (2.8 us, the settling time of the predictions), and a window of 600 ns follows.
+falls T after that (1.3 us, the settling time of the predictions), and a window of 600 ns follows.
 A current source beside the cell on CBUS sinks 32 nA, so the comparator sees the cell 32 nA above
 the reference unit. CRST rises at the end of the window, address 63 empties the bus again, the
 source turns to 32 nA the other way, and address 0 selects cell 0 at 1.9 us plus T for the second
 window. The other 62 cells keep the code 1 of their latches throughout, so each keeps one data
 switch on. cal_pos_ns and cal_neg_ns are the times after which COUT stays correct to the end of
-each window, or 601 ns, as on the decision testbench. A grid of 5 ns covers the first 100 ns of each
-window, and steps of at most 20 ns the rest, so a decision reads at most one step late.
+each window, or 601 ns, as on the decision testbench. The testbench takes steps of at most 1 ns
+with the default truncation tolerance, which resolve a ringing of CBUS at tens of MHz, and places
+no capacitor on CBUS.
 
 The current of cell 0 is read at its cascode M2 through the device's drain current, at 0.9 us in
 normal mode and at the end of each settling time in calibration mode. Both other switches of the
@@ -313,10 +314,13 @@ and holds IOUTP at 0.7000 V and then at 0.7092 V for 200 us each gives 17.13 MOh
 4.2 Characterisation
 --------------------
 
-The figures below come from ``signoff sim signoff/seg6_sky130_char.toml transfer mismatch calibrate
-settling`` on the schematic netlist of the tree of this release, with the keepers of section 2.1,
-run on eight cores of this machine with five runs at once, as ``make characterise`` runs it. All
-rows are met on the schematic.
+The figures below come from ``signoff sim signoff/seg6_sky130_char.toml`` on the schematic netlist,
+run on eight cores of this machine, as ``make characterise`` runs it. The rows cal_error, cal_pos
+and cal_neg come from a run of the calibrate testbench alone on the tree of this release, with CF in
+the comparator and four runs at once. The other rows come from the run of the transfer, mismatch
+and settling testbenches with five runs at once on the segment with the keepers of section 2.1 and
+the comparator without CF. Those three testbenches hold the segment in normal mode, where no cell
+is selected on CBUS, and were not run again. All rows are met on the schematic.
 
 ==============  ======================  ======================================  ====================  =========
 Row             Limit                   Worst                                   Range                 Points
@@ -325,8 +329,8 @@ dnl             at most 0.05 LSB        8.8e-05 LSB (tt)                        
 unit_sigma      at most 1.0 %           0.832 % (tt, 40 samples)                                      40
 unit_sigma_abs  stretch                 0.850 % (tt, 40 samples)                                      40
 cal_error       at most 16 nA           1.65 nA (sf, -40 C, 1.62 V)             0.007 to 1.65         10
-cal_pos         at most 500 ns          40.0 ns (ss, -40 C, 1.62 V)             0 to 40.0             20
-cal_neg         at most 500 ns          45.4 ns (ss, -40 C, 1.62 V)             0 to 45.4             20
+cal_pos         at most 500 ns          40.3 ns (ss, -40 C, 1.62 V)             0 to 40.3             20
+cal_neg         at most 500 ns          45.3 ns (ss, -40 C, 1.62 V)             0 to 45.3             20
 settling        stretch                 16.0 ns (ss)                            3.2 to 16.0           3
 ==============  ======================  ======================================  ====================  =========
 
@@ -338,7 +342,7 @@ unit_rel spans 0.984 to 1.015. In calibration mode cell 0 delivers 2.04 nA less 
 at ff, -40 C and 1.62 V, and up to 0.42 nA more at 1.98 V, where CBUS sits higher. CBUS lies at
 0.88 V (sf, -40 C, 1.62 V) to 1.53 V (fs, 125 C, 1.98 V) at the end of each settling time. A
 decision of 0 ns means that COUT was already on the correct side when CRST fell, and stayed there.
-The slowest decisions, 32 to 45 ns, come at -40 C and 1.62 V. Each output settles to 0.1 % within
+The slowest decisions, 32 to 45 ns, come at tt, ss and sf at -40 C and 1.62 V. Each output settles to 0.1 % within
 16 ns of the clock edge at all three corners.
 
 5. Own checks

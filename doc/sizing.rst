@@ -894,6 +894,7 @@ offset          10 nA           10 nA           Systematic offset budget of the 
 offset_sigma    128 nA          128 nA          Offset sigma of the mirror, the unit sigma of 0.8 %
 decide          500 ns          500 ns          Decision time of the decide rows
 cout_load       10 fF           10 fF           Load that COUT drives
+follower_margin 65 deg          65 deg          Phase margin of the follower loop (section 4.4)
 ==============  ==============  ==============  ==============================================
 
 The offset sigma target follows from the calibration. The offset is common to every cell that the
@@ -922,9 +923,8 @@ The steps follow.
 2. For each mirror length of 1, 1.5, 2 and 4 um, a side of the mirror (8 units of 2 fingers) gets
    the least width whose offset sigma meets offset_sigma. The offset sigma is the difference of two
    sides from the relation of section 2.1, sqrt(2) times the sigma/I of one side times the unit
-   current, with the overdrive 2 ID/gm at tt and 27 C. The gate area of a side is held to
-   128 um2, because the follower loop through the mirror gate is not modelled and a larger mirror
-   made it ring (section 4.6).
+   current, with the overdrive 2 ID/gm at tt and 27 C. The gate area of a side is held to the
+   128 um2 of the first comparator, on which the follower loop and CF were held against ngspice.
 3. The diode input is taken where CBUS, one VSG of M7 below VDD, keeps vout_lo and the stack bounds
    at every point. Otherwise the follower input is searched: MF at every length of the tables and
    at widths from the kit's narrowest to 96 um, at follower biases of 4, 2, 1, 0.5 and 0.25 uA, and
@@ -946,6 +946,9 @@ The steps follow.
    inside the bounds of node S at every point and nearest to CBUS. A stronger inverter made the loop
    of the followers oscillate (section 4.6). The first output inverter copies the inverter, and the
    logic devices are drawn at the kit's narrowest NMOS, twice that for the PMOS and the last stage.
+7. A follower input gets CF, the smallest square MIM plate from 4 to 30 um a side whose follower
+   loop keeps follower_margin at every point (section 4.4). CF moves no bound or offset term, so it
+   is sized after the design is chosen.
 
 Every budget line is then taken at its own worst point. The offset is counted term by term, each at
 its own worst point: the mirror error from the drain difference of CBUS and node S through the
@@ -954,8 +957,8 @@ calibration path error, the current of the cell with its drain at CBUS less that
 unit with its drain at node S, both solved with M3A at VDD. The three magnitudes are added and held
 against offset.
 
-4.4 Decision time and settling time
------------------------------------
+4.4 Decision time, follower loop and settling time
+--------------------------------------------------
 
 The decision time is estimated by stepping three nodes on the tables. While CRST is high, the input
 difference flows through the reset switch into X, which the inverter sinks, so X rests off the trip
@@ -966,15 +969,36 @@ nodes move by at most 5 mV a step. The two last stages add their load charged th
 supply by the device that drives it. The estimate leaves out the wiring and the charge that the
 reset switch injects.
 
+The follower loop is broken at the gate of MF and solved as a small-signal circuit of three
+nodes at the operating point of each point. VG carries the gates of both mirror sides and is driven
+by MF, whose gm is read at the current that MT copies from MB. CBUS carries the drain of M5, the
+gate of MF and the drains of 64 calibration switches, and D7, the source of M5, forms a pole with
+gm of M5. With CF between CBUS and VG the loop gain is
+
+    T(s) = gm_F (gm_7 - s CF (1 + s tau_D)) /
+           ((1 + s tau_D) ((g_G + s C_G') (g_B + s C_B') - s^2 CF^2) + s CF gm_7)
+
+where C_G' and C_B' are the node capacitances with CF added, g_G is the conductance of VG through
+MF and g_B that of CBUS through the cascoded mirror. The phase is followed up from 100 rad/s in
+steps of 1/100 of a decade until the gain falls through 1, and the margin is 180 degrees plus the
+phase there. CF is the MIM capacitor of the kit at 2.0 fF/um2 on W and L each grown by 0.15 um.
+MT is 16 um long, beyond the 4 um of the tables, so its current is read at 4 um and scaled by the
+ratio of the lengths. That reads 0.57 uA at tt, 27 C and 1.8 V against 0.62 uA in ngspice, and the
+5 um table reads gm/ID of the 0.15 um MF 9 % below its own finger width, so the model places the
+margin 3.1 to 5.4 degrees above ngspice at -40 C and 0.5 to 2.1 degrees above at 125 C, on the
+segment with the extracted icomp ("icomp current comparator", section 4.1). The target of 65
+degrees holds that error.
+
 After a cell change CBUS is empty for 100 ns, rises towards VDD, and the mirror gate follows it.
-The follower input then lowers the gate with the follower bias alone, from VDD less the VGS of MF
-to its place at the unit current, and the recovery is the gate capacitance of both sides and of MF
-times that swing over the bias. The diode input lowers CBUS with the cell current, from the VSG
-that its own current holds at the end of the empty 100 ns, about n UT C / 100 ns in weak inversion,
-with the bus capacitance of 64 cells' M3A drains added. The settling time T is 1.5 times the
-slowest recovery over every point, rounded up to 0.1 us, and at least 0.1 us. The factor covers the
-estimate, which read 0.80 of the simulated recovery (1420 against 1767 ns) on the schematic of the
-first SKY130 comparator at ss, -40 C and 1.62 V, a figure that was seen before the factor was set.
+With the follower input the new cell pulls CBUS down at once and CF pulls the gate down with it,
+but CBUS ends one VGS of MF above the gate, as it started, so CF keeps no charge of the gate, and
+all of it leaves through the current that MT copies. The recovery is that charge over that
+current, the cgg of both mirror sides at the VSD of the operating point integrated by the
+trapezoid rule in steps of at most 10 mV from the gate's place at the unit current up to VDD less
+the VGS of MF. The diode input lowers CBUS with the cell current, from the VSG that its own current
+holds at the end of the empty 100 ns, about n UT C / 100 ns in weak inversion, with the bus
+capacitance of 64 cells' M3A drains added. The settling time T is 1.5 times the slowest recovery
+over every point, rounded up to 0.1 us, and at least 0.1 us.
 
 4.5 Results
 -----------
@@ -995,8 +1019,10 @@ Node S above the edge of saturation of M3R         -0.353 V (sf, -40 C, 1.98 V) 
 Systematic offset, three terms                     26.1 nA                        10.0 nA
 Offset sigma of the mirror                         151.8 nA                       127.9 nA
 Decision time estimate                             29.2 ns (ss, -40 C, 1.62 V)    5.4 ns (ff, 125 C, 1.32 V)
-Recovery after a cell change                       1819 ns (sf, -40 C, 1.62 V)    23.4 ns (ss, 125 C, 1.32 V)
-Settling time T                                    2.8 us                         0.1 us
+CF                                                 14 x 14 um, 400 fF             not used
+Phase margin of the follower loop                  65.6 deg (ss, -40 C, 1.98 V)   no follower
+Recovery after a cell change                       809 ns (sf, 125 C, 1.62 V)     23.4 ns (ss, 125 C, 1.32 V)
+Settling time T                                    1.3 us                         0.1 us
 =================================================  =============================  =============================
 
 Every line that misses its target is written as UNMET in the predictions and held in
@@ -1018,9 +1044,9 @@ fail. The figures below are those of the sign-off runs of section 8 of "icomp cu
 Prediction                           SKY130                   SG13G2                   Band
 ===================================  =======================  =======================  ==========
 CBUS against cbus_v, largest gap     -25.3 mV                 -6.8 mV                  50 mV
-Slowest decision against decide_neg  0.211                    0.420                    x 1.5
-Slowest recovery against recover_ns  0.963                    0.928                    x 1.5
-Offset sigma against offset_sigma    1.223                    0.788                    30 %
+Slowest decision against decide_neg  0.213                    0.420                    x 1.5
+Slowest recovery against recover_ns  1.183                    1.278                    x 1.5
+Offset sigma against offset_sigma    0.944                    0.788                    30 %
 ===================================  =======================  =======================  ==========
 
 The decision-time estimate misses its band on both kits and stays in as a listed miss. It leaves out
@@ -1028,12 +1054,12 @@ the wiring of the extracted SKY130 netlist and the charge that the reset switch 
 release. On SG13G2 the estimate is so far off that a copy moved by a factor of 2 lands inside the
 band, which is a listed miss as well.
 
-Two ngspice findings bound the search and are not modelled by the tool. A mirror side of 122/2 um,
-sized for the offset sigma target, made the loop through the follower and the mirror gate ring
-after the reset at ss, -40 C and 1.62 V on the SKY130 schematic (node S from 0.2 to 1.5 V, decide_neg
-601 ns), and so did 88/2 um, while 78/2 um and the 64/2 um of the first comparator settled. An
-inverter PMOS of 53.76/0.15 um oscillated the same way. The tool holds the mirror to 128 um2 of
-gate a side and the inverter PMOS to 8 um. The mirror error of the tables was held once against
+Two ngspice findings of the comparator without CF bound the search. A mirror side of 122/2 um,
+sized for the offset sigma target, rang after the reset at ss, -40 C and 1.62 V on the SKY130
+schematic (node S from 0.2 to 1.5 V, decide_neg 601 ns), and so did 88/2 um, while 78/2 um and the
+64/2 um of the first comparator settled on the testbench of that time. An inverter PMOS of
+53.76/0.15 um, whose loop through the followers at node S the tool does not model, oscillated the
+same way. The tool holds the mirror to 128 um2 of gate a side and the inverter PMOS to 8 um. The mirror error of the tables was held once against
 ngspice: 78.5 nA predicted against 80 nA simulated with node S at 0.9 V for a 128/1 um mirror at fs,
 125 C and 1.98 V.
 
@@ -1066,6 +1092,7 @@ The parameter names follow the kit's symbols, which the kit files list.
 Kit        Symbol                               W      L      nf     m       Unit
 =========  ===================================  =====  =====  =====  ======  ======
 SKY130     sky130_fd_pr/nfet_01v8, pfet_01v8    W      L      nf     mult    um
+SKY130     sky130_fd_pr/cap_mim_m3_1            W      L      none   MF      um
 SG13G2     sg13g2_pr/sg13_lv_nmos, lv_pmos      w      l      ng     m       u
 =========  ===================================  =====  =====  =====  ======  ======
 
@@ -1131,7 +1158,8 @@ VSS      both        inout      Sources of M1A and M1B (and of MN on SG13G2), an
 --------------
 
 ``cellsizer check KIT`` (``make sizes``, which ``make test`` runs) reads every netlist under
-``build/netlist/KIT`` and holds every MOS against its entry in the section named by its subcircuit.
+``build/netlist/KIT`` and holds every MOS and capacitor against its entry in the section named by
+its subcircuit. A capacitor has two nodes and no fingers, and counts one finger.
 A subcircuit of a segment cell holds its devices against the entries that the generator gives
 them, so the slice, the array, the bias and the decoder of the seg6 netlist are checked device by
 device against the unit, latch, bias and logic sections.
@@ -1142,5 +1170,7 @@ the wrong number of nodes and an unknown model each fail the check.
 
 The cases of ``tests/test_xschem.tcl`` edit a copy of the built unit netlist. A width 1 % wide or
 narrow, 0.6 % wide or a length 1 % long fails and names the device, while 0.4 % either way passes.
+On a copy of the icomp netlist the capacitor CF 1 % wide or long fails, 0.4 % either way passes, and
+a capacitor line with three nodes is refused.
 A schematic copy with the width of M2 edited from 3.33 to 3.4 um after writing is netlisted by
 xschem, and the check fails on it with the device named.

@@ -20,8 +20,9 @@ dict set kit corners fs  {fs  1.98   125}
 # ---------------------------------------------------------------- models
 
 # The corner section is loaded file by file, as sign-off does, because .lib on
-# the whole library costs 6 to 8 s a run against 0.3 s. Only the MOS files of
-# the section are read. The mismatch section differs in its switch alone.
+# the whole library costs 6 to 8 s a run against 0.3 s. Only the MOS and
+# capacitor files of the section are read. The mismatch section differs in
+# its switch alone.
 dict set kit models {
 .param mc_mm_switch=%MISMATCH%
 .param mc_pr_switch=0
@@ -33,6 +34,7 @@ dict set kit models {
 .include %PDK%/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .include %PDK%/sky130A/libs.tech/combined/continuous/models_global.spice
 .include %PDK%/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include %PDK%/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include %PDK%/sky130A/libs.tech/combined/corners/%CORNER%.spice
 }
 dict set kit spiceinit {}
@@ -65,6 +67,10 @@ foreach {type model word} {
     }
 }
 
+# The MIM capacitor between metal3 and the capm plate. Its model grows W and
+# L by 0.15 um each and takes 2.0 fF/um2 at the nominal corner.
+dict set kit capacitor {type mim word mim model sky130_fd_pr__cap_mim_m3_1 density 2.0 grow 0.15}
+
 # ---------------------------------------------------------------- table grid
 
 dict set kit grid  width   5.0
@@ -84,6 +90,7 @@ dict set kit grid  vgs     {{0 1.5 0.025} {1.55 2.0 0.05}}
 #                  symbol                       w   l   nf  m     unit
 dict set kit xschem nmos {sky130_fd_pr/nfet_01v8.sym   W   L   nf  mult  {}}
 dict set kit xschem pmos {sky130_fd_pr/pfet_01v8.sym   W   L   nf  mult  {}}
+dict set kit xschem mim  {sky130_fd_pr/cap_mim_m3_1.sym W   L   {}  MF    {}}
 
 # The kit's mismatch model draws one sample an instance whatever its m, so
 # the m units of a device are written as m instances of a vector name.

@@ -58,6 +58,7 @@ dict set sizes icomp MT    {nfet    2.00  16.00  1   1}
 dict set sizes icomp MC    {nfet    2.00   2.00  1   1}
 dict set sizes icomp MD    {pfet    5.00   4.00  1   1}
 dict set sizes icomp MF    {nfet   53.76   0.15  9   1}
+dict set sizes icomp CF    {mim    14.00  14.00  1   1}
 dict set sizes icomp M7    {pfet    8.00   2.00  2   8}
 dict set sizes icomp M8    {pfet    8.00   2.00  2   8}
 dict set sizes icomp M5    {pfet   55.70   1.00  10  1}

@@ -43,3 +43,4 @@ target  offset           10             nA
 target  offset_sigma     128            nA
 target  decide           500            ns
 target  cout_load        10             fF
+target  follower_margin  65             deg

@@ -33,3 +33,8 @@ target  offset           10             nA
 target  offset_sigma     128            nA
 target  decide           500            ns
 target  cout_load        10             fF
+
+# The tool reads the phase margin of the follower loop up to 6 degrees
+# above ngspice at -40 C, so the target of 65 degrees keeps 60 on the
+# segment.
+target  follower_margin  65             deg

@@ -1389,18 +1389,27 @@ test::case "handcases: recovery of CBUS with the diode input" {
 
 # The follower input on the tt 27 C tables: MF 2/1 um at 1 uA sits at
 # VGS = ln(50) / 5 = 0.7824046 V whatever its drain and source, so the gate
-# falls from 1.8 - 0.7824046 V to 0.8 V with 1 uA into the gates of M7 and
-# M8 and the gate of MF, 4 (1 + 0.1 * 0.7824046) fF.
+# falls from 1.8 - 0.7824046 V to 0.8 V. Its charge is that of both mirror
+# sides, 2 x 8 x 2.5 e^(0.2 VSG) (1 + 0.1 x 0.3) fF/V, integrated over the
+# VSG of that swing from 0.7824046 to 1 V, which gives
+# (e^0.2 - e^(0.2 x 0.7824046)) / 0.2 times the factor before it. MT 2/8 um
+# copies 4 uA of MB 2/2 um at 1/4 of the current density, read at the 4 um
+# of the tables and halved: 1 uA.
 test::case "handcases: recovery of the mirror gate with the follower input" {
     handcases::use
     set point [handcases::point tt 27 1.8]
-    set design [dict create structure follower m7 $handcases::m7 mf [handcases::device nmos 2 1] follower 1.0]
+    set design [dict create structure follower m7 $handcases::m7 mf [handcases::device nmos 2 1] \
+        follower 1.0 bias 4.0 mb [handcases::device nmos 2 2] mt [handcases::device nmos 2 8]]
     set op [dict create vsg 0.9 vsd7 0.3 ng 0.8]
     set vgs [expr {log(50.0) / 5.0}]
     handcases::close "VGS of MF" $vgs 0.7824046 1e-6
-    set load [expr {2 * 8 * 2.5 * exp(0.18) * 1.03 + 4 * (1 + 0.1 * $vgs)}]
-    set want [expr {$load * (1.8 - $vgs - 0.8) / 1.0}]
-    handcases::close "recovery" [cellsizer::comparator::recovery $point $design $op 200.0] $want 1e-6
+    handcases::close "bias of MF" [cellsizer::comparator::follower_bias $point $design 0.8] 1.0 1e-9
+    set charge [expr {2 * 8 * 2.5 * 1.03 * (exp(0.2 * 1.0) - exp(0.2 * $vgs)) / 0.2}]
+    handcases::close "charge by hand" $charge 10.71495 1e-4
+    set got [cellsizer::comparator::recovery $point $design $op 200.0]
+    if {abs($got / $charge - 1.0) > 1e-5} {
+        error "recovery is $got ns, by hand $charge ns"
+    }
 }
 
 # ---------------------------------------------------------------- offset sigma

@@ -210,6 +210,29 @@ test::case "xschem: an entry of the other device type is refused" {
         $sizes $copy $before
 }
 
+test::case "xschem: a MOS entry for the MIM capacitor CF is refused, and nothing is written" {
+    set copy [xschem_test::schematics sky130 capacitor]
+    set before [xschem_test::snapshot $copy]
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "icomp CF    \{mim " "icomp CF    \{nfet"]
+    xschem_test::refused capacitor "*device CF is a sky130_fd_pr/cap_mim_m3_1.sym, and its entry is a nfet" \
+        $sizes $copy $before
+}
+
+test::case "xschem: a new size of CF reaches the schematic once, as W and L with no fingers" {
+    set copy [xschem_test::schematics sky130 plate]
+    set sizes [test::edited sizes/sky130.tcl [file join $copy .. sizes.tcl] \
+        "icomp CF    \{mim    14.00  14.00" "icomp CF    \{mim    12.00  15.00"]
+    cellsizer::xschem::write [cellsizer::kit::load sky130] $sizes $copy "cellsizer xschem sky130"
+    set text [test::contents [file join $copy icomp.sch]]
+    if {![regexp {name=CF\nW=12\nL=15\nMF=1\n} $text] || [regexp {name=CF[^\}]*nf=} $text]} {
+        error "CF reads [regexp -inline {name=CF[^\}]*} $text]"
+    }
+    if {[cellsizer::xschem::write [cellsizer::kit::load sky130] $sizes $copy "cellsizer xschem sky130"] ne {}} {
+        error "a second run changed files"
+    }
+}
+
 # ---------------------------------------------------------------- size check
 
 namespace eval xschem_test {
@@ -263,6 +286,43 @@ foreach {label old new fails} {
                 error "'$fault' is not '$pattern'"
             }
         }
+    }
+}
+
+# The faults of the check on one edited copy of the built icomp netlist, whose
+# MIM capacitor CF is 14 x 14 um in the committed sizes
+proc xschem_test::icomp_faults {old new} {
+    variable nets
+    set source [file join build netlist sky130 icomp.spice]
+    set copy [test::edited $source [file join $nets sky130 icomp.spice] $old $new]
+    set result [cellsizer::xschem::check [cellsizer::kit::load sky130] sizes/sky130.tcl [list $copy]]
+    return [dict get $result faults]
+}
+
+foreach {label old new fails} {
+    "capacitor width 1 % wide"    {W=14 L=14 m=1} {W=14.14 L=14 m=1}  {{icomp CF: total width 14.14 um*(1.00 %)}}
+    "capacitor width 0.4 % wide"  {W=14 L=14 m=1} {W=14.056 L=14 m=1} {}
+    "capacitor width 0.4 % narrow" {W=14 L=14 m=1} {W=13.944 L=14 m=1} {}
+    "capacitor length 1 % long"   {W=14 L=14 m=1} {W=14 L=14.14 m=1}  {{icomp CF: length 14.14 um*}}
+    "capacitor of two units"      {W=14 L=14 m=1} {W=14 L=14 m=2}     {{icomp CF: total width 28 um*}
+                                                                       {icomp CF: 2 units in the netlist, 1 in the sizes}}
+} {
+    test::case "size check: $label" {
+        set faults [xschem_test::icomp_faults $old $new]
+        if {[llength $faults] != [llength $fails]} {
+            error "faults: [join $faults {; }]"
+        }
+        foreach pattern $fails fault $faults {
+            if {![string match $pattern $fault]} {
+                error "'$fault' is not '$pattern'"
+            }
+        }
+    }
+}
+
+test::case "size check: a capacitor with three nodes fails" {
+    test::raises {*icomp.spice:*: a capacitor needs two nodes*} {
+        xschem_test::icomp_faults "XCF VG CBUS sky130" "XCF VG CBUS VSS sky130"
     }
 }
 

@@ -36,6 +36,11 @@ dict set rules  strap_reach     0.30   ;# strap beyond its last via
 dict set rules  channel_floor   0.40   ;# ring tap to the lowest track
 dict set rules  channel_gap     0.30   ;# top track to the lowest device metal
 dict set rules  line_offset     0.80   ;# VG line beside the VCASP line
+dict set rules  cap_to_metal3   1.34   ;# capm to unrelated metal3 (capm.2b_a)
+dict set rules  plate_space     0.40   ;# bottom plate to other metal3 (met3.3d)
+dict set rules  cap_to_via2     0.20   ;# capm to a via2 beside it
+dict set rules  plate_to_ring   0.30   ;# bottom plate below the n-well ring
+dict set rules  m4_width        0.40   ;# top plate route
 dict set rules  label_width     1.00   ;# supply port labels on the rings
 dict set rules  label_half      0.20   ;# half width of a track port label
 
@@ -81,7 +86,7 @@ proc size_of {name} {
         error "no size for icomp $name in the sizes file"
     }
     lassign [dict get $sizes icomp $name] type width length fingers count
-    if {$type ni {nfet pfet}} {
+    if {$type ni {nfet pfet mim}} {
         error "icomp $name: unknown device type $type"
     }
     set finger [lay::snap [expr {double($width) / $fingers}]]
@@ -91,6 +96,14 @@ proc size_of {name} {
 proc device_of {name top bottom} {
     lassign [size_of $name] type finger length fingers
     return [lay::device $type $finger $length $fingers $top $bottom]
+}
+
+proc capacitor_of {name} {
+    lassign [size_of $name] type width length fingers count
+    if {$type ne "mim" || $fingers != 1 || $count != 1} {
+        error "icomp $name must be one mim capacitor (nf = 1, m = 1)"
+    }
+    return [lay::capacitor $width $length]
 }
 
 # ---------------------------------------------------------------- geometry
@@ -255,6 +268,7 @@ proc make_cells {} {
     set cell(upper_b)       [device_of M8 0 1]
     set cell(lower_a)       [device_of M7 1 0]
     set cell(lower_b)       [device_of M8 1 0]
+    set cell(capacitor)     [capacitor_of CF]
     foreach name {M5 M6 M7 M8} {
         if {[lindex [size_of $name] 0] ne "pfet"} {error "icomp $name must be a pfet"}
     }
@@ -307,13 +321,27 @@ proc plan_columns {} {
     set block_right [expr {max([lindex $floor(slot_x) end] + $slot / 2.0, \
             $floor(cascode_right_x) + [lindex [dict get $cell(cascode_right) bbox] 2])}]
 
-    set pitch [lay::rule m3_pitch]
-    set floor(x_d7)    [lay::snap [expr {$block_left - $pitch}]]
-    set floor(x_cbus)  [expr {$floor(x_d7) - $pitch}]
-    set floor(x_d8)    [lay::snap [expr {$block_right + $pitch}]]
-    set floor(x_cref)  [expr {$floor(x_d8) + $pitch}]
     set floor(x_vcasp) 0.0
     set floor(x_vg)    [rule line_offset]
+
+    # CF over the left half, flipped so that its bottom plate contact faces
+    # D7, with the capm clear of the VCASP line
+    set line_half [expr {[lay::rule m3_width] / 2.0}]
+    set capacitor [lay::flip $cell(capacitor)]
+    set edge [expr {$floor(x_vcasp) - $line_half}]
+    set floor(cap_x) [lay::snap [expr {min( \
+            $edge - [rule cap_to_metal3] - [lindex [dict get $capacitor cap] 2], \
+            $edge - [rule plate_space] - [lindex [dict get $capacitor plate] 2])}]]
+    set capacitor [lay::shift $capacitor $floor(cap_x) 0]
+    set d7_limit [expr {min([lindex [dict get $capacitor cap] 0] - [rule cap_to_metal3], \
+            [lindex [dict get $capacitor plate] 0] - [rule plate_space]) - $line_half}]
+
+    # A wide CF pushes D7 out, and D8 follows, so the drains stay mirror images
+    set pitch [lay::rule m3_pitch]
+    set floor(x_d7)    [lay::snap [expr {min($block_left - $pitch, $d7_limit)}]]
+    set floor(x_cbus)  [expr {$floor(x_d7) - $pitch}]
+    set floor(x_d8)    [lay::snap [expr {max($block_right + $pitch, -$floor(x_d7))}]]
+    set floor(x_cref)  [expr {$floor(x_d8) + $pitch}]
 
     # Logic row from its p-tap drop at x = 0, then centred
     set pin_width [lay::rule m1_pin]
@@ -426,6 +454,13 @@ proc plan_rows {} {
             [lindex [dict get $cell(cascode_left) bbox] 3], \
             [lindex [dict get $cell(cascode_right) bbox] 3]) + [rule edge_margin]}]]
 
+    # CF hangs from the top of the block, which grows when the bottom plate
+    # would reach below the lower rail
+    lassign [dict get $cell(capacitor) plate] - plate_bottom - plate_top
+    set floor(inner_top) [lay::snap [expr {max($floor(inner_top), $floor(y_rail_lower) \
+            + $plate_top - $plate_bottom + [rule plate_to_ring])}]]
+    set floor(cap_y) [expr {$floor(inner_top) - [rule plate_to_ring] - $plate_top}]
+
     set ring [rule ring_width]
     set outset [expr {$ring + [lay::rule well_over_tap] + [rule ring_gap] + $ring}]
     set floor(n_ring_y) [list [expr {$floor(inner_bottom) - $ring}] [expr {$floor(inner_top) + $ring}]]
@@ -439,6 +474,7 @@ proc place_devices {} {
 
     set cell(cascode_left)  [lay::place $cell(cascode_left)  $floor(cascode_left_x)  $floor(y_cascode) XM5]
     set cell(cascode_right) [lay::place $cell(cascode_right) $floor(cascode_right_x) $floor(y_cascode) XM6]
+    set cell(capacitor)     [lay::place $cell(capacitor) $floor(cap_x) $floor(cap_y) XCF 1]
 
     # Common-centroid rows. The upper row reads ABAB and the lower row BABA
     # (A is an M7 unit, B an M8 unit).
@@ -532,6 +568,7 @@ proc draw_cascodes {} {
     set pair  [list $cell(cascode_left) $cell(cascode_right)]
     lassign [straps [column_range $pair]] source_band drain_band
     set floor(cascode_source) $source_band
+    set floor(cascode_drain)  $drain_band
     foreach device $pair {
         set index 0
         foreach col [dict get $device cols] {
@@ -558,6 +595,8 @@ proc draw_cascodes {} {
     }
     lay::via2 $floor(x_cbus) [band_center $drain_band]
     lay::via2 $floor(x_cref) [band_center $drain_band]
+    set last [lindex [dict get [column_ends $cell(cascode_left)] drain] 1]
+    set floor(cbus_strap) [list [expr {$floor(x_cbus) - $reach}] [expr {$last + $half + $reach}]]
 
     # Gate bar across both, VCASP taken down at the centre
     set bar [lay::bbox [concat [dict get $cell(cascode_left) gtop] [dict get $cell(cascode_right) gtop]]]
@@ -624,9 +663,10 @@ proc draw_mirror {} {
     }
     set bar [lay::bbox $pads]
     lay::rect m1 {*}$bar
-    lay::stack13 $floor(x_vg) [lay::yc $bar]
+    set floor(y_vg) [lay::yc $bar]
+    lay::stack13 $floor(x_vg) $floor(y_vg)
     set top [expr {[lay::rule via2_size] / 2.0 + [lay::rule line_end]}]
-    set floor(line_top_vg) [expr {[lay::yc $bar] + $top}]
+    set floor(line_top_vg) [expr {$floor(y_vg) + $top}]
 
     # D7 on the left and D8 on the right, mirror images
     foreach net {D7 D8} x [list $floor(x_d7) $floor(x_d8)] {
@@ -637,6 +677,35 @@ proc draw_mirror {} {
         lay::via2 $x [band_center [dict get $bands(upper) $net]]
         lay::via2 $x $high
     }
+}
+
+# ---------------------------------------------------------------- capacitor
+
+# CF bottom plate down a via2 beside the capm onto the M5 drain strap (CBUS),
+# top plate across in metal4 and down a via3 onto the VG line
+proc draw_capacitor {} {
+    global cell floor
+
+    set plate [dict get $cell(capacitor) plate]
+    set half  [expr {[lay::rule via2_size] / 2.0}]
+    set x [expr {[lindex [dict get $cell(capacitor) cap] 0] - [rule cap_to_via2] - $half}]
+    set y [band_center $floor(cascode_drain)]
+    lassign $floor(cbus_strap) strap_left strap_right
+    if {$x - $half < max($strap_left, [lindex $plate 0]) || $x + $half > $strap_right
+            || $y - $half < [lindex $plate 1] || $y + $half > [lindex $plate 3]} {
+        error "CF bottom plate misses the M5 drain strap"
+    }
+    lay::via2 $x $y
+
+    set width [rule m4_width]
+    set half  [expr {$width / 2.0}]
+    lassign [dict get $cell(capacitor) top] - low right high
+    set y_strap [expr {min(max($floor(y_vg), $low + $half), $high - $half)}]
+    lay::rect m4 [expr {$right - $width}] [expr {$y_strap - $half}] \
+            [expr {$floor(x_vg) + $half}] [expr {$y_strap + $half}]
+    lay::rect m4 [expr {$floor(x_vg) - $half}] [expr {min($floor(y_vg), $y_strap) - $half}] \
+            [expr {$floor(x_vg) + $half}] [expr {max($floor(y_vg), $y_strap) + $half}]
+    lay::via3 $floor(x_vg) $floor(y_vg)
 }
 
 # ---------------------------------------------------------------- channel and ports
@@ -704,6 +773,7 @@ proc build {} {
     draw_rings_and_taps
     draw_cascodes
     draw_mirror
+    draw_capacitor
     draw_channel
     draw_ports
 

@@ -13,6 +13,7 @@ namespace eval lay {
     dict set rules  via1_size       0.26    ;# via1 as drawn in Magic
     dict set rules  via1_end        0.03    ;# metal end beyond a via1
     dict set rules  via2_size       0.28    ;# via2 as drawn in Magic
+    dict set rules  via3_size       0.32    ;# via3 as drawn in Magic
     dict set rules  line_end        0.06    ;# metal3 line beyond its via2
     dict set rules  m3_width        0.40    ;# vertical metal3 line
     dict set rules  m3_pitch        0.80    ;# metal3 line pitch
@@ -82,6 +83,11 @@ proc lay::via1 {xc yc {height 0}} {
 proc lay::via2 {xc yc} {
     set half [expr {[rule via2_size] / 2.0}]
     rect via2 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+proc lay::via3 {xc yc} {
+    set half [expr {[rule via3_size] / 2.0}]
+    rect via3 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 
 # Metal1 to metal3 at one point. The caller owns the metal1 and metal3.
@@ -214,12 +220,35 @@ proc lay::sort_x {boxes} {
     return [lsort -real -index 0 $boxes]
 }
 
+# Draw a kit device into a cell of its own and return the rectangles of the
+# saved cell
+proc lay::generate {model name params} {
+    variable outdir
+    cellname create $name
+    load $name -silent
+    sky130::${model}_draw $params
+    property library sky130
+    property gencell $model
+    property parameters $params
+    save_cell $name
+    return [read_mag [file join $outdir $name.mag]]
+}
+
+proc lay::extent {layers} {
+    set everything {}
+    dict for {layer boxes} $layers {
+        if {$layer ni {checkpaint properties labels}} {
+            set everything [concat $everything $boxes]
+        }
+    }
+    return [bbox $everything]
+}
+
 # Draw one MOSFET through the kit generator (no guard ring) and measure it.
 # Returns a dict: cell, bbox, diff, well, cols (metal1 of each diffusion
 # contact, left to right, drain first), gtop and gbot (metal1 gate pads).
 proc lay::device {type w l nf {topc 1} {botc 1}} {
     variable devices
-    variable outdir
     set model sky130_fd_pr__${type}_01v8
     set params [dict create w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc]
     set params [dict merge [sky130::${model}_defaults] $params]
@@ -229,21 +258,7 @@ proc lay::device {type w l nf {topc 1} {botc 1}} {
         return [dict get $devices $name]
     }
 
-    cellname create $name
-    load $name -silent
-    sky130::${model}_draw $params
-    property library sky130
-    property gencell $model
-    property parameters $params
-    save_cell $name
-
-    set layers [read_mag [file join $outdir $name.mag]]
-    set everything {}
-    dict for {layer boxes} $layers {
-        if {$layer ni {checkpaint properties labels}} {
-            set everything [concat $everything $boxes]
-        }
-    }
+    set layers [generate $model $name $params]
     set diffs {}
     set conts {}
     foreach layer {ndiff pdiff nmos pmos ndiffc pdiffc} {
@@ -278,7 +293,7 @@ proc lay::device {type w l nf {topc 1} {botc 1}} {
     if {[dict exists $layers nwell]} {
         set well [bbox [dict get $layers nwell]]
     }
-    set geometry [dict create cell $name type $type bbox [bbox $everything] \
+    set geometry [dict create cell $name type $type bbox [extent $layers] \
             diff $diff well $well cols [sort_x $cols] \
             gtop [sort_x $gtop] gbot [sort_x $gbot]]
     if {[llength $cols] != $nf + 1} {
@@ -288,32 +303,86 @@ proc lay::device {type w l nf {topc 1} {botc 1}} {
     return $geometry
 }
 
-proc lay::shift_box {box dx dy} {
+# Draw one MiM capacitor through the kit generator and measure it. Returns a
+# dict: cell, bbox, cap (capm), plate (metal3 bottom plate) and top (metal4
+# top plate on the capm contact).
+proc lay::capacitor {w l} {
+    variable devices
+    set model sky130_fd_pr__cap_mim_m3_1
+    set params [dict merge [sky130::${model}_defaults] [dict create w $w l $l]]
+    set params [sky130::${model}_check $params]
+    if {[dict get $params w] != $w || [dict get $params l] != $l} {
+        error "capacitor $w x $l um is outside the range of $model"
+    }
+    set name ${model}_[magic::get_gencell_hash $params]
+    if {[dict exists $devices $name]} {
+        return [dict get $devices $name]
+    }
+
+    set layers [generate $model $name $params]
+    set cap [bbox [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]]]
+    set top {}
+    foreach metal [groups [dict get $layers metal4]] {
+        if {[touch $metal $cap]} {set top $metal}
+    }
+    set geometry [dict create cell $name bbox [extent $layers] cap $cap \
+            plate [bbox [dict get $layers metal3]] top $top]
+    dict set devices $name $geometry
+    return $geometry
+}
+
+proc lay::shift_box {dx dy box} {
     if {$box eq ""} {return ""}
     lassign $box x0 y0 x1 y1
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-proc lay::shift {geometry dx dy} {
-    foreach key {bbox diff well} {
-        dict set geometry $key [shift_box [dict get $geometry $key] $dx $dy]
+proc lay::flip_box {box} {
+    if {$box eq ""} {return ""}
+    lassign $box x0 y0 x1 y1
+    return [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+}
+
+# Apply a box transform to every box and box list of a geometry
+proc lay::transform {geometry command} {
+    foreach key {bbox diff well cap plate top} {
+        if {[dict exists $geometry $key]} {
+            dict set geometry $key [{*}$command [dict get $geometry $key]]
+        }
     }
     foreach key {cols gtop gbot} {
-        set moved {}
-        foreach box [dict get $geometry $key] {
-            lappend moved [shift_box $box $dx $dy]
+        if {[dict exists $geometry $key]} {
+            set moved {}
+            foreach box [dict get $geometry $key] {
+                lappend moved [{*}$command $box]
+            }
+            dict set geometry $key [sort_x $moved]
         }
-        dict set geometry $key $moved
     }
     return $geometry
 }
 
-# Place a device with its origin at (x, y) and return the moved geometry
-proc lay::place {geometry x y {instance ""}} {
+proc lay::shift {geometry dx dy} {
+    return [transform $geometry [list lay::shift_box $dx $dy]]
+}
+
+# Geometry of a cell mirrored about its own y axis
+proc lay::flip {geometry} {
+    return [transform $geometry lay::flip_box]
+}
+
+# Place a device with its origin at (x, y) and return the moved geometry.
+# A flipped device is mirrored about its own y axis first.
+proc lay::place {geometry x y {instance ""} {flipped 0}} {
     set x [snap $x]
     set y [snap $y]
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell [dict get $geometry cell] child 0 0
+    if {$flipped} {
+        getcell [dict get $geometry cell] h child 0 0
+        set geometry [flip $geometry]
+    } else {
+        getcell [dict get $geometry cell] child 0 0
+    }
     if {$instance ne ""} {
         identify $instance
     }

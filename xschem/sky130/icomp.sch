@@ -95,6 +95,15 @@ C {lab_pin.sym} 740 170 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 200 0 0 {name=l18 sig_type=std_logic lab=CBUS}
 C {lab_pin.sym} 740 230 0 1 {name=l19 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 740 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 200 0 0 {name=CF
+W=14
+L=14
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {lab_pin.sym} 960 170 0 1 {name=l93 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 960 230 0 1 {name=l94 sig_type=std_logic lab=CBUS}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M7[7:0]
 L=2
 W=8

@@ -9,6 +9,7 @@ size_MT="nfet W=2 L=16 nf=1 m=1"
 size_MC="nfet W=2 L=2 nf=1 m=1"
 size_MD="pfet W=5 L=4 nf=1 m=1"
 size_MF="nfet W=53.76 L=0.15 nf=9 m=1"
+size_CF="mim W=14 L=14 nf=1 m=1"
 size_M7="pfet W=8 L=2 nf=2 m=8"
 size_M8="pfet W=8 L=2 nf=2 m=8"
 size_M5="pfet W=55.7 L=1 nf=10 m=1"
@@ -60,21 +61,22 @@ T {MT    nfet 2/16 nf 1 m 1} -80 145 0 0 0.15 0.15 {cellsizer=written}
 T {MC    nfet 2/2 nf 1 m 1} -80 160 0 0 0.15 0.15 {cellsizer=written}
 T {MD    pfet 5/4 nf 1 m 1} -80 175 0 0 0.15 0.15 {cellsizer=written}
 T {MF    nfet 53.76/0.15 nf 9 m 1} -80 190 0 0 0.15 0.15 {cellsizer=written}
-T {M7    pfet 8/2 nf 2 m 8} -80 205 0 0 0.15 0.15 {cellsizer=written}
-T {M8    pfet 8/2 nf 2 m 8} -80 220 0 0 0.15 0.15 {cellsizer=written}
-T {M5    pfet 55.7/1 nf 10 m 1} -80 235 0 0 0.15 0.15 {cellsizer=written}
-T {M6    pfet 55.7/1 nf 10 m 1} -80 250 0 0 0.15 0.15 {cellsizer=written}
-T {M1    nfet 0.42/1 nf 1 m 1} -80 265 0 0 0.15 0.15 {cellsizer=written}
-T {M2    pfet 0.42/1 nf 1 m 1} -80 280 0 0 0.15 0.15 {cellsizer=written}
-T {M3    nfet 0.42/4 nf 1 m 1} -80 295 0 0 0.15 0.15 {cellsizer=written}
-T {M4    pfet 8/0.5 nf 2 m 1} -80 310 0 0 0.15 0.15 {cellsizer=written}
-T {MRN   nfet 0.42/0.15 nf 1 m 1} -80 325 0 0 0.15 0.15 {cellsizer=written}
-T {MRP   pfet 0.42/0.15 nf 1 m 1} -80 340 0 0 0.15 0.15 {cellsizer=written}
-T {MIN   nfet 0.42/0.15 nf 1 m 1} -80 355 0 0 0.15 0.15 {cellsizer=written}
-T {MIP   pfet 0.84/0.15 nf 1 m 1} -80 370 0 0 0.15 0.15 {cellsizer=written}
-T {MO1N  nfet 0.42/4 nf 1 m 1} -80 385 0 0 0.15 0.15 {cellsizer=written}
-T {MO1P  pfet 8/0.5 nf 2 m 1} -80 400 0 0 0.15 0.15 {cellsizer=written}
-T {MO2N  nfet 0.42/0.15 nf 1 m 1} -80 415 0 0 0.15 0.15 {cellsizer=written}
-T {MO2P  pfet 0.84/0.15 nf 1 m 1} -80 430 0 0 0.15 0.15 {cellsizer=written}
-T {MO3N  nfet 0.84/0.15 nf 1 m 1} -80 445 0 0 0.15 0.15 {cellsizer=written}
-T {MO3P  pfet 1.68/0.15 nf 1 m 1} -80 460 0 0 0.15 0.15 {cellsizer=written}
+T {CF    mim 14/14 nf 1 m 1} -80 205 0 0 0.15 0.15 {cellsizer=written}
+T {M7    pfet 8/2 nf 2 m 8} -80 220 0 0 0.15 0.15 {cellsizer=written}
+T {M8    pfet 8/2 nf 2 m 8} -80 235 0 0 0.15 0.15 {cellsizer=written}
+T {M5    pfet 55.7/1 nf 10 m 1} -80 250 0 0 0.15 0.15 {cellsizer=written}
+T {M6    pfet 55.7/1 nf 10 m 1} -80 265 0 0 0.15 0.15 {cellsizer=written}
+T {M1    nfet 0.42/1 nf 1 m 1} -80 280 0 0 0.15 0.15 {cellsizer=written}
+T {M2    pfet 0.42/1 nf 1 m 1} -80 295 0 0 0.15 0.15 {cellsizer=written}
+T {M3    nfet 0.42/4 nf 1 m 1} -80 310 0 0 0.15 0.15 {cellsizer=written}
+T {M4    pfet 8/0.5 nf 2 m 1} -80 325 0 0 0.15 0.15 {cellsizer=written}
+T {MRN   nfet 0.42/0.15 nf 1 m 1} -80 340 0 0 0.15 0.15 {cellsizer=written}
+T {MRP   pfet 0.42/0.15 nf 1 m 1} -80 355 0 0 0.15 0.15 {cellsizer=written}
+T {MIN   nfet 0.42/0.15 nf 1 m 1} -80 370 0 0 0.15 0.15 {cellsizer=written}
+T {MIP   pfet 0.84/0.15 nf 1 m 1} -80 385 0 0 0.15 0.15 {cellsizer=written}
+T {MO1N  nfet 0.42/4 nf 1 m 1} -80 400 0 0 0.15 0.15 {cellsizer=written}
+T {MO1P  pfet 8/0.5 nf 2 m 1} -80 415 0 0 0.15 0.15 {cellsizer=written}
+T {MO2N  nfet 0.42/0.15 nf 1 m 1} -80 430 0 0 0.15 0.15 {cellsizer=written}
+T {MO2P  pfet 0.84/0.15 nf 1 m 1} -80 445 0 0 0.15 0.15 {cellsizer=written}
+T {MO3N  nfet 0.84/0.15 nf 1 m 1} -80 460 0 0 0.15 0.15 {cellsizer=written}
+T {MO3P  pfet 1.68/0.15 nf 1 m 1} -80 475 0 0 0.15 0.15 {cellsizer=written}

@@ -28,7 +28,6 @@ ibias  vdd    ibias  4u
 * cell current into CBUS, reference current out of S
 icbus  cbus   0      pwl(0 \{16u+istep/2\} 1.9u \{16u+istep/2\} 1.91u \{16u-istep/2\})
 iref   cref   0      pwl(0 \{16u-istep/2\} 1.9u \{16u-istep/2\} 1.91u \{16u+istep/2\})
-cbus   cbus   0      0.5p
 
 * reset, released twice
 vcrst  crst   0      pwl(0 \{vdd\} 1u \{vdd\} 1.001u 0 1.8u 0 1.801u \{vdd\} 2.8u \{vdd\} 2.801u 0)

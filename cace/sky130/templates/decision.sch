@@ -16,6 +16,7 @@ C {devices/code.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value="* decisi
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_global.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/corners/CACE\{corner\}.spice
 
 .option seed=1
@@ -38,7 +39,6 @@ ibias  vdd    ibias  4u
 * cell current into CBUS, reference current out of S
 icbus  cbus   0      pwl(0 \{16u+istep/2\} 1.9u \{16u+istep/2\} 1.91u \{16u-istep/2\})
 iref   cref   0      pwl(0 \{16u-istep/2\} 1.9u \{16u-istep/2\} 1.91u \{16u+istep/2\})
-cbus   cbus   0      0.5p
 
 * reset, released twice
 vcrst  crst   0      pwl(0 \{vdd\} 1u \{vdd\} 1.001u 0 1.8u 0 1.801u \{vdd\} 2.8u \{vdd\} 2.801u 0)

@@ -17,6 +17,7 @@ C {devices/code.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value="* unit-c
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_global.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include CACE\{PDK_ROOT\}/sky130A/libs.tech/combined/corners/CACE\{corner\}.spice
 
 .option reltol=1e-7 abstol=1e-15 vntol=1e-12 itl1=400 itl2=200

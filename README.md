@@ -9,7 +9,8 @@ row-column decoder and the current comparator `icomp` of the calibration loop.
 The parts built so far are the comparator `icomp` of both kits, from schematic to layout to sign-off
 on SKY130 and at schematic level on SG13G2, and the device tables, kit constants, mismatch relation,
 unit-cell sizing and comparator sizing of the sizing tool for both kits, with the sized unit cell
-held against ngspice and the sized comparator against the sign-off testbenches. The SG13G2 unit
+held against ngspice, the sized comparator against the sign-off testbenches and the phase margin of
+its SKY130 follower loop against an AC run of the segment (`cellsizer loop sky130`). The SG13G2 unit
 cell is a regulated cascode, whose booster and bias the tool sizes and the proofs hold. The tool writes its
 sizes into the comparator and unit-cell schematics of both kits, draws the SKY130 segment (slices,
 array, bias, decoder and top) from the sizes, and a check holds every built netlist against the
