@@ -42,7 +42,19 @@ dc60ac4    3640 s      M3R output stage, power-up final current, cores of the SK
 49da9ab    3322 s      table lookups kept by point, cell-change testbench at steps of at most 1 ns
 8aa5c23    2532 s      regulated SG13G2 cell, its proofs and CACE sheet, SG13G2 units as one
                        instance with m in the tool's decks; 73.6 minutes of user CPU time
+0c9f057    1491 s      CF in the SKY130 comparator, T of 1.3 us, the loop proof in the tests and
+                       in make compare; 43.3 minutes of user CPU time
 =========  ==========  ==============================================================================
+
+The run of commit 0c9f057, pinned to two cores on a clean clone with an empty HOME and nothing else
+running on the machine, ended with exit 0 in 24.9 minutes. Its phases took 16 s (``make venv``),
+144 s (builds), 754 s (``make test``, 476 cases passed and 6 listed misses, the loop proof on the
+segment among them), 36 s (``make cace-short``, 38 passed), 1307 s (SKY130 sign-off: DRC 87 s,
+spec 964 s, faults 341 s, six of six caught), 186 s (SG13G2 sign-off) and 24 s (``make compare``,
+with the loop proof on the extracted icomp). With T at 1.3 us the cell-change runs simulate 5.2 us
+in place of 8.2 us. The builds, whose code is that of commit 8aa5c23, took 144 s against 265 s in
+the run of that commit below, so the machine ran faster on this day, and the gain of this commit
+alone was not measured apart.
 
 The run of commit 8aa5c23, pinned to two cores on a clean clone with an empty HOME and nothing else
 running on the machine, ended with exit 0 in 42.2 minutes. Its phases took 27 s (``make venv``),

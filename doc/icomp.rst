@@ -296,8 +296,8 @@ must fail on it with "no closed substrate ring".
 8. Results
 ==========
 
-The figures below are taken from ``signoff run`` on both configurations, run on the tree of this
-release with the sizes of this release. SKY130 is judged on the extracted netlist and SG13G2 on the
+The figures below are taken from ``signoff run`` on both configurations in the CI run of a clean
+clone of commit 0c9f057, with the sizes of this release. SKY130 is judged on the extracted netlist and SG13G2 on the
 schematic netlist, at every corner of the specification, at both supply extremes and at -40, 27 and
 125 C (30 points, and 20 at -40 and 125 C for offset_sys).
 
