@@ -343,8 +343,8 @@ proc cellsizer::xschem::netlist_devices {kit path} {
     return $cells
 }
 
-# Every MOS of the netlists against its sizes entry: total width (w x m) and
-# length within the band, fingers and units exactly
+# Every MOS and capacitor of the netlists against its sizes entry: total
+# width (w x m) and length within the band, fingers and units exactly
 proc cellsizer::xschem::check {kit sizes_path netlists {band 0.005}} {
     set sizes [cellsizer::sizes::read $sizes_path]
     set segment [dict get $kit segment]
