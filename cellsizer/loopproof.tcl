@@ -16,11 +16,11 @@ namespace eval cellsizer::loopproof {
 proc cellsizer::loopproof::predictions {rows} {
     set margins [dict create]
     foreach row [cellsizer::sizes::pick $rows loop_margin] {
-        dict set margins [cellsizer::loopproof::key $row] [dict get $row value]
+        dict set margins [cellsizer::size::point_key $row] [dict get $row value]
     }
     set result {}
     foreach row [cellsizer::sizes::pick $rows loop_crossing] {
-        set key [key $row]
+        set key [cellsizer::size::point_key $row]
         if {![dict exists $margins $key]} {
             error "the predictions hold a loop crossing at $key and no loop margin"
         }
@@ -33,10 +33,6 @@ proc cellsizer::loopproof::predictions {rows} {
         error "the predictions hold a loop margin at [lindex [dict keys $margins] 0] and no loop crossing"
     }
     return $result
-}
-
-proc cellsizer::loopproof::key {row} {
-    return "[dict get $row process] [dict get $row temp] [dict get $row vdd]"
 }
 
 # The point of the least predicted margin
