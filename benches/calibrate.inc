@@ -4,7 +4,8 @@
 
 .param itrim = 32n
 
-* supplies and reference
+* supplies and reference, and both outputs at the window centre, where the
+* cal_error figure is taken
 vdd    vdd    0      {vdd}
 iref   vdd    iref   16u
 voutp  outp   0      {(vout_lo + vdd) / 2}

@@ -18,29 +18,30 @@ comparators. Row C5 was found by a random draw of 10 device faults on the extrac
 row C6 by the offset testbench without mismatch on the SG13G2 schematic, and row C7 by a CACE run of
 the unit cell. Rows B1 to B4 were found while the SKY130 segment schematic and its testbenches were
 built, on ngspice runs of the whole segment, row B5 by the transfer testbench of the segment, and
-rows H1 to H4 by one fresh reviewer who read the
-specification, the architecture and the changes of that step, and ran reduced decks of the segment
-netlist. Rows R16 to R18 were found by one fresh reviewer of the regulated cascode that the plan
-gave the SG13G2 cell, who read the requirements and the changed plan. Rows R19 to R26 were found by
-one fresh reviewer of the bias that closes the loop on VBA in place of a mirror, who read the
-requirements and the plan with that change and ran ngspice decks of one cell with 63 lumped cells
-on the same bias. Rows G1 to G3 were found while the regulated SG13G2 cell was built, on the tool's
-budget and on the unit-cell deck of ``cellsizer prove sg13g2``. Row F1 was found on the segment
-by a calibration step at steps of 0.5 ns. This release builds the comparator icomp of both kits,
-laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell schematics of both
-kits, the SKY130 segment at schematic level, and the device tables, the kit constants, the mismatch
-relation, the unit-cell sizing with the regulated SG13G2 cell and its booster bias, the comparator
-sizing and the schematic, segment and CACE writers of the tool for both kits. The runs that exist are those of ``signoff run`` on both configurations
-(DRC, LVS and extraction of the SKY130 icomp, the decision and cell-change testbenches at 30 points
-each, the offset testbench at 20 mismatch samples and at 20 points without mismatch, the
-full-scale and output-resistance testbenches of the segment at 20 points each and its power-up
-testbench at two, the mirror-size, cascode-unit, cascode-short and dead-bias faults, and the ring
-check on the clean and the guard-ring fault copy), the table, mismatch, sizing, netlist size and
-decoder checks of ``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy,
-``cellsizer prove`` on the sized unit cell of both kits, the CACE datasheets of both kits on the
-schematic netlists, and ``make compare`` on the sign-off results ("Sizing tool, SKY130 and SG13G2",
-sections 3 to 5, and "seg6 segment schematic, SKY130"). Section numbers refer to the architecture.
-The findings are listed in the table below.
+rows H1 to H4 by one fresh reviewer who read the specification, the architecture and the changes of
+that step, and ran reduced decks of the segment netlist. Rows R16 to R18 were found by one fresh
+reviewer of the regulated cascode that the plan gave the SG13G2 cell, who read the requirements and
+the changed plan. Rows R19 to R26 were found by one fresh reviewer of the bias that closes the loop
+on VBA in place of a mirror, who read the requirements and the plan with that change and ran ngspice
+decks of one cell with 63 lumped cells on the same bias. Rows G1 to G3 were found while the
+regulated SG13G2 cell was built, on the tool's budget and on the unit-cell deck of ``cellsizer prove
+sg13g2``. Row F1 was found on the segment by a calibration step at steps of 0.5 ns, and row F2 by a
+copy of the calibrate testbench with both outputs at vout_lo. This release builds the comparator
+icomp of both kits, laid out and extracted on SKY130 and at schematic level on SG13G2, the unit-cell
+schematics of both kits, the SKY130 segment at schematic level, and the device tables, the kit
+constants, the mismatch relation, the unit-cell sizing with the regulated SG13G2 cell and its
+booster bias, the comparator sizing and the schematic, segment and CACE writers of the tool for both
+kits. The runs that exist are those of ``signoff run`` on both configurations (DRC, LVS and
+extraction of the SKY130 icomp, the decision and cell-change testbenches at 30 points each, the
+offset testbench at 20 mismatch samples and at 20 points without mismatch, the full-scale and
+output-resistance testbenches of the segment at 20 points each and its power-up testbench at two,
+the mirror-size, cascode-unit, cascode-short and dead-bias faults, and the ring check on the clean
+and the guard-ring fault copy), the table, mismatch, sizing, netlist size and decoder checks of
+``make test``, ``cellsizer sigma`` on the clean and the factor-4 fault copy, ``cellsizer prove`` on
+the sized unit cell of both kits, the CACE datasheets of both kits on the schematic netlists, and
+``make compare`` on the sign-off results ("Sizing tool, SKY130 and SG13G2", sections 3 to 5, and
+"seg6 segment schematic, SKY130"). Section numbers refer to the architecture. The findings are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +76,9 @@ The findings are listed in the table below.
        on the SG13G2 schematic. ``make compare`` holds the predicted CBUS of the tool against
        cbus_v at 20 points of each kit within 50 mV, and a copy moved by a factor of 2 fails. The
        SKY130 calibrate testbench gives cal_error of at most 1.65 nA at all 10 points on the
-       schematic, with CBUS at 0.88 V or more, and runs outside CI (row B2); the row stays pending
-       for that and for the layout ("seg6 segment schematic, SKY130", section 4.2).
+       schematic with both outputs at the window centre, past 16 nA at vout_lo (row F2), with CBUS
+       at 0.88 V or more, and runs outside CI (row B2); the row stays pending for that and for the
+       layout ("seg6 segment schematic, SKY130", section 4.2).
    * - R3. The CI budget left out runs, one of the six faults and most of the SG13G2 cost, and
        decks that load the whole SKY130 library spent 8 s a run on models. The plan came to about
        142 CPU minutes, or 71 minutes on 2 cores against the 60-minute limit.
@@ -196,7 +198,7 @@ The findings are listed in the table below.
        error, the cell with its drain at CBUS against the reference unit with its drain at node S:
        20.1 nA on SKY130 and 2.6 nA on the regulated SG13G2 cell, held in plan:size:comparator
        (row C1). On the
-       SKY130 segment schematic the calibrate testbench decides both signs within 45.4 ns at all 20
+       SKY130 segment schematic the calibrate testbench decides both signs within 45.3 ns at all 20
        points (rows cal_pos and cal_neg), outside CI (row B2).
    * - S4. Code 1 turns on cell (0,0) by section 6, while the one-hot address D = 1 selects cell
        (0,1). The calibrate testbench pairs address 1 with code 1, so it compares two different
@@ -269,8 +271,8 @@ The findings are listed in the table below.
      - medium
      - The calibrate testbench prints a figure for each sign, held by a row of the project's own at
        both supplies and at -40 C and 125 C on every corner (sections 8 and 11).
-     - The SKY130 calibrate testbench with the rows cal_pos and cal_neg at 20 points, 40.0 and
-       45.4 ns at most on the schematic, run outside CI (row B2) and pending for the layout.
+     - The SKY130 calibrate testbench with the rows cal_pos and cal_neg at 20 points, 40.3 and
+       45.3 ns at most on the schematic, run outside CI (row B2) and pending for the layout.
    * - R16. The cells and the IREF unit took V1 from different circuits. With VSA from a replica
        at a fixed 0.30 V, each cell M1 saw 50 mV more drain voltage than the IREF unit at tt,
        125 C and 1.08 V and carried about 0.45 uA more, so full scale read 1.036 mA.
@@ -414,6 +416,11 @@ The findings are listed in the table below.
      - high
      - CF, a MIM capacitor from CBUS to VG, sized for 65 degrees.
      - ``cellsizer loop``; the change and calibrate rows.
+   * - F2. cal_error held only at the window centre; at vout_lo the cell sends up to 25.8 nA more
+       to CBUS than to IOUTP.
+     - high
+     - None in this release; the row stays pending.
+     - A calibrate run at vout_lo, outside CI.
    * - C3. An inverter of 53.76/0.15 um, which placed node S nearest to CBUS, made the loop of
        the followers oscillate after the release on the SKY130 schematic (S from 0.7 to 1.5 V).
      - medium
@@ -536,8 +543,8 @@ The findings are listed in the table below.
        slices' kind, so it sees the gate voltage of the selected M3A whatever level CAL comes at.
        The triode of M3R is row C1, whose fix changes the architecture.
      - plan:size:comparator. The calibrate testbench with its COUT rows decides both signs within
-       45.4 ns at all 20 points on the SKY130 schematic, and cal_error stays within 1.65 nA, so
-       the triode of M3R does not show there.
+       45.3 ns at all 20 points on the SKY130 schematic, and cal_error stays within 1.65 nA with
+       both outputs at the window centre, so the triode of M3R does not show there.
    * - H2. The power-up testbench passed a final current of the wrong size. It required only more
        than half of 63 units, so a code of 32 or a bias settling 40 % low printed a start-up time.
      - medium

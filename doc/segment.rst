@@ -24,8 +24,8 @@ array       both halves of the 63 cell devices M1, of the IREF unit (MR1), of th
             calibration reference unit (MQ1) and of the copy unit (MC1), and the
             VCAS diode (MCAS, MCASB)
 bias        IREF cascode MR2, reference path MQ2 and M3R with the driver of its    12       36
-            gate, PMOS mirror MP1, MP2, comparator bias leg MP3, decoupling of VBN
-            (MDN) and VCAS (MDC)
+            gate, PMOS mirror MP1, MP2, comparator bias leg MP3, decoupling of
+            VBN (MDN) and VCAS (MDC)
 decoder     row and column decoders of three bits each                             200      200
 icomp       the comparator ("icomp current comparator")                            23       37
 seg6        63 slices, the array, the bias, the decoder and icomp                  0        3884
@@ -212,20 +212,20 @@ CI time budget", section 4). They are therefore ``[[bench]]`` entries of
 ``signoff sim``, runs the fault with ``signoff run --only faults``, and holds their figures as
 section 5.2 describes. Their rows stay in signoff/pending with the figures of that run.
 
-==============================  ==================================  ========================================
-Testbench                       Prints                              Run
-==============================  ==================================  ========================================
-``benches/transfer.sp``         lsb_ua, cell_ua and dnl_abs_lsb     all 64 codes by the clock, 0.2 us a
-                                (63 each)                           code, at tt
-``benches/mismatch.sp``         unit_rel, unit_ua, mean_ua          codes 31 and 32 in each of 40 samples
-                                                                    at tt
-``benches/sky130/calibrate.sp`` cal_error_na, cal_diff_na,          code 1, then address 0 twice, each time
-                                cal_pos_ns, cal_neg_ns,             after an empty bus, at 22 points
-                                cell_normal_ua, cell_cal_ua,
-                                cbus_v
-``benches/settling.sp``         settle_ns (twice)                   code 0 to 63, 50 Ohm to VDD from each
-                                                                    output, at tt, ss and ff
-==============================  ==================================  ========================================
+===============================  ==================================  ========================================
+Testbench                        Prints                              Run
+===============================  ==================================  ========================================
+``benches/transfer.sp``          lsb_ua, cell_ua and dnl_abs_lsb     all 64 codes by the clock, 0.2 us a
+                                 (63 each)                           code, at tt
+``benches/mismatch.sp``          unit_rel, unit_ua, mean_ua          codes 31 and 32 in each of 40 samples
+                                                                     at tt
+``benches/sky130/calibrate.sp``  cal_error_na, cal_diff_na,          code 1, then address 0 twice, each time
+                                 cal_pos_ns, cal_neg_ns,             after an empty bus, both outputs at the
+                                 cell_normal_ua, cell_cal_ua,        window centre, at 22 points
+                                 cbus_v
+``benches/settling.sp``          settle_ns (twice)                   code 0 to 63, 50 Ohm to VDD from each
+                                                                     output, at tt, ss and ff
+===============================  ==================================  ========================================
 
 The transfer testbench loads code n on the clock edge at 0.1 us plus n periods of 0.2 us, each bit
 changing in the middle of the low phase of the clock, and reads both output currents 10 ns before
@@ -247,17 +247,18 @@ two codes that the step needs. The unit_sigma row takes sigma over mean of unit_
 samples at tt, and the stretch row unit_sigma_abs the same of unit_ua, which keeps the error of the
 reference.
 
-The calibrate testbench loads code 1 in normal mode at 0.1 us. At 1.0 us it enters calibration mode
-with address 63, which selects no cell, and CRST high, and address 0 selects cell 0 at 1.1 us. CRST
-falls T after that (1.3 us, the settling time of the predictions), and a window of 600 ns follows.
-A current source beside the cell on CBUS sinks 32 nA, so the comparator sees the cell 32 nA above
-the reference unit. CRST rises at the end of the window, address 63 empties the bus again, the
-source turns to 32 nA the other way, and address 0 selects cell 0 at 1.9 us plus T for the second
-window. The other 62 cells keep the code 1 of their latches throughout, so each keeps one data
-switch on. cal_pos_ns and cal_neg_ns are the times after which COUT stays correct to the end of
-each window, or 601 ns, as on the decision testbench. The testbench takes steps of at most 1 ns
-with the default truncation tolerance, which resolve a ringing of CBUS at tens of MHz, and places
-no capacitor on CBUS.
+The calibrate testbench holds both outputs at the window centre, (vout_lo + VDD) / 2, which is
+1.16 V at 1.62 V, 1.25 V at 1.80 V and 1.34 V at 1.98 V, and loads code 1 in normal mode at
+0.1 us. At 1.0 us it enters calibration mode with address 63, which selects no cell, and CRST
+high, and address 0 selects cell 0 at 1.1 us. CRST falls T after that (1.3 us, the settling time
+of the predictions), and a window of 600 ns follows. A current source beside the cell on CBUS
+sinks 32 nA, so the comparator sees the cell 32 nA above the reference unit. CRST rises at the end
+of the window, address 63 empties the bus again, the source turns to 32 nA the other way, and
+address 0 selects cell 0 at 1.9 us plus T for the second window. The other 62 cells keep the code
+1 of their latches throughout, so each keeps one data switch on. cal_pos_ns and cal_neg_ns are the
+times after which COUT stays correct to the end of each window, or 601 ns, as on the decision
+testbench. The testbench takes steps of at most 1 ns with the default truncation tolerance, which
+resolve a ringing of CBUS at tens of MHz, and places no capacitor on CBUS.
 
 The current of cell 0 is read at its cascode M2 through the device's drain current, at 0.9 us in
 normal mode and at the end of each settling time in calibration mode. Both other switches of the
@@ -320,7 +321,13 @@ and cal_neg come from a run of the calibrate testbench alone on the tree of this
 the comparator and four runs at once. The other rows come from the run of the transfer, mismatch
 and settling testbenches with five runs at once on the segment with the keepers of section 2.1 and
 the comparator without CF. Those three testbenches hold the segment in normal mode, where no cell
-is selected on CBUS, and were not run again. All rows are met on the schematic.
+is selected on CBUS, and were not run again. All rows are met on the schematic as the testbenches
+run them, and cal_error only with both outputs at the window centre. A copy of the calibrate
+testbench with both outputs at vout_lo, run by ``signoff sim`` at all 30 points on a clone of
+commit 2a244e1 with five runs at once, gave cal_error of 4.54 to 25.8 nA at the 10 points of the
+row, past 16 nA at ff, -40 C and 125 C, 1.98 V (25.8 and 16.7 nA) and at fs, -40 C, 1.98 V
+(23.0 nA), and 15.5 and 11.6 nA at tt, -40 C and 125 C, 1.80 V. Its cal_pos and cal_neg were
+40.3 and 45.3 ns at most, as at the window centre.
 
 ==============  ======================  ======================================  ====================  =========
 Row             Limit                   Worst                                   Range                 Points
@@ -328,7 +335,10 @@ Row             Limit                   Worst                                   
 dnl             at most 0.05 LSB        8.8e-05 LSB (tt)                        7.5e-09 to 8.8e-05    63 codes
 unit_sigma      at most 1.0 %           0.832 % (tt, 40 samples)                                      40
 unit_sigma_abs  stretch                 0.850 % (tt, 40 samples)                                      40
-cal_error       at most 16 nA           1.65 nA (sf, -40 C, 1.62 V)             0.007 to 1.65         10
+cal_error       at most 16 nA           1.65 nA (sf, -40 C, 1.62 V) with both   0.007 to 1.65 at the  10
+                                        outputs at the window centre; 25.8 nA   centre, 4.54 to 25.8
+                                        (ff, -40 C, 1.98 V) with both at        at vout_lo
+                                        vout_lo
 cal_pos         at most 500 ns          40.3 ns (ss, -40 C, 1.62 V)             0 to 40.3             20
 cal_neg         at most 500 ns          45.3 ns (ss, -40 C, 1.62 V)             0 to 45.3             20
 settling        stretch                 16.0 ns (ss)                            3.2 to 16.0           3
@@ -336,14 +346,24 @@ settling        stretch                 16.0 ns (ss)                            
 
 The 63 cells step by 16.014 to 16.015 uA at tt, so the schematic has no systematic DNL that the
 testbench resolves. Two further runs of the transfer testbench by ``signoff sim`` at ss, -40 C and
-1.62 V and at ff, 125 C and 1.98 V, the extremes of the latch timing, gave steps of 16.003 to 16.004
-uA and 16.022 to 16.023 uA, with every cell on at its own code. The mean unit of the 40 samples is 16.027 uA with a spread of 0.85 %, and
-unit_rel spans 0.984 to 1.015. In calibration mode cell 0 delivers 2.04 nA less than in normal mode
-at ff, -40 C and 1.62 V, and up to 0.42 nA more at 1.98 V, where CBUS sits higher. CBUS lies at
-0.88 V (sf, -40 C, 1.62 V) to 1.53 V (fs, 125 C, 1.98 V) at the end of each settling time. A
-decision of 0 ns means that COUT was already on the correct side when CRST fell, and stayed there.
-The slowest decisions, 32 to 45 ns, come at tt, ss and sf at -40 C and 1.62 V. Each output settles to 0.1 % within
-16 ns of the clock edge at all three corners.
+1.62 V and at ff, 125 C and 1.98 V, the extremes of the latch timing, gave steps of 16.003 to
+16.004 uA and 16.022 to 16.023 uA, with every cell on at its own code. The mean unit of the 40
+samples is 16.027 uA with a spread of 0.85 %, and unit_rel spans 0.984 to 1.015.
+
+CBUS lies at 0.88 V (sf, -40 C, 1.62 V) to 1.53 V (fs, 125 C, 1.98 V) at the end of each settling
+time, with the outputs at the window centre or at vout_lo. V2 of cell 0 follows the node that its
+closed switch reaches, the output in normal mode and CBUS in calibration mode, so the output
+resistance of the cell turns CBUS less the output into a difference of current. With both outputs
+at the window centre, cell 0 delivers 2.04 nA less in calibration mode than in normal mode at ff,
+-40 C and 1.62 V, and up to 0.42 nA more at 1.98 V, where CBUS sits higher. With both at vout_lo
+(0.70 V), it delivers more in calibration mode at every point. At ff, -40 C and 1.98 V, the
+0.61 V from the output to CBUS over 25.8 nA gives 23.6 MOhm, within the 14.45 to 24.37 MOhm that
+section 4.1 gives as the least output resistance of its 20 points, as a mean over a range above
+vout_lo should lie.
+
+A decision of 0 ns means that COUT was already on the correct side when CRST fell, and stayed
+there. The slowest decisions, 32 to 45 ns, come at tt, ss and sf at -40 C and 1.62 V. Each output
+settles to 0.1 % within 16 ns of the clock edge at all three corners.
 
 5. Own checks
 =============
@@ -383,11 +403,11 @@ After the sign-off run, ``make compare`` holds the segment's figures as listed b
 =====================  =============================================================  ==========
 Figure                 Compared with                                                  Band
 =====================  =============================================================  ==========
-rout_min_mohm          the tool's least output resistance at the same point, each    25 %
+rout_min_mohm          the tool's least output resistance at the same point, each     25 %
                        of 20 points
-fs_ma                  63 units of IREF, each scaled by the W/L of the cell device   2 %
+fs_ma                  63 units of IREF, each scaled by the W/L of the cell device    2 %
                        over the IREF unit's, every value of every point
-power_mw               VDD times the currents of the cells and the bias, every       10 %
+power_mw               VDD times the currents of the cells and the bias, every        10 %
                        point
 =====================  =============================================================  ==========
 
@@ -471,8 +491,8 @@ the slice layout.
 
 The layouts of the slice, the array with its dummy ring, the bias, the decoder and the segment are
 the next step, so full_scale, rout and powerup stay open for their extracted netlists in
-signoff/pending, and the area row has no figure. The rows dnl, unit_sigma, cal_error, cal_pos and
-cal_neg are met on the schematic by the characterisation testbenches, which run outside CI, so they
-stay open as well until the plan's CPU table is revised (plan:budget:characterise). The calibrate
-testbench reads the cell currents at devices of the schematic, and needs another reading on the
-extracted segment.
+signoff/pending, and the area row has no figure. The rows dnl, unit_sigma, cal_pos and cal_neg are
+met on the schematic by the characterisation testbenches, and cal_error with both outputs at the
+window centre only (section 4.2). These testbenches run outside CI, so the rows stay open as well
+until the plan's CPU table is revised (plan:budget:characterise). The calibrate testbench reads
+the cell currents at devices of the schematic, and needs another reading on the extracted segment.
